@@ -1,0 +1,19 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+lappend ::auto_path [file join [file dirname $here] lib]
+
+configure -testdir $here -singleproc 1 {*}$argv
+
+# the counts add up over the files of one interpreter, so the last call holds the totals
+set total_passed 0
+set total_failed 0
+proc ::tcltest::cleanupTestsHook {} {
+    variable numTests
+    set ::total_passed $numTests(Passed)
+    set ::total_failed $numTests(Failed)
+}
+runAllTests
+puts "$total_passed passed, $total_failed failed"
+exit [expr {$total_failed > 0}]

@@ -1,0 +1,134 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+package require scuvi::sizes
+package require scuvi::layout
+package require scuvi::netlist
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set committed [scuvi::sizes::read [file join $root design vi_converter.sizes]]
+
+proc finger_counts {placement} {
+    set counts {}
+    foreach finger [dict get $placement fingers] {
+        dict incr counts [dict get $finger name]
+    }
+    return $counts
+}
+
+# common-centroid order
+test order-triple "equal triple gives ABCCBA" -body {
+    scuvi::layout::order {M1 2 M2 2 M3 2}
+} -result {M1 M2 M3 M3 M2 M1}
+
+test order-doubled "a doubled reference keeps the row symmetric" -body {
+    scuvi::layout::order {M1 2 M2 2 M3 4}
+} -result {M1 M2 M3 M3 M3 M3 M2 M1}
+
+test order-doubled-first "the doubled device listed first" -body {
+    scuvi::layout::order {M3 4 M1 2 M2 2}
+} -result {M3 M1 M2 M3 M3 M2 M1 M3}
+
+test order-mirror "a mirror is interdigitated around its odd finger" -body {
+    scuvi::layout::order {M4 4 M5 4 M10 1}
+} -result {M4 M5 M4 M5 M10 M5 M4 M5 M4}
+
+test order-mirror-swapped "the same mirror listed the other way round" -body {
+    scuvi::layout::order {M5 4 M4 4 M10 1}
+} -result {M5 M4 M5 M4 M10 M4 M5 M4 M5}
+
+test order-zero "a device with no finger is refused" -body {
+    scuvi::layout::order {M1 2 M2 0}
+} -returnCodes error -match glob -result "*M2 has 0 fingers*"
+
+test order-garbled "a count that is not a number is refused" -body {
+    scuvi::layout::order {M1 two}
+} -returnCodes error -match glob -result "*M1 has two fingers*"
+
+# placement
+test place-counts "every finger of the sizes is placed, with one dummy at each row end" -body {
+    set placement [scuvi::layout::place $committed vi_cell_n]
+    set counts [finger_counts $placement]
+    list [dict get $counts M3] [dict get $counts M7] [dict get $counts dummy]
+} -result {2 4 6}
+
+test place-doubled "the placer takes M3 at twice the fingers of M1" -body {
+    set sizes [scuvi::sizes::read [file join $root tests cases layout_m3_doubled.sizes]]
+    set counts [finger_counts [scuvi::layout::place $sizes vi_cell_n]]
+    list [dict get $counts M1] [dict get $counts M3]
+} -result {2 4}
+
+test place-rows-end-in-dummies "each row begins and ends with a dummy" -body {
+    set placement [scuvi::layout::place $committed vi_cell_n]
+    set fingers [dict get $placement fingers]
+    list [dict get [lindex $fingers 0] name] [dict get [lindex $fingers end] name]
+} -result {dummy dummy}
+
+test place-short-length "a length below the floor plan's 0.5 um is refused" -body {
+    set sizes $committed
+    dict set sizes vi_cell_n M1 l 0.45
+    scuvi::layout::place $sizes vi_cell_n
+} -returnCodes error -match glob -result "*M1 has l = 0.45 um*"
+
+test place-length-at-limit "a length of exactly 0.5 um is drawn" -body {
+    set sizes $committed
+    dict set sizes vi_cell_n M1 l 0.5
+    dict set sizes vi_cell_n M2 l 0.5
+    dict set sizes vi_cell_n M3 l 0.5
+    llength [dict get [scuvi::layout::place $sizes vi_cell_n] fingers]
+} -result 29
+
+test place-mixed-models "a row of two models is refused" -body {
+    set sizes $committed
+    dict set sizes vi_cell_n M2 model nfet_01v8
+    scuvi::layout::place $sizes vi_cell_n
+} -returnCodes error -match glob -result "*row triple mixes models*"
+
+test place-unknown-cell "a cell without a floor plan is refused" -body {
+    scuvi::layout::place {nokit {M1 {model nfet_01v8 w 1 l 1 fingers 1}}} nokit
+} -returnCodes error -match glob -result "*nokit*"
+
+test place-ports-on-trunks "every port of the cell has a labelled trunk" -body {
+    set placement [scuvi::layout::place $committed vi_cell_n]
+    lsort [dict keys [dict get $placement trunks]]
+} -match glob -result "*ibias*inn*inp*out1*out2*vcm*vdd*vss*"
+
+test layout-missing-sizes "a missing sizes file stops the layout" -body {
+    scuvi::layout::main $root --sizes [file join $root tests cases sizes_missing] --out [file join $root build tests layout_missing]
+} -returnCodes error -match glob -result "*cannot read*"
+
+test layout-garbled-sizes "a garbled sizes file stops the layout" -body {
+    scuvi::layout::main $root --sizes [file join $root tests cases sizes_garbled.sizes] --out [file join $root build tests layout_garbled]
+} -returnCodes error -match glob -result "*not a Tcl dict*"
+
+# The doubled reference must come through Magic's DRC and the match, because
+# the reference_doubled fault builds exactly this variant. signoff makes both checks.
+testConstraint signoff [expr {[auto_execok signoff] ne "" && [auto_execok magic] ne ""}]
+
+test layout-doubled-signoff "the M3-doubled variant passes drc and lvs in signoff" -constraints signoff -body {
+    set out [file join $root build tests m3_doubled]
+    file delete -force $out
+    set sizes_path [file join $root tests cases layout_m3_doubled.sizes]
+    scuvi::layout::main $root --sizes $sizes_path --out $out
+    scuvi::netlist::main $root --sizes $sizes_path --out $out
+    set here [pwd]
+    cd $root
+    catch {exec signoff run tests/cases/layout_m3_doubled.toml --only drc,lvs 2>@1} output
+    cd $here
+    set verdicts {}
+    foreach line [split $output \n] {
+        if {[regexp {^(PASS|FAIL|ERROR)\s+(drc|lvs)\s} $line -> verdict check]} {
+            lappend verdicts $check $verdict
+        }
+    }
+    lsort -stride 2 $verdicts
+} -result {drc PASS lvs PASS}
+
+test layout-tool-missing "the layout fails when Magic is not on PATH" -body {
+    set saved $::env(PATH)
+    set ::env(PATH) [file join $root build tests empty_path]
+    set status [catch {scuvi::layout::main $root --out [file join $root build tests no_magic]} message]
+    set ::env(PATH) $saved
+    list $status $message
+} -match glob -result "1 *magic is not on PATH*"
+
+cleanupTests
