@@ -28,6 +28,7 @@ proc ::scuvi::cells::devices {cell} {
                 M8  {g7   nb   vss  vss}
                 M9  {nb   nb   vss  vss}
                 M10 {nb   ibias vdd vdd}
+                M11 {vss  d3   vss  vss}
             }
         }
         default {error "cells: no topology for cell $cell"}

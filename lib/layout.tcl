@@ -61,6 +61,7 @@ proc ::scuvi::layout::rows {cell} {
     switch -- $cell {
         vi_cell_n {
             return {
+                compensation {M11}
                 bias_nmos {M7 M6 M8 M9}
                 triple    {M1 M2 M3}
                 mirror    {M4 M5 M10}
@@ -438,6 +439,11 @@ proc ::scuvi::layout::build {sizes cell out_dir} {
     set placement [place $sizes $cell]
     set gds [file join [file normalize $out_dir] $cell.gds]
     file delete -force $gds
+
+    # Magic loads a cell from disk if it finds one, so every view of this cell goes first
+    foreach old [glob -nocomplain -directory $out_dir $cell.mag ${cell}_*.mag] {
+        file delete $old
+    }
     set script_path [file join $out_dir $cell.tcl]
     set channel [open $script_path w]
     puts -nonewline $channel [script $placement $gds]

@@ -14,6 +14,9 @@ proc ::tcltest::cleanupTestsHook {} {
     set ::total_passed $numTests(Passed)
     set ::total_failed $numTests(Failed)
 }
-runAllTests
+# a test file that stops with an error counts as one failure
+if {[runAllTests] && $total_failed == 0} {
+    incr total_failed
+}
 puts "$total_passed passed, $total_failed failed"
 exit [expr {$total_failed > 0}]

@@ -48,14 +48,21 @@ test order-garbled "a count that is not a number is refused" -body {
 test place-counts "every finger of the sizes is placed, with one dummy at each row end" -body {
     set placement [scuvi::layout::place $committed vi_cell_n]
     set counts [finger_counts $placement]
-    list [dict get $counts M3] [dict get $counts M7] [dict get $counts dummy]
-} -result {2 4 6}
+    set wrong {}
+    dict for {name size} [dict get $committed vi_cell_n] {
+        if {[dict get $counts $name] != [dict get $size fingers]} {lappend wrong $name}
+    }
+    list $wrong [expr {[dict get $counts dummy] == 2 * [dict size [scuvi::layout::rows vi_cell_n]]}]
+} -result {{} 1}
+
+# the variant that the reference_doubled fault builds: M3 at twice the fingers of M1
+set doubled $committed
+dict set doubled vi_cell_n M3 fingers [expr {2 * [dict get $committed vi_cell_n M1 fingers]}]
 
 test place-doubled "the placer takes M3 at twice the fingers of M1" -body {
-    set sizes [scuvi::sizes::read [file join $root tests cases layout_m3_doubled.sizes]]
-    set counts [finger_counts [scuvi::layout::place $sizes vi_cell_n]]
-    list [dict get $counts M1] [dict get $counts M3]
-} -result {2 4}
+    set counts [finger_counts [scuvi::layout::place $doubled vi_cell_n]]
+    expr {[dict get $counts M3] == 2 * [dict get $counts M1]}
+} -result 1
 
 test place-rows-end-in-dummies "each row begins and ends with a dummy" -body {
     set placement [scuvi::layout::place $committed vi_cell_n]
@@ -74,8 +81,13 @@ test place-length-at-limit "a length of exactly 0.5 um is drawn" -body {
     dict set sizes vi_cell_n M1 l 0.5
     dict set sizes vi_cell_n M2 l 0.5
     dict set sizes vi_cell_n M3 l 0.5
-    llength [dict get [scuvi::layout::place $sizes vi_cell_n] fingers]
-} -result 29
+    set fingers [dict get [scuvi::layout::place $sizes vi_cell_n] fingers]
+    set lengths {}
+    foreach finger $fingers {
+        if {[dict get $finger name] in {M1 M2 M3}} {lappend lengths [dict get $finger l]}
+    }
+    lsort -unique $lengths
+} -result 0.5
 
 test place-mixed-models "a row of two models is refused" -body {
     set sizes $committed
@@ -107,7 +119,11 @@ testConstraint signoff [expr {[auto_execok signoff] ne "" && [auto_execok magic]
 test layout-doubled-signoff "the M3-doubled variant passes drc and lvs in signoff" -constraints signoff -body {
     set out [file join $root build tests m3_doubled]
     file delete -force $out
-    set sizes_path [file join $root tests cases layout_m3_doubled.sizes]
+    file mkdir $out
+    set sizes_path [file join $out m3_doubled.sizes]
+    set channel [open $sizes_path w]
+    puts $channel [list vi_cell_n [dict get $doubled vi_cell_n]]
+    close $channel
     scuvi::layout::main $root --sizes $sizes_path --out $out
     scuvi::netlist::main $root --sizes $sizes_path --out $out
     set here [pwd]

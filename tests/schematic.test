@@ -167,8 +167,9 @@ test schematic-matches-netlist "xschem's netlist of the schematic equals cells/v
     set netlist [file join $root cells vi_cell_n.spice]
     set expected [scuvi::netlist::parse [read_text $netlist] $netlist]
     set actual [scuvi::netlist::parse [read_text $path] $path]
-    list [dict size [dict get $actual devices]] [scuvi::netlist::compare $expected $actual]
-} -result {10 {}}
+    list [expr {[dict size [dict get $actual devices]] == [dict size [scuvi::cells::devices vi_cell_n]]}] \
+        [scuvi::netlist::compare $expected $actual]
+} -result {1 {}}
 
 # xschem exits with status 10 on an undriven net, so the wrapper drives every
 # pin of the instance from a port of its own.

@@ -1,0 +1,109 @@
+Design review
+=============
+
+The converter plan was reviewed against the specification before design work began. This document tracks each finding of "Design review of the converter plan" by the identifier given there, with its severity, the change made to the plan and what covers it. The figures in the failing cases come from the review's own ngspice 45 runs.
+
+Coverage refers to the build order of the scuvi architecture (section "Build order"). Step 1 is the N-type cell, step 2 the sizing engine, step 3 the P cell, current sensing, selectors, output stage and bias reference with their benches, step 4 the whole converter with its specification rows and faults, step 5 the ramp integrator and step 6 the views. This landing is step 1.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 31 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Coverage
+   * - R1
+     - Biased like the N triple (IC = 4 uA, Vdc = 0.16 V), the P triple distorts 1.4 to 2.7 % at vcm = 0.3 V and 0.4 Vpp over the corners for any length from 0.35 to 4 um, and up to 3.5 % at the crossover.
+     - high
+     - The P cell runs at about 1.5 IC_N, which puts its Vdc near 0.24 V. Its K is scaled so that KN IC_N = KP IC_P and both cells keep the same gm. The THD of each cell is simulated at every corner before IC is fixed.
+     - Not built yet. Step 3 adds the P cell's THD bench at vcm = 0.3 V over the eleven corners, and step 4 judges the row thd.
+   * - R2
+     - The first current budget left out several branches. Counted in full, the converter draws about 56 uA at IC = 4 uA and 66 uA with the resistor low, against a limit of 50 uA.
+     - high
+     - Selector copies run at a quarter scale or less and the output stage restores the gain. The tool adds up every branch of the netlist it writes, at each corner and at res low, and holds the typical total to 42.4 uA.
+     - Not built yet. The branch budget comes with the sizing engine in step 2, the row supply_current in step 4, and the res-low crossing before the corners are closed.
+   * - R3
+     - A P cell built as the mirror image of the N loop sets the drain of M3p at vdd less two VSGs, which move between 0.66 and 1.04 V over the corners while the drain has under 0.1 V of room at vcm = 0.1 V. At tt 27 C each input device then draws twice its current at vcm = 0.1 V (gm ratio 1.61). With the PMOS fast at 125 C the cell draws over 140 uA, and with standard PMOS the loop does not close at -40 C.
+     - high
+     - The current of M3p goes into a low-voltage sensing input that holds its drain within 0.1 V of vss. The tail gate is driven from the high-impedance node of that input. The tool simulates the loop at vcm = 0.1 V with the PMOS fast at 125 C, and at the top of the P range with the PMOS slow at -40 C.
+     - Not built yet. Step 3 adds the vi_cell_p bench that sweeps vcm at those corners and prints the current of M3p. Step 4 judges the row gm_ratio.
+   * - R4
+     - With the P-side sensing node allowed up to 0.4 V, the P cell's gm at vcm = 0.1 V (PMOS fast, 125 C) falls from 38 uS to 19.5 uS, a gm ratio of 2.15. With the P well tied to S the source sits at 0.30 V and the ratio is 1.27 even with the node at 0.1 V.
+     - high
+     - P-side sensing nodes stay at or below 0.15 V and N-side nodes at or above vdd - 0.35 V. The P triple's well is tied to vdd, which keeps the P cell's gm flat up to a node voltage of 0.2 V.
+     - Not built yet. Step 3 adds the current_sense bench at the binding corners. Step 4 judges the row gm_ratio.
+   * - R5
+     - Planting selector_as_min by exchanging a selector's inputs changes nothing, because MAX is symmetric. gm_ratio would not move, the fault could never fail, and its patch comment would be false.
+     - high
+     - The selectors keep their native polarities. The fault rewires the output stage of one selector so that it delivers I1 - max(I1 - I2, 0), which is MIN(I1, I2). One such selector in an ideal core raised the gm ratio to 2.03.
+     - Not built yet. Step 3 adds the selector bench in both input orders, clean and patched. Step 4 enters the fault against spec:gm_ratio.
+   * - R6
+     - If both cells shared one Vdc, the value at which the P cell passes THD (cell gm 38 uS) would also let the N cell with M3 doubled pass, at 0.61 %. At IC = 6 uA the doubled M3 gives only 0.05 to 0.31 %.
+     - high
+     - The N cell stays near Vdc = 0.16 V, where it is clean at 0.1 to 0.6 % and the doubled M3 gives 1.1 to 3.0 %. The tool prints the faulted THD. A sizing that brings it under 1 % lists the fault as a miss and the design is not weakened. The layout placer accepts unequal finger counts so that the fault build runs.
+     - Covered now for the N cell. ``bin/scuvi check thd`` simulates its THD at vcm = 1.5 V, clean and with M3 doubled, on the schematic netlist at the eleven corners.
+
+       figures: see doc/reports/n_cell_thd.md
+
+       The tool test on the faulted figure comes with the sizing engine in step 2, and the fault reference_doubled against spec:thd in step 4.
+   * - R7
+     - Mirroring MAX(In2, Ip1) to source into out inverts gm, so the ramp capacitor discharges. A ratio of two negative values such as -60 and -50 uS reads 0.83 and passes the 1.20 limit.
+     - medium
+     - MAX(In1, Ip2) sources into out and MAX(In2, Ip1) sinks there, which makes gm positive. The gm_cm measurement fails the run when gm is zero or negative at any vcm.
+     - Not built yet. The output stage comes in step 3. The gm_cm measurement and its tests with a negative and a zero gm come in step 4.
+   * - R8
+     - A 4-bit DAC that gives exactly 2 and 20 uA at codes 1 and 10 fixes I0 at 2 uA, so IC_N can only be 2, 4 or 6 uA near its nominal value. The N cell distorts 1.6 to 2.3 % at 3 uA and 9.7 % at 2 uA.
+     - medium
+     - I0 is 2 uA and the nominal code is 2, which gives IC_N = 4 uA. IC_P follows IC_N through a mirror ratio instead of a code of its own.
+     - Not built yet. The DAC comes with bias_reference in step 3. The gm_tune bench (row gm_tuning) and the gm_vs_ic bench at every code come in step 4.
+   * - R9
+     - The plan's headroom table gave the wrong skew corners for the two output bounds. The P bound binds with the PMOS fast at 125 C and the N bound with the NMOS fast at 125 C. The VSG of pfet_01v8_lvt at 4 uA falls to 0.32 V, not 0.45 V, with a threshold of 0.11 to 0.13 V at that corner.
+     - medium
+     - The table gives both extremes of each device and names each corner by its measured effect. Rows for the M3 drain of both cells are added.
+     - Not built yet. The tool test that computes the headroom table at the eleven corners and names the binding corner of each row comes with the sizing engine in step 2.
+   * - R10
+     - The res_xhigh_po card gives tc1 = -2.47e-3 /K, so R at 125 C is 0.784 of its 27 C value and a VGS/R reference runs about 20 % high. ngspice 45 does not apply the coefficient to this voltage-dependent resistor, and every simulation shows R flat within 0.01 %.
+     - medium
+     - The tool applies the card's coefficients in its own current budget at 125 C. The datasheet states that simulation cannot show the drift.
+     - Not built yet. The tool test of R(T) against the card at one point and the budget at 125 C come with the sizing engine in step 2. The datasheet note comes in step 6.
+   * - R11
+     - About 3.5 s of model loading per ngspice run, some 120 bench runs and a layout rebuild per fault put the estimated CI time near 52 minutes on 2 cores, against a limit of 60 minutes.
+     - medium
+     - Each bench measures several figures in one run, a fault build regenerates only the views its patch touches, and the first landing measures the real time.
+     - Covered now. CI for this landing took CI_TIME_HERE on 2 cores, and the README records the figure with its run.
+   * - R12
+     - In batch mode ngspice 45 exits with 1 and writes no file for an unknown model or a singular matrix. A tool that reads the output without checking can take a failed run for a result.
+     - low
+     - Every run is checked for its exit status and the number of rows it wrote. A short or missing output fails.
+     - Covered now by tests/ngspice.test. A run against the made-up kit nokit, a device model the kit lacks, a truncated output, a missing figure and a garbled number must each fail. The measurement behind the first sizing fails on nokit too (tests/paper.test).
+
+Cases from the second review
+----------------------------
+
+These cases were raised in the issue "Cases from a second review of the plan".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - Case
+     - Failing case
+     - Fix or rule
+     - Status
+   * - 1
+     - Hand-over from the P cell to the N cell with IC_P = 1.5 IC_N. Each selector keeps the P current until it falls to the N cell's standing current. With KP = KN / 1.5 the square law then gives the P cell sqrt(IC_N / IC_P) = sqrt(4/6) = 0.816 of its full gm. The largest gm is at least the P cell's full value and the smallest at most 0.816 of it, so gm_ratio is at least 1 / 0.816 = 1.22 before any other spread. Both figures follow from the square law, and the test paper-hand-over computes them.
+     - The candidate fix adds a constant IC_P - IC_N, at selector scale, to the N copy entering each selector, so that both inputs stand at the same current at hand-over. The constant enters both selectors and cancels in the subtraction. The rule for max_selector is that its two inputs carry equal standing currents at hand-over.
+     - Not built yet. The P cell and the selector come in step 3. The case stands on the pending list.
+   * - 2
+     - An oscillating loop can pass every binding row, because gm_cm and gm_tune are DC or small-signal measurements and the time step of the THD transient is too coarse to show ringing.
+     - The step bench vi_cell_n_step steps vcm and the input at three common modes and gates a ringing figure on the extracted N cell at the eleven corners. The whole converter gets a transient at codes 1, 2 and 10.
+     - Covered now for the N cell by the step bench. The converter transient is not built yet and comes with the converter in step 4.
+   * - 3
+     - No bench powers the converter up, so a start-up circuit that fails would pass every row.
+     - The rule for bias_reference is a vdd ramp from 0 to 1.8 V, fast and slow, from discharged nodes at every corner, after which IC_N must settle.
+     - Not built yet. bias_reference comes in step 3. The case stands on the pending list.

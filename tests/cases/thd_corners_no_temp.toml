@@ -1,0 +1,16 @@
+kind = "analog"
+
+[[corner]]
+name = "tt_025C_1v80"
+process = "tt"
+vdd = 1.8
+temp = 27
+
+[[corner]]
+name = "ss_n40C_1v80"
+process = "ss"
+vdd = 1.8
+
+[[spec]]
+name = "thd"
+max = 1.0
