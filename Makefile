@@ -28,7 +28,10 @@ test: signoff unit
 thd-corners:
 	$(TCLSH) bin/scuvi check thd
 
+loop-corners:
+	$(TCLSH) bin/scuvi check loop
+
 clean:
 	rm -rf build spec
 
-.PHONY: all views commit-views layouts signoff unit test thd-corners clean
+.PHONY: all views commit-views layouts signoff unit test thd-corners loop-corners clean

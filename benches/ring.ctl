@@ -21,4 +21,3 @@ else
 end
 let overshoot_pct = 100*(ring_peak - ring_final)/ring_change
 print ring_ratio
-print overshoot_pct

@@ -46,9 +46,7 @@ Findings of the first review
      - If both cells shared one Vdc, the value at which the P cell passes THD (cell gm 38 uS) would also let the N cell with M3 doubled pass, at 0.61 %. At IC = 6 uA the doubled M3 gives only 0.05 to 0.31 %.
      - high
      - The N cell stays near Vdc = 0.16 V, where it is clean at 0.1 to 0.6 % and the doubled M3 gives 1.1 to 3.0 %. The tool prints the faulted THD. A sizing that brings it under 1 % lists the fault as a miss and the design is not weakened. The layout placer accepts unequal finger counts so that the fault build runs.
-     - Covered now for the N cell. ``bin/scuvi check thd`` simulates its THD at vcm = 1.5 V, clean and with M3 doubled, on the schematic netlist at the eleven corners.
-
-       figures: see doc/reports/n_cell_thd.md
+     - Covered now for the N cell. ``bin/scuvi check thd`` (``make thd-corners``) simulates its THD at vcm = 1.5 V and 0.4 Vpp, clean and with M3 doubled, on the schematic netlist at the eleven corners, and writes the report "THD of the N cell with the reference device doubled". In the run of this landing the cell as sized gives 0.080 to 0.620 % (largest at ff, -40 C). With M3 doubled it gives 0.712 to 2.658 %, which is over 1 % at the six corners at -40 C or 27 C and under it at all five corners at 125 C (smallest at ss, 125 C). The fault can therefore be caught only at the cold and typical corners.
 
        The tool test on the faulted figure comes with the sizing engine in step 2, and the fault reference_doubled against spec:thd in step 4.
    * - R7
@@ -98,12 +96,12 @@ These cases were raised in the issue "Cases from a second review of the plan".
    * - 1
      - Hand-over from the P cell to the N cell with IC_P = 1.5 IC_N. Each selector keeps the P current until it falls to the N cell's standing current. With KP = KN / 1.5 the square law then gives the P cell sqrt(IC_N / IC_P) = sqrt(4/6) = 0.816 of its full gm. The largest gm is at least the P cell's full value and the smallest at most 0.816 of it, so gm_ratio is at least 1 / 0.816 = 1.22 before any other spread. Both figures follow from the square law, and the test paper-hand-over computes them.
      - The candidate fix adds a constant IC_P - IC_N, at selector scale, to the N copy entering each selector, so that both inputs stand at the same current at hand-over. The constant enters both selectors and cancels in the subtraction. The rule for max_selector is that its two inputs carry equal standing currents at hand-over.
-     - Not built yet. The P cell and the selector come in step 3. The case stands on the pending list.
+     - Not built yet. The P cell and the selector come in step 3. The case stands on the pending list under scuvi:cell:max_selector.
    * - 2
-     - An oscillating loop can pass every binding row, because gm_cm and gm_tune are DC or small-signal measurements and the time step of the THD transient is too coarse to show ringing.
-     - The step bench vi_cell_n_step steps vcm and the input at three common modes and gates a ringing figure on the extracted N cell at the eleven corners. The whole converter gets a transient at codes 1, 2 and 10.
-     - Covered now for the N cell by the step bench. The converter transient is not built yet and comes with the converter in step 4.
+     - An oscillating loop can pass every binding row, because gm_cm and gm_tune are DC or small-signal measurements and the time step of the THD transient is too coarse to show ringing. For the N cell the case held. With the tail loop as first drawn, without M11, the phase margin of the loop on the schematic netlist is 17.2 to 25.2 degrees over the eleven corners and three common modes, and a 10 % step of IC overshoots by 28 to 34 % at tt, 27 C (test step-uncompensated). The rows of the first landing did not show it.
+     - The gate capacitor M11 (nfet_01v8, 4 fingers of 2/2 um) at d3 compensates the tail loop, which raises the phase margin to 63.4 degrees or more (report "Tail loop of the N cell", ``bin/scuvi check loop``). The step bench vi_cell_n_step steps IC by 10 % and then vcm and the input, at vcm = 0.8, 1.2 and 1.65 V, and gates two figures on the extracted cell at the eleven corners. Row vi_cell_n_overshoot allows at most 15 % overshoot of I(out1) + I(out2), and row vi_cell_n_ring allows a peak-to-peak of at most 5 % of the settled change over the last fifth of the window. The test step-uncompensated removes M11 from a copy of the netlist by a patch and shows the overshoot over 15 % at every common mode. The whole converter gets a transient with small vcm and vin steps at codes 1, 2 and 10.
+     - Fixed for the N cell. In the sign-off run of this landing the extracted cell overshoots by 9.7 to 10.5 %. The converter transient is not built yet and comes with the converter in step 4. It stands on the pending list under scuvi:cell:vi_converter.
    * - 3
      - No bench powers the converter up, so a start-up circuit that fails would pass every row.
      - The rule for bias_reference is a vdd ramp from 0 to 1.8 V, fast and slow, from discharged nodes at every corner, after which IC_N must settle.
-     - Not built yet. bias_reference comes in step 3. The case stands on the pending list.
+     - Not built yet. bias_reference comes in step 3. The case stands on the pending list under scuvi:cell:bias_reference.

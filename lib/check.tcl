@@ -5,10 +5,14 @@ package require scuvi::netlist
 package require scuvi::ngspice
 
 namespace eval ::scuvi::check {
-    namespace export main corners doubled thd_deck thd_report extreme
+    namespace export main corners doubled thd_deck thd_report extreme \
+        loop_netlists loop_deck loop_runs loop_report weakest
     variable processes 3
     variable common_mode 1.5
     variable variants {clean doubled}
+    variable loop_common_modes {0.8 1.2 1.65}
+    variable loop_variants {sized without_m11}
+    variable loop_figures {dc_gain_db unity_mhz margin_deg}
     # In this kit sf makes the NMOS faster and the PMOS slower than typical, and fs the reverse.
     variable effects {
         tt "typical"
@@ -20,13 +24,14 @@ namespace eval ::scuvi::check {
 }
 
 proc ::scuvi::check::main {root args} {
-    set usage "usage: scuvi check thd ?--sizes FILE? ?--report FILE?"
-    if {[llength $args] < 1 || [lindex $args 0] ne "thd"} {
+    set usage "usage: scuvi check thd|loop ?--sizes FILE? ?--report FILE?"
+    set check [lindex $args 0]
+    if {$check ni {thd loop}} {
         error $usage
     }
     set options [dict create \
         --sizes [file join $root design vi_converter.sizes] \
-        --report [file join $root doc reports n_cell_thd.md]]
+        --report [file join $root doc reports n_cell_$check.md]]
     set rest [lrange $args 1 end]
     if {[llength $rest] % 2} {
         error $usage
@@ -37,11 +42,11 @@ proc ::scuvi::check::main {root args} {
         }
         dict set options $key $value
     }
-    return [thd $root [dict get $options --sizes] [dict get $options --report]]
+    return [$check $root [dict get $options --sizes] [dict get $options --report]]
 }
 
 # THD of vi_cell_n at every corner, as sized and with the fingers of M3 doubled.
-proc ::scuvi::check::thd {root sizes_path report_path} {
+proc ::scuvi::check::thd {root sizes_path report_path {folder {}}} {
     variable processes
     variable common_mode
     variable variants
@@ -55,8 +60,10 @@ proc ::scuvi::check::thd {root sizes_path report_path} {
         doubled [::scuvi::netlist::subckt [doubled $sizes] vi_cell_n]]
     set corners [corners [file join $root signoff vi_converter.limits.toml]]
     set bench [file join $root benches vi_cell_n_thd.sp]
-    set folder [file join $root build check thd]
-    set shown [relative $root $sizes_path]
+    if {$folder eq ""} {
+        set folder [file join $root build check thd]
+    }
+    set shown [::scuvi::netlist::relative $root $sizes_path]
 
     # decks
     file mkdir $folder
@@ -264,12 +271,242 @@ proc ::scuvi::check::thd_report {results corners shown} {
     return $text
 }
 
-# A path inside the project, named relative to its root.
-proc ::scuvi::check::relative {root path} {
-    set parts [file split [file normalize $path]]
-    set base [file split [file normalize $root]]
-    if {[lrange $parts 0 [llength $base]-1] eq $base && [llength $parts] > [llength $base]} {
-        return [file join {*}[lrange $parts [llength $base] end]]
+# Loop gain of the tail loop of vi_cell_n at every corner and common mode, as sized and without M11.
+proc ::scuvi::check::loop {root sizes_path report_path {folder {}}} {
+    variable loop_common_modes
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        error "check loop: PDK_ROOT is not set"
     }
-    return [file normalize $path]
+    set sizes [::scuvi::sizes::read $sizes_path]
+    set netlists [loop_netlists $sizes]
+    set corners [corners [file join $root signoff vi_converter.limits.toml]]
+    if {$folder eq ""} {
+        set folder [file join $root build check loop]
+    }
+    set shown [::scuvi::netlist::relative $root $sizes_path]
+    set results [loop_runs $root $netlists $corners $loop_common_modes $folder $shown]
+    ::scuvi::netlist::write $report_path [loop_report $results $corners $loop_common_modes $shown]
+    return $report_path
+}
+
+# The schematic netlist of vi_cell_n as sized and with its XM11 line removed.
+proc ::scuvi::check::loop_netlists {sizes} {
+    ::scuvi::cells::check_sizes vi_cell_n $sizes
+    set netlist [::scuvi::netlist::subckt $sizes vi_cell_n]
+    return [dict create sized $netlist without_m11 [without $netlist M11]]
+}
+
+# The one line of a netlist that places device X<device>, as its index in lines.
+proc ::scuvi::check::instance_line {lines device} {
+    set found [lsearch -all -regexp $lines "^X${device}\\s"]
+    if {[llength $found] != 1} {
+        error "check: the netlist holds [llength $found] X$device lines, not one"
+    }
+    return [lindex $found 0]
+}
+
+proc ::scuvi::check::without {netlist device} {
+    set lines [split $netlist \n]
+    set index [instance_line $lines $device]
+    return [join [lreplace $lines $index $index] \n]
+}
+
+# The subcircuit with the gate of M7 moved to g7m, where the loop is broken. The inductor
+# holds g7m at g7 for the operating point and the capacitor brings the test signal in.
+# M6 runs on a small current, so the gate capacitance of M7 is a large load on g7, and a
+# copy of M7 with its drain on a source that follows s keeps that load there.
+proc ::scuvi::check::broken {netlist} {
+    set lines [split [string trimright $netlist \n] \n]
+    set index [instance_line $lines M7]
+    set words [regexp -all -inline {\S+} [lindex $lines $index]]
+    lassign $words -> drain gate source
+    if {$gate ne "g7"} {
+        error "check: XM7 has its gate on $gate, not g7"
+    }
+    set ends [lsearch -all -exact $lines .ends]
+    if {[llength $ends] != 1} {
+        error "check: the netlist holds [llength $ends] .ends lines, not one"
+    }
+    lset lines $index [join [lreplace $words 2 2 g7m]]
+    set added [list \
+        "* loop break at the gate of M7" \
+        "lbreak g7 g7m 1G" \
+        "cbreak g7m inject 1" \
+        "vinject inject $source dc 0 ac 1" \
+        "* gate load of M7 on g7" \
+        [join [lreplace $words 0 2 XM7load ${drain}_copy g7]] \
+        "ecopy ${drain}_copy $source $drain $source 1"]
+    set ends [lindex $ends 0]
+    return "[join [concat [lrange $lines 0 $ends-1] $added [lrange $lines $ends end]] \n]\n"
+}
+
+proc ::scuvi::check::volts {value} {
+    return [string map {. v} [format %.2f $value]]
+}
+
+# The loop deck around one netlist at one corner and common mode.
+proc ::scuvi::check::loop_deck {corner common_mode variant netlist shown} {
+    set label [dict get {sized "as sized" without_m11 "without M11"} $variant]
+    set deck [list \
+        "vi_cell_n tail loop gain at the gate of M7, [dict get $corner name], vcm = $common_mode V, $label" \
+        "* generated by lib/check.tcl (bin/scuvi check loop) from $shown" \
+        ".lib \$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice [dict get $corner process]" \
+        ".temp [dict get $corner temp]" \
+        [string trimright [broken $netlist]] \
+        ".param vdd = [dict get $corner vdd]" \
+        ".param vcm = $common_mode" \
+        "" \
+        "vdd vdd 0 {vdd}" \
+        "vcm vcm 0 {vcm}" \
+        "vo1 out1 0 1.6" \
+        "vo2 out2 0 1.6" \
+        "ibias ibias 0 4u" \
+        "xdut vdd 0 vcm vcm vcm out1 out2 ibias vi_cell_n" \
+        "" \
+        ".control" \
+        "ac dec 20 1k 10g" \
+        "let loop_gain = -v(xdut.g7)/v(xdut.g7m)" \
+        "source \$ROOT/benches/loop.ctl" \
+        ".endc" \
+        ".end"]
+    return "[join $deck \n]\n"
+}
+
+# Runs the loop decks, one run folder each, and returns variant -> corner -> vcm -> figures.
+proc ::scuvi::check::loop_runs {root netlists corners common_modes folder shown} {
+    variable processes
+    variable loop_figures
+    set jobs {}
+    set keys {}
+    dict for {variant netlist} $netlists {
+        foreach corner $corners {
+            foreach common_mode $common_modes {
+                set name [dict get $corner name]_[volts $common_mode]_$variant
+                set run [file join $folder $name]
+                file mkdir $run
+                set path [file join $run $name.sp]
+                set channel [open $path w]
+                puts -nonewline $channel [loop_deck $corner $common_mode $variant $netlist $shown]
+                close $channel
+                lappend jobs [list $path $run -figures [join [lmap figure $loop_figures {list $figure 1}]] -root $root]
+                lappend keys [list $variant [dict get $corner name] $common_mode]
+            }
+        }
+    }
+    set results [dict create]
+    foreach key $keys result [::scuvi::ngspice::batch $jobs $processes] {
+        foreach figure $loop_figures {
+            dict set results {*}$key $figure [lindex [dict get $result figures $figure] 0]
+        }
+    }
+    return $results
+}
+
+# The corner, vcm and value of the smallest phase margin of one variant.
+proc ::scuvi::check::weakest {results variant} {
+    set found {}
+    dict for {corner values} [dict get $results $variant] {
+        dict for {common_mode figures} $values {
+            set margin [dict get $figures margin_deg]
+            if {$found eq "" || $margin < [lindex $found 2]} {
+                set found [list $corner $common_mode $margin]
+            }
+        }
+    }
+    if {$found eq ""} {
+        error "check: no loop result to pick from"
+    }
+    return $found
+}
+
+proc ::scuvi::check::tenths {value} {
+    return [format %.1f $value]
+}
+
+# The report of the loop run. Every variant, corner and vcm must have all three figures.
+proc ::scuvi::check::loop_report {results corners common_modes shown} {
+    variable effects
+    variable loop_variants
+    variable loop_figures
+
+    # results in the order of the table
+    set ordered [dict create]
+    foreach variant $loop_variants {
+        foreach corner $corners {
+            set name [dict get $corner name]
+            foreach common_mode $common_modes {
+                foreach figure $loop_figures {
+                    if {![dict exists $results $variant $name $common_mode $figure]} {
+                        error "check: the $variant loop run at $name, vcm = $common_mode V has no $figure"
+                    }
+                    set value [dict get $results $variant $name $common_mode $figure]
+                    if {![::scuvi::ngspice::is_number $value]} {
+                        error "check: $figure of the $variant loop run at $name, vcm = $common_mode V is $value, which is not a number"
+                    }
+                    dict set ordered $variant $name $common_mode $figure $value
+                }
+            }
+        }
+    }
+    dict for {variant values} $results {
+        if {![dict exists $ordered $variant]} {
+            error "check: result for the variant $variant, which the loop check does not run"
+        }
+        dict for {name by_common_mode} $values {
+            if {![dict exists $ordered $variant $name]} {
+                error "check: result for $name, which is not a corner of the specification"
+            }
+            foreach common_mode [dict keys $by_common_mode] {
+                if {![dict exists $ordered $variant $name $common_mode]} {
+                    error "check: result for vcm = $common_mode V, which the loop check does not run"
+                }
+            }
+        }
+    }
+
+    set rows {}
+    foreach corner $corners {
+        set name [dict get $corner name]
+        foreach common_mode $common_modes {
+            set sized [dict get $ordered sized $name $common_mode]
+            lappend rows "| $name | [dict get $effects [dict get $corner process]] | [dict get $corner temp] | $common_mode\
+                | [tenths [dict get $sized dc_gain_db]] | [tenths [dict get $sized unity_mhz]]\
+                | [tenths [dict get $sized margin_deg]]\
+                | [tenths [dict get $ordered without_m11 $name $common_mode margin_deg]] |"
+        }
+    }
+    lassign [weakest $ordered sized] sized_corner sized_common_mode sized_margin
+    lassign [weakest $ordered without_m11] bare_corner bare_common_mode bare_margin
+    set count [llength $corners]
+    set runs [expr {[llength $loop_variants] * $count * [llength $common_modes]}]
+    set listed "[join [lrange $common_modes 0 end-1] {, }] and [lindex $common_modes end]"
+    if {[llength $common_modes] == 1} {
+        set listed [lindex $common_modes 0]
+    }
+
+    set text "Generated by lib/check.tcl (bin/scuvi check loop) from $shown.\n\n"
+    append text "# Tail loop of the N cell\n\n"
+    append text "In vi_cell_n the reference device M3 compares its drain d3 with the bias current that M5 copies, the follower M6 drives the gate g7 of the tail M7, and the gate capacitor M11 at d3 compensates the loop. "
+    append text "This report gives the gain and phase margin of that loop at each corner of the specification, as sized and with M11 removed.\n\n"
+    append text "## Method\n\n"
+    set command "bin/scuvi check loop"
+    if {$shown ne "design/vi_converter.sizes"} {
+        append command " --sizes $shown"
+    }
+    append text "The command `$command` wrote a deck around the schematic netlist of vi_cell_n from $shown at each of the $count corners of the specification and at vcm = $listed V, "
+    append text "once as sized and once with the XM11 line removed, and ran the $runs decks in ngspice. "
+    append text "Both inputs are at vcm, out1 and out2 are held at 1.6 V by ideal sources, and an ideal source pulls IC = 4 uA out of ibias.\n\n"
+    append text "Each deck breaks the loop at the gate of M7, which moves to a new net g7m. An inductor of 1 GH from g7 to g7m keeps the operating point, and a 1 F capacitor from g7m to an AC source of 1 V brings in the test signal. "
+    append text "M6 runs on a small current, so the gate capacitance of M7 is a large load on g7. A copy of M7 with its gate on g7 and its drain on a source that follows s keeps that load on g7. "
+    append text "The loop gain T = -v(g7)/v(g7m) is swept from 1 kHz to 10 GHz at 20 points a decade. A run fails unless T at 1 kHz is over unity with a phase within 30 degrees of zero, and unless |T| falls through unity within the sweep. "
+    append text "The unity-gain frequency and the phase margin are interpolated in log frequency between the two points about the first fall through unity.\n\n"
+    append text "## Results\n\n"
+    append text "| Corner | Process | Temperature (C) | vcm (V) | DC loop gain (dB) | Unity-gain frequency (MHz) | Phase margin (degrees) | Phase margin without M11 (degrees) |\n"
+    append text "|---|---|---|---|---|---|---|---|\n"
+    append text [join $rows \n] \n\n
+    append text "The DC loop gain column gives |T| at 1 kHz. "
+    append text "The smallest phase margin as sized is [tenths $sized_margin] degrees at $sized_corner and vcm = $sized_common_mode V. "
+    append text "Without M11 the smallest phase margin is [tenths $bare_margin] degrees at $bare_corner and vcm = $bare_common_mode V, "
+    append text "so M11 raises the smallest margin by [tenths [expr {[tenths $sized_margin] - [tenths $bare_margin]}]] degrees.\n"
+    return $text
 }

@@ -1,6 +1,7 @@
 package provide scuvi::netlist 0.1
 package require scuvi::sizes
 package require scuvi::cells
+package require scuvi::options
 
 namespace eval ::scuvi::netlist {
     namespace export subckt parameters main parse compare
@@ -71,16 +72,9 @@ proc ::scuvi::netlist::subckt {sizes cell} {
 # Options of a view generator, with the sizes path resolved and named as the
 # generated-by line shows it.
 proc ::scuvi::netlist::options {command root arguments} {
-    set options [dict create --sizes [file join $root design vi_converter.sizes] --out {}]
-    if {[llength $arguments] % 2} {
-        error "$command: options come in pairs: --sizes FILE --out DIR"
-    }
-    foreach {key value} $arguments {
-        if {![dict exists $options $key]} {
-            error "$command: unknown option $key"
-        }
-        dict set options $key $value
-    }
+    set options [::scuvi::options::parse $command \
+        [dict create --sizes [file join $root design vi_converter.sizes] --out {}] \
+        $arguments "--sizes FILE --out DIR"]
     set path [file normalize [dict get $options --sizes]]
     dict set options path $path
     dict set options shown [relative $root $path]

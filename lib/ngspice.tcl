@@ -1,4 +1,5 @@
 package provide scuvi::ngspice 0.1
+package require scuvi::options
 
 namespace eval ::scuvi::ngspice {
     namespace export run batch verify figures rows is_number
@@ -74,16 +75,8 @@ proc ::scuvi::ngspice::batch {jobs {processes 2}} {
 proc ::scuvi::ngspice::prepare {deck folder args} {
     variable root
     variable spiceinit
-    set options [dict create -figures {} -data {} -params {} -root $root]
-    if {[llength $args] % 2} {
-        error "ngspice: options come in pairs: $args"
-    }
-    foreach {key value} $args {
-        if {![dict exists $options $key]} {
-            error "ngspice: unknown option $key"
-        }
-        dict set options $key $value
-    }
+    set options [::scuvi::options::parse ngspice \
+        [dict create -figures {} -data {} -params {} -root $root] $args]
     if {![file readable $deck]} {
         error "ngspice: cannot read the deck $deck"
     }

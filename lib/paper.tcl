@@ -1,10 +1,11 @@
 package provide scuvi::paper 0.1
+package require scuvi::ngspice
 package require scuvi::sizes
 
 namespace eval ::scuvi::paper {
     namespace export gm vdc linear_range output_currents differential_current \
         gate_voltages k_for_gm ic_for_gm k_for_vdc equal_gm_k gm_ratio \
-        minimum_supply fingers first_sizing process_deck parse_operating_point \
+        minimum_supply fingers first_sizing process_deck \
         measure_process_transconductance main
 
     # mu Cox of nfet_01v8_lvt in A/V2, from measure_process_transconductance at
@@ -170,25 +171,8 @@ proc ::scuvi::paper::process_deck {library current} {
         ".end"] \n]\n
 }
 
-proc ::scuvi::paper::parse_operating_point {text} {
-    set figures {}
-    foreach line [split $text \n] {
-        if {![regexp {^\s*(gm|id)\s*=\s*(\S*)\s*$} $line -> name value]} continue
-        if {[dict exists $figures $name]} {
-            error "paper: ngspice printed $name twice"
-        }
-        dict set figures $name [positive "ngspice $name" $value]
-    }
-    foreach name {gm id} {
-        if {![dict exists $figures $name]} {
-            error "paper: ngspice printed no $name"
-        }
-    }
-    return $figures
-}
-
-# The deck runs from its own folder because ngspice reads .spiceinit from the
-# working folder only.
+# The deck is written under build/paper and run by the project's ngspice runner,
+# which checks the exit status, the log and that gm and id are printed once each.
 proc ::scuvi::paper::measure_process_transconductance {root {current 4e-6}} {
     positive current $current
     if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq {}} {
@@ -201,33 +185,19 @@ proc ::scuvi::paper::measure_process_transconductance {root {current 4e-6}} {
 
     set folder [file join $root build paper]
     file mkdir $folder
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
-    close $channel
-    set channel [open [file join $folder process.sp] w]
+    set deck [file join $folder process.sp]
+    set channel [open $deck w]
     puts -nonewline $channel [process_deck $library $current]
     close $channel
 
-    set here [pwd]
-    cd $folder
-    try {
-        set failed [catch {exec ngspice -b process.sp 2>@1} output]
-    } finally {
-        cd $here
+    if {[catch {::scuvi::ngspice::run $deck $folder -figures {gm 1 id 1}} result]} {
+        error "paper: $result"
     }
-    set channel [open [file join $folder process.log] w]
-    puts $channel $output
-    close $channel
-    if {$failed} {
-        error "paper: ngspice failed on [file join $folder process.sp], see process.log"
-    }
-
-    set figures [parse_operating_point $output]
-    set id [dict get $figures id]
+    set gm [positive "ngspice gm" [lindex [dict get $result figures gm] 0]]
+    set id [positive "ngspice id" [lindex [dict get $result figures id] 0]]
     if {abs($id - $current) > 0.01 * $current} {
         error "paper: ngspice ran at id = $id, not at $current"
     }
-    set gm [dict get $figures gm]
     return [expr {$gm * $gm / (2.0 * $id)}]
 }
 

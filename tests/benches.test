@@ -79,6 +79,52 @@ test ring-still "a response that does not move fails the run" -body {
     figures ngspice_ring_standin still {ring_ratio 1 overshoot_pct 1} -params {gain 0}
 } -returnCodes error -match glob -result "*exited with status 1, *does not move*"
 
+# step bench on the schematic netlist
+proc step_deck {name netlist} {
+    set channel [open [file join $::root benches vi_cell_n_step.sp] r]
+    set lines [split [string trimright [read $channel]] \n]
+    close $channel
+    set deck [concat [list "[lindex $lines 0], $name" \
+        ".lib \$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt" ".temp 27" \
+        [string trimright $netlist]] [lrange $lines 1 end]]
+    file mkdir [file join $::runs $name]
+    set path [file join $::runs $name $name.sp]
+    set channel [open $path w]
+    puts $channel [join $deck \n]
+    close $channel
+    return $path
+}
+
+proc step_overshoot {name netlist} {
+    set result [scuvi::ngspice::run [step_deck $name $netlist] [file join $::runs $name] \
+        -figures {ring_ratio 6 overshoot_pct 3} -root $::root]
+    return [dict get $result figures]
+}
+
+proc read_file {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+test step-compensated "the tail loop as sized overshoots by under 15 % at tt, 27 C" -body {
+    set found [step_overshoot step_compensated [read_file [file join $root cells vi_cell_n.spice]]]
+    list [llength [lmap value [dict get $found overshoot_pct] {expr {$value > 2 && $value < 15 ? 1 : [continue]}}]] \
+        [llength [lmap value [dict get $found ring_ratio] {expr {$value < 0.05 ? 1 : [continue]}}]]
+} -result {3 6}
+
+test step-uncompensated "without M11 the tail loop overshoots by over 15 % at every vcm" -body {
+    set copy [file join $runs step_uncompensated_netlist vi_cell_n.spice]
+    file mkdir [file dirname $copy]
+    file copy -force [file join $root cells vi_cell_n.spice] $copy
+    exec patch -s $copy [file join $cases step_no_compensation.patch]
+    set netlist [read_file $copy]
+    set found [step_overshoot step_uncompensated $netlist]
+    list [regexp -line {^XM11 } $netlist] \
+        [llength [lmap value [dict get $found overshoot_pct] {expr {$value > 15 ? 1 : [continue]}}]]
+} -result {0 3}
+
 # cell benches as signoff reads them
 foreach bench {gm thd step} {
     test bench-$bench "the $bench bench of vi_cell_n is a plain deck around xdut" -body {

@@ -113,10 +113,9 @@ test layout-garbled-sizes "a garbled sizes file stops the layout" -body {
 } -returnCodes error -match glob -result "*not a Tcl dict*"
 
 # The doubled reference must come through Magic's DRC and the match, because
-# the reference_doubled fault builds exactly this variant. signoff makes both checks.
-testConstraint signoff [expr {[auto_execok signoff] ne "" && [auto_execok magic] ne ""}]
-
-test layout-doubled-signoff "the M3-doubled variant passes drc and lvs in signoff" -constraints signoff -body {
+# the reference_doubled fault builds exactly this variant. signoff makes both checks,
+# and the test fails where signoff or Magic is missing.
+test layout-doubled-signoff "the M3-doubled variant passes drc and lvs in signoff" -body {
     set out [file join $root build tests m3_doubled]
     file delete -force $out
     file mkdir $out

@@ -201,26 +201,6 @@ test paper-committed-fingers "the committed input triple has the fingers of the 
 } -result {1 1 1}
 
 # ngspice figures
-test paper-parse "gm and id are read from the ngspice output" -body {
-    scuvi::paper::parse_operating_point "Circuit: x\ngm = 4.09042E-05\nid = 4E-06\nNote: done\n"
-} -result {gm 4.09042E-05 id 4E-06}
-
-test paper-parse-missing "an output without gm fails" -body {
-    scuvi::paper::parse_operating_point "Circuit: x\nid = 4E-06\n"
-} -returnCodes error -result "paper: ngspice printed no gm"
-
-test paper-parse-garbled "a garbled gm fails" -body {
-    scuvi::paper::parse_operating_point "gm = 4.09o42E-05\nid = 4E-06\n"
-} -returnCodes error -match glob -result "paper: ngspice gm must be a positive number*"
-
-test paper-parse-twice "a figure printed twice fails" -body {
-    scuvi::paper::parse_operating_point "gm = 4.09042E-05\nid = 4E-06\ngm = 4.1E-05\n"
-} -returnCodes error -result "paper: ngspice printed gm twice"
-
-test paper-parse-empty "an empty output fails" -body {
-    scuvi::paper::parse_operating_point ""
-} -returnCodes error -match glob -result "paper: ngspice printed no *"
-
 test paper-deck "the deck has its title first and no machine path of its own" -body {
     set deck [scuvi::paper::process_deck LIBRARY 4e-6]
     list [lindex [split $deck \n] 0] [regexp {/work/|/opt/} $deck] \
@@ -249,7 +229,7 @@ test paper-measure-nokit "the measurement fails on a made-up kit that lacks the 
     scuvi::paper::measure_process_transconductance $nokit
 } -cleanup {
     array set ::env $saved
-} -returnCodes error -match glob -result "paper: ngspice failed on *"
+} -returnCodes error -match glob -result "paper: ngspice: *"
 
 test paper-measure "the kit gives the stored process transconductance within 1 %" -body {
     within [scuvi::paper::measure_process_transconductance $root 4e-6] \

@@ -13,5 +13,6 @@ vo1 out1 0 1.6
 tran 0.1n 1u 0 0.1n
 let ring_signal = -i(vo1)
 source $ROOT/benches/ring.ctl
+print overshoot_pct
 .endc
 .end

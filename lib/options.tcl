@@ -1,0 +1,20 @@
+package provide scuvi::options 0.1
+
+namespace eval ::scuvi::options {
+    namespace export parse
+}
+
+# The options of a command as a dict: its defaults, overridden by the key-value pairs given.
+# The form, when given, shows the pairs in the error for an odd count.
+proc ::scuvi::options::parse {command defaults arguments {form {}}} {
+    if {[llength $arguments] % 2} {
+        error "$command: options come in pairs: [expr {$form eq {} ? $arguments : $form}]"
+    }
+    foreach {key value} $arguments {
+        if {![dict exists $defaults $key]} {
+            error "$command: unknown option $key"
+        }
+        dict set defaults $key $value
+    }
+    return $defaults
+}

@@ -1,0 +1,26 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+lappend ::auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+package require scuvi::options
+
+test options-defaults "options not given keep their defaults" -body {
+    scuvi::options::parse tool {-a 1 -b 2} {-b 3}
+} -result {-a 1 -b 3}
+
+test options-none "no options give the defaults" -body {
+    scuvi::options::parse tool {-a 1} {}
+} -result {-a 1}
+
+test options-unknown "an unknown option fails" -body {
+    scuvi::options::parse tool {-a 1} {-c 3}
+} -returnCodes error -result {tool: unknown option -c}
+
+test options-odd "an odd count fails and shows what was given" -body {
+    scuvi::options::parse tool {-a 1} {-a}
+} -returnCodes error -result {tool: options come in pairs: -a}
+
+test options-odd-form "an odd count fails and shows the form" -body {
+    scuvi::options::parse tool {-a 1} {-a 1 -b} "-a VALUE"
+} -returnCodes error -result {tool: options come in pairs: -a VALUE}
+
+cleanupTests

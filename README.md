@@ -2,7 +2,7 @@
 
 scuvi sizes the rail-to-rail V-I converter of "Low-Voltage CMOS Rail-to-Rail V-I Converters" (Approach I, Section 3.1) on SKY130 and proves the result in ngspice, xschem, Magic and netgen. The converter places an N-type and a P-type cell in parallel and passes the larger of their output currents through two maximum-current selectors to a subtraction stage, so its transconductance stays flat from rail to rail. It feeds the ramp capacitor of a single-slope converter.
 
-The first cell is built. vi_cell_n is the N-type cell: an nfet_01v8_lvt input triple (M1, M2 and the reference device M3 at vcm) on a common source, a PMOS mirror that feeds M3 with IC_N, and a loop of source follower M6 and tail M7 that holds the current of M3. Its sizes are in design/vi_converter.sizes. The netlist (cells/vi_cell_n.spice), the xschem schematic and symbol (xschem/) and the Magic layout are generated from that file by the Tcl packages in lib/, so a change of one size changes every view. The layout is drawn with the kit's own device and guard-ring generators. Each group of devices is a common-centroid row of unit fingers with a dummy at each end, inside its own guard ring, and the pins are labelled on metal 2 in the top cell.
+The first cell is built. vi_cell_n is the N-type cell: an nfet_01v8_lvt input triple (M1, M2 and the reference device M3 at vcm) on a common source, a PMOS mirror that feeds M3 with IC_N, and a loop of source follower M6 and tail M7 that holds the current of M3. The gate capacitor M11 at the drain of M3 compensates that loop. Its sizes are in design/vi_converter.sizes. The netlist (cells/vi_cell_n.spice), the xschem schematic and symbol (xschem/) and the Magic layout are generated from that file by the Tcl packages in lib/, so a change of one size changes every view. The layout is drawn with the kit's own device and guard-ring generators. Each group of devices is a common-centroid row of unit fingers with a dummy at each end, inside its own guard ring, and the pins are labelled on metal 2 in the top cell.
 
 ## Commands
 
@@ -11,7 +11,7 @@ The first cell is built. vi_cell_n is the N-type cell: an nfet_01v8_lvt input tr
 | `make` | Builds the netlist and schematic into build/views/ and the layout into build/layout/ from the sizes. |
 | `make test` | Runs the sign-off run `signoff run signoff/vi_converter.toml` on what `make` built, then the tcltest suite (tests/all.tcl). |
 
-`make commit-views` rewrites the committed netlist and schematic after a change of sizes. `make thd-corners` runs the THD of the N cell at the eleven corners, clean and with M3 doubled, and writes doc/reports/n_cell_thd.md.
+`make commit-views` rewrites the committed netlist and schematic after a change of sizes. Two characterisation runs of the N cell on its schematic netlist write reports under doc/reports. `make thd-corners` runs its THD at the eleven corners, clean and with M3 doubled (report "THD of the N cell with the reference device doubled"). `make loop-corners` runs the gain and phase margin of its tail loop at the eleven corners and three common modes, with and without the compensation capacitor M11 (report "Tail loop of the N cell").
 
 ## Sign-off
 

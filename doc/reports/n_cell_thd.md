@@ -12,16 +12,16 @@ The command `bin/scuvi check thd` wrote the cell's THD bench (benches/vi_cell_n_
 
 | Corner | Process | Temperature (C) | THD as sized (%) | THD with M3 doubled (%) | Doubled over 1 % |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | typical | 27 | 0.056 | 1.491 | yes |
-| tt_n40C_1v80 | typical | -40 | 0.385 | 2.466 | yes |
-| tt_125C_1v80 | typical | 125 | 0.246 | 0.831 | no |
-| ss_n40C_1v80 | NMOS and PMOS slow | -40 | 0.068 | 2.206 | yes |
-| ss_125C_1v80 | NMOS and PMOS slow | 125 | 0.292 | 0.715 | no |
-| ff_n40C_1v80 | NMOS and PMOS fast | -40 | 0.589 | 2.664 | yes |
-| ff_125C_1v80 | NMOS and PMOS fast | 125 | 0.195 | 0.938 | no |
-| sf_n40C_1v80 | NMOS fast, PMOS slow | -40 | 0.426 | 2.327 | yes |
-| sf_125C_1v80 | NMOS fast, PMOS slow | 125 | 0.249 | 0.756 | no |
-| fs_n40C_1v80 | NMOS slow, PMOS fast | -40 | 0.079 | 2.448 | yes |
-| fs_125C_1v80 | NMOS slow, PMOS fast | 125 | 0.251 | 0.900 | no |
+| tt_025C_1v80 | typical | 27 | 0.080 | 1.491 | yes |
+| tt_n40C_1v80 | typical | -40 | 0.455 | 2.474 | yes |
+| tt_125C_1v80 | typical | 125 | 0.230 | 0.824 | no |
+| ss_n40C_1v80 | NMOS and PMOS slow | -40 | 0.289 | 2.271 | yes |
+| ss_125C_1v80 | NMOS and PMOS slow | 125 | 0.272 | 0.712 | no |
+| ff_n40C_1v80 | NMOS and PMOS fast | -40 | 0.620 | 2.658 | yes |
+| ff_125C_1v80 | NMOS and PMOS fast | 125 | 0.182 | 0.926 | no |
+| sf_n40C_1v80 | NMOS fast, PMOS slow | -40 | 0.449 | 2.315 | yes |
+| sf_125C_1v80 | NMOS fast, PMOS slow | 125 | 0.237 | 0.743 | no |
+| fs_n40C_1v80 | NMOS slow, PMOS fast | -40 | 0.427 | 2.619 | yes |
+| fs_125C_1v80 | NMOS slow, PMOS fast | 125 | 0.228 | 0.897 | no |
 
-The doubled M3 is over 1 % at 6 of the 11 corners (tt_025C_1v80, tt_n40C_1v80, ss_n40C_1v80, ff_n40C_1v80, sf_n40C_1v80, fs_n40C_1v80) and at or under it at tt_125C_1v80, ss_125C_1v80, ff_125C_1v80, sf_125C_1v80, fs_125C_1v80. The smallest doubled THD is 0.715 % at ss_125C_1v80, and the largest THD as sized is 0.589 % at ff_n40C_1v80.
+The doubled M3 is over 1 % at 6 of the 11 corners (tt_025C_1v80, tt_n40C_1v80, ss_n40C_1v80, ff_n40C_1v80, sf_n40C_1v80, fs_n40C_1v80) and at or under it at tt_125C_1v80, ss_125C_1v80, ff_125C_1v80, sf_125C_1v80, fs_125C_1v80. The smallest doubled THD is 0.712 % at ss_125C_1v80, and the largest THD as sized is 0.620 % at ff_n40C_1v80.
