@@ -33,4 +33,11 @@ The kit is sky130A under $PDK_ROOT. Every tool named in the specification is ser
 
 ## Run times
 
-RUN_TIMES_HERE
+The figures below come from two runs of .ci/run on a clean clone of commit acc6e97, with an empty HOME, on this machine (8 cores). The first run had all 8 cores, and the second was held to 2 of them with `taskset -c 0,1`, the core count of the CI estimate. Both runs passed, with 410 tests passed and 0 failed and the sign-off run ending SIGNOFF OPEN.
+
+| Cores | .ci/run | Sign-off run in `make test` |
+|---|---|---|
+| 8 | 102 s | 26 s |
+| 2 | 170 s | 75 s |
+
+The sign-off run covers one cell (DRC, LVS and extraction of vi_cell_n and its three benches at the eleven corners). The rest of each run is the build of the views and the layout and the tcltest suite, which runs the THD check at the eleven corners, a sign-off run of the M3-doubled layout and single-corner step and loop runs of the cell.
