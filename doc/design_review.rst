@@ -1,7 +1,7 @@
 Design review
 =============
 
-The converter plan was reviewed against the specification before design work began. This document tracks each finding of "Design review of the converter plan" by the identifier given there, with its severity, the change made to the plan and what covers it. The figures in the failing cases come from the review's own ngspice 45 runs.
+This table follows each finding of the document "Design review of the converter plan" by the identifier given there, with its severity, the change made to the plan and what covers it. The failing cases of R1 to R12 quote that document's figures, which this project has not rerun except where a coverage entry names a run. The figures in the coverage entries and in the second table come from this project's runs, each named where it is given.
 
 Coverage refers to the build order of the scuvi architecture (section "Build order"). Step 1 is the N-type cell, step 2 the sizing engine, step 3 the P cell, current sensing, selectors, output stage and bias reference with their benches, step 4 the whole converter with its specification rows and faults, step 5 the ramp integrator and step 6 the views. This landing is step 1.
 

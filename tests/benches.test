@@ -1,6 +1,7 @@
 package require tcltest 2.5
 namespace import ::tcltest::*
 package require scuvi::ngspice
+package require scuvi::check
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases]
@@ -81,17 +82,10 @@ test ring-still "a response that does not move fails the run" -body {
 
 # step bench on the schematic netlist
 proc step_deck {name netlist} {
-    set channel [open [file join $::root benches vi_cell_n_step.sp] r]
-    set lines [split [string trimright [read $channel]] \n]
-    close $channel
-    set deck [concat [list "[lindex $lines 0], $name" \
-        ".lib \$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt" ".temp 27" \
-        [string trimright $netlist]] [lrange $lines 1 end]]
-    file mkdir [file join $::runs $name]
+    set corner [dict create name tt_025C_1v80 process tt vdd 1.8 temp 27]
     set path [file join $::runs $name $name.sp]
-    set channel [open $path w]
-    puts $channel [join $deck \n]
-    close $channel
+    scuvi::netlist::write $path [scuvi::check::around [file join $::root benches vi_cell_n_step.sp] \
+        $name "tests/benches.test from benches/vi_cell_n_step.sp" $corner $netlist]
     return $path
 }
 

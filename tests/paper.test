@@ -201,9 +201,9 @@ test paper-committed-fingers "the committed input triple has the fingers of the 
 } -result {1 1 1}
 
 # ngspice figures
-test paper-deck "the deck has its title first and no machine path of its own" -body {
+test paper-deck "the deck has its title first and no absolute path of its own" -body {
     set deck [scuvi::paper::process_deck LIBRARY 4e-6]
-    list [lindex [split $deck \n] 0] [regexp {/work/|/opt/} $deck] \
+    list [lindex [split $deck \n] 0] [regexp {(^|[\s"'=])/} $deck] \
         [regexp -line {^\.lib LIBRARY tt$} $deck]
 } -result {{process transconductance of nfet_01v8_lvt} 0 1}
 
