@@ -1,15 +1,24 @@
 TCLSH := tclsh
 CELLS := vi_cell_n
+# ngspice runs at once for the tables; CI has 2 cores
+CORES ?= 2
 
-all: views layouts
+all: tables sizes views layouts
 
-# views built from the sizes into build/, compared with the committed ones by signoff's rebuilt check
+tables:
+	$(TCLSH) bin/scuvi tables --processes $(CORES)
+
+# sizes and views built from the tables into build/, compared with the committed ones by signoff's rebuilt check
+sizes: tables
+	$(TCLSH) bin/scuvi size --out build/views/vi_converter.sizes
+
 views:
 	$(TCLSH) bin/scuvi netlist --out build/views/cells
 	$(TCLSH) bin/scuvi schematic --out build/views/xschem
 
-# rewrite the committed views after a change of sizes or generators
-commit-views:
+# rewrite the committed sizes and views after a change of inputs or generators
+commit-views: tables
+	$(TCLSH) bin/scuvi size
 	$(TCLSH) bin/scuvi netlist
 	$(TCLSH) bin/scuvi schematic
 
@@ -20,10 +29,15 @@ signoff: all
 	@start=$$(date +%s); status=0; signoff run signoff/vi_converter.toml || status=$$?; \
 	echo "signoff run took $$(( $$(date +%s) - start )) s"; exit $$status
 
+# predicted gm of the N cell against the last sign-off run
+prediction:
+	$(TCLSH) bin/scuvi predict
+
 unit:
 	$(TCLSH) tests/all.tcl
 
-test: signoff unit
+test: signoff
+	$(MAKE) -k prediction unit
 
 thd-corners:
 	$(TCLSH) bin/scuvi check thd
@@ -31,7 +45,19 @@ thd-corners:
 loop-corners:
 	$(TCLSH) bin/scuvi check loop
 
+headroom: tables
+	$(TCLSH) bin/scuvi headroom
+
+prediction-report:
+	$(TCLSH) bin/scuvi predict --report doc/reports/n_cell_gm_prediction.md
+
+# all 44 tables from an empty folder, timed
+tables-bench:
+	rm -rf build/tables-bench
+	$(TCLSH) bin/scuvi tables --out build/tables-bench --processes $(CORES)
+
 clean:
 	rm -rf build spec
 
-.PHONY: all views commit-views layouts signoff unit test thd-corners loop-corners clean
+.PHONY: all tables sizes views commit-views layouts signoff prediction unit test thd-corners loop-corners \
+	headroom prediction-report tables-bench clean

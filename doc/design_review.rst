@@ -3,7 +3,7 @@ Design review
 
 This table follows each finding of the document "Design review of the converter plan" by the identifier given there, with its severity, the change made to the plan and what covers it. The failing cases of R1 to R12 quote that document's figures, which this project has not rerun except where a coverage entry names a run. The figures in the coverage entries and in the second table come from this project's runs, each named where it is given.
 
-Coverage refers to the build order of the scuvi architecture (section "Build order"). Step 1 is the N-type cell, step 2 the sizing engine, step 3 the P cell, current sensing, selectors, output stage and bias reference with their benches, step 4 the whole converter with its specification rows and faults, step 5 the ramp integrator and step 6 the views. This landing is step 1.
+Coverage refers to the build order of the scuvi architecture (section "Build order"). Step 1 is the N-type cell, step 2 the sizing engine, step 3 the P cell, current sensing, selectors, output stage and bias reference with their benches, step 4 the whole converter with its specification rows and faults, step 5 the ramp integrator and step 6 the views. Step 1 has landed, and this landing adds the first part of step 2: the gm/ID tables, the headroom table, the resistor's temperature model and the N cell sized from the tables.
 
 Findings of the first review
 ----------------------------
@@ -46,9 +46,9 @@ Findings of the first review
      - If both cells shared one Vdc, the value at which the P cell passes THD (cell gm 38 uS) would also let the N cell with M3 doubled pass, at 0.61 %. At IC = 6 uA the doubled M3 gives only 0.05 to 0.31 %.
      - high
      - The N cell stays near Vdc = 0.16 V, where it is clean at 0.1 to 0.6 % and the doubled M3 gives 1.1 to 3.0 %. The tool prints the faulted THD. A sizing that brings it under 1 % lists the fault as a miss and the design is not weakened. The layout placer accepts unequal finger counts so that the fault build runs.
-     - Covered now for the N cell. ``bin/scuvi check thd`` (``make thd-corners``) simulates its THD at vcm = 1.5 V and 0.4 Vpp, clean and with M3 doubled, on the schematic netlist at the eleven corners, and writes the report "THD of the N cell with the reference device doubled". In the run of this landing the cell as sized gives 0.080 to 0.620 % (largest at ff, -40 C). With M3 doubled it gives 0.712 to 2.658 %, which is over 1 % at the six corners at -40 C or 27 C and under it at all five corners at 125 C (smallest at ss, 125 C). The fault can therefore be caught only at the cold and typical corners.
+     - Covered now for the N cell. ``bin/scuvi check thd`` (``make thd-corners``) simulates its THD at vcm = 1.5 V and 0.4 Vpp, clean and with M3 doubled, on the schematic netlist at the eleven corners, and writes the report "THD of the N cell with the reference device doubled". In the run of this landing, on the sizes from the tables, the cell gives 0.072 to 0.435 % (largest at ff, -40 C). With M3 doubled it gives 0.654 to 2.388 %, which is over 1 % at the six corners at -40 C or 25 C and under it at all five corners at 125 C (smallest at ss, 125 C). The fault can therefore be caught only at the cold and typical corners.
 
-       The tool test on the faulted figure comes with the sizing engine in step 2, and the fault reference_doubled against spec:thd in step 4.
+       The fault reference_doubled against spec:thd comes in step 4.
    * - R7
      - Mirroring MAX(In2, Ip1) to source into out inverts gm, so the ramp capacitor discharges. A ratio of two negative values such as -60 and -50 uS reads 0.83 and passes the 1.20 limit.
      - medium
@@ -63,12 +63,12 @@ Findings of the first review
      - The plan's headroom table gave the wrong skew corners for the two output bounds. The P bound binds with the PMOS fast at 125 C and the N bound with the NMOS fast at 125 C. The VSG of pfet_01v8_lvt at 4 uA falls to 0.32 V, not 0.45 V, with a threshold of 0.11 to 0.13 V at that corner.
      - medium
      - The table gives both extremes of each device and names each corner by its measured effect. Rows for the M3 drain of both cells are added.
-     - Not built yet. The tool test that computes the headroom table at the eleven corners and names the binding corner of each row comes with the sizing engine in step 2.
+     - Covered now. ``bin/scuvi headroom`` (``make headroom``) works every row of the headroom table from the tool's gm/ID tables at the eleven corners, at IC_N = 4 uA and at 20 uA, and writes the report "Headroom of the converter", which names each binding corner by its measured effect. In the report of this landing the N output bound binds with the NMOS fast at 125 C and the P output bound with the PMOS fast at 125 C. tests/headroom.test checks the pick with unequal margins in both orders, a margin just past zero, the eleven corners of every row, and the P input bound and the N sensing node at their binding corners and at the next corner against ngspice operating points of the same devices (within 25 mV and 15 mV, with the same order of the two corners). The P cell is not drawn yet, so its rows use a P triple sized from the tables and a first estimate of its tail.
    * - R10
      - The res_xhigh_po card gives tc1 = -2.47e-3 /K, so R at 125 C is 0.784 of its 27 C value and a VGS/R reference runs about 20 % high. ngspice 45 does not apply the coefficient to this voltage-dependent resistor, and every simulation shows R flat within 0.01 %.
      - medium
      - The tool applies the card's coefficients in its own current budget at 125 C. The datasheet states that simulation cannot show the drift.
-     - Not built yet. The tool test of R(T) against the card at one point and the budget at 125 C come with the sizing engine in step 2. The datasheet note comes in step 6.
+     - Covered in part. lib/resistor.tcl reads tc1, tc2 and tnom of the body resistor from the kit's card, with tc1 worked from the sheet resistance of each res corner. tests/resistor.test compares R(125 C) over R(25 C) with the hand figure 0.780 and R(-40 C) with 1.172, and checks tc1 = -2.32e-3 /K at res low and -2.62e-3 /K at res high; a card without a coefficient fails. The card's tnom is 25 C, so the ratio at 125 C is 0.780 of the 25 C value, not 0.784 of the 27 C value. The budget at 125 C comes with the second part of step 2 and the datasheet note in step 6.
    * - R11
      - About 3.5 s of model loading per ngspice run, some 120 bench runs and a layout rebuild per fault put the estimated CI time near 52 minutes on 2 cores, against a limit of 60 minutes.
      - medium
@@ -99,9 +99,50 @@ These cases were raised in the issue "Cases from a second review of the plan".
      - Not built yet. The P cell and the selector come in step 3. The case stands on the pending list under scuvi:cell:max_selector.
    * - 2
      - An oscillating loop can pass every binding row, because gm_cm and gm_tune are DC or small-signal measurements and the time step of the THD transient is too coarse to show ringing. For the N cell the case held. With the tail loop as first drawn, without M11, the phase margin of the loop on the schematic netlist is 17.2 to 25.2 degrees over the eleven corners and three common modes, and a 10 % step of IC overshoots by 28 to 34 % at tt, 27 C (test step-uncompensated). The rows of the first landing did not show it.
-     - The gate capacitor M11 (nfet_01v8, 4 fingers of 2/2 um) at d3 compensates the tail loop, which raises the phase margin to 63.4 degrees or more (report "Tail loop of the N cell", ``bin/scuvi check loop``). The step bench vi_cell_n_step steps IC by 10 % and then vcm and the input, at vcm = 0.8, 1.2 and 1.65 V, and gates two figures on the extracted cell at the eleven corners. Row vi_cell_n_overshoot allows at most 15 % overshoot of I(out1) + I(out2), and row vi_cell_n_ring allows a peak-to-peak of at most 5 % of the settled change over the last fifth of the window. The test step-uncompensated removes M11 from a copy of the netlist by a patch and shows the overshoot over 15 % at every common mode. The whole converter gets a transient with small vcm and vin steps at codes 1, 2 and 10.
-     - Fixed for the N cell. In the sign-off run of this landing the extracted cell overshoots by 9.7 to 10.5 %. The converter transient is not built yet and comes with the converter in step 4. It stands on the pending list under scuvi:cell:vi_converter.
+     - The gate capacitor M11 (nfet_01v8, 4 fingers of 2/2 um in the first sizing, 5 fingers in the sizing from the tables) at d3 compensates the tail loop. In the run of this landing the phase margin is 61.9 to 64.9 degrees with M11 and -6.8 to 2.8 degrees without it (report "Tail loop of the N cell", ``bin/scuvi check loop``). The first sizing had 63.4 degrees or more with M11. The step bench vi_cell_n_step steps IC by 10 % and then vcm and the input, at vcm = 0.8, 1.2 and 1.65 V, and gates two figures on the extracted cell at the eleven corners. Row vi_cell_n_overshoot allows at most 15 % overshoot of I(out1) + I(out2), and row vi_cell_n_ring allows a peak-to-peak of at most 5 % of the settled change over the last fifth of the window. The test step-uncompensated removes M11 from a copy of the netlist by a patch and shows the overshoot over 15 % at every common mode. The whole converter gets a transient with small vcm and vin steps at codes 1, 2 and 10.
+     - Fixed for the N cell. In the sign-off run of this landing the extracted cell overshoots by 6.7 to 8.4 %. The converter transient is not built yet and comes with the converter in step 4. It stands on the pending list under scuvi:cell:vi_converter.
    * - 3
      - No bench powers the converter up, so a start-up circuit that fails would pass every row.
      - The rule for bias_reference is a vdd ramp from 0 to 1.8 V, fast and slow, from discharged nodes at every corner, after which IC_N must settle.
      - Not built yet. bias_reference comes in step 3. The case stands on the pending list under scuvi:cell:bias_reference.
+
+Findings of the review of the revised current budget
+----------------------------------------------------
+
+These are the findings B1 to B5 of the same document, section "Review of the revised current budget". Their failing cases quote that document's figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 31 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Coverage
+   * - B1
+     - The typical allowance of 42.4 uA left out the resistor's temperature gap. ngspice holds res_xhigh_po flat, while the card makes R 1.172 times its 25 C value at -40 C, so a reference flat in the card view reads about 17 % high at -40 C in simulation, beyond 50 uA with the res-low crossing and the corner spread.
+     - high
+     - The reference is made flat in ngspice. The budget holds every corner, the res-low crossing and the card view at both temperatures at or below 50 uA, which brings the typical allowance near 35 uA, and the tool names the case that binds.
+     - The card view of R(T) is in lib/resistor.tcl (see R10). The budget in every view, with a test of its count against ngspice for the N cell, comes with the second part of step 2.
+   * - B2
+     - At IC = 20 uA the M3 drain of the N cell must sit at VGS6 + VGS7, M5 leaves saturation and M3 gets only part of IC. With every width of the first cell halved the tuning ratio fell to 1.11, and the first cell at full scale reached 2.48 at NMOS slow, -40 C.
+     - high
+     - M5, the follower and the tail are sized for IC = 20 uA, the follower may use a low-threshold device, and the tool chooses the scale with the tuning row and its headroom at code 10 in view.
+     - Shown, not fixed. The headroom table at 20 uA (report "Headroom of the converter") finds the M3 drain of the cell sized in this landing 32 to 199 mV outside its window, and its tail unable to carry 3 IC at the largest gate drive of the loop, at nine of the eleven corners. The cell bench vi_cell_n_tune gives the gm ratio from 2 to 20 uA at vcm = 1.4 V on the extracted cell at the eleven corners, as the stretch row vi_cell_n_tuning, 2.387 at the least (NMOS slow, PMOS fast, -40 C). Both stand on the pending list. The sizing for 20 uA comes with the second part of step 2.
+   * - B3
+     - The DAC's output n I0 flows in the diode of the gate line, so moving the bias diode out of the cell keeps its current. A second polarity's line, a reference core of two branches and a start-up add to it, for 6.5 uA at half scale and 9 uA at full scale.
+     - medium
+     - Gate lines, reference core, start-up and DAC are counted as their own paths and may run at a quarter of IC.
+     - The path-by-path budget comes with the second part of step 2, and the gate lines with bias_reference in step 3.
+   * - B4
+     - Several rows of the budget were wrong: the hand-over constant was left out, the output stage needs three diodes, the sensing inputs at full scale carry IC_N + IC_P, and branches that other branches feed were counted.
+     - low
+     - The table is counted path by path from vdd to vss. Full scale comes to 62 to 65 uA and half scale to 35 to 38 uA.
+     - The budget against ngspice's supply current comes with the second part of step 2.
+   * - B5
+     - The offset cost of the output gain was stated wrongly. A copy error delta refers to the input as about delta times 120 mV whatever the gain, and what binds is the half-scale input pair, whose 3 sigma was 23 to 27 mV against the 10 mV row.
+     - medium
+     - The triples' gate area comes from the Pelgrom bound, and every copy pair adds delta IC_P / gm in quadrature.
+     - The Pelgrom bound in the sizing comes with the second part of step 2, and the offset bench with step 4. The N triple of this landing is sized for gm alone (three fingers of 1 by 2 um, 6 um2 a device, under the 11 um2 that the bound asks).
+

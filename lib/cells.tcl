@@ -21,7 +21,7 @@ proc ::scuvi::cells::devices {cell} {
                 M1  {out1 inp  s    vss}
                 M2  {out2 inn  s    vss}
                 M3  {d3   vcm  s    vss}
-                M4  {ibias ibias vdd vdd}
+                M4  {shift ibias vdd vdd}
                 M5  {d3   ibias vdd vdd}
                 M6  {vdd  d3   g7   vss}
                 M7  {s    g7   vss  vss}
@@ -29,6 +29,7 @@ proc ::scuvi::cells::devices {cell} {
                 M9  {nb   nb   vss  vss}
                 M10 {nb   ibias vdd vdd}
                 M11 {vss  d3   vss  vss}
+                M12 {ibias ibias shift vdd}
             }
         }
         default {error "cells: no topology for cell $cell"}

@@ -65,6 +65,7 @@ proc ::scuvi::layout::rows {cell} {
                 bias_nmos {M7 M6 M8 M9}
                 triple    {M1 M2 M3}
                 mirror    {M4 M5 M10}
+                shift     {M12}
             }
         }
         default {error "layout: no floor plan for cell $cell"}

@@ -1,9 +1,29 @@
 package provide scuvi::sizes 0.1
 
 namespace eval ::scuvi::sizes {
-    namespace export read device
+    namespace export read device dict_file width
     variable models {nfet_01v8 nfet_01v8_lvt pfet_01v8 pfet_01v8_lvt}
     variable fields {model w l fingers}
+}
+
+# The text of a file of Tcl dict form with its comment lines left out, as a dict. The
+# caller names itself and what the dict holds, for the messages.
+proc ::scuvi::sizes::dict_file {caller path holds} {
+    if {![file readable $path]} {
+        error "$caller: cannot read $path"
+    }
+    set channel [open $path r]
+    set text [::read $channel]
+    close $channel
+    set body {}
+    foreach line [split $text \n] {
+        if {[string match "#*" [string trimleft $line]]} continue
+        append body $line \n
+    }
+    if {[catch {dict size $body}]} {
+        error "$caller: $path is not a Tcl dict of $holds"
+    }
+    return $body
 }
 
 # Reads a sizes file into a dict of cell -> device -> {model w l fingers}.
@@ -11,21 +31,7 @@ namespace eval ::scuvi::sizes {
 proc ::scuvi::sizes::read {path} {
     variable models
     variable fields
-    if {![file readable $path]} {
-        error "sizes: cannot read $path"
-    }
-    set channel [open $path r]
-    set text [::read $channel]
-    close $channel
-
-    set body {}
-    foreach line [split $text \n] {
-        if {[string match "#*" [string trimleft $line]]} continue
-        append body $line \n
-    }
-    if {[catch {dict size $body}]} {
-        error "sizes: $path is not a Tcl dict of cells"
-    }
+    set body [dict_file sizes $path cells]
     if {[dict size $body] == 0} {
         error "sizes: $path holds no cell"
     }

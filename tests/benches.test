@@ -82,7 +82,7 @@ test ring-still "a response that does not move fails the run" -body {
 
 # step bench on the schematic netlist
 proc step_deck {name netlist} {
-    set corner [dict create name tt_025C_1v80 process tt vdd 1.8 temp 27]
+    set corner [dict create name tt_025C_1v80 process tt vdd 1.8 temp 25]
     set path [file join $::runs $name $name.sp]
     scuvi::netlist::write $path [scuvi::check::around [file join $::root benches vi_cell_n_step.sp] \
         $name "tests/benches.test from benches/vi_cell_n_step.sp" $corner $netlist]
@@ -102,7 +102,7 @@ proc read_file {path} {
     return $text
 }
 
-test step-compensated "the tail loop as sized overshoots by under 15 % at tt, 27 C" -body {
+test step-compensated "the tail loop as sized overshoots by under 15 % at tt, 25 C" -body {
     set found [step_overshoot step_compensated [read_file [file join $root cells vi_cell_n.spice]]]
     list [llength [lmap value [dict get $found overshoot_pct] {expr {$value > 2 && $value < 15 ? 1 : [continue]}}]] \
         [llength [lmap value [dict get $found ring_ratio] {expr {$value < 0.05 ? 1 : [continue]}}]]

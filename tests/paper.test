@@ -187,15 +187,16 @@ test paper-first-sizing "50 uS at 4 uA on the stored process transconductance" -
         [dict get $sizing l_um]
 } -result {ok ok ok 1.0}
 
-test paper-committed-fingers "the committed input triple has the fingers of the first sizing" -body {
+# The sizes now come from the gm/ID tables, so the square law's first sizing is a check on them.
+test paper-committed-ratio "the W/L of the committed triple lies within 15 % of the square law's first sizing" -body {
     set sizes [scuvi::sizes::read [file join $root design vi_converter.sizes]]
-    set width [dict get [scuvi::paper::first_sizing 50e-6 4e-6 \
-        $::scuvi::paper::process_transconductance] w_um]
+    set ratio [dict get [scuvi::paper::first_sizing 50e-6 4e-6 \
+        $::scuvi::paper::process_transconductance] w_over_l]
     set result {}
     foreach device {M1 M2 M3} {
         set size [dict get $sizes vi_cell_n $device]
-        lappend result [expr {[dict get $size fingers]
-            == [scuvi::paper::fingers $width [dict get $size w]]}]
+        set drawn [expr {double([dict get $size w]) * [dict get $size fingers] / [dict get $size l]}]
+        lappend result [expr {abs($drawn / $ratio - 1) <= 0.15}]
     }
     set result
 } -result {1 1 1}
@@ -239,7 +240,7 @@ test paper-measure "the kit gives the stored process transconductance within 1 %
 # command line
 test paper-main "main prints the first sizing as name = value lines" -body {
     scuvi::paper::main $root
-} -match glob -output "gm_us = 50\nic_ua = 4\n*k_ua_v2 = 312.5\nvdc_v = 0.16\n*fingers = 2\nw_drawn_um = 1.5\n"
+} -match glob -output "gm_us = 50\nic_ua = 4\n*k_ua_v2 = 312.5\nvdc_v = 0.16\n*finger_um = 1\nfingers = 2\nw_drawn_um = 2\n"
 
 test paper-main-options "--gm and --ic set the sizing" -body {
     scuvi::paper::main $root --gm 100 --ic 8

@@ -183,7 +183,7 @@ test schematic-catches-difference "a schematic from other sizes differs from cel
     set expected [file join $root cells vi_cell_n.spice]
     scuvi::netlist::compare [scuvi::netlist::parse [read_text $expected] $expected] \
         [scuvi::netlist::parse [read_text $netlist] $netlist]
-} -result {{device m3 has w = 3, not 1.5} {device m3 has nf = 4, not 2} {device m3 has ad = 0.435, not 0.2175} {device m3 has as = 0.6525, not 0.435} {device m3 has pd = 4.16, not 2.08} {device m3 has ps = 6.24, not 4.16} {device m3 has nrd = 0.09666666667, not 0.1933333333} {device m3 has nrs = 0.09666666667, not 0.1933333333}}
+} -result {{device m3 has w = 4, not 3} {device m3 has nf = 4, not 3} {device m3 has as = 0.87, not 0.58} {device m3 has ps = 7.74, not 5.16} {device m3 has nrd = 0.0725, not 0.09666666667} {device m3 has nrs = 0.0725, not 0.09666666667}}
 
 test schematic-symbol "an instance of the symbol lists its nets in port order" -body {
     set text "v {xschem version=3.4.7 file_version=1.2}\nC {vi_cell_n.sym} 0 0 0 0 {name=x1}\n"

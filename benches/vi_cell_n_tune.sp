@@ -1,0 +1,43 @@
+vi_cell_n gm tuning by IC at vcm = 1.4 V
+.param vdd = 1.8
+
+vdd vdd 0 {vdd}
+vcm vcm 0 1.4
+vin vin 0 0
+einp inp vcm vin 0 0.5
+einn inn vcm vin 0 -0.5
+vo1 out1 0 1.6
+vo2 out2 0 1.6
+ibias ibias 0 2u
+xdut vdd 0 inp inn vcm out1 out2 ibias vi_cell_n
+
+.control
+* gm at 2 uA
+alter ibias dc = 2u
+dc vin -10m 10m 20m
+let gm_last = length(v(vin)) - 1
+let gm_2u_us = 1e6*((i(vo2) - i(vo1))[gm_last] - (i(vo2) - i(vo1))[0])/(v(vin)[gm_last] - v(vin)[0])
+set gm_2u_plot = $curplot
+
+* gm at 20 uA
+alter ibias dc = 20u
+dc vin -10m 10m 20m
+let gm_last = length(v(vin)) - 1
+let gm_20u_us = 1e6*((i(vo2) - i(vo1))[gm_last] - (i(vo2) - i(vo1))[0])/(v(vin)[gm_last] - v(vin)[0])
+let gm_2u_us = {$gm_2u_plot}.gm_2u_us
+
+if not (gm_2u_us > 0)
+  echo "Error: gm at IC = 2 uA is zero, negative or not a number"
+  quit 1
+end
+if not (gm_20u_us > 0)
+  echo "Error: gm at IC = 20 uA is zero, negative or not a number"
+  quit 1
+end
+
+let tuning_ratio = gm_20u_us/gm_2u_us
+print gm_2u_us
+print gm_20u_us
+print tuning_ratio
+.endc
+.end

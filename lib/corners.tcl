@@ -1,0 +1,90 @@
+package provide scuvi::corners 0.1
+
+namespace eval ::scuvi::corners {
+    namespace export read effect models
+    # In this kit sf makes the NMOS faster and the PMOS slower than typical, and fs the reverse.
+    variable effects {
+        tt "typical"
+        ss "NMOS and PMOS slow"
+        ff "NMOS and PMOS fast"
+        sf "NMOS fast, PMOS slow"
+        fs "NMOS slow, PMOS fast"
+    }
+}
+
+# The corners of a limits file in file order, each a dict of name, process, vdd and temp.
+proc ::scuvi::corners::read {path} {
+    variable effects
+    if {![file readable $path]} {
+        error "corners: cannot read $path"
+    }
+    set channel [open $path r]
+    set text [::read $channel]
+    close $channel
+
+    set found {}
+    set inside 0
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string match "#*" $line]} continue
+        if {[string match {\[*} $line]} {
+            if {$inside} {
+                lappend found $corner
+            }
+            set inside [expr {$line eq {[[corner]]}}]
+            set corner [dict create]
+            continue
+        }
+        if {!$inside} continue
+        if {![regexp {^(\w+)\s*=\s*(?:"([^"]*)"|(\S+))$} $line -> key quoted bare]} {
+            error "corners: $path line $number: cannot read $line"
+        }
+        dict set corner $key [expr {$quoted ne "" ? $quoted : $bare}]
+    }
+    if {$inside} {
+        lappend found $corner
+    }
+
+    foreach corner $found {
+        foreach key {name process vdd temp} {
+            if {![dict exists $corner $key]} {
+                error "corners: a corner of $path lacks $key"
+            }
+        }
+        if {![dict exists $effects [dict get $corner process]]} {
+            error "corners: corner [dict get $corner name] has the unknown process [dict get $corner process]"
+        }
+        foreach key {vdd temp} {
+            if {![string is double -strict [dict get $corner $key]]} {
+                error "corners: corner [dict get $corner name] has $key = [dict get $corner $key], which is not a number"
+            }
+        }
+    }
+    if {[llength $found] == 0} {
+        error "corners: $path holds no corner"
+    }
+    return $found
+}
+
+# The measured effect of a corner's process, as benches and reports name it.
+proc ::scuvi::corners::effect {process} {
+    variable effects
+    if {![dict exists $effects $process]} {
+        error "corners: unknown process $process"
+    }
+    return [dict get $effects $process]
+}
+
+# A corner named by its measured effect and temperature, such as "NMOS slow, PMOS fast, -40 C".
+proc ::scuvi::corners::describe {corner} {
+    return "[effect [dict get $corner process]], [dict get $corner temp] C"
+}
+
+# The model and temperature lines of one corner.
+proc ::scuvi::corners::models {corner} {
+    return [list \
+        ".lib \$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice [dict get $corner process]" \
+        ".temp [dict get $corner temp]"]
+}

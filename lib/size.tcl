@@ -1,0 +1,336 @@
+package provide scuvi::size 0.1
+package require scuvi::tables
+package require scuvi::corners
+package require scuvi::sizes
+package require scuvi::netlist
+package require scuvi::options
+
+namespace eval ::scuvi::size {
+    namespace export inputs quantity corner_named triple_point diode_point loop_drain \
+        least_area nearest size_triple size_shift n_cell predicted_gm write main
+    variable finger_limit 64
+    variable gm_tolerance 0.03
+    variable sections {target bias_point vi_cell_n fixed provisional}
+}
+
+# A number with an optional SI prefix, such as 50u or 2e-6.
+proc ::scuvi::size::quantity {name text} {
+    set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3}
+    if {![regexp {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)([fpnumk]?)$} $text -> value prefix]} {
+        error "size: $name = $text is not a number"
+    }
+    set factor [expr {$prefix eq "" ? 1.0 : [dict get $scale $prefix]}]
+    return [expr {$value * $factor}]
+}
+
+proc ::scuvi::size::positive {name value} {
+    if {![string is double -strict $value] || [catch {expr {$value > 0 && $value < Inf}} ok] || !$ok} {
+        error "size: $name = $value is not a positive number"
+    }
+    return $value
+}
+
+# The sizing inputs as a dict of the sections of design/spec.tcl.
+proc ::scuvi::size::inputs {path} {
+    variable sections
+    set body [::scuvi::sizes::dict_file size $path sections]
+    foreach section $sections {
+        if {![dict exists $body $section]} {
+            error "size: $path lacks the section $section"
+        }
+    }
+    foreach section [dict keys $body] {
+        if {$section ni $sections} {
+            error "size: $path has an unknown section $section"
+        }
+    }
+    foreach key {gm vdd ic_n ic_p_ratio ic_top} {
+        if {![dict exists $body target $key]} {
+            error "size: $path, target lacks $key"
+        }
+        positive "target $key" [dict get $body target $key]
+    }
+    foreach key {common_mode output} {
+        if {![dict exists $body bias_point $key]} {
+            error "size: $path, bias_point lacks $key"
+        }
+        positive "bias_point $key" [dict get $body bias_point $key]
+    }
+    return $body
+}
+
+proc ::scuvi::size::corner_named {corners name} {
+    foreach corner $corners {
+        if {[dict get $corner name] eq $name} {
+            return $corner
+        }
+    }
+    error "size: the specification has no corner $name"
+}
+
+# Operating point of an input device of a triple that carries `current` with its gate at
+# vcm and its drain at vd, found by iterating on its source voltage. For a PMOS triple,
+# vcm and vd are measured down from vdd, and VSB is the distance of the source from vdd.
+proc ::scuvi::size::triple_point {table w l current vcm vd {by density} {value {}}} {
+    if {$value eq ""} {
+        set value [expr {$current / $w}]
+    }
+    set vs 0.0
+    for {set k 0} {$k < 80} {incr k} {
+        set vds [expr {$vd - $vs}]
+        if {$vds < [lindex [dict get $table drains] 0]} {
+            error "size: the input device has VDS = [format %.3f $vds] V at vcm = $vcm V, below the tables"
+        }
+        set point [::scuvi::tables::saturated $table $l $vds $vs $by $value]
+        set next [expr {$vcm - [dict get $point vgs]}]
+        if {$next < 0 && $vs == 0} {
+            return -code error -errorcode {SCUVI OFF} \
+                "size: the input device needs VGS = [format %.3f [dict get $point vgs]] V, more than vcm = $vcm V from its rail"
+        }
+        set next [expr {max($next, 0.0)}]
+        if {abs($next - $vs) < 1e-5} {
+            dict set point vs $next
+            dict set point vds $vds
+            return $point
+        }
+        set vs [expr {0.5 * ($vs + $next)}]
+    }
+    error "size: the source of the input device does not settle at vcm = $vcm V"
+}
+
+# A diode-connected device, VDS = VGS, at a current density.
+proc ::scuvi::size::diode_point {table l density {vsb 0}} {
+    set vds 0.5
+    for {set k 0} {$k < 60} {incr k} {
+        set point [::scuvi::tables::saturated $table $l $vds $vsb density $density]
+        if {abs([dict get $point vgs] - $vds) < 1e-5} {
+            return $point
+        }
+        set vds [dict get $point vgs]
+        if {$vds < [lindex [dict get $table drains] 0]} {
+            error "size: the diode sits at VGS = [format %.3f $vds] V, below the tables"
+        }
+    }
+    error "size: the diode's VGS does not settle"
+}
+
+proc ::scuvi::size::check_unit {name size} {
+    set unit [::scuvi::tables::unit_width [dict get $size model]]
+    if {abs([dict get $size w] - $unit) > 1e-9} {
+        error "size: $name has [dict get $size w] um fingers, not the $unit um that the tables sweep"
+    }
+}
+
+# The share of IC that M10 copies from M4 and M8 repeats from M9 for the follower M6.
+proc ::scuvi::size::follower_share {cell} {
+    return [expr {double([dict get $cell M10 fingers]) / [dict get $cell M4 fingers] \
+        * [dict get $cell M8 fingers] / [dict get $cell M9 fingers]}]
+}
+
+# The drain of M3 as the tail loop sets it, VGS6 + VGS7, with the tail at 3 IC and the
+# follower at the share of IC that M10 copies and M8 repeats.
+proc ::scuvi::size::loop_drain {tables cell ic vs vdd} {
+    foreach name {M6 M7} {
+        check_unit $name [dict get $cell $name]
+    }
+    set m7 [dict get $cell M7]
+    set tail [::scuvi::tables::saturated [dict get $tables [dict get $m7 model]] [dict get $m7 l] \
+        $vs 0 density [expr {3 * $ic / [::scuvi::sizes::width $m7]}]]
+    set g7 [dict get $tail vgs]
+    set share [follower_share $cell]
+    set m6 [dict get $cell M6]
+    set follower [::scuvi::tables::saturated [dict get $tables [dict get $m6 model]] [dict get $m6 l] \
+        [expr {$vdd - $g7}] $g7 density [expr {$share * $ic / [::scuvi::sizes::width $m6]}]]
+    return [dict create g7 $g7 vgs6 [dict get $follower vgs] d3 [expr {$g7 + [dict get $follower vgs]}] \
+        tail $tail follower $follower follower_current [expr {$share * $ic}]]
+}
+
+# The candidate of least gate area among those whose miss is within the tolerance, the
+# smaller miss on equal areas. Each candidate is a dict holding at least area and miss.
+proc ::scuvi::size::least_area {candidates tolerance} {
+    set best {}
+    foreach candidate $candidates {
+        set area [dict get $candidate area]
+        set miss [dict get $candidate miss]
+        if {$miss > $tolerance} continue
+        if {$best eq "" || $area < [dict get $best area] - 1e-9
+                || (abs($area - [dict get $best area]) <= 1e-9 && $miss < [dict get $best miss])} {
+            set best $candidate
+        }
+    }
+    return $best
+}
+
+# The candidate of smallest miss, the smaller area on misses within the resolution.
+proc ::scuvi::size::nearest {candidates {resolution 0}} {
+    set best {}
+    foreach candidate $candidates {
+        set area [dict get $candidate area]
+        set miss [dict get $candidate miss]
+        if {$best eq "" || $miss < [dict get $best miss] - $resolution
+                || (abs($miss - [dict get $best miss]) <= $resolution && $area < [dict get $best area])} {
+            set best $candidate
+        }
+    }
+    return $best
+}
+
+# The length and finger count of the N triple with the least gate area whose gm at the
+# sizing corner lies within the tolerance of the target.
+proc ::scuvi::size::size_triple {table choice target} {
+    variable finger_limit
+    variable gm_tolerance
+    set model [dict get $choice model]
+    set lengths [expr {[dict exists $choice lengths] ? [dict get $choice lengths] : [dict get $table lengths]}]
+    set unit [::scuvi::tables::unit_width $model]
+    set gm [dict get $target gm]
+    set ic [dict get $target ic_n]
+    set candidates {}
+    foreach l $lengths {
+        for {set fingers 1} {$fingers <= $finger_limit} {incr fingers} {
+            set w [expr {$fingers * $unit}]
+            if {[catch {triple_point $table $w $l $ic [dict get $target common_mode] [dict get $target output]} point]} {
+                continue
+            }
+            set predicted [expr {[dict get $point gm_id] * $ic}]
+            lappend candidates [dict create l $l fingers $fingers area [expr {$w * $l}] gm $predicted \
+                miss [expr {abs($predicted - $gm) / $gm}] point $point]
+        }
+    }
+    set best [least_area $candidates $gm_tolerance]
+    if {$best eq ""} {
+        set closest [nearest $candidates]
+        set near [expr {$closest eq "" ? "none in the tables" : "[format %.1f [expr {[dict get $closest gm] * 1e6}]] uS at L = [dict get $closest l] um and [dict get $closest fingers] fingers"}]
+        error "size: no length and finger count up to $finger_limit of the $model triple gives gm = [format %.4g [expr {$gm * 1e6}]] uS within [format %g [expr {$gm_tolerance * 100}]] % at IC = [format %.4g [expr {$ic * 1e6}]] uA, [dict get $table corner] (closest $near)"
+    }
+    return [dict create model $model w $unit l [dict get $best l] fingers [dict get $best fingers] \
+        gm [dict get $best gm] point [dict get $best point]]
+}
+
+# The finger count of the diode M12 whose VSG, taken from that of M4, leaves M4 the VSD
+# that the tail loop leaves M5. M12's source sits at M4's drain and its body at vdd.
+proc ::scuvi::size::size_shift {tables choice mirror ic vsd} {
+    variable finger_limit
+    set m4 [::scuvi::tables::lookup [dict get $tables [dict get $mirror model]] [dict get $mirror l] \
+        $vsd 0 density [expr {$ic / [::scuvi::sizes::width $mirror]}]]
+    set wanted [expr {[dict get $m4 vgs] - $vsd}]
+    set model [dict get $choice model]
+    set unit [::scuvi::tables::unit_width $model]
+    set table [dict get $tables $model]
+    set lengths [expr {[dict exists $choice lengths] ? [dict get $choice lengths] : [dict get $table lengths]}]
+    set candidates {}
+    foreach l $lengths {
+        for {set fingers 1} {$fingers <= $finger_limit} {incr fingers} {
+            if {[catch {diode_point $table $l [expr {$ic / ($fingers * $unit)}] $vsd} point]} {
+                continue
+            }
+            lappend candidates [dict create l $l fingers $fingers area [expr {$fingers * $unit * $l}] \
+                vsg [dict get $point vgs] miss [expr {abs([dict get $point vgs] - $wanted)}]]
+        }
+    }
+    # misses within 10 mV count as equal, so the smaller diode wins
+    set best [nearest $candidates 0.01]
+    if {$best eq ""} {
+        error "size: no length and finger count up to $finger_limit of the $model diode is in the tables at IC = [format %.4g [expr {$ic * 1e6}]] uA, [dict get $table corner]"
+    }
+    set l [dict get $best l]
+    return [dict create size [dict create model $model w $unit l $l fingers [dict get $best fingers]] \
+        vsg4 [dict get $m4 vgs] vsg12 [dict get $best vsg] vsd4 [expr {[dict get $m4 vgs] - [dict get $best vsg]}]]
+}
+
+# The N cell sized at the sizing corner: the triple for gm, then M12 for the drain of M4.
+proc ::scuvi::size::n_cell {tables inputs} {
+    set target [dict merge [dict get $inputs target] [dict get $inputs bias_point]]
+    set choices [dict get $inputs vi_cell_n]
+    set cell [dict get $inputs fixed vi_cell_n]
+    set vdd [dict get $target vdd]
+    set ic [dict get $target ic_n]
+
+    set triple [size_triple [dict get $tables [dict get $choices triple model]] [dict get $choices triple] $target]
+    foreach name {M1 M2 M3} {
+        dict set cell $name [dict filter $triple key model w l fingers]
+    }
+    set vs [dict get $triple point vs]
+
+    # mirror and its copy for the follower
+    set mirror [dict get $choices mirror]
+    set mirror [dict create model [dict get $mirror model] w [::scuvi::tables::unit_width [dict get $mirror model]] \
+        l [dict get $mirror l] fingers [dict get $mirror fingers]]
+    dict set cell M4 $mirror
+    dict set cell M5 $mirror
+    dict set cell M10 [dict merge $mirror [dict create fingers \
+        [expr {max(1, round([dict get $mirror fingers] * [dict get $choices follower_bias_ratio]))}]]]
+
+    set loop [loop_drain $tables $cell $ic $vs $vdd]
+    set vsd5 [expr {$vdd - [dict get $loop d3]}]
+    set shift [size_shift $tables [dict get $choices shift] $mirror $ic $vsd5]
+    dict set cell M12 [dict get $shift size]
+    return [dict create cell $cell gm [dict get $triple gm] vs $vs d3 [dict get $loop d3] \
+        vsd5 $vsd5 vsd4 [dict get $shift vsd4] vsg4 [dict get $shift vsg4] vsg12 [dict get $shift vsg12]]
+}
+
+# The gm of the N cell at one corner, with M1 at IC_N, as the tables give it.
+proc ::scuvi::size::predicted_gm {table cell ic vcm vd} {
+    set m1 [dict get $cell M1]
+    check_unit M1 $m1
+    set point [triple_point $table [::scuvi::sizes::width $m1] [dict get $m1 l] $ic $vcm $vd]
+    return [expr {[dict get $point gm_id] * $ic}]
+}
+
+proc ::scuvi::size::device_line {name size} {
+    return [format "    %-4s {model %s w %s l %s fingers %d}" $name [dict get $size model] \
+        [::scuvi::netlist::number [dict get $size w]] [::scuvi::netlist::number [dict get $size l]] \
+        [dict get $size fingers]]
+}
+
+# The sizes file of the N cell, with the generated-by line and the figures of the choice.
+proc ::scuvi::size::write {path result inputs shown corner} {
+    set target [dict get $inputs target]
+    set lines [list \
+        "# generated by lib/size.tcl (bin/scuvi size) from $shown and the gm/ID tables at [dict get $corner name]" \
+        "# w is the width of one finger in um, l the length in um, fingers the finger count" \
+        [format "# at vcm = %s V: gm = %.2f uS against %.4g uS, common source %.3f V" \
+            [dict get $inputs bias_point common_mode] [expr {[dict get $result gm] * 1e6}] \
+            [expr {[dict get $target gm] * 1e6}] [dict get $result vs]] \
+        [format "# M3 drain %.3f V leaves M5 VSD = %.3f V, and M4 has VSD = %.3f V, its VSG %.3f V less %.3f V of M12" \
+            [dict get $result d3] [dict get $result vsd5] [dict get $result vsd4] [dict get $result vsg4] \
+            [dict get $result vsg12]] \
+        "vi_cell_n \{"]
+    set cell [dict get $result cell]
+    foreach name [lsort -dictionary [dict keys $cell]] {
+        lappend lines [device_line $name [dict get $cell $name]]
+    }
+    lappend lines "\}"
+    ::scuvi::netlist::write $path "[join $lines \n]\n"
+    return $path
+}
+
+# The tables of every flavour at one corner, as flavour -> table.
+proc ::scuvi::size::corner_tables {folder corner} {
+    set tables [dict create]
+    foreach flavour [set ::scuvi::tables::flavours] {
+        dict set tables $flavour [::scuvi::tables::table $folder $flavour $corner]
+    }
+    return $tables
+}
+
+proc ::scuvi::size::main {root args} {
+    set options [::scuvi::options::parse size [dict create \
+        --spec [file join $root design spec.tcl] \
+        --tables [file join $root build tables] \
+        --limits [file join $root signoff vi_converter.limits.toml] \
+        --out [file join $root design vi_converter.sizes] \
+        --gm {}] $args "--spec FILE --tables DIR --limits FILE --out FILE --gm SIEMENS"]
+    set inputs [inputs [dict get $options --spec]]
+    if {[dict get $options --gm] ne ""} {
+        dict set inputs target gm [positive --gm [quantity --gm [dict get $options --gm]]]
+    }
+    set corner [corner_named [::scuvi::corners::read [dict get $options --limits]] [dict get $inputs target corner]]
+    set tables [corner_tables [dict get $options --tables] $corner]
+    set result [n_cell $tables $inputs]
+    set shown [::scuvi::netlist::relative $root [dict get $options --spec]]
+    set path [write [dict get $options --out] $result $inputs $shown $corner]
+    puts [format "size: vi_cell_n at %s, gm %.2f uS, M4 VSD %.3f V against M5 VSD %.3f V, written to %s" \
+        [dict get $corner name] [expr {[dict get $result gm] * 1e6}] [dict get $result vsd4] \
+        [dict get $result vsd5] [::scuvi::netlist::relative $root $path]]
+}

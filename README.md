@@ -2,20 +2,30 @@
 
 scuvi sizes the rail-to-rail V-I converter of "Low-Voltage CMOS Rail-to-Rail V-I Converters" (Approach I, Section 3.1) on SKY130 and proves the result in ngspice, xschem, Magic and netgen. The converter places an N-type and a P-type cell in parallel and passes the larger of their output currents through two maximum-current selectors to a subtraction stage, so its transconductance stays flat from rail to rail. It feeds the ramp capacitor of a single-slope converter.
 
-The first cell is built. vi_cell_n is the N-type cell: an nfet_01v8_lvt input triple (M1, M2 and the reference device M3 at vcm) on a common source, a PMOS mirror that feeds M3 with IC_N, and a loop of source follower M6 and tail M7 that holds the current of M3. The gate capacitor M11 at the drain of M3 compensates that loop. Its sizes are in design/vi_converter.sizes. The netlist (cells/vi_cell_n.spice), the xschem schematic and symbol (xschem/) and the Magic layout are generated from that file by the Tcl packages in lib/, so a change of one size changes every view. The layout is drawn with the kit's own device and guard-ring generators. Each group of devices is a common-centroid row of unit fingers with a dummy at each end, inside its own guard ring, and the pins are labelled on metal 2 in the top cell.
+The first cell is built. vi_cell_n is the N-type cell: an nfet_01v8_lvt input triple (M1, M2 and the reference device M3 at vcm) on a common source, a PMOS mirror M4 and M5 that feeds M3 with IC_N, and a loop of source follower M6 and tail M7 that holds the current of M3. The gate capacitor M11 at the drain of M3 compensates that loop. The diode of the mirror is M4 in series with the low-threshold diode M12, so that M4 sits at the VSD that the loop leaves M5 and the two copy IC_N without a drain-voltage error.
+
+The netlist (cells/vi_cell_n.spice), the xschem schematic and symbol (xschem/) and the Magic layout are generated from design/vi_converter.sizes by the Tcl packages in lib/, so a change of one size changes every view. The layout is drawn with the kit's own device and guard-ring generators. Each group of devices is a common-centroid row of unit fingers with a dummy at each end, inside its own guard ring, and the pins are labelled on metal 2 in the top cell.
+
+## Sizing engine
+
+The sizes are written by the tool from gm/ID tables that it sweeps from the kit itself. `bin/scuvi tables` writes one ngspice deck per device flavour (nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt) and corner of the specification, 44 decks in all, each sweeping VGS from 0 to 1.8 V in 10 mV steps on 80 devices at L = 0.5, 1, 2 and 4 um, VDS = 0.1, 0.3, 0.9 and 1.8 V and VSB = 0, 0.3, 0.6, 0.9 and 1.2 V. Each device is one finger of the layout's unit width (1 um for NMOS, 2 um for PMOS). The tables are stored under build/tables with the SHA-256 of the kit files they were swept from, and a table is swept again when the kit or the sweep changes. The lookup gives the current density, VGS, VDSAT, gds/ID, gmb/gm and Cgg/W at a given gm/ID, current density or VGS.
+
+`bin/scuvi size` reads the sizing inputs in design/spec.tcl and the tables at the sizing corner (tt_025C_1v80). It sizes the N triple for the target gm at IC_N with its real VSB and VDS, taking the least gate area within 3 % of the target, and sizes M12 for the drain voltage of M4. The devices that the inputs fix are kept as given. `bin/scuvi headroom` works every row of the converter's headroom table at the eleven corners, at the nominal IC_N and at IC_N = 20 uA, and writes the report "Headroom of the converter" (doc/reports/headroom.md). `bin/scuvi predict` prints the gm of the N cell that the tables predict beside the gm of the extracted cell from the last sign-off run. lib/resistor.tcl gives the temperature ratio of res_xhigh_po from the kit's card, which ngspice does not apply.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
-| `make` | Builds the netlist and schematic into build/views/ and the layout into build/layout/ from the sizes. |
-| `make test` | Runs the sign-off run `signoff run signoff/vi_converter.toml` on what `make` built, then the tcltest suite (tests/all.tcl). |
+| `make` | Sweeps the gm/ID tables, sizes the converter from them into build/views/, and builds the netlist and schematic into build/views/ and the layout into build/layout/ from the committed sizes. |
+| `make test` | Runs the sign-off run `signoff run signoff/vi_converter.toml` on what `make` built, then the gm prediction against that run and the tcltest suite (tests/all.tcl). |
 
-`make commit-views` rewrites the committed netlist and schematic after a change of sizes. Two characterisation runs of the N cell on its schematic netlist write reports under doc/reports. `make thd-corners` runs its THD at the eleven corners, clean and with M3 doubled (report "THD of the N cell with the reference device doubled"). `make loop-corners` runs the gain and phase margin of its tail loop at the eleven corners and three common modes, with and without the compensation capacitor M11 (report "Tail loop of the N cell").
+`CORES` sets the number of ngspice runs at once for the tables (2 unless given). `make commit-views` rewrites the committed sizes, netlist and schematic after a change of inputs or generators. `make headroom` writes the headroom report, and `make prediction-report` writes the report "Predicted and extracted gm of the N cell" (doc/reports/n_cell_gm_prediction.md) from the last sign-off run. Two characterisation runs of the N cell on its schematic netlist write reports under doc/reports. `make thd-corners` runs its THD at the eleven corners, clean and with M3 doubled (report "THD of the N cell with the reference device doubled"). `make loop-corners` runs the gain and phase margin of its tail loop at the eleven corners and three common modes, with and without the compensation capacitor M11 (report "Tail loop of the N cell"). `make tables-bench` sweeps all 44 tables into an empty folder and prints the number of runs and the time.
 
 ## Sign-off
 
-The sign-off command `signoff` judges every view. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only in items that stand on signoff/pending, the list of everything in the specification that is not built or not met yet. signoff/vi_converter.limits.toml is the locked specification and must not be edited.
+The sign-off command `signoff` is a tool that the project needs, and it judges every view. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only in items that stand on signoff/pending, the list of everything in the specification that is not built or not met yet. signoff/vi_converter.limits.toml is the locked specification and must not be edited.
+
+A tcltest case that the design fails is named in tests/misses beside its row on signoff/pending. The suite prints it as a listed miss and does not count it as a failure, and a listed case that passes or does not run is a failure.
 
 ## Tools
 
@@ -33,11 +43,6 @@ The kit is sky130A under $PDK_ROOT. Every tool named in the specification is ser
 
 ## Run times
 
-The figures below come from two runs of .ci/run on a clean clone of commit acc6e97, with an empty HOME, on this machine (8 cores). The first run had all 8 cores, and the second was held to 2 of them with `taskset -c 0,1`, the core count of the CI estimate. Both runs passed, with 410 tests passed and 0 failed and the sign-off run ending SIGNOFF OPEN.
+`make tables-bench` swept the 44 tables from an empty folder in 46.8 s with `CORES=8` on this machine (8 cores), and in 106.6 s with `CORES=2` held to 2 cores by `taskset -c 0,1`, 44 ngspice runs each time. Both runs were made on the working tree of this landing before its commit.
 
-| Cores | .ci/run | Sign-off run in `make test` |
-|---|---|---|
-| 8 | 102 s | 26 s |
-| 2 | 170 s | 75 s |
-
-The sign-off run covers one cell (DRC, LVS and extraction of vi_cell_n and its three benches at the eleven corners). The rest of each run is the build of the views and the layout and the tcltest suite, which runs the THD check at the eleven corners, a sign-off run of the M3-doubled layout and single-corner step and loop runs of the cell.
+CI_TIMES

@@ -14,38 +14,38 @@ Each deck breaks the loop at the gate of M7, which moves to a new net g7m. An in
 
 | Corner | Process | Temperature (C) | vcm (V) | DC loop gain (dB) | Unity-gain frequency (MHz) | Phase margin (degrees) | Phase margin without M11 (degrees) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | typical | 27 | 0.8 | 34.6 | 51.8 | 65.8 | 19.7 |
-| tt_025C_1v80 | typical | 27 | 1.2 | 35.0 | 55.5 | 65.1 | 20.3 |
-| tt_025C_1v80 | typical | 27 | 1.65 | 34.5 | 55.9 | 65.2 | 21.2 |
-| tt_n40C_1v80 | typical | -40 | 0.8 | 33.6 | 57.5 | 65.8 | 20.7 |
-| tt_n40C_1v80 | typical | -40 | 1.2 | 34.1 | 62.1 | 65.1 | 21.4 |
-| tt_n40C_1v80 | typical | -40 | 1.65 | 33.9 | 62.5 | 65.2 | 22.1 |
-| tt_125C_1v80 | typical | 125 | 0.8 | 34.8 | 44.9 | 66.5 | 18.9 |
-| tt_125C_1v80 | typical | 125 | 1.2 | 35.0 | 47.9 | 65.9 | 19.5 |
-| tt_125C_1v80 | typical | 125 | 1.65 | 33.4 | 48.2 | 66.2 | 21.0 |
-| ss_n40C_1v80 | NMOS and PMOS slow | -40 | 0.8 | 31.6 | 53.4 | 66.2 | 22.2 |
-| ss_n40C_1v80 | NMOS and PMOS slow | -40 | 1.2 | 32.9 | 60.6 | 64.8 | 22.1 |
-| ss_n40C_1v80 | NMOS and PMOS slow | -40 | 1.65 | 32.9 | 61.0 | 64.8 | 22.8 |
-| ss_125C_1v80 | NMOS and PMOS slow | 125 | 0.8 | 34.5 | 42.2 | 66.5 | 18.8 |
-| ss_125C_1v80 | NMOS and PMOS slow | 125 | 1.2 | 35.1 | 46.8 | 65.3 | 19.1 |
-| ss_125C_1v80 | NMOS and PMOS slow | 125 | 1.65 | 34.1 | 47.2 | 65.5 | 20.2 |
-| ff_n40C_1v80 | NMOS and PMOS fast | -40 | 0.8 | 34.2 | 60.2 | 66.1 | 20.3 |
-| ff_n40C_1v80 | NMOS and PMOS fast | -40 | 1.2 | 34.4 | 63.4 | 65.7 | 21.1 |
-| ff_n40C_1v80 | NMOS and PMOS fast | -40 | 1.65 | 34.1 | 63.7 | 65.8 | 21.9 |
-| ff_125C_1v80 | NMOS and PMOS fast | 125 | 0.8 | 34.6 | 46.8 | 66.9 | 19.3 |
-| ff_125C_1v80 | NMOS and PMOS fast | 125 | 1.2 | 34.7 | 49.0 | 66.5 | 20.0 |
-| ff_125C_1v80 | NMOS and PMOS fast | 125 | 1.65 | 31.9 | 49.1 | 67.1 | 22.2 |
-| sf_n40C_1v80 | NMOS fast, PMOS slow | -40 | 0.8 | 35.1 | 58.1 | 63.8 | 23.2 |
-| sf_n40C_1v80 | NMOS fast, PMOS slow | -40 | 1.2 | 35.3 | 61.1 | 63.4 | 24.0 |
-| sf_n40C_1v80 | NMOS fast, PMOS slow | -40 | 1.65 | 34.8 | 61.5 | 63.5 | 24.7 |
-| sf_125C_1v80 | NMOS fast, PMOS slow | 125 | 0.8 | 35.4 | 45.4 | 65.4 | 21.1 |
-| sf_125C_1v80 | NMOS fast, PMOS slow | 125 | 1.2 | 35.3 | 47.5 | 65.0 | 21.8 |
-| sf_125C_1v80 | NMOS fast, PMOS slow | 125 | 1.65 | 30.8 | 47.6 | 65.9 | 25.2 |
-| fs_n40C_1v80 | NMOS slow, PMOS fast | -40 | 0.8 | 29.3 | 55.0 | 68.8 | 21.2 |
-| fs_n40C_1v80 | NMOS slow, PMOS fast | -40 | 1.2 | 30.8 | 62.4 | 67.3 | 20.6 |
-| fs_n40C_1v80 | NMOS slow, PMOS fast | -40 | 1.65 | 31.0 | 62.9 | 67.3 | 21.2 |
-| fs_125C_1v80 | NMOS slow, PMOS fast | 125 | 0.8 | 33.7 | 43.5 | 68.0 | 17.2 |
-| fs_125C_1v80 | NMOS slow, PMOS fast | 125 | 1.2 | 34.4 | 48.2 | 66.9 | 17.5 |
-| fs_125C_1v80 | NMOS slow, PMOS fast | 125 | 1.65 | 33.7 | 48.6 | 67.0 | 18.5 |
+| tt_025C_1v80 | typical | 25 | 0.8 | 38.9 | 44.7 | 63.0 | -5.0 |
+| tt_025C_1v80 | typical | 25 | 1.2 | 39.2 | 47.4 | 62.2 | -5.3 |
+| tt_025C_1v80 | typical | 25 | 1.65 | 38.5 | 47.8 | 62.4 | -4.0 |
+| tt_n40C_1v80 | typical | -40 | 0.8 | 37.6 | 50.1 | 63.1 | -2.7 |
+| tt_n40C_1v80 | typical | -40 | 1.2 | 38.1 | 53.6 | 62.3 | -3.3 |
+| tt_n40C_1v80 | typical | -40 | 1.65 | 37.8 | 54.0 | 62.5 | -2.0 |
+| tt_125C_1v80 | typical | 125 | 0.8 | 39.3 | 38.0 | 63.9 | -5.7 |
+| tt_125C_1v80 | typical | 125 | 1.2 | 39.4 | 40.1 | 63.2 | -5.9 |
+| tt_125C_1v80 | typical | 125 | 1.65 | 36.9 | 40.2 | 63.7 | -3.0 |
+| ss_n40C_1v80 | NMOS and PMOS slow | -40 | 0.8 | 35.4 | 47.1 | 64.1 | 0.8 |
+| ss_n40C_1v80 | NMOS and PMOS slow | -40 | 1.2 | 36.4 | 52.3 | 62.6 | -1.4 |
+| ss_n40C_1v80 | NMOS and PMOS slow | -40 | 1.65 | 36.3 | 52.7 | 62.7 | -0.4 |
+| ss_125C_1v80 | NMOS and PMOS slow | 125 | 0.8 | 38.6 | 36.5 | 64.1 | -4.7 |
+| ss_125C_1v80 | NMOS and PMOS slow | 125 | 1.2 | 39.0 | 39.5 | 63.0 | -5.7 |
+| ss_125C_1v80 | NMOS and PMOS slow | 125 | 1.65 | 37.5 | 39.7 | 63.3 | -3.9 |
+| ff_n40C_1v80 | NMOS and PMOS fast | -40 | 0.8 | 38.9 | 52.2 | 62.7 | -4.5 |
+| ff_n40C_1v80 | NMOS and PMOS fast | -40 | 1.2 | 39.0 | 54.7 | 62.3 | -4.3 |
+| ff_n40C_1v80 | NMOS and PMOS fast | -40 | 1.65 | 38.6 | 55.1 | 62.5 | -2.9 |
+| ff_125C_1v80 | NMOS and PMOS fast | 125 | 0.8 | 39.8 | 39.2 | 63.9 | -6.3 |
+| ff_125C_1v80 | NMOS and PMOS fast | 125 | 1.2 | 39.6 | 40.7 | 63.5 | -6.0 |
+| ff_125C_1v80 | NMOS and PMOS fast | 125 | 1.65 | 35.1 | 40.6 | 64.3 | -0.5 |
+| sf_n40C_1v80 | NMOS fast, PMOS slow | -40 | 0.8 | 39.2 | 51.5 | 62.4 | -3.3 |
+| sf_n40C_1v80 | NMOS fast, PMOS slow | -40 | 1.2 | 39.3 | 54.1 | 61.9 | -3.1 |
+| sf_n40C_1v80 | NMOS fast, PMOS slow | -40 | 1.65 | 38.7 | 54.4 | 62.2 | -1.7 |
+| sf_125C_1v80 | NMOS fast, PMOS slow | 125 | 0.8 | 39.9 | 38.9 | 63.7 | -5.1 |
+| sf_125C_1v80 | NMOS fast, PMOS slow | 125 | 1.2 | 39.6 | 40.5 | 63.3 | -4.9 |
+| sf_125C_1v80 | NMOS fast, PMOS slow | 125 | 1.65 | 33.3 | 40.2 | 64.6 | 2.8 |
+| fs_n40C_1v80 | NMOS slow, PMOS fast | -40 | 0.8 | 33.9 | 47.5 | 64.9 | 1.7 |
+| fs_n40C_1v80 | NMOS slow, PMOS fast | -40 | 1.2 | 35.1 | 52.7 | 63.3 | -0.9 |
+| fs_n40C_1v80 | NMOS slow, PMOS fast | -40 | 1.65 | 35.2 | 53.2 | 63.4 | -0.1 |
+| fs_125C_1v80 | NMOS slow, PMOS fast | 125 | 0.8 | 38.5 | 36.9 | 64.3 | -5.9 |
+| fs_125C_1v80 | NMOS slow, PMOS fast | 125 | 1.2 | 38.8 | 39.8 | 63.3 | -6.8 |
+| fs_125C_1v80 | NMOS slow, PMOS fast | 125 | 1.65 | 37.7 | 40.0 | 63.5 | -5.2 |
 
-The DC loop gain column gives |T| at 1 kHz. The smallest phase margin as sized is 63.4 degrees at sf_n40C_1v80 and vcm = 1.2 V. Without M11 the smallest phase margin is 17.2 degrees at fs_125C_1v80 and vcm = 0.8 V, so M11 raises the smallest margin by 46.2 degrees.
+The DC loop gain column gives |T| at 1 kHz. The smallest phase margin as sized is 61.9 degrees at sf_n40C_1v80 and vcm = 1.2 V. Without M11 the smallest phase margin is -6.8 degrees at fs_125C_1v80 and vcm = 1.2 V, so M11 raises the smallest margin by 68.7 degrees.

@@ -12,16 +12,16 @@ The command `bin/scuvi check thd` wrote the cell's THD bench (benches/vi_cell_n_
 
 | Corner | Process | Temperature (C) | THD as sized (%) | THD with M3 doubled (%) | Doubled over 1 % |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | typical | 27 | 0.080 | 1.491 | yes |
-| tt_n40C_1v80 | typical | -40 | 0.455 | 2.474 | yes |
-| tt_125C_1v80 | typical | 125 | 0.230 | 0.824 | no |
-| ss_n40C_1v80 | NMOS and PMOS slow | -40 | 0.289 | 2.271 | yes |
-| ss_125C_1v80 | NMOS and PMOS slow | 125 | 0.272 | 0.712 | no |
-| ff_n40C_1v80 | NMOS and PMOS fast | -40 | 0.620 | 2.658 | yes |
-| ff_125C_1v80 | NMOS and PMOS fast | 125 | 0.182 | 0.926 | no |
-| sf_n40C_1v80 | NMOS fast, PMOS slow | -40 | 0.449 | 2.315 | yes |
-| sf_125C_1v80 | NMOS fast, PMOS slow | 125 | 0.237 | 0.743 | no |
-| fs_n40C_1v80 | NMOS slow, PMOS fast | -40 | 0.427 | 2.619 | yes |
-| fs_125C_1v80 | NMOS slow, PMOS fast | 125 | 0.228 | 0.897 | no |
+| tt_025C_1v80 | typical | 25 | 0.072 | 1.414 | yes |
+| tt_n40C_1v80 | typical | -40 | 0.332 | 2.218 | yes |
+| tt_125C_1v80 | typical | 125 | 0.240 | 0.745 | no |
+| ss_n40C_1v80 | NMOS and PMOS slow | -40 | 0.225 | 2.032 | yes |
+| ss_125C_1v80 | NMOS and PMOS slow | 125 | 0.262 | 0.654 | no |
+| ff_n40C_1v80 | NMOS and PMOS fast | -40 | 0.435 | 2.388 | yes |
+| ff_125C_1v80 | NMOS and PMOS fast | 125 | 0.220 | 0.826 | no |
+| sf_n40C_1v80 | NMOS fast, PMOS slow | -40 | 0.327 | 2.137 | yes |
+| sf_125C_1v80 | NMOS fast, PMOS slow | 125 | 0.250 | 0.694 | no |
+| fs_n40C_1v80 | NMOS slow, PMOS fast | -40 | 0.318 | 2.286 | yes |
+| fs_125C_1v80 | NMOS slow, PMOS fast | 125 | 0.236 | 0.786 | no |
 
-The doubled M3 is over 1 % at 6 of the 11 corners (tt_025C_1v80, tt_n40C_1v80, ss_n40C_1v80, ff_n40C_1v80, sf_n40C_1v80, fs_n40C_1v80) and at or under it at tt_125C_1v80, ss_125C_1v80, ff_125C_1v80, sf_125C_1v80, fs_125C_1v80. The smallest doubled THD is 0.712 % at ss_125C_1v80, and the largest THD as sized is 0.620 % at ff_n40C_1v80.
+The doubled M3 is over 1 % at 6 of the 11 corners (tt_025C_1v80, tt_n40C_1v80, ss_n40C_1v80, ff_n40C_1v80, sf_n40C_1v80, fs_n40C_1v80) and at or under it at tt_125C_1v80, ss_125C_1v80, ff_125C_1v80, sf_125C_1v80, fs_125C_1v80. The smallest doubled THD is 0.654 % at ss_125C_1v80, and the largest THD as sized is 0.435 % at ff_n40C_1v80.
