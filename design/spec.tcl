@@ -15,10 +15,11 @@ bias_point {
     output 1.6
 }
 
-# devices the tool sizes from the tables
+# N cell: the tool sizes the triple and M12 from the tables, and takes the mirror as given
 # the triple takes the least gate area within 3 % of the target gm, over the tables' lengths
 # M12 is a low-threshold diode in series with M4, its length and fingers chosen so that M4's
 # VSD, its VSG less that of M12, comes nearest the VSD that the tail loop leaves M5 at the sizing corner
+# M4 and M5 share one size, and M10 copies follower_bias_ratio of it for the follower's bias
 vi_cell_n {
     triple {model nfet_01v8_lvt}
     mirror {model pfet_01v8 l 1 fingers 8}
