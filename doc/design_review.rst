@@ -73,7 +73,7 @@ Findings of the first review
      - About 3.5 s of model loading per ngspice run, some 120 bench runs and a layout rebuild per fault put the estimated CI time near 52 minutes on 2 cores, against a limit of 60 minutes.
      - medium
      - Each bench measures several figures in one run, a fault build regenerates only the views its patch touches, and the first landing measures the real time.
-     - Covered now for one cell. A run of .ci/run on a clean clone of commit acc6e97, held to 2 cores, took 170 s, of which the sign-off run took 75 s. With 8 cores it took 102 s. The README records both runs. The estimate for the whole converter is checked again when its benches and faults are in.
+     - Covered now for one cell. A run of .ci/run on a clean clone of commit 598bded, held to 2 cores, took 294 s, of which the table sweep took 97 s and the sign-off run 69 s. With 8 cores a run of commit e45fb3a took 261 s. The README records both runs. The estimate for the whole converter is checked again when its benches and faults are in.
    * - R12
      - In batch mode ngspice 45 exits with 1 and writes no file for an unknown model or a singular matrix. A tool that reads the output without checking can take a failed run for a result.
      - low

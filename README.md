@@ -45,4 +45,11 @@ The kit is sky130A under $PDK_ROOT. Every tool named in the specification is ser
 
 `make tables-bench` swept the 44 tables from an empty folder in 46.8 s with `CORES=8` on this machine (8 cores), and in 106.6 s with `CORES=2` held to 2 cores by `taskset -c 0,1`, 44 ngspice runs each time. Both runs were made on the working tree of this landing before its commit.
 
-CI_TIMES
+The figures below come from two runs of .ci/run on clean clones with an empty HOME, on this machine (8 cores). The first ran commit e45fb3a with all 8 cores, and the second ran commit 598bded, which changes a comment and adds a report, held to 2 cores with `taskset -c 0,1`, the core count of the CI estimate. Both runs passed, with 538 tests passed, 0 failed and 2 listed misses, and the sign-off run ending SIGNOFF OPEN. CI sweeps the tables with the default `CORES=2` in both.
+
+| Cores | .ci/run | Table sweep | Sign-off run in `make test` |
+|---|---|---|---|
+| 8 | 261 s | 105 s | 28 s |
+| 2 | 294 s | 97 s | 69 s |
+
+The sign-off run covers one cell (DRC, LVS and extraction of vi_cell_n and its four benches at the eleven corners). The rest of each run is the table sweep, the sizing, the build of the views and the layout, and the tcltest suite.
