@@ -97,7 +97,7 @@ proc ::scuvi::headroom::corner_rows {tables cell p_cell case vdd} {
     set g7 [expr {$d3_top / 2.0}]
     for {set k 0} {$k < 30} {incr k} {
         set follower [::scuvi::tables::saturated [dict get $tables [dict get $m6 model]] [dict get $m6 l] \
-            [expr {$vdd - $g7}] [expr {min($g7, 1.2)}] density [expr {$share * $ic / [::scuvi::sizes::width $m6]}]]
+            [expr {$vdd - $g7}] $g7 density [expr {$share * $ic / [::scuvi::sizes::width $m6]}]]
         set g7 [expr {$d3_top - [dict get $follower vgs]}]
     }
     set n_tail [tail_vds_min [dict get $tables [dict get $m7 model]] [dict get $m7 l] $g7 \
@@ -179,6 +179,7 @@ proc ::scuvi::headroom::corner_rows {tables cell p_cell case vdd} {
     set vs [dict get $point vs]
     set loop [::scuvi::size::loop_drain $tables $cell $ic $vs $vdd]
     set d3 [dict get $loop d3]
+    # with M3 below the lowest VDS of the tables its VDSAT is taken at that VDS
     set m3 [::scuvi::tables::saturated $n_table $l1 [expr {max($d3 - $vs, 0.1)}] $vs density [expr {$ic / $w1}]]
     set low [expr {$vs + [dict get $m3 vdsat]}]
     set high $d3_top

@@ -4,6 +4,7 @@ package require scuvi::sizes
 package require scuvi::corners
 package require scuvi::netlist
 package require scuvi::options
+package require scuvi::pending
 package require scuvi::ngspice
 package require scuvi::tables
 
@@ -65,19 +66,10 @@ proc ::scuvi::predict::row {corner} {
 
 # The prediction misses that signoff/pending lists.
 proc ::scuvi::predict::listed {pending} {
-    if {![file readable $pending]} {
-        error "predict: cannot read $pending"
+    if {[catch {::scuvi::pending::keys $pending} keys]} {
+        error "predict: $keys"
     }
-    set channel [open $pending r]
-    set text [read $channel]
-    close $channel
-    set rows {}
-    foreach line [split $text \n] {
-        if {[regexp {^(scuvi:miss:prediction_gm_\S+)} [string trim $line] -> key]} {
-            lappend rows $key
-        }
-    }
-    return $rows
+    return [lsearch -all -inline -glob $keys [row *]]
 }
 
 proc ::scuvi::predict::report {compared corners common_mode shown run} {

@@ -8,15 +8,9 @@ lappend ::auto_path [file join $root lib]
 # A test named in tests/misses fails as a known miss of the design, counted apart and not
 # as a failure, as long as its row stands on signoff/pending. A listed test that passes, or
 # that never runs, is a failure, so the list cannot go stale.
+package require scuvi::pending
 proc read_misses {path pending} {
-    set rows {}
-    set channel [open $pending r]
-    foreach line [split [read $channel] \n] {
-        if {[regexp {^(\S+)} [string trim $line] -> key] && ![string match "#*" $key]} {
-            lappend rows $key
-        }
-    }
-    close $channel
+    set rows [::scuvi::pending::keys $pending]
     set misses [dict create]
     set channel [open $path r]
     set number 0

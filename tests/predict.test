@@ -95,7 +95,7 @@ test predict-listed "only prediction misses are read from the pending list" -bod
 
 test predict-listed-missing "a missing pending list fails" -body {
     scuvi::predict::listed [file join $runs no_such.pending]
-} -returnCodes error -match glob -result "predict: cannot read *no_such.pending"
+} -returnCodes error -match glob -result "predict: pending: cannot read *no_such.pending"
 
 # the whole command on the stand-in run
 proc predict_command {run pending} {
