@@ -116,6 +116,11 @@ proc ::scuvi::layout::place {sizes cell} {
             }
             lappend counts $name [dict get $size fingers]
         }
+        set row_total [tcl::mathop::+ {*}[dict values $counts]]
+        if {$row_total > $::scuvi::sizes::finger_limit} {
+            error "layout: row $row of $cell holds $row_total fingers, more than the\
+                $::scuvi::sizes::finger_limit that one row of the floor plan holds"
+        }
         set rail [expr {[kind $model] eq "n" ? "vss" : "vdd"}]
         set slots [concat dummy [order $counts] dummy]
 

@@ -8,7 +8,6 @@ package require scuvi::options
 namespace eval ::scuvi::size {
     namespace export inputs quantity corner_named triple_point diode_point loop_drain \
         least_area nearest size_triple size_shift n_cell predicted_gm write main
-    variable finger_limit 64
     variable gm_tolerance 0.03
     variable sections {target bias_point vi_cell_n fixed provisional}
 }
@@ -175,11 +174,27 @@ proc ::scuvi::size::nearest {candidates {resolution 0}} {
     return $best
 }
 
+# True when the sizes reader takes the size, so that no candidate past the kit's
+# model bins or the floor plan's finger bound is ever chosen.
+proc ::scuvi::size::allowed {model w l fingers} {
+    return [expr {[::scuvi::sizes::check_device [dict create model $model w $w l $l fingers $fingers]] eq ""}]
+}
+
+# Every device of a sized cell as the sizes reader would check it.
+proc ::scuvi::size::check_cell {name cell} {
+    dict for {device size} $cell {
+        set fault [::scuvi::sizes::check_device $size]
+        if {$fault ne ""} {
+            error "size: $name $device $fault"
+        }
+    }
+}
+
 # The length and finger count of the N triple with the least gate area whose gm at the
 # sizing corner lies within the tolerance of the target.
 proc ::scuvi::size::size_triple {table choice target} {
-    variable finger_limit
     variable gm_tolerance
+    set finger_limit $::scuvi::sizes::finger_limit
     set model [dict get $choice model]
     set lengths [expr {[dict exists $choice lengths] ? [dict get $choice lengths] : [dict get $table lengths]}]
     set unit [::scuvi::tables::unit_width $model]
@@ -188,6 +203,7 @@ proc ::scuvi::size::size_triple {table choice target} {
     set candidates {}
     foreach l $lengths {
         for {set fingers 1} {$fingers <= $finger_limit} {incr fingers} {
+            if {![allowed $model $unit $l $fingers]} continue
             set w [expr {$fingers * $unit}]
             if {[catch {triple_point $table $w $l $ic [dict get $target common_mode] [dict get $target output]} point]} {
                 continue
@@ -210,7 +226,7 @@ proc ::scuvi::size::size_triple {table choice target} {
 # The finger count of the diode M12 whose VSG, taken from that of M4, leaves M4 the VSD
 # that the tail loop leaves M5. M12's source sits at M4's drain and its body at vdd.
 proc ::scuvi::size::size_shift {tables choice mirror ic vsd} {
-    variable finger_limit
+    set finger_limit $::scuvi::sizes::finger_limit
     set m4 [::scuvi::tables::lookup [dict get $tables [dict get $mirror model]] [dict get $mirror l] \
         $vsd 0 density [expr {$ic / [::scuvi::sizes::width $mirror]}]]
     set wanted [expr {[dict get $m4 vgs] - $vsd}]
@@ -221,6 +237,7 @@ proc ::scuvi::size::size_shift {tables choice mirror ic vsd} {
     set candidates {}
     foreach l $lengths {
         for {set fingers 1} {$fingers <= $finger_limit} {incr fingers} {
+            if {![allowed $model $unit $l $fingers]} continue
             if {[catch {diode_point $table $l [expr {$ic / ($fingers * $unit)}] $vsd} point]} {
                 continue
             }
@@ -265,6 +282,7 @@ proc ::scuvi::size::n_cell {tables inputs} {
     set vsd5 [expr {$vdd - [dict get $loop d3]}]
     set shift [size_shift $tables [dict get $choices shift] $mirror $ic $vsd5]
     dict set cell M12 [dict get $shift size]
+    check_cell vi_cell_n $cell
     return [dict create cell $cell gm [dict get $triple gm] vs $vs d3 [dict get $loop d3] \
         vsd5 $vsd5 vsd4 [dict get $shift vsd4] vsg4 [dict get $shift vsg4] vsg12 [dict get $shift vsg12]]
 }

@@ -89,6 +89,23 @@ test place-length-at-limit "a length of exactly 0.5 um is drawn" -body {
     lsort -unique $lengths
 } -result 0.5
 
+test place-row-full "a row of 64 fingers, the most one row holds, is placed" -body {
+    set sizes $committed
+    dict set sizes vi_cell_n M4 fingers 32
+    dict set sizes vi_cell_n M5 fingers 30
+    dict set sizes vi_cell_n M10 fingers 2
+    set counts [finger_counts [scuvi::layout::place $sizes vi_cell_n]]
+    list [dict get $counts M4] [dict get $counts M5] [dict get $counts M10]
+} -result {32 30 2}
+
+test place-row-past "a row of 65 fingers is refused, though each device is under the bound" -body {
+    set sizes $committed
+    dict set sizes vi_cell_n M4 fingers 32
+    dict set sizes vi_cell_n M5 fingers 31
+    dict set sizes vi_cell_n M10 fingers 2
+    scuvi::layout::place $sizes vi_cell_n
+} -returnCodes error -result "layout: row mirror of vi_cell_n holds 65 fingers, more than the 64 that one row of the floor plan holds"
+
 test place-mixed-models "a row of two models is refused" -body {
     set sizes $committed
     dict set sizes vi_cell_n M2 model nfet_01v8

@@ -112,7 +112,7 @@ proc triples {} {
     set unit [scuvi::tables::unit_width [dict get $::choice model]]
     set ic [dict get $::target ic_n]
     foreach l [dict get $::table lengths] {
-        for {set fingers 1} {$fingers <= $scuvi::size::finger_limit} {incr fingers} {
+        for {set fingers 1} {$fingers <= $scuvi::sizes::finger_limit} {incr fingers} {
             if {[catch {scuvi::size::triple_point $::table [expr {$fingers * $unit}] $l $ic \
                     [dict get $::target common_mode] [dict get $::target output]} point]} {
                 continue

@@ -8,6 +8,8 @@ The netlist (cells/vi_cell_n.spice), the xschem schematic and symbol (xschem/) a
 
 ## Sizing engine
 
+Every command that reads design/vi_converter.sizes checks each device against the kit's model bins, read from the model files of its flavour under $PDK_ROOT/sky130A/libs.ref/sky130_fd_pr/spice at the five process corners. The finger width, the length and the total width (by which ngspice 45 picks the bin) must fall in a bin of every process corner, every number must be finite and decimal, and a device has at most 64 fingers, the most that one row of the floor plan holds. A size outside these bounds is refused with the cell, the device, the value and the nearest allowed value before any view is written or Magic starts, and the sizing engine considers only sizes that pass the same check.
+
 The sizes are written by the tool from gm/ID tables that it sweeps from the kit itself. `bin/scuvi tables` writes one ngspice deck per device flavour (nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt) and corner of the specification, 44 decks in all, each sweeping VGS from 0 to 1.8 V in 10 mV steps on 80 devices at L = 0.5, 1, 2 and 4 um, VDS = 0.1, 0.3, 0.9 and 1.8 V and VSB = 0, 0.3, 0.6, 0.9 and 1.2 V. Each device is one finger of the layout's unit width (1 um for NMOS, 2 um for PMOS). The tables are stored under build/tables with the SHA-256 of the kit files they were swept from, and a table is swept again when the kit or the sweep changes. The lookup gives the current density, VGS, VDSAT, gds/ID, gmb/gm and Cgg/W at a given gm/ID, current density or VGS.
 
 `bin/scuvi size` reads the sizing inputs in design/spec.tcl and the tables at the sizing corner (tt_025C_1v80). It sizes the N triple for the target gm at IC_N with its real VSB and VDS, taking the least gate area within 3 % of the target, and sizes M12 for the drain voltage of M4. The devices that the inputs fix are kept as given. `bin/scuvi headroom` works every row of the converter's headroom table at the eleven corners, at the nominal IC_N and at IC_N = 20 uA, and writes the report "Headroom of the converter" (doc/reports/headroom.md). `bin/scuvi predict` prints the gm of the N cell that the tables predict beside the gm of the extracted cell from the last sign-off run. lib/resistor.tcl gives the temperature ratio of res_xhigh_po from the kit's card, which ngspice does not apply.
