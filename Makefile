@@ -9,8 +9,11 @@ tables:
 	$(TCLSH) bin/scuvi tables --processes $(CORES)
 
 # sizes and views built from the tables into build/, compared with the committed ones by signoff's rebuilt check
+SIZE := bin/scuvi size --gm 50u --vdd 1.8 --ic 2u:20u
+
 sizes: tables
-	$(TCLSH) bin/scuvi size --out build/views/vi_converter.sizes
+	$(TCLSH) $(SIZE) --out build/views/vi_converter.sizes --bias build/views/vi_converter.bias \
+		--report build/views/sizing.md --runs build/size
 
 views:
 	$(TCLSH) bin/scuvi netlist --out build/views/cells
@@ -18,7 +21,7 @@ views:
 
 # rewrite the committed sizes and views after a change of inputs or generators
 commit-views: tables
-	$(TCLSH) bin/scuvi size
+	$(TCLSH) $(SIZE)
 	$(TCLSH) bin/scuvi netlist
 	$(TCLSH) bin/scuvi schematic
 
@@ -29,9 +32,10 @@ signoff: all
 	@start=$$(date +%s); status=0; signoff run signoff/vi_converter.toml || status=$$?; \
 	echo "signoff run took $$(( $$(date +%s) - start )) s"; exit $$status
 
-# predicted gm of the N cell against the last sign-off run
+# predicted gm and area of the N cell against the last sign-off run
 prediction:
 	$(TCLSH) bin/scuvi predict
+	$(TCLSH) bin/scuvi area
 
 unit:
 	$(TCLSH) tests/all.tcl

@@ -1,11 +1,12 @@
 # sizing inputs of the converter, read by lib/size.tcl (bin/scuvi size)
 # currents in A, voltages in V, lengths and widths in um
+# bin/scuvi size --gm, --vdd and --ic replace gm, vdd and ic_range
 target {
     gm 50e-6
     vdd 1.8
-    ic_n 4e-6
+    ic_range {2e-6 20e-6}
     ic_p_ratio 1.5
-    ic_top 20e-6
+    vdc_n 0.16
     corner tt_025C_1v80
 }
 
@@ -15,8 +16,34 @@ bias_point {
     output 1.6
 }
 
-# N cell: the tool sizes the triple and M12 from the tables, and takes the mirror as given
-# the triple takes the least gate area within 3 % of the target gm, over the tables' lengths
+# The DAC gives IC_N = code x I0 with I0 the low end of the IC range, so the nominal code sets
+# the cell scale: IC_N over gm x vdc_n / 2, the IC_N at which one cell alone gives the target
+# gm. The output stage restores the gain. The tool tries every code up to that full scale and
+# every copy scale and gate-line scale below, and keeps the least area that meets every bound.
+# The output stage's gain, a mirror ratio, is held to gain_limit.
+scale {
+    copies {0.5 0.25 0.125}
+    lines {1 0.5 0.25}
+    sense_share 0.25
+    loop_share 0.25
+    quiescent_share 0.25
+    startup_share 0.1
+    gain_limit 16
+}
+
+# The input pair of each cell gets at most this 3 sigma offset from the Pelgrom bound. The copy
+# pairs add to it in quadrature, and the report gives the total against the offset row.
+# At 7 mV the P pair needs 44 um2 a device, which no length of the tables gives at the cell's
+# gm within its tolerance, so the pairs take 9 mV and leave 4.4 mV to the copies.
+offset {
+    pair 9e-3
+}
+
+# N cell: the tool sizes the triple, the tail M7 and M12 from the tables, and takes the mirror as given
+# the triple takes the least gate area within gm_tolerance of the cell's gm at the nominal code,
+# no smaller than the Pelgrom bound allows
+# M7 is the least area whose gm tuning ratio, worked from the tables at every corner, is at least
+# tuning_margin over the specification's ratio, with every required headroom row held
 # M12 is a low-threshold diode in series with M4, its length and fingers chosen so that M4's
 # VSD, its VSG less that of M12, comes nearest the VSD that the tail loop leaves M5 at the sizing corner
 # M4 and M5 share one size, and M10 copies follower_bias_ratio of it for the follower's bias
@@ -24,25 +51,99 @@ vi_cell_n {
     triple {model nfet_01v8_lvt}
     mirror {model pfet_01v8 l 1 fingers 8}
     shift {model pfet_01v8_lvt}
+    tail {model nfet_01v8 lengths {0.5 1}}
     follower_bias_ratio 0.25
+    gm_tolerance 0.05
+    tuning_margin 1.05
+}
+
+# P cell: the triple as the N triple, at IC_P, and the tail as the least area that holds the
+# P input bound at every corner at both ends of the tuning range
+vi_cell_p {
+    triple {model pfet_01v8_lvt}
+    tail {model pfet_01v8 lengths {0.5 1}}
 }
 
 # devices kept from the first sizing
+# M11 compensates the tail loop. With the tail of 22 fingers that the tuning ratio asks, the
+# step bench on the schematic netlist gave 35 % overshoot with 5 fingers, 15.2 % with 12 and
+# 8.5 % with 16 at NMOS and PMOS slow, -40 C, so it takes 16.
 fixed {
     vi_cell_n {
         M6  {model nfet_01v8 w 1 l 1 fingers 2}
-        M7  {model nfet_01v8 w 1 l 0.5 fingers 8}
         M8  {model nfet_01v8 w 1 l 1 fingers 1}
         M9  {model nfet_01v8 w 1 l 1 fingers 1}
-        M11 {model nfet_01v8 w 2 l 2 fingers 5}
+        M11 {model nfet_01v8 w 2 l 2 fingers 16}
     }
 }
 
-# The P cell is not drawn yet. The headroom table sizes its input triple as the N triple is
-# sized, for the target gm at IC_P, and takes this tail, which is a first estimate.
-provisional {
+# Devices of the cells that are not drawn yet, each sized as the least gate area that carries
+# the larger of its currents at the nominal code and at the top of the range with at most
+# vdsat of VDSAT. Currents are expressions of ic_n, ic_p, copy, line, sense, loop, quiescent,
+# gain and i0, in A.
+plan {
     vi_cell_p {
-        triple {model pfet_01v8_lvt}
-        tail {model pfet_01v8 w 2 l 0.5 fingers 12}
+        M13 {model nfet_01v8_lvt current {loop} vdsat 0.15 role {loop common gate}}
+        M14 {model pfet_01v8 current {loop} vdsat 0.25 role {loop current source}}
+        M15 {model nfet_01v8 current {ic_p + loop} vdsat 0.1 role {loop sink, holds the M3 drain}}
     }
+    current_sense_n {
+        M1 {model pfet_01v8 current {ic_n + sense_n} vdsat 0.3 role {shunt}}
+        M2 {model pfet_01v8_lvt current {sense_n} vdsat 0.15 role {common gate}}
+        M3 {model nfet_01v8 current {sense_n} vdsat 0.25 role {bias sink}}
+        M4 {model pfet_01v8 current {copy * (ic_n + sense_n)} vdsat 0.3 role {copy to the selector}}
+    }
+    current_sense_p {
+        M1 {model nfet_01v8 current {ic_p + sense_p} vdsat 0.1 role {shunt}}
+        M2 {model nfet_01v8_lvt current {sense_p} vdsat 0.15 role {common gate}}
+        M3 {model pfet_01v8 current {sense_p} vdsat 0.25 role {bias source}}
+        M4 {model nfet_01v8 current {copy * (ic_p + sense_p)} vdsat 0.25 role {copy to node X}}
+        M5 {model nfet_01v8 current {copy * (ic_p + sense_p)} vdsat 0.25 role {copy to the output}}
+    }
+    max_selector {
+        M1 {model pfet_01v8 current {copy * (ic_p - ic_n)} vdsat 0.25 role {hand-over source}}
+        M2 {model nfet_01v8 current {copy * (ic_p + sense_p)} vdsat 0.25 role {excess diode}}
+        M3 {model nfet_01v8 current {copy * (ic_p + sense_p)} vdsat 0.25 role {excess copy}}
+    }
+    output_stage {
+        M1 {model pfet_01v8 current {copy * (ic_p + sense_p)} vdsat 0.25 role {diode of selector A}}
+        M2 {model pfet_01v8 current {copy * (ic_p + sense_p)} vdsat 0.25 role {copy into the difference node}}
+        M3 {model nfet_01v8 current {quiescent} vdsat 0.25 role {class AB diode}}
+        M4 {model pfet_01v8 current {quiescent} vdsat 0.25 role {class AB diode}}
+        M5 {model pfet_01v8 current {gain * quiescent} vdsat 0.25 role {output source}}
+        M6 {model nfet_01v8 current {gain * quiescent} vdsat 0.25 role {output sink}}
+    }
+    bias_reference {
+        M1 {model nfet_01v8 current {line * i0} vdsat 0.25 role {core}}
+        M2 {model nfet_01v8 current {line * i0} vdsat 0.25 role {core}}
+        M3 {model pfet_01v8 current {line * i0} vdsat 0.25 role {core mirror}}
+        M4 {model pfet_01v8 current {line * i0} vdsat 0.25 role {core mirror}}
+        M5 {model nfet_01v8 current {startup} vdsat 0.25 role {start-up}}
+        M6 {model nfet_01v8 current {i0} vdsat 0.25 role {DAC unit, weight 1, sinks from the N cell's bias diode}}
+        M7 {model nfet_01v8 current {2 * i0} vdsat 0.25 role {DAC unit, weight 2, sinks from the N cell's bias diode}}
+        M8 {model nfet_01v8 current {4 * i0} vdsat 0.25 role {DAC unit, weight 4, sinks from the N cell's bias diode}}
+        M9 {model nfet_01v8 current {8 * i0} vdsat 0.25 role {DAC unit, weight 8, sinks from the N cell's bias diode}}
+        M10 {model nfet_01v8 current {line * ic_p} vdsat 0.25 role {P gate line diode}}
+        M11 {model pfet_01v8 current {line * ic_p} vdsat 0.25 role {P gate line source}}
+    }
+}
+
+# Paths from vdd to vss at vin = 0, at the nominal code. The N cell's own paths are worked from
+# the tables at every corner and so are not listed here. The sinking copies and the selectors'
+# output branches are fed by other paths and draw nothing of their own. The DAC sinks IC_N
+# from the N cell's bias diode, so that path is the N cell's own.
+budget {
+    {vi_cell_p p_input {2 * ic_p} {tail, M1 and M2, the P-side sensing inputs' shunts}}
+    {vi_cell_p p_reference {ic_p} {tail, M3, loop sink M15}}
+    {vi_cell_p p_loop {loop} {loop source M14, common gate M13, sink M15}}
+    {current_sense n_bias {2 * sense_n} {two N-side inputs, shunt M1 to bias sink M3}}
+    {current_sense n_copies {2 * copy * (ic_n + sense_n)} {two N-side copies into the selectors}}
+    {current_sense p_bias {2 * sense_p} {two P-side inputs, bias source M3 to shunt M1}}
+    {max_selector hand_over {2 * copy * (ic_p - ic_n)} {hand-over sources of both selectors}}
+    {output_stage selector_a {copy * (ic_p + sense_p)} {diode M1 into selector A's output}}
+    {output_stage selector_b {copy * (ic_p + sense_p)} {copy M2 into selector B's output}}
+    {output_stage quiescent {quiescent * (1 + gain)} {class AB diodes and the output pair}}
+    {bias_reference core {2 * line * i0} {two core branches}}
+    {bias_reference startup {startup} {start-up}}
+    {bias_reference p_line {line * ic_p} {P gate line}}
 }

@@ -3,7 +3,7 @@ Design review
 
 This table follows each finding of the document "Design review of the converter plan" by the identifier given there, with its severity, the change made to the plan and what covers it. The failing cases of R1 to R12 quote that document's figures, which this project has not rerun except where a coverage entry names a run. The figures in the coverage entries and in the second table come from this project's runs, each named where it is given.
 
-Coverage refers to the build order of the scuvi architecture (section "Build order"). Step 1 is the N-type cell, step 2 the sizing engine, step 3 the P cell, current sensing, selectors, output stage and bias reference with their benches, step 4 the whole converter with its specification rows and faults, step 5 the ramp integrator and step 6 the views. Step 1 has landed, and this landing adds the first part of step 2: the gm/ID tables, the headroom table, the resistor's temperature model and the N cell sized from the tables.
+Coverage refers to the build order of the scuvi architecture (section "Build order"). Step 1 is the N-type cell, step 2 the sizing engine, step 3 the P cell, current sensing, selectors, output stage and bias reference with their benches, step 4 the whole converter with its specification rows and faults, step 5 the ramp integrator and step 6 the views. Step 1 has landed, and step 2 has landed in two parts: the gm/ID tables, the headroom table, the resistor's temperature model and the N cell sized from the tables, and then the least-area sizing of the whole converter with its supply budget, cell scale, Pelgrom bound and area predictor (report "Sizing of the converter").
 
 Findings of the first review
 ----------------------------
@@ -21,12 +21,12 @@ Findings of the first review
      - Biased like the N triple (IC = 4 uA, Vdc = 0.16 V), the P triple distorts 1.4 to 2.7 % at vcm = 0.3 V and 0.4 Vpp over the corners for any length from 0.35 to 4 um, and up to 3.5 % at the crossover.
      - high
      - The P cell runs at about 1.5 IC_N, which puts its Vdc near 0.24 V. Its K is scaled so that KN IC_N = KP IC_P and both cells keep the same gm. The THD of each cell is simulated at every corner before IC is fixed.
-     - Not built yet. Step 3 adds the P cell's THD bench at vcm = 0.3 V over the eleven corners, and step 4 judges the row thd.
+     - Covered in part. ``bin/scuvi size`` simulates the THD of the P triple at vcm = 0.3 V and 0.4 Vpp at the eleven corners with its drain nodes and tail loop ideal (benches/vi_cell_p_thd.sp, because the P cell is not drawn), clean and with M3 doubled, beside the N cell's at vcm = 1.5 V. In the run of this landing, at IC_P = 3 uA with the P triple sized by the tool (5 fingers of 2 by 4 um), the P triple gives 0.205 to 0.581 % and the N cell 0.032 to 0.387 % (report "Sizing of the converter"). The P cell's bench on its drawn cell comes in step 3, and step 4 judges the row thd.
    * - R2
      - The first current budget left out several branches. Counted in full, the converter draws about 56 uA at IC = 4 uA and 66 uA with the resistor low, against a limit of 50 uA.
      - high
      - Selector copies run at a quarter scale or less and the output stage restores the gain. The tool adds up every branch of the netlist it writes, at each corner and at res low, and holds the typical total to 42.4 uA.
-     - Not built yet. The branch budget comes with the sizing engine in step 2, the row supply_current in step 4, and the res-low crossing before the corners are closed.
+     - Covered by the tool's budget. ``bin/scuvi size`` counts every path from vdd to vss (lib/budget.tcl): the N cell's paths from the tables at every corner, the paths of the cells not drawn yet from the plan in design/spec.tcl. tests/budget.test compares the count for the N cell with ngspice's operating point at tt within 1 % on every path (0.11 % at worst). The chosen design draws 26.0 uA at typical and 39.2 uA in its worst case (card view at 125 C with res low), against 50 uA. The row supply_current comes in step 4, and the res-low crossing in simulation before the corners are closed.
    * - R3
      - A P cell built as the mirror image of the N loop sets the drain of M3p at vdd less two VSGs, which move between 0.66 and 1.04 V over the corners while the drain has under 0.1 V of room at vcm = 0.1 V. At tt 27 C each input device then draws twice its current at vcm = 0.1 V (gm ratio 1.61). With the PMOS fast at 125 C the cell draws over 140 uA, and with standard PMOS the loop does not close at -40 C.
      - high
@@ -57,8 +57,8 @@ Findings of the first review
    * - R8
      - A 4-bit DAC that gives exactly 2 and 20 uA at codes 1 and 10 fixes I0 at 2 uA, so IC_N can only be 2, 4 or 6 uA near its nominal value. The N cell distorts 1.6 to 2.3 % at 3 uA and 9.7 % at 2 uA.
      - medium
-     - I0 is 2 uA and the nominal code is 2, which gives IC_N = 4 uA. IC_P follows IC_N through a mirror ratio instead of a code of its own.
-     - Not built yet. The DAC comes with bias_reference in step 3. The gm_tune bench (row gm_tuning) and the gm_vs_ic bench at every code come in step 4.
+     - I0 is 2 uA. The nominal code follows the cell scale (code 1 at half scale, IC_N = 2 uA), as the second review corrected. IC_P follows IC_N through a mirror ratio instead of a code of its own.
+     - Covered in part. ``bin/scuvi size`` takes I0 from the low end of ``--ic``, tries every nominal code up to the full scale, and chose code 1 (design/vi_converter.bias), because code 2 draws 76 uA in its worst case. Codes 1 to 10 give 2 to 20 uA. The N cell bench vi_cell_n_tune gives the gm ratio from 2 to 20 uA on the extracted cell, 2.696 at the least, against 2.65 from the tables. The DAC comes with bias_reference in step 3, and the gm_tune and gm_vs_ic benches in step 4.
    * - R9
      - The plan's headroom table gave the wrong skew corners for the two output bounds. The P bound binds with the PMOS fast at 125 C and the N bound with the NMOS fast at 125 C. The VSG of pfet_01v8_lvt at 4 uA falls to 0.32 V, not 0.45 V, with a threshold of 0.11 to 0.13 V at that corner.
      - medium
@@ -68,7 +68,7 @@ Findings of the first review
      - The res_xhigh_po card gives tc1 = -2.47e-3 /K, so R at 125 C is 0.784 of its 27 C value and a VGS/R reference runs about 20 % high. ngspice 45 does not apply the coefficient to this voltage-dependent resistor, and every simulation shows R flat within 0.01 %.
      - medium
      - The tool applies the card's coefficients in its own current budget at 125 C. The datasheet states that simulation cannot show the drift.
-     - Covered in part. lib/resistor.tcl reads tc1, tc2 and tnom of the body resistor from the kit's card, with tc1 worked from the sheet resistance of each res corner. tests/resistor.test compares R(125 C) over R(25 C) with the hand figure 0.780 and R(-40 C) with 1.172, and checks tc1 = -2.32e-3 /K at res low and -2.62e-3 /K at res high; a card without a coefficient fails. The card's tnom is 25 C, so the ratio at 125 C is 0.780 of the 25 C value, not 0.784 of the 27 C value. The budget at 125 C comes with the second part of step 2 and the datasheet note in step 6.
+     - Covered in part. lib/resistor.tcl reads tc1, tc2 and tnom of the body resistor from the kit's card, with tc1 worked from the sheet resistance of each res corner. tests/resistor.test compares R(125 C) over R(25 C) with the hand figure 0.780 and R(-40 C) with 1.172, and checks tc1 = -2.32e-3 /K at res low and -2.62e-3 /K at res high; a card without a coefficient fails. The card's tnom is 25 C, so the ratio at 125 C is 0.780 of the 25 C value, not 0.784 of the 27 C value. The budget of ``bin/scuvi size`` applies the card's ratios at -40 C and 125 C, alone and with res low, and its binding case is the card view at 125 C with res low (multiplier 1.505 with the corner spread). The datasheet note comes in step 6.
    * - R11
      - About 3.5 s of model loading per ngspice run, some 120 bench runs and a layout rebuild per fault put the estimated CI time near 52 minutes on 2 cores, against a limit of 60 minutes.
      - medium
@@ -124,25 +124,25 @@ These are the findings B1 to B5 of the same document, section "Review of the rev
      - The typical allowance of 42.4 uA left out the resistor's temperature gap. ngspice holds res_xhigh_po flat, while the card makes R 1.172 times its 25 C value at -40 C, so a reference flat in the card view reads about 17 % high at -40 C in simulation, beyond 50 uA with the res-low crossing and the corner spread.
      - high
      - The reference is made flat in ngspice. The budget holds every corner, the res-low crossing and the card view at both temperatures at or below 50 uA, which brings the typical allowance near 35 uA, and the tool names the case that binds.
-     - The card view of R(T) is in lib/resistor.tcl (see R10). The budget in every view, with a test of its count against ngspice for the N cell, comes with the second part of step 2.
+     - Covered by the tool's budget. Every corner in ngspice (flat reference), res low (x 1.176), the card view at -40 C (x 0.853) and 125 C (x 1.282) and the card view with res low are held at or below 50 uA, each with the widest corner spread of the N cell's count (-1.6 % to +1.7 %). A reference flat in ngspice binds at 125 C in the card view, the reverse of the finding's direction. The binding case of the chosen design is the card view at 125 C with res low, 39.2 uA, so the typical total of 26.0 uA leaves 10.8 uA.
    * - B2
      - At IC = 20 uA the M3 drain of the N cell must sit at VGS6 + VGS7, M5 leaves saturation and M3 gets only part of IC. With every width of the first cell halved the tuning ratio fell to 1.11, and the first cell at full scale reached 2.48 at NMOS slow, -40 C.
      - high
      - M5, the follower and the tail are sized for IC = 20 uA, the follower may use a low-threshold device, and the tool chooses the scale with the tuning row and its headroom at code 10 in view.
-     - Shown, not fixed. The headroom table at 20 uA (report "Headroom of the converter") finds the M3 drain of the cell sized in this landing 32 to 199 mV outside its window, and its tail unable to carry 3 IC at the largest gate drive of the loop, at nine of the eleven corners. The cell bench vi_cell_n_tune gives the gm ratio from 2 to 20 uA at vcm = 1.4 V on the extracted cell at the eleven corners, as the stretch row vi_cell_n_tuning, 2.387 at the least (NMOS slow, PMOS fast, -40 C). Both stand on the pending list. The sizing for 20 uA comes with the second part of step 2.
+     - Covered for the N cell's tuning ratio. ``bin/scuvi size`` works the loop's operating point from the tables at 2 and 20 uA (lib/tuning.tcl) and takes the least tail whose ratio is at least 2.625 at every corner: 22 fingers of 1 by 0.5 um, 2.646 at NMOS slow, PMOS fast, -40 C. On the extracted cell vi_cell_n_tune gives 2.696 to 3.246, and tests/converter.test holds the tables' ratio within 10 % of it at every corner. The headroom table at 20 uA still fails at four corners (M5 leaves saturation), and the wide tail leaves the M3 drain window at vcm = 1.7 V 47 to 180 mV short at the nominal code at three hot corners; both stand on the pending list, as does the cell's gm ratio of 1.204 at NMOS fast, PMOS slow, 125 C.
    * - B3
      - The DAC's output n I0 flows in the diode of the gate line, so moving the bias diode out of the cell keeps its current. A second polarity's line, a reference core of two branches and a start-up add to it, for 6.5 uA at half scale and 9 uA at full scale.
      - medium
      - Gate lines, reference core, start-up and DAC are counted as their own paths and may run at a quarter of IC.
-     - The path-by-path budget comes with the second part of step 2, and the gate lines with bias_reference in step 3.
+     - Covered by the tool's budget, where the reference core, start-up, the P gate line and the DAC are paths of their own and the gate-line scale is a choice of the search (a quarter was chosen). The DAC sinks IC_N from the N cell's own bias diode, so that path is counted once. The gate lines are drawn with bias_reference in step 3.
    * - B4
      - Several rows of the budget were wrong: the hand-over constant was left out, the output stage needs three diodes, the sensing inputs at full scale carry IC_N + IC_P, and branches that other branches feed were counted.
      - low
      - The table is counted path by path from vdd to vss. Full scale comes to 62 to 65 uA and half scale to 35 to 38 uA.
-     - The budget against ngspice's supply current comes with the second part of step 2.
+     - Covered. The budget is counted path by path (report "Sizing of the converter"), the hand-over constant and three output diodes included, and the N cell's count agrees with ngspice within 0.11 % at tt (tests/budget.test). Full scale (code 2) draws 76 uA in its worst case and is refused by the search.
    * - B5
      - The offset cost of the output gain was stated wrongly. A copy error delta refers to the input as about delta times 120 mV whatever the gain, and what binds is the half-scale input pair, whose 3 sigma was 23 to 27 mV against the 10 mV row.
      - medium
      - The triples' gate area comes from the Pelgrom bound, and every copy pair adds delta IC_P / gm in quadrature.
-     - The Pelgrom bound in the sizing comes with the second part of step 2, and the offset bench with step 4. The N triple of this landing is sized for gm alone (three fingers of 1 by 2 um, 6 um2 a device, under the 11 um2 that the bound asks).
+     - Covered in part. lib/offset.tcl reads the kit's mismatch coefficients (A_VT of a pair 7.7 mV um for nfet_01v8_lvt and 15.4 mV um for pfet_01v8_lvt, no beta mismatch in the kit as ngspice runs it), and a 30-sample Monte Carlo agrees within 25 % (tests/offset.test). At 7 mV the P pair needs 44 um2 a device, not 22, and no length of the tables gives that at the cell's gm, so the pairs take 9 mV (N 12 um2, P 40 um2 a device). The copy pairs of the cells not drawn yet are sized for current and VDSAT only and add about 130 mV, so the offset row stands open on the pending list. The offset bench comes with step 4.
 

@@ -7,7 +7,7 @@ package require scuvi::options
 package require scuvi::corners
 
 namespace eval ::scuvi::check {
-    namespace export main doubled around thd_deck thd_report extreme \
+    namespace export main thd_runs corner_decks doubled around thd_deck thd_report extreme \
         loop_netlists loop_deck loop_runs loop_report weakest
     variable processes 3
     variable common_mode 1.5
@@ -15,10 +15,12 @@ namespace eval ::scuvi::check {
     variable loop_common_modes {0.8 1.2 1.65}
     variable loop_variants {sized without_m11}
     variable loop_figures {dc_gain_db unity_mhz margin_deg}
+    # IC that the loop decks pull out of ibias, the nominal IC_N of the bias file
+    variable ic 2e-6
 }
 
 proc ::scuvi::check::main {root args} {
-    set usage "usage: scuvi check thd|loop ?--sizes FILE? ?--report FILE?"
+    set usage "usage: scuvi check thd|loop ?--sizes FILE? ?--bias FILE? ?--report FILE?"
     set check [lindex $args 0]
     if {$check ni {thd loop}} {
         error $usage
@@ -29,22 +31,34 @@ proc ::scuvi::check::main {root args} {
     }
     set defaults [dict create \
         --sizes [file join $root design vi_converter.sizes] \
+        --bias [file join $root design vi_converter.bias] \
         --report [file join $root doc reports n_cell_$check.md]]
     if {[catch {::scuvi::options::parse check $defaults $rest} options]} {
         error "$options; $usage"
     }
+    package require scuvi::size
+    variable ic [dict get [::scuvi::size::bias [dict get $options --bias]] ic_n]
     return [$check $root [dict get $options --sizes] [dict get $options --report]]
 }
 
 # THD of vi_cell_n at every corner, as sized and with the fingers of M3 doubled.
 proc ::scuvi::check::thd {root sizes_path report_path {folder {}}} {
+    set sizes [::scuvi::sizes::read $sizes_path]
+    set shown [::scuvi::netlist::relative $root $sizes_path]
+    set corners [::scuvi::corners::read [file join $root signoff vi_converter.limits.toml]]
+    set results [thd_runs $root $sizes $shown $folder]
+    ::scuvi::netlist::write $report_path [thd_report $results $corners $shown]
+    return $report_path
+}
+
+# The THD runs of the check, as corner -> variant -> thd_pct.
+proc ::scuvi::check::thd_runs {root sizes shown {folder {}}} {
     variable processes
     variable common_mode
     variable variants
     if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
         error "check thd: PDK_ROOT is not set"
     }
-    set sizes [::scuvi::sizes::read $sizes_path]
     ::scuvi::cells::check_sizes vi_cell_n $sizes
     set netlists [dict create \
         clean [::scuvi::netlist::subckt $sizes vi_cell_n] \
@@ -54,9 +68,28 @@ proc ::scuvi::check::thd {root sizes_path report_path {folder {}}} {
     if {$folder eq ""} {
         set folder [file join $root build check thd]
     }
-    set shown [::scuvi::netlist::relative $root $sizes_path]
 
     # decks
+    set deck [list ::apply {{bench netlists shown corner variant} {
+        ::scuvi::check::thd_deck $bench $corner $variant [dict get $netlists $variant] $shown
+    }} $bench $netlists $shown]
+    set job [list ::apply {{root common_mode corner path run} {
+        list $path $run -figures {thd_pct 1} -root $root -params [list vdd [dict get $corner vdd] vcm $common_mode]
+    }} $root $common_mode]
+    lassign [corner_decks $corners $variants $folder $deck $job] jobs keys
+
+    # runs
+    set results [dict create]
+    foreach key $keys result [::scuvi::ngspice::batch $jobs $processes] {
+        dict set results {*}$key [lindex [dict get $result figures thd_pct] 0]
+    }
+    return $results
+}
+
+# Writes one deck for every corner and variant, each in a run folder of its own, and returns
+# {jobs keys} with keys {corner variant}. deck and job are command prefixes, called with the
+# corner and variant, and with the corner, the deck's path and its run folder.
+proc ::scuvi::check::corner_decks {corners variants folder deck job} {
     set jobs {}
     set keys {}
     foreach corner $corners {
@@ -64,21 +97,12 @@ proc ::scuvi::check::thd {root sizes_path report_path {folder {}}} {
             set name [dict get $corner name]_$variant
             set run [file join $folder $name]
             set path [file join $run $name.sp]
-            ::scuvi::netlist::write $path [thd_deck $bench $corner $variant [dict get $netlists $variant] $shown]
-            lappend jobs [list $path $run -figures {thd_pct 1} -root $root \
-                -params [list vdd [dict get $corner vdd] vcm $common_mode]]
+            ::scuvi::netlist::write $path [{*}$deck $corner $variant]
+            lappend jobs [{*}$job $corner $path $run]
             lappend keys [list [dict get $corner name] $variant]
         }
     }
-
-    # runs
-    set results [dict create]
-    foreach key $keys result [::scuvi::ngspice::batch $jobs $processes] {
-        dict set results {*}$key [lindex [dict get $result figures thd_pct] 0]
-    }
-
-    ::scuvi::netlist::write $report_path [thd_report $results $corners $shown]
-    return $report_path
+    return [list $jobs $keys]
 }
 
 # The sizes with the finger count of M3 in vi_cell_n doubled, as the fault reference_doubled plants it.
@@ -186,7 +210,7 @@ proc ::scuvi::check::thd_report {results corners shown} {
     }
     append text "The command `$command` wrote the cell's THD bench (benches/vi_cell_n_thd.sp) at vcm = $common_mode V around the schematic netlist of vi_cell_n from $shown, "
     append text "once as sized and once with the finger count of M3 doubled, at each of the $count corners of the specification, and ran the [expr {2 * $count}] decks in ngspice. "
-    append text "The input is a 0.4 Vpp differential sine at 10 kHz, out1 and out2 are held at 1.6 V by ideal sources, and an ideal source pulls IC = 4 uA out of ibias. "
+    append text "The input is a 0.4 Vpp differential sine at 10 kHz, out1 and out2 are held at 1.6 V by ideal sources, and an ideal source pulls IC = [format %g [expr {$::scuvi::check::ic * 1e6}]] uA out of ibias, the nominal IC_N of the sizing. "
     append text "THD is computed from the difference of the two output currents over ten periods after two settling periods, at 256 steps a period, from harmonics 2 to 10.\n\n"
     append text "## Results\n\n"
     append text "| Corner | Process | Temperature (C) | THD as sized (%) | THD with M3 doubled (%) | Doubled over 1 % |\n"
@@ -278,6 +302,7 @@ proc ::scuvi::check::volts {value} {
 
 # The loop deck around one netlist at one corner and common mode.
 proc ::scuvi::check::loop_deck {corner common_mode variant netlist shown} {
+    variable ic
     set label [dict get {sized "as sized" without_m11 "without M11"} $variant]
     set deck [list \
         "vi_cell_n tail loop gain at the gate of M7, [dict get $corner name], vcm = $common_mode V, $label" \
@@ -291,7 +316,7 @@ proc ::scuvi::check::loop_deck {corner common_mode variant netlist shown} {
         "vcm vcm 0 {vcm}" \
         "vo1 out1 0 1.6" \
         "vo2 out2 0 1.6" \
-        "ibias ibias 0 4u" \
+        "ibias ibias 0 [format %g $ic]" \
         "xdut vdd 0 vcm vcm vcm out1 out2 ibias vi_cell_n" \
         "" \
         ".control" \
@@ -422,7 +447,7 @@ proc ::scuvi::check::loop_report {results corners common_modes shown} {
     }
     append text "The command `$command` wrote a deck around the schematic netlist of vi_cell_n from $shown at each of the $count corners of the specification and at vcm = $listed V, "
     append text "once as sized and once with the XM11 line removed, and ran the $runs decks in ngspice. "
-    append text "Both inputs are at vcm, out1 and out2 are held at 1.6 V by ideal sources, and an ideal source pulls IC = 4 uA out of ibias.\n\n"
+    append text "Both inputs are at vcm, out1 and out2 are held at 1.6 V by ideal sources, and an ideal source pulls IC = [format %g [expr {$::scuvi::check::ic * 1e6}]] uA out of ibias, the nominal IC_N of the sizing.\n\n"
     append text "Each deck breaks the loop at the gate of M7, which moves to a new net g7m. An inductor of 1 GH from g7 to g7m keeps the operating point, and a 1 F capacitor from g7m to an AC source of 1 V brings in the test signal. "
     append text "M6 runs on a small current, so the gate capacitance of M7 is a large load on g7. A copy of M7 with its gate on g7 and its drain on a source that follows s keeps that load on g7. "
     append text "The loop gain T = -v(g7)/v(g7m) is swept from 1 kHz to 10 GHz at 20 points a decade. A run fails unless T at 1 kHz is over unity with a phase within 30 degrees of zero, and unless |T| falls through unity within the sweep. "

@@ -1,7 +1,7 @@
 package provide scuvi::corners 0.1
 
 namespace eval ::scuvi::corners {
-    namespace export read effect models
+    namespace export entries read effect models
     # In this kit sf makes the NMOS faster and the PMOS slower than typical, and fs the reverse.
     variable effects {
         tt "typical"
@@ -12,11 +12,12 @@ namespace eval ::scuvi::corners {
     }
 }
 
-# The corners of a limits file in file order, each a dict of name, process, vdd and temp.
-proc ::scuvi::corners::read {path} {
-    variable effects
+# The entries of one array of tables ([[section]]) of a limits file in file order, each a
+# dict of its keys, with the quotes of a quoted value taken off. The caller names itself for
+# the messages.
+proc ::scuvi::corners::entries {path section caller} {
     if {![file readable $path]} {
-        error "corners: cannot read $path"
+        error "$caller: cannot read $path"
     }
     set channel [open $path r]
     set text [::read $channel]
@@ -31,21 +32,28 @@ proc ::scuvi::corners::read {path} {
         if {$line eq "" || [string match "#*" $line]} continue
         if {[string match {\[*} $line]} {
             if {$inside} {
-                lappend found $corner
+                lappend found $entry
             }
-            set inside [expr {$line eq {[[corner]]}}]
-            set corner [dict create]
+            set inside [expr {$line eq "\[\[$section\]\]"}]
+            set entry [dict create]
             continue
         }
         if {!$inside} continue
-        if {![regexp {^(\w+)\s*=\s*(?:"([^"]*)"|(\S+))$} $line -> key quoted bare]} {
-            error "corners: $path line $number: cannot read $line"
+        if {![regexp {^(\w+)\s*=\s*(?:"([^"]*)"|(\S.*))$} $line -> key quoted bare]} {
+            error "$caller: $path line $number: cannot read $line"
         }
-        dict set corner $key [expr {$quoted ne "" ? $quoted : $bare}]
+        dict set entry $key [expr {$quoted ne "" ? $quoted : $bare}]
     }
     if {$inside} {
-        lappend found $corner
+        lappend found $entry
     }
+    return $found
+}
+
+# The corners of a limits file in file order, each a dict of name, process, vdd and temp.
+proc ::scuvi::corners::read {path} {
+    variable effects
+    set found [entries $path corner corners]
 
     foreach corner $found {
         foreach key {name process vdd temp} {

@@ -60,16 +60,6 @@ proc ::scuvi::headroom::tail_vds_min {table l vgs density} {
     return {}
 }
 
-# The P triple as the headroom table takes it: the least area within the tolerance of
-# the target gm at IC_P, in magnitudes measured down from vdd.
-proc ::scuvi::headroom::p_triple {tables inputs} {
-    set target [dict merge [dict get $inputs target] [dict get $inputs bias_point]]
-    set choice [dict get $inputs provisional vi_cell_p triple]
-    dict set target ic_n [expr {[dict get $target ic_n] * [dict get $target ic_p_ratio]}]
-    set triple [::scuvi::size::size_triple [dict get $tables [dict get $choice model]] $choice $target]
-    return [dict filter $triple key model w l fingers]
-}
-
 # The figures of every row at one corner and one case, each a dict of value, margin and
 # words. Voltages of the P cell are worked in magnitudes from vdd and given back as voltages.
 proc ::scuvi::headroom::corner_rows {tables cell p_cell case vdd} {
@@ -243,10 +233,11 @@ proc ::scuvi::headroom::compute {folder corners sizes inputs} {
     }
     set target [dict get $inputs target]
     set vdd [dict get $target vdd]
-    set sizing [::scuvi::size::corner_named $corners [dict get $target corner]]
-    set p_cell [dict create \
-        triple [p_triple [::scuvi::size::corner_tables $folder $sizing] $inputs] \
-        tail [dict get $inputs provisional vi_cell_p tail]]
+    if {![dict exists $sizes vi_cell_p M1] || ![dict exists $sizes vi_cell_p M7]} {
+        error "headroom: the sizes hold no triple M1 and tail M7 of vi_cell_p"
+    }
+    set p_cell [dict create triple [dict get $sizes vi_cell_p M1] tail [dict get $sizes vi_cell_p M7]]
+    ::scuvi::size::check_unit "the P triple" [dict get $p_cell triple]
     ::scuvi::size::check_unit "the P tail" [dict get $p_cell tail]
 
     set results [dict create]
@@ -315,9 +306,9 @@ proc ::scuvi::headroom::report {computed corners shown} {
     append text "IC_P is [dict get $target ic_p_ratio] times IC_N. The margin is positive where the bound is met, and a row fails where its margin is negative. "
     append text "Each binding corner is named by its measured effect.\n\n"
     append text "## Method\n\n"
-    append text "The N cell is taken from the sizes as drawn. The P cell is not drawn yet, so its triple is sized here from the tables as the N triple is "
-    append text "([dict get $p1 model], [fingers $p1] of [dict get $p1 w] um at L = [dict get $p1 l] um, for the target gm at IC_P), "
-    append text "and its tail is the first estimate of the sizing inputs ([dict get $tail model], [fingers $tail] of [dict get $tail w] um at L = [dict get $tail l] um). "
+    append text "The N cell is taken from the sizes as drawn. The P cell is not drawn yet, so its triple "
+    append text "([dict get $p1 model], [fingers $p1] of [dict get $p1 w] um at L = [dict get $p1 l] um) "
+    append text "and its tail ([dict get $tail model], [fingers $tail] of [dict get $tail w] um at L = [dict get $tail l] um) are taken from the sizes that the tool writes for it. "
     append text "Each tail is worked at the largest gate voltage that its loop can give: the N tail from a drain of M3 at vdd less the VSDAT of M5, less the follower's VGS, "
     append text "and the P tail from a gate at 0.15 V. Its least VDS is the VDS at which it still carries three times its cell's IC, linear in VDS below 0.1 V. "
     append text "A VDS above 0.9 V, the top of the tables, is taken at 0.9 V, where these devices are saturated.\n\n"
@@ -381,15 +372,17 @@ proc ::scuvi::headroom::main {root args} {
     set options [::scuvi::options::parse headroom [dict create \
         --sizes [file join $root design vi_converter.sizes] \
         --spec [file join $root design spec.tcl] \
+        --bias [file join $root design vi_converter.bias] \
         --tables [file join $root build tables] \
         --limits [file join $root signoff vi_converter.limits.toml] \
         --report [file join $root doc reports headroom.md]] $args \
-        "--sizes FILE --spec FILE --tables DIR --limits FILE --report FILE"]
+        "--sizes FILE --spec FILE --bias FILE --tables DIR --limits FILE --report FILE"]
     set corners [::scuvi::corners::read [dict get $options --limits]]
     set sizes [::scuvi::sizes::read [dict get $options --sizes]]
-    set inputs [::scuvi::size::inputs [dict get $options --spec]]
+    set inputs [::scuvi::size::biased [::scuvi::size::inputs [dict get $options --spec]] \
+        [::scuvi::size::bias [dict get $options --bias]]]
     set computed [compute [dict get $options --tables] $corners $sizes $inputs]
-    set shown "[::scuvi::netlist::relative $root [dict get $options --sizes]] and [::scuvi::netlist::relative $root [dict get $options --spec]]"
+    set shown "[::scuvi::netlist::relative $root [dict get $options --sizes]], [::scuvi::netlist::relative $root [dict get $options --bias]] and [::scuvi::netlist::relative $root [dict get $options --spec]]"
     ::scuvi::netlist::write [dict get $options --report] [report $computed $corners $shown]
     set failed [failures $computed]
     foreach entry $failed {

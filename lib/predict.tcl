@@ -93,14 +93,16 @@ proc ::scuvi::predict::main {root args} {
     set options [::scuvi::options::parse predict [dict create \
         --sizes [file join $root design vi_converter.sizes] \
         --spec [file join $root design spec.tcl] \
+        --bias [file join $root design vi_converter.bias] \
         --tables [file join $root build tables] \
         --limits [file join $root signoff vi_converter.limits.toml] \
         --run [file join $root build signoff vi_converter] \
         --pending [file join $root signoff pending] \
-        --report {}] $args "--sizes F --spec F --tables DIR --limits F --run DIR --pending F --report F"]
+        --report {}] $args "--sizes F --spec F --bias F --tables DIR --limits F --run DIR --pending F --report F"]
     set corners [::scuvi::corners::read [dict get $options --limits]]
     set sizes [::scuvi::sizes::read [dict get $options --sizes]]
-    set inputs [::scuvi::size::inputs [dict get $options --spec]]
+    set inputs [::scuvi::size::biased [::scuvi::size::inputs [dict get $options --spec]] \
+        [::scuvi::size::bias [dict get $options --bias]]]
     set common_mode [dict get $inputs bias_point common_mode]
     set output [dict get $inputs bias_point output]
     set ic [dict get $inputs target ic_n]

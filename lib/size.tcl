@@ -9,7 +9,7 @@ namespace eval ::scuvi::size {
     namespace export inputs quantity corner_named triple_point diode_point loop_drain \
         least_area nearest size_triple size_shift n_cell predicted_gm write main
     variable gm_tolerance 0.03
-    variable sections {target bias_point vi_cell_n fixed provisional}
+    variable sections {target bias_point scale offset vi_cell_n vi_cell_p fixed plan budget}
 }
 
 # A number with an optional SI prefix, such as 50u or 2e-6.
@@ -43,11 +43,14 @@ proc ::scuvi::size::inputs {path} {
             error "size: $path has an unknown section $section"
         }
     }
-    foreach key {gm vdd ic_n ic_p_ratio ic_top} {
+    foreach key {gm vdd ic_p_ratio vdc_n} {
         if {![dict exists $body target $key]} {
             error "size: $path, target lacks $key"
         }
         positive "target $key" [dict get $body target $key]
+    }
+    if {![dict exists $body target ic_range] || [llength [dict get $body target ic_range]] != 2} {
+        error "size: $path, target lacks an ic_range of two currents"
     }
     foreach key {common_mode output} {
         if {![dict exists $body bias_point $key]} {
@@ -190,37 +193,53 @@ proc ::scuvi::size::check_cell {name cell} {
     }
 }
 
-# The length and finger count of the N triple with the least gate area whose gm at the
-# sizing corner lies within the tolerance of the target.
-proc ::scuvi::size::size_triple {table choice target} {
-    variable gm_tolerance
+# Every length and finger count of a triple of the choice's model that the tables can work
+# at the target's IC and bias point, with its gm and its miss of the target gm, no smaller in
+# gate area than the choice's area_least.
+proc ::scuvi::size::triple_candidates {table choice target} {
     set finger_limit $::scuvi::sizes::finger_limit
     set model [dict get $choice model]
     set lengths [expr {[dict exists $choice lengths] ? [dict get $choice lengths] : [dict get $table lengths]}]
     set unit [::scuvi::tables::unit_width $model]
     set gm [dict get $target gm]
     set ic [dict get $target ic_n]
+    set area_least [expr {[dict exists $choice area_least] ? [dict get $choice area_least] : 0}]
     set candidates {}
     foreach l $lengths {
         for {set fingers 1} {$fingers <= $finger_limit} {incr fingers} {
             if {![allowed $model $unit $l $fingers]} continue
             set w [expr {$fingers * $unit}]
+            if {$w * $l < $area_least - 1e-9} continue
             if {[catch {triple_point $table $w $l $ic [dict get $target common_mode] [dict get $target output]} point]} {
                 continue
             }
             set predicted [expr {[dict get $point gm_id] * $ic}]
-            lappend candidates [dict create l $l fingers $fingers area [expr {$w * $l}] gm $predicted \
-                miss [expr {abs($predicted - $gm) / $gm}] point $point]
+            lappend candidates [dict create model $model w $unit l $l fingers $fingers area [expr {$w * $l}] \
+                gm $predicted miss [expr {abs($predicted - $gm) / $gm}] point $point]
         }
     }
-    set best [least_area $candidates $gm_tolerance]
+    return $candidates
+}
+
+# The length and finger count of the N triple with the least gate area whose gm at the
+# sizing corner lies within the tolerance of the target.
+proc ::scuvi::size::size_triple {table choice target} {
+    variable gm_tolerance
+    set finger_limit $::scuvi::sizes::finger_limit
+    set model [dict get $choice model]
+    set gm [dict get $target gm]
+    set ic [dict get $target ic_n]
+    set tolerance [expr {[dict exists $choice gm_tolerance] ? [dict get $choice gm_tolerance] : $gm_tolerance}]
+    set area_least [expr {[dict exists $choice area_least] ? [dict get $choice area_least] : 0}]
+    set candidates [triple_candidates $table $choice $target]
+    set best [least_area $candidates $tolerance]
     if {$best eq ""} {
         set closest [nearest $candidates]
         set near [expr {$closest eq "" ? "none in the tables" : "[format %.1f [expr {[dict get $closest gm] * 1e6}]] uS at L = [dict get $closest l] um and [dict get $closest fingers] fingers"}]
-        error "size: no length and finger count up to $finger_limit of the $model triple gives gm = [format %.4g [expr {$gm * 1e6}]] uS within [format %g [expr {$gm_tolerance * 100}]] % at IC = [format %.4g [expr {$ic * 1e6}]] uA, [dict get $table corner] (closest $near)"
+        set floor [expr {$area_least > 0 ? " and a gate area of at least [format %.3g $area_least] um2" : ""}]
+        error "size: no length and finger count up to $finger_limit of the $model triple gives gm = [format %.4g [expr {$gm * 1e6}]] uS within [format %g [expr {$tolerance * 100}]] %$floor at IC = [format %.4g [expr {$ic * 1e6}]] uA, [dict get $table corner] (closest $near)"
     }
-    return [dict create model $model w $unit l [dict get $best l] fingers [dict get $best fingers] \
-        gm [dict get $best gm] point [dict get $best point]]
+    return [dict filter $best key model w l fingers gm point]
 }
 
 # The finger count of the diode M12 whose VSG, taken from that of M4, leaves M4 the VSD
@@ -255,38 +274,6 @@ proc ::scuvi::size::size_shift {tables choice mirror ic vsd} {
         vsg4 [dict get $m4 vgs] vsg12 [dict get $best vsg] vsd4 [expr {[dict get $m4 vgs] - [dict get $best vsg]}]]
 }
 
-# The N cell sized at the sizing corner: the triple for gm, then M12 for the drain of M4.
-proc ::scuvi::size::n_cell {tables inputs} {
-    set target [dict merge [dict get $inputs target] [dict get $inputs bias_point]]
-    set choices [dict get $inputs vi_cell_n]
-    set cell [dict get $inputs fixed vi_cell_n]
-    set vdd [dict get $target vdd]
-    set ic [dict get $target ic_n]
-
-    set triple [size_triple [dict get $tables [dict get $choices triple model]] [dict get $choices triple] $target]
-    foreach name {M1 M2 M3} {
-        dict set cell $name [dict filter $triple key model w l fingers]
-    }
-    set vs [dict get $triple point vs]
-
-    # mirror and its copy for the follower
-    set mirror [dict get $choices mirror]
-    set mirror [dict create model [dict get $mirror model] w [::scuvi::tables::unit_width [dict get $mirror model]] \
-        l [dict get $mirror l] fingers [dict get $mirror fingers]]
-    dict set cell M4 $mirror
-    dict set cell M5 $mirror
-    dict set cell M10 [dict merge $mirror [dict create fingers \
-        [expr {max(1, round([dict get $mirror fingers] * [dict get $choices follower_bias_ratio]))}]]]
-
-    set loop [loop_drain $tables $cell $ic $vs $vdd]
-    set vsd5 [expr {$vdd - [dict get $loop d3]}]
-    set shift [size_shift $tables [dict get $choices shift] $mirror $ic $vsd5]
-    dict set cell M12 [dict get $shift size]
-    check_cell vi_cell_n $cell
-    return [dict create cell $cell gm [dict get $triple gm] vs $vs d3 [dict get $loop d3] \
-        vsd5 $vsd5 vsd4 [dict get $shift vsd4] vsg4 [dict get $shift vsg4] vsg12 [dict get $shift vsg12]]
-}
-
 # The gm of the N cell at one corner, with M1 at IC_N, as the tables give it.
 proc ::scuvi::size::predicted_gm {table cell ic vcm vd} {
     set m1 [dict get $cell M1]
@@ -301,26 +288,65 @@ proc ::scuvi::size::device_line {name size} {
         [dict get $size fingers]]
 }
 
-# The sizes file of the N cell, with the generated-by line and the figures of the choice.
-proc ::scuvi::size::write {path result inputs shown corner} {
-    set target [dict get $inputs target]
+# The sizes file of the converter, each cell in the order of the architecture's cell table.
+proc ::scuvi::size::write {path design command} {
+    set n [dict get $design n]
     set lines [list \
-        "# generated by lib/size.tcl (bin/scuvi size) from $shown and the gm/ID tables at [dict get $corner name]" \
+        "# generated by lib/size.tcl ($command)" \
         "# w is the width of one finger in um, l the length in um, fingers the finger count" \
-        [format "# at vcm = %s V: gm = %.2f uS against %.4g uS, common source %.3f V" \
-            [dict get $inputs bias_point common_mode] [expr {[dict get $result gm] * 1e6}] \
-            [expr {[dict get $target gm] * 1e6}] [dict get $result vs]] \
+        [format "# nominal code %d: IC_N = %.3g uA, N cell gm %.2f uS from the tables against %.2f uS" \
+            [dict get $design code] [expr {[dict get $design ic_n] * 1e6}] [expr {[dict get $n gm] * 1e6}] \
+            [expr {[dict get $design gm_cell] * 1e6}]] \
         [format "# M3 drain %.3f V leaves M5 VSD = %.3f V, and M4 has VSD = %.3f V, its VSG %.3f V less %.3f V of M12" \
-            [dict get $result d3] [dict get $result vsd5] [dict get $result vsd4] [dict get $result vsg4] \
-            [dict get $result vsg12]] \
-        "vi_cell_n \{"]
-    set cell [dict get $result cell]
-    foreach name [lsort -dictionary [dict keys $cell]] {
-        lappend lines [device_line $name [dict get $cell $name]]
+            [dict get $n d3] [dict get $n vsd5] [dict get $n vsd4] [dict get $n vsg4] [dict get $n vsg12]]]
+    set sizes [dict get $design sizes]
+    foreach cell {vi_cell_n vi_cell_p current_sense_n current_sense_p max_selector output_stage bias_reference} {
+        if {![dict exists $sizes $cell]} {
+            error "size: the design has no cell $cell"
+        }
+        lappend lines "$cell \{"
+        dict for {name size} [lsort -stride 2 -dictionary [dict get $sizes $cell]] {
+            lappend lines [device_line $name $size]
+        }
+        lappend lines "\}"
     }
-    lappend lines "\}"
     ::scuvi::netlist::write $path "[join $lines \n]\n"
     return $path
+}
+
+# The bias of the design: the DAC's unit and nominal code, the currents and the scales.
+proc ::scuvi::size::write_bias {path design command} {
+    set nominal [dict get $design nominal]
+    set lines [list "# generated by lib/size.tcl ($command)" "# currents in A"]
+    foreach {key value} [list i0 [dict get $nominal i0] code [dict get $design code] \
+            ic_n [dict get $nominal ic_n] ic_p [dict get $nominal ic_p] ic_top [dict get $design ic_top] \
+            copy [dict get $design copy] line [dict get $design line] gain [dict get $nominal gain] \
+            sense_n [dict get $nominal sense_n] sense_p [dict get $nominal sense_p] loop [dict get $nominal loop] \
+            quiescent [dict get $nominal quiescent] startup [dict get $nominal startup] \
+            gm_cell [dict get $design gm_cell]] {
+        lappend lines [format "%-10s %s" $key [format %.6g $value]]
+    }
+    ::scuvi::netlist::write $path "[join $lines \n]\n"
+    return $path
+}
+
+# The bias file as a dict, every value a positive number.
+proc ::scuvi::size::bias {path} {
+    set body [::scuvi::sizes::dict_file size $path bias]
+    foreach key {i0 code ic_n ic_p ic_top copy line gain} {
+        if {![dict exists $body $key]} {
+            error "size: $path lacks $key"
+        }
+        positive "$path $key" [dict get $body $key]
+    }
+    return $body
+}
+
+# The sizing inputs with the nominal and top IC of the bias file in the target.
+proc ::scuvi::size::biased {inputs bias} {
+    dict set inputs target ic_n [dict get $bias ic_n]
+    dict set inputs target ic_top [dict get $bias ic_top]
+    return $inputs
 }
 
 # The tables of every flavour at one corner, as flavour -> table.
@@ -333,22 +359,57 @@ proc ::scuvi::size::corner_tables {folder corner} {
 }
 
 proc ::scuvi::size::main {root args} {
+    package require scuvi::converter
     set options [::scuvi::options::parse size [dict create \
         --spec [file join $root design spec.tcl] \
         --tables [file join $root build tables] \
         --limits [file join $root signoff vi_converter.limits.toml] \
         --out [file join $root design vi_converter.sizes] \
-        --gm {}] $args "--spec FILE --tables DIR --limits FILE --out FILE --gm SIEMENS"]
+        --bias [file join $root design vi_converter.bias] \
+        --report [file join $root doc reports sizing.md] \
+        --runs [file join $root build size] \
+        --confirm yes --gm {} --vdd {} --ic {}] $args \
+        "--spec FILE --tables DIR --limits FILE --out FILE --bias FILE --report FILE --runs DIR --confirm yes|no --gm SIEMENS --vdd VOLTS --ic LOW:HIGH"]
+    set start [clock milliseconds]
     set inputs [inputs [dict get $options --spec]]
     if {[dict get $options --gm] ne ""} {
         dict set inputs target gm [positive --gm [quantity --gm [dict get $options --gm]]]
     }
-    set corner [corner_named [::scuvi::corners::read [dict get $options --limits]] [dict get $inputs target corner]]
-    set tables [corner_tables [dict get $options --tables] $corner]
-    set result [n_cell $tables $inputs]
-    set shown [::scuvi::netlist::relative $root [dict get $options --spec]]
-    set path [write [dict get $options --out] $result $inputs $shown $corner]
-    puts [format "size: vi_cell_n at %s, gm %.2f uS, M4 VSD %.3f V against M5 VSD %.3f V, written to %s" \
-        [dict get $corner name] [expr {[dict get $result gm] * 1e6}] [dict get $result vsd4] \
-        [dict get $result vsd5] [::scuvi::netlist::relative $root $path]]
+    if {[dict get $options --vdd] ne ""} {
+        dict set inputs target vdd [positive --vdd [quantity --vdd [dict get $options --vdd]]]
+    }
+    if {[dict get $options --ic] ne ""} {
+        set parts [split [dict get $options --ic] :]
+        if {[llength $parts] != 2} {
+            error "size: --ic [dict get $options --ic] is not LOW:HIGH"
+        }
+        dict set inputs target ic_range [lmap part $parts {positive --ic [quantity --ic $part]}]
+    }
+    if {[dict get $options --confirm] ni {yes no}} {
+        error "size: --confirm [dict get $options --confirm] is not yes or no"
+    }
+    set corners [::scuvi::corners::read [dict get $options --limits]]
+    set design [::scuvi::converter::size [dict get $options --tables] $corners $inputs [dict get $options --limits]]
+    dict set design ic_top [lindex [dict get $inputs target ic_range] 1]
+    set searched [expr {([clock milliseconds] - $start) / 1000.0}]
+
+    set command "bin/scuvi size [join [lmap key {--gm --vdd --ic} {expr {[dict get $options $key] eq "" ? [continue] : "$key [dict get $options $key]"}}]]"
+    set command "[string trimright $command] from [::scuvi::netlist::relative $root [dict get $options --spec]] and the gm/ID tables"
+    write [dict get $options --out] $design $command
+    write_bias [dict get $options --bias] $design $command
+
+    if {[file exists [file join $root build signoff vi_converter report.json]]} {
+        dict set design magic [::scuvi::area::magic $root vi_cell_n]
+    }
+    set confirm {}
+    if {[dict get $options --confirm] eq "yes"} {
+        set confirm [::scuvi::converter::confirm $root [dict get $options --out] $design [dict get $options --runs]]
+    }
+    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+    ::scuvi::netlist::write [dict get $options --report] \
+        [::scuvi::converter::report $design $inputs $corners $confirm $searched $seconds $command]
+    puts [format "size: code %d (IC_N %.3g uA), copy %g, line %g, predicted area %.0f um2, worst supply case %.2f uA, written to %s" \
+        [dict get $design code] [expr {[dict get $design ic_n] * 1e6}] [dict get $design copy] [dict get $design line] \
+        [dict get $design area total] [expr {[dict get $design count binding total] * 1e6}] \
+        [::scuvi::netlist::relative $root [dict get $options --out]]]
 }

@@ -19,9 +19,9 @@ namespace eval ::scuvi::tables {
     variable columns {l_um vds vsb vgs id_per_um gm_per_um gds_per_um gmb_per_um vth vdsat cgg_per_um}
     variable format 1
     variable loaded
-    variable mixed
+    variable checked
     array set loaded {}
-    array set mixed {}
+    array set checked {}
 }
 
 proc ::scuvi::tables::unit_width {flavour} {
@@ -517,11 +517,9 @@ proc ::scuvi::tables::on_curve {curve by value where} {
     error "tables: $by = $value is not reached on the curve ($where)"
 }
 
-# One curve at length l, VDS and VSB. Between grid values the four curves about the point
-# are mixed at each VGS, ID in log, so that a lookup by any of VGS, ID/W or gm/ID finds the
-# same device.
-proc ::scuvi::tables::curve {table l vds vsb} {
-    variable mixed
+# The curves about a point of length l, VDS and VSB with their weights, as a list of
+# weight curve pairs whose weights add up to 1.
+proc ::scuvi::tables::recipe {table l vds vsb} {
     set path [dict get $table path]
     set length {}
     foreach drawn [dict get $table lengths] {
@@ -534,11 +532,6 @@ proc ::scuvi::tables::curve {table l vds vsb} {
     }
     lassign [bracket [dict get $table drains] $vds VDS $path] d0 d1 fd
     lassign [bracket [dict get $table bodies] $vsb VSB $path] b0 b1 fb
-    set key [list $path [dict get $table stamp] $length $d0 $d1 $fd $b0 $b1 $fb]
-    if {[info exists mixed($key)]} {
-        return $mixed($key)
-    }
-
     set parts {}
     foreach {vd wd} [list $d0 [expr {1 - $fd}] $d1 $fd] {
         foreach {vb wb} [list $b0 [expr {1 - $fb}] $b1 $fb] {
@@ -548,44 +541,120 @@ proc ::scuvi::tables::curve {table l vds vsb} {
             }
         }
     }
-    if {[llength $parts] == 2} {
-        set result [lindex $parts 1]
-    } else {
-        set first [lindex $parts 1]
-        set count [llength [dict get $first vgs]]
-        array unset columns
-        for {set i 0} {$i < $count} {incr i} {
-            foreach name {log_id gm_id gds_id gmb_gm vth vdsat cgg} {
-                set sum($name) 0.0
-            }
-            foreach {weight part} $parts {
-                set id [lindex [dict get $part id] $i]
-                set gm [lindex [dict get $part gm] $i]
-                set sum(log_id) [expr {$sum(log_id) + $weight * log($id)}]
-                set sum(gm_id) [expr {$sum(gm_id) + $weight * $gm / $id}]
-                set sum(gds_id) [expr {$sum(gds_id) + $weight * [lindex [dict get $part gds] $i] / $id}]
-                set sum(gmb_gm) [expr {$sum(gmb_gm) + $weight * [lindex [dict get $part gmb] $i] / $gm}]
-                foreach name {vth vdsat cgg} {
-                    set sum($name) [expr {$sum($name) + $weight * [lindex [dict get $part $name] $i]}]
-                }
-            }
-            set id [expr {exp($sum(log_id))}]
-            set gm [expr {$sum(gm_id) * $id}]
-            lappend columns(id) $id
-            lappend columns(gm) $gm
-            lappend columns(gds) [expr {$sum(gds_id) * $id}]
-            lappend columns(gmb) [expr {$sum(gmb_gm) * $gm}]
-            foreach name {vth vdsat cgg} {
-                lappend columns($name) $sum($name)
-            }
-        }
-        set result [dict create vgs [dict get $first vgs]]
-        foreach name {id gm gds gmb vth vdsat cgg} {
-            dict set result $name $columns($name)
+    return $parts
+}
+
+# Every figure of the mixed curve at one row index, ID in log and the ratios to ID and gm
+# mixed, as the whole curve mixes them.
+proc ::scuvi::tables::mixed_row {parts i} {
+    foreach name {log_id gm_id gds_id gmb_gm vth vdsat cgg} {
+        set sum($name) 0.0
+    }
+    foreach {weight part} $parts {
+        set id [lindex [dict get $part id] $i]
+        set gm [lindex [dict get $part gm] $i]
+        set sum(log_id) [expr {$sum(log_id) + $weight * log($id)}]
+        set sum(gm_id) [expr {$sum(gm_id) + $weight * $gm / $id}]
+        set sum(gds_id) [expr {$sum(gds_id) + $weight * [lindex [dict get $part gds] $i] / $id}]
+        set sum(gmb_gm) [expr {$sum(gmb_gm) + $weight * [lindex [dict get $part gmb] $i] / $gm}]
+        foreach name {vth vdsat cgg} {
+            set sum($name) [expr {$sum($name) + $weight * [lindex [dict get $part $name] $i]}]
         }
     }
-    set mixed($key) $result
+    set id [expr {exp($sum(log_id))}]
+    set gm [expr {$sum(gm_id) * $id}]
+    return [dict create vgs [lindex [dict get [lindex $parts 1] vgs] $i] id $id gm $gm \
+        gds [expr {$sum(gds_id) * $id}] gmb [expr {$sum(gmb_gm) * $gm}] \
+        vth $sum(vth) vdsat $sum(vdsat) cgg $sum(cgg)]
+}
+
+# Two rows i and i + 1 of the mixed curve as a curve of their own.
+proc ::scuvi::tables::mixed_pair {parts i} {
+    set first [mixed_row $parts $i]
+    set second [mixed_row $parts [expr {$i + 1}]]
+    set pair {}
+    dict for {name value} $first {
+        dict set pair $name [list $value [dict get $second $name]]
+    }
+    return $pair
+}
+
+# One curve at length l, VDS and VSB. Between grid values the four curves about the point
+# are mixed at each VGS, ID in log, so that a lookup by any of VGS, ID/W or gm/ID finds the
+# same device.
+proc ::scuvi::tables::curve {table l vds vsb} {
+    set parts [recipe $table $l $vds $vsb]
+    if {[llength $parts] == 2} {
+        return [lindex $parts 1]
+    }
+    set count [llength [dict get [lindex $parts 1] vgs]]
+    for {set i 0} {$i < $count} {incr i} {
+        dict for {name value} [mixed_row $parts $i] {
+            lappend columns($name) $value
+        }
+    }
+    set result {}
+    foreach name {vgs id gm gds gmb vth vdsat cgg} {
+        dict set result $name $columns($name)
+    }
     return $result
+}
+
+# A lookup by VGS or current density on a mixed curve, working out only the rows about the
+# point: the row index from the VGS grid, or by bisection on ID, which rises with VGS on every
+# curve of the tables.
+proc ::scuvi::tables::on_parts {parts by value where} {
+    set first [lindex $parts 1]
+    set vgs [dict get $first vgs]
+    set count [llength $vgs]
+    if {$by eq "vgs"} {
+        set low [lindex $vgs 0]
+        set high [lindex $vgs end]
+        if {$value < $low || $value > $high} {
+            error "tables: VGS = $value is outside the table's $low to $high V ($where)"
+        }
+        set step [expr {($high - $low) / ($count - 1)}]
+        set i [expr {min($count - 2, int(floor(($value - $low) / $step)))}]
+        return [at_index [mixed_pair $parts $i] 0 [expr {($value - [lindex $vgs $i]) / $step}]]
+    }
+    foreach {weight part} $parts {
+        rising $part $where
+    }
+    set bottom [dict get [mixed_row $parts 0] id]
+    set top [dict get [mixed_row $parts [expr {$count - 1}]] id]
+    if {$value < $bottom || $value > $top} {
+        error "tables: ID/W = $value A/um is outside the table's $bottom to $top ($where)"
+    }
+    set low 0
+    set high [expr {$count - 1}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[dict get [mixed_row $parts $middle] id] >= $value} {
+            set high $middle
+        } else {
+            set low $middle
+        }
+    }
+    set pair [mixed_pair $parts $low]
+    lassign [dict get $pair id] a b
+    return [at_index $pair 0 [expr {(log($value) - log($a)) / (log($b) - log($a))}]]
+}
+
+# Fails unless ID rises with VGS along the whole of one stored curve, checked once a curve.
+proc ::scuvi::tables::rising {part where} {
+    variable checked
+    set key [dict get $part id]
+    if {[info exists checked($key)]} {
+        return
+    }
+    set id [dict get $part id]
+    set vgs [dict get $part vgs]
+    for {set i 0} {$i < [llength $id] - 1} {incr i} {
+        if {[lindex $id $i+1] <= [lindex $id $i]} {
+            error "tables: ID falls with VGS at [lindex $vgs $i] V ($where)"
+        }
+    }
+    set checked($key) 1
 }
 
 # The figures of a device of the table's flavour at length l, VDS and VSB, where one of
@@ -598,7 +667,11 @@ proc ::scuvi::tables::lookup {table l vds vsb by value} {
         }
     }
     set where "[dict get $table flavour] at [dict get $table corner], L = $l, VDS = $vds, VSB = $vsb"
-    return [on_curve [curve $table $l $vds $vsb] $by $value $where]
+    set parts [recipe $table $l $vds $vsb]
+    if {[llength $parts] == 2 || $by ni {vgs density}} {
+        return [on_curve [curve $table $l $vds $vsb] $by $value $where]
+    }
+    return [on_parts $parts $by $value $where]
 }
 
 # The table of one flavour at one corner, from the tables folder.

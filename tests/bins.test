@@ -121,8 +121,8 @@ test bins-negative "a negative width is refused" -body {
 } -result "has w = -1, which is not a positive number"
 
 test bins-sizes-file-committed "the committed sizes lie inside the bins" -body {
-    dict size [scuvi::sizes::read [file join $root design vi_converter.sizes]]
-} -result 1
+    lsort [dict keys [scuvi::sizes::read [file join $root design vi_converter.sizes]]]
+} -result {bias_reference current_sense_n current_sense_p max_selector output_stage vi_cell_n vi_cell_p}
 
 # bins at every process corner
 test bins-processes-alike "the five process corners of each flavour share one set of bins" -body {

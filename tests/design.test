@@ -9,7 +9,8 @@ package require scuvi::headroom
 
 set corners [scuvi::corners::read [file join $root signoff vi_converter.limits.toml]]
 set sizes [scuvi::sizes::read [file join $root design vi_converter.sizes]]
-set inputs [scuvi::size::inputs [file join $root design spec.tcl]]
+set inputs [scuvi::size::biased [scuvi::size::inputs [file join $root design spec.tcl]] \
+    [scuvi::size::bias [file join $root design vi_converter.bias]]]
 set computed [scuvi::headroom::compute [file join $root build tables] $corners $sizes $inputs]
 
 proc failing {computed case} {
@@ -36,7 +37,7 @@ test design-headroom-report "the committed headroom report is the one the tool w
     set channel [open [file join $root doc reports headroom.md] r]
     set committed [read $channel]
     close $channel
-    expr {$committed eq [scuvi::headroom::report $computed $corners "design/vi_converter.sizes and design/spec.tcl"]}
+    expr {$committed eq [scuvi::headroom::report $computed $corners "design/vi_converter.sizes, design/vi_converter.bias and design/spec.tcl"]}
 } -result 1
 
 cleanupTests

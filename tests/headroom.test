@@ -20,7 +20,8 @@ set tables [file join $root build tables]
 set corners [scuvi::corners::read [file join $root signoff vi_converter.limits.toml]]
 set names [lmap corner $corners {dict get $corner name}]
 set sizes [scuvi::sizes::read [file join $root design vi_converter.sizes]]
-set inputs [scuvi::size::inputs [file join $root design spec.tcl]]
+set inputs [scuvi::size::biased [scuvi::size::inputs [file join $root design spec.tcl]] \
+    [scuvi::size::bias [file join $root design vi_converter.bias]]]
 set rows {n_input p_input crossover n_tail p_tail n_sense p_sense n_m3_drain p_m3_drain}
 
 # The tool's figures take about 12 s, so they are worked once here. A failure is kept and
@@ -106,7 +107,7 @@ proc p_bound {name} {
     once p_input,$name {
         set corner [corner $name]
         set vdd [dict get $corner vdd]
-        set tail [dict get $::inputs provisional vi_cell_p tail]
+        set tail [dict get $::sizes vi_cell_p M7]
         set triple [dict get [computed] p_cell triple]
         set target [dict get $::inputs target]
         set current [expr {3 * [dict get $target ic_n] * [dict get $target ic_p_ratio]}]

@@ -1,6 +1,7 @@
 package require tcltest 2.5
 namespace import ::tcltest::*
 package require scuvi::sizes
+package require scuvi::size
 package require scuvi::paper
 
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -188,9 +189,10 @@ test paper-first-sizing "50 uS at 4 uA on the stored process transconductance" -
 } -result {ok ok ok 1.0}
 
 # The sizes now come from the gm/ID tables, so the square law's first sizing is a check on them.
-test paper-committed-ratio "the W/L of the committed triple lies within 15 % of the square law's first sizing" -body {
+test paper-committed-ratio "the W/L of the committed triple lies within 15 % of the square law's first sizing at the nominal code" -body {
     set sizes [scuvi::sizes::read [file join $root design vi_converter.sizes]]
-    set ratio [dict get [scuvi::paper::first_sizing 50e-6 4e-6 \
+    set bias [scuvi::size::bias [file join $root design vi_converter.bias]]
+    set ratio [dict get [scuvi::paper::first_sizing [dict get $bias gm_cell] [dict get $bias ic_n] \
         $::scuvi::paper::process_transconductance] w_over_l]
     set result {}
     foreach device {M1 M2 M3} {

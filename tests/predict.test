@@ -36,14 +36,14 @@ proc pending_file {name text} {
 }
 
 set good [dict create \
-    tt_025C_1v80 "gm_us = 49.00 at vcm 1.15 V\ngm_us = 50.00 at vcm 1.2 V\ngm_us = 51.00 at vcm 1.25 V\n" \
-    ss_n40C_1v80 "vcm 1.2 V\ngm_us = 56.00 at vcm 1.2 V\n"]
+    tt_025C_1v80 "gm_us = 23.00 at vcm 1.15 V\ngm_us = 24.00 at vcm 1.2 V\ngm_us = 25.00 at vcm 1.25 V\n" \
+    ss_n40C_1v80 "vcm 1.2 V\ngm_us = 27.00 at vcm 1.2 V\n"]
 
 # extracted gm
 test predict-extracted "the gm at the asked vcm is read at each corner, in siemens" -body {
     set found [scuvi::predict::extracted [run_folder good $good] $corners 1.2]
     list [format %.3g [dict get $found tt_025C_1v80]] [format %.3g [dict get $found ss_n40C_1v80]]
-} -result {5e-05 5.6e-05}
+} -result {2.4e-05 2.7e-05}
 
 test predict-extracted-missing "a corner without its gm log fails" -body {
     scuvi::predict::extracted [run_folder missing [dict create tt_025C_1v80 "gm_us = 50 at vcm 1.2 V\n"]] $corners 1.2
@@ -104,12 +104,12 @@ proc predict_command {run pending} {
 }
 
 test predict-main-miss-unlisted "a corner outside 15 % that is not on the pending list fails the command" -body {
-    set run [run_folder far [dict merge $good [dict create ss_n40C_1v80 "gm_us = 80.0 at vcm 1.2 V\n"]]]
+    set run [run_folder far [dict merge $good [dict create ss_n40C_1v80 "gm_us = 40.0 at vcm 1.2 V\n"]]]
     predict_command $run [pending_file none ""]
 } -returnCodes error -match glob -result "ss_n40C_1v80 is outside the tolerance and scuvi:miss:prediction_gm_ss_n40C_1v80 is not on signoff/pending"
 
 test predict-main-stale "a listed corner that agrees fails the command" -body {
-    set run [run_folder close [dict merge $good [dict create ss_n40C_1v80 "gm_us = 57.0 at vcm 1.2 V\n"]]]
+    set run [run_folder close [dict merge $good [dict create ss_n40C_1v80 "gm_us = 27.5 at vcm 1.2 V\n"]]]
     predict_command $run [pending_file stale "scuvi:miss:prediction_gm_ss_n40C_1v80   far\n"]
 } -returnCodes error -match glob -result "ss_n40C_1v80 agrees, so scuvi:miss:prediction_gm_ss_n40C_1v80 must leave signoff/pending"
 

@@ -1,6 +1,10 @@
 # sizing inputs at the made-up corner nokit_025C_1v80, which the specification lacks
-target {gm 50e-6 vdd 1.8 ic_n 4e-6 ic_p_ratio 1.5 ic_top 20e-6 corner nokit_025C_1v80}
+target {gm 50e-6 vdd 1.8 ic_range {2e-6 20e-6} ic_p_ratio 1.5 vdc_n 0.16 corner nokit_025C_1v80}
 bias_point {common_mode 1.2 output 1.6}
+scale {}
+offset {}
 vi_cell_n {}
+vi_cell_p {}
 fixed {}
-provisional {}
+plan {}
+budget {}

@@ -1,0 +1,830 @@
+package provide scuvi::converter 0.1
+package require scuvi::tables
+package require scuvi::sizes
+package require scuvi::size
+package require scuvi::tuning
+package require scuvi::headroom
+package require scuvi::budget
+package require scuvi::area
+package require scuvi::offset
+package require scuvi::resistor
+
+namespace eval ::scuvi::converter {
+    namespace export full_scale codes quantities plan_device size_plan n_start n_cell p_cell size
+    # corners where the N tail's tuning ratio binds, tried before the rest
+    variable screening {fs_n40C_1v80 ss_n40C_1v80}
+    variable tuning_vcm 1.4
+    variable tuning_ratio 2.5
+    variable p_bound 0.4
+    # copy pairs of the plan whose relative error refers to the input
+    variable copies {
+        current_sense_n {M1 M4} current_sense_p {M1 M4} current_sense_p {M1 M5}
+        max_selector {M2 M3} output_stage {M1 M2} output_stage {M3 M6} output_stage {M4 M5}
+    }
+}
+
+# The IC_N at which one cell alone gives the target gm at the N triple's Vdc.
+proc ::scuvi::converter::full_scale {target} {
+    return [expr {[dict get $target gm] * [dict get $target vdc_n] / 2.0}]
+}
+
+# The IC range as {i0 top}. The DAC's unit is the low end, so the top must be a whole
+# number of units.
+proc ::scuvi::converter::range {target} {
+    lassign [dict get $target ic_range] low high
+    foreach value [list $low $high] {
+        ::scuvi::size::positive "the IC range" $value
+    }
+    if {$low >= $high} {
+        error "size: the IC range runs from [format %g [expr {$low * 1e6}]] uA to [format %g [expr {$high * 1e6}]] uA, so its low end is not below its top"
+    }
+    set units [expr {$high / $low}]
+    if {abs($units - round($units)) > 1e-6} {
+        error "size: the top of the IC range, [format %g [expr {$high * 1e6}]] uA, is not a whole number of DAC units of [format %g [expr {$low * 1e6}]] uA"
+    }
+    if {round($units) > 15} {
+        error "size: the IC range needs [expr {round($units)}] DAC units, more than the 15 of a 4-bit code"
+    }
+    return [list $low $high]
+}
+
+# Nominal codes to try, from 1 up to the full scale.
+proc ::scuvi::converter::codes {target} {
+    lassign [range $target] i0 top
+    set full [full_scale $target]
+    set found {}
+    for {set code 1} {$code * $i0 <= $top + 1e-15} {incr code} {
+        if {$code > 1 && $code * $i0 > $full * (1 + 1e-9)} break
+        lappend found $code
+    }
+    return $found
+}
+
+# The currents and ratios that the plan's expressions name, at one code and IC_N.
+proc ::scuvi::converter::quantities {inputs code copy line gm_cell {ic_n {}}} {
+    set target [dict get $inputs target]
+    set scale [dict get $inputs scale]
+    lassign [range $target] i0 top
+    if {$ic_n eq ""} {
+        set ic_n [expr {$code * $i0}]
+    }
+    set ic_p [expr {$ic_n * [dict get $target ic_p_ratio]}]
+    set nominal_n [expr {$code * $i0}]
+    return [dict create i0 $i0 ic_n $ic_n ic_p $ic_p copy $copy line $line \
+        sense_n [expr {[dict get $scale sense_share] * $ic_n}] \
+        sense_p [expr {[dict get $scale sense_share] * $ic_p}] \
+        loop [expr {[dict get $scale loop_share] * $ic_p}] \
+        quiescent [expr {[dict get $scale quiescent_share] * $copy * $nominal_n}] \
+        gain [expr {[dict get $target gm] / ($copy * $gm_cell)}] \
+        startup [expr {[dict get $scale startup_share] * $line * $i0}]]
+}
+
+proc ::scuvi::converter::current {expression quantities where} {
+    set value [::scuvi::budget::current $expression $quantities "size: $where"]
+    if {$value <= 0} {
+        error "size: $where: the current {$expression} comes to $value A"
+    }
+    return $value
+}
+
+# The least gate area of one device that carries `current` with at most `vdsat` of VDSAT,
+# at VDS = 0.3 V and VSB = 0, over the tables' lengths and the allowed finger counts.
+proc ::scuvi::converter::plan_device {table model current vdsat where} {
+    set unit [::scuvi::tables::unit_width $model]
+    set best {}
+    foreach l [dict get $table lengths] {
+        for {set fingers 1} {$fingers <= $::scuvi::sizes::finger_limit} {incr fingers} {
+            set area [expr {$fingers * $unit * $l}]
+            if {$best ne "" && $area >= [dict get $best area] - 1e-9} break
+            if {![::scuvi::size::allowed $model $unit $l $fingers]} continue
+            if {[catch {::scuvi::tables::lookup $table $l 0.3 0 density [expr {$current / ($fingers * $unit)}]} point]} continue
+            if {[dict get $point vdsat] > $vdsat} continue
+            set best [dict create model $model w $unit l $l fingers $fingers area $area \
+                vdsat [dict get $point vdsat] gm_id [dict get $point gm_id]]
+        }
+    }
+    if {$best eq ""} {
+        error "size: $where: no $model of the tables' lengths and up to $::scuvi::sizes::finger_limit fingers carries [format %.3g [expr {$current * 1e6}]] uA with VDSAT at most $vdsat V, [dict get $table corner]"
+    }
+    return $best
+}
+
+# Every device of the plan, each at the larger of its currents at the nominal code and at the
+# top of the range.
+proc ::scuvi::converter::size_plan {tables inputs nominal top} {
+    set cells [dict create]
+    dict for {cell devices} [dict get $inputs plan] {
+        dict for {name device} $devices {
+            set where "$cell $name"
+            set expression [dict get $device current]
+            set current [expr {max([current $expression $nominal $where], [current $expression $top $where])}]
+            set model [dict get $device model]
+            set size [plan_device [dict get $tables $model] $model $current [dict get $device vdsat] $where]
+            dict set cells $cell $name [dict merge $size [dict create current $current role [dict get $device role]]]
+        }
+    }
+    return $cells
+}
+
+# The least finger count from 1 to the bound for which the command, given the count last,
+# is true, by bisection, given that it is true for every count above one for which it is.
+# Empty when it is true for none.
+proc ::scuvi::converter::least_fingers {command} {
+    set high $::scuvi::sizes::finger_limit
+    if {![{*}$command $high]} {
+        return {}
+    }
+    set low 0
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[{*}$command $middle]} {
+            set high $middle
+        } else {
+            set low $middle
+        }
+    }
+    return $high
+}
+
+# The least tuning ratio of the N cell over the given corners, as {ratio corner}. A corner
+# where the tail carries nothing counts as a ratio of 0.
+proc ::scuvi::converter::worst_tuning {corner_tables names cell ic_low ic_high vout vdd} {
+    variable tuning_vcm
+    set worst {}
+    foreach name $names {
+        if {[catch {::scuvi::tuning::ratio [dict get $corner_tables $name] $cell $ic_low $ic_high \
+                $tuning_vcm $vout $vdd} result]} {
+            set ratio 0.0
+        } else {
+            set ratio [dict get $result ratio]
+        }
+        if {$worst eq "" || $ratio < [lindex $worst 0]} {
+            set worst [list $ratio $name]
+        }
+    }
+    return $worst
+}
+
+# True when the N cell with M7 at this length and finger count meets the tuning ratio with
+# its margin at the given corners.
+proc ::scuvi::converter::tail_tunes {corner_tables names cell model l ic_low ic_high vout vdd wanted fingers} {
+    dict set cell M7 [dict create model $model w [::scuvi::tables::unit_width $model] l $l fingers $fingers]
+    return [expr {[lindex [worst_tuning $corner_tables $names $cell $ic_low $ic_high $vout $vdd] 0] >= $wanted}]
+}
+
+# The margin of the P input bound at one corner: vdd less VSG1 less the least VSD of the
+# tail at its largest gate drive, over the bound, as the headroom table works it.
+proc ::scuvi::converter::p_input_margin {tables triple tail ic_p vdd} {
+    variable p_bound
+    set sense $::scuvi::headroom::sense_p
+    set least [::scuvi::headroom::tail_vds_min [dict get $tables [dict get $tail model]] [dict get $tail l] \
+        [expr {$vdd - $sense}] [expr {3 * $ic_p / [::scuvi::sizes::width $tail]}]]
+    if {$least eq ""} {
+        return -Inf
+    }
+    set point [::scuvi::tables::saturated [dict get $tables [dict get $triple model]] [dict get $triple l] \
+        [expr {$vdd - $sense - $least}] $least density [expr {$ic_p / [::scuvi::sizes::width $triple]}]]
+    return [expr {$vdd - [dict get $point vgs] - $least - $p_bound}]
+}
+
+# The least P input margin over every corner at both ends of the range, as {margin corner}.
+proc ::scuvi::converter::p_input_worst {corner_tables triple tail currents vdd} {
+    set worst {}
+    dict for {name tables} $corner_tables {
+        foreach ic_p $currents {
+            set margin [p_input_margin $tables $triple $tail $ic_p $vdd]
+            if {$worst eq "" || $margin < [lindex $worst 0]} {
+                set worst [list $margin $name]
+            }
+        }
+    }
+    return $worst
+}
+
+# True when a P tail of this length and finger count holds the P input bound at every corner
+# at both ends of the range, and leaves itself room at mid-supply at the nominal code.
+proc ::scuvi::converter::p_tail_holds {corner_tables triple model l currents vdd fingers} {
+    set tail [dict create model $model w [::scuvi::tables::unit_width $model] l $l fingers $fingers]
+    if {[lindex [p_input_worst $corner_tables $triple $tail $currents $vdd] 0] < 0} {
+        return 0
+    }
+    return [expr {[lindex [p_middle_worst $corner_tables $triple $tail [lindex $currents 0] $vdd] 0] >= 0}]
+}
+
+# The margin of the P cell at mid-supply at one corner: its common source less the least
+# VSD of its tail at the largest gate drive, both from vdd. -Inf when the cell is off there.
+proc ::scuvi::converter::p_middle_margin {tables triple tail ic_p vdd} {
+    set sense $::scuvi::headroom::sense_p
+    set table [dict get $tables [dict get $triple model]]
+    set found [::scuvi::headroom::attempt {::scuvi::size::triple_point $table [::scuvi::sizes::width $triple] \
+        [dict get $triple l] $ic_p [expr {$vdd / 2.0}] [expr {$vdd - $sense}]}]
+    if {![dict exists $found vs]} {
+        return -Inf
+    }
+    set least [::scuvi::headroom::tail_vds_min [dict get $tables [dict get $tail model]] [dict get $tail l] \
+        [expr {$vdd - $sense}] [expr {3 * $ic_p / [::scuvi::sizes::width $tail]}]]
+    if {$least eq ""} {
+        return -Inf
+    }
+    return [expr {[dict get $found vs] - $least}]
+}
+
+proc ::scuvi::converter::p_middle_worst {corner_tables triple tail ic_p vdd} {
+    set worst {}
+    dict for {name tables} $corner_tables {
+        set margin [p_middle_margin $tables $triple $tail $ic_p $vdd]
+        if {$worst eq "" || $margin < [lindex $worst 0]} {
+            set worst [list $margin $name]
+        }
+    }
+    return $worst
+}
+
+# The least P tail that holds the P input bound at every corner at both ends of the range.
+proc ::scuvi::converter::p_tail {corner_tables choice triple currents vdd} {
+    set model [dict get $choice model]
+    set unit [::scuvi::tables::unit_width $model]
+    set best {}
+    foreach l [dict get $choice lengths] {
+        set fingers [least_fingers [list ::scuvi::converter::p_tail_holds $corner_tables $triple $model $l $currents $vdd]]
+        if {$fingers eq ""} continue
+        set area [expr {$fingers * $unit * $l}]
+        if {$best eq "" || $area < [dict get $best area] - 1e-9} {
+            set best [dict create model $model w $unit l $l fingers $fingers area $area]
+        }
+    }
+    if {$best eq ""} {
+        set widest [dict create model $model w $unit l [lindex [dict get $choice lengths] 0] fingers $::scuvi::sizes::finger_limit]
+        lassign [p_input_worst $corner_tables $triple $widest $currents $vdd] margin corner
+        lassign [p_middle_worst $corner_tables $triple $widest [lindex $currents 0] $vdd] middle middle_corner
+        if {$margin >= 0} {
+            error "size: headroom: no $model tail of up to $::scuvi::sizes::finger_limit fingers leaves the P cell's tail room at mid-supply; with the widest it is [expr {$middle == -Inf ? "off" : "[format %.0f [expr {-1000 * $middle}]] mV short"}] at $middle_corner"
+        }
+        error "size: headroom: no $model tail of up to $::scuvi::sizes::finger_limit fingers holds the P input bound of $::scuvi::converter::p_bound V; with the widest it misses by [format %.0f [expr {-1000 * $margin}]] mV at $corner"
+    }
+    return [dict filter $best key model w l fingers]
+}
+
+# The P cell at one code: the triple for the cell's gm at IC_P, worked down from vdd, and the
+# least tail that holds the P input bound. The triple is the least area within the gm
+# tolerance that meets the Pelgrom floor and keeps the cell on with its tail's room at
+# mid-supply at every corner. A long triple has a higher threshold, so where the floor and the
+# room at mid-supply conflict the room wins, because the offset row is a stretch row, and the
+# triple is the largest that keeps it; the pair's offset is then printed over its share.
+proc ::scuvi::converter::p_cell {corner_tables inputs code gm_cell area_least} {
+    set target [dict get $inputs target]
+    set vdd [dict get $target vdd]
+    lassign [range $target] i0 top
+    set ratio [dict get $target ic_p_ratio]
+    set ic_p [expr {$code * $i0 * $ratio}]
+    set choices [dict get $inputs vi_cell_p]
+    set tables [dict get $corner_tables [dict get $target corner]]
+    set tolerance [dict get $inputs vi_cell_n gm_tolerance]
+
+    set choice [dict get $choices triple]
+    set triple_target [dict create gm $gm_cell ic_n $ic_p \
+        common_mode [dict get $inputs bias_point common_mode] output [dict get $inputs bias_point output]]
+    set within {}
+    foreach candidate [::scuvi::size::triple_candidates [dict get $tables [dict get $choice model]] $choice $triple_target] {
+        if {[dict get $candidate miss] <= $tolerance} {
+            lappend within $candidate
+        }
+    }
+    set above [lmap c $within {expr {[dict get $c area] >= $area_least - 1e-9 ? [list [dict get $c area] $c] : [continue]}}]
+    set below [lsort -real -decreasing -index 0 [lmap c $within {expr {[dict get $c area] < $area_least - 1e-9 ? [list [dict get $c area] $c] : [continue]}}]]
+    set above [lsort -real -index 0 $above]
+    set currents [list $ic_p [expr {$top * $ratio}]]
+    set tried {}
+    foreach entry [concat $above $below] {
+        set candidate [lindex $entry 1]
+        set size [dict filter $candidate key model w l fingers]
+        if {[catch {p_tail $corner_tables [dict get $choices tail] $size $currents $vdd} tail]} {
+            lappend tried [list -Inf $tail]
+            continue
+        }
+        lassign [p_middle_worst $corner_tables $size $tail $ic_p $vdd] middle corner
+        if {$middle < 0} {
+            lappend tried [list $middle "the P cell at L = [dict get $size l] um and [dict get $size fingers] fingers leaves its tail [expr {$middle == -Inf ? "no room" : "[format %.0f [expr {-1000 * $middle}]] mV short"}] at mid-supply at $corner"]
+            continue
+        }
+        lassign [p_input_worst $corner_tables $size $tail $currents $vdd] margin bound_corner
+        set cell [dict create M1 $size M2 $size M3 $size M7 $tail]
+        return [dict create cell $cell gm [dict get $candidate gm] ic_p $ic_p p_margin $margin p_corner $bound_corner \
+            middle $middle middle_corner $corner area_met [expr {[dict get $candidate area] >= $area_least - 1e-9}]]
+    }
+    if {[llength $within] == 0} {
+        error "size: no length and finger count of the [dict get $choice model] triple gives gm = [format %.4g [expr {$gm_cell * 1e6}]] uS within [format %g [expr {$tolerance * 100}]] % at IC_P = [format %.4g [expr {$ic_p * 1e6}]] uA"
+    }
+    set nearest [lindex [lsort -real -decreasing -index 0 $tried] 0]
+    error "size: headroom: no P triple within the gm tolerance keeps the P cell's tail room at mid-supply; nearest: [lindex $nearest 1]"
+}
+
+# The start of the N cell at one code: the triple for the cell's gm with its gate area at
+# least area_least, the mirror as given, and M12 for the drain of M4 on a first tail.
+proc ::scuvi::converter::n_start {corner_tables inputs code gm_cell area_least} {
+    set target [dict get $inputs target]
+    set bias [dict get $inputs bias_point]
+    set vdd [dict get $target vdd]
+    lassign [range $target] i0 top
+    set ic [expr {$code * $i0}]
+    set choices [dict get $inputs vi_cell_n]
+    set tables [dict get $corner_tables [dict get $target corner]]
+    set vout [dict get $bias output]
+
+    # triple
+    set choice [dict merge [dict get $choices triple] [dict create \
+        gm_tolerance [dict get $choices gm_tolerance] area_least $area_least]]
+    set triple_target [dict create gm $gm_cell ic_n $ic \
+        common_mode [dict get $bias common_mode] output $vout]
+    set triple [::scuvi::size::size_triple [dict get $tables [dict get $choice model]] $choice $triple_target]
+    set cell [dict get $inputs fixed vi_cell_n]
+    foreach name {M1 M2 M3} {
+        dict set cell $name [dict filter $triple key model w l fingers]
+    }
+
+    # mirror and its copy for the follower
+    set mirror [dict get $choices mirror]
+    set mirror [dict create model [dict get $mirror model] w [::scuvi::tables::unit_width [dict get $mirror model]] \
+        l [dict get $mirror l] fingers [dict get $mirror fingers]]
+    dict set cell M4 $mirror
+    dict set cell M5 $mirror
+    dict set cell M10 [dict merge $mirror [dict create fingers \
+        [expr {max(1, round([dict get $mirror fingers] * [dict get $choices follower_bias_ratio]))}]]]
+
+    # M12 on a first tail of the fixed size
+    set tail_choice [dict get $choices tail]
+    set model [dict get $tail_choice model]
+    set unit [::scuvi::tables::unit_width $model]
+    dict set cell M7 [dict create model $model w $unit l [lindex [dict get $tail_choice lengths] 0] fingers 8]
+    set shift [n_shift $tables $choices $cell $ic [dict get $triple point vs] $vdd]
+    dict set cell M12 [dict get $shift size]
+    return [dict create cell $cell triple $triple ic $ic]
+}
+
+# The N cell at one code: the start above, then the least tail that gives the tuning ratio
+# with its margin at every corner, then M12 again on the tail chosen.
+proc ::scuvi::converter::n_cell {corner_tables inputs code gm_cell area_least} {
+    variable screening
+    variable tuning_ratio
+    set target [dict get $inputs target]
+    set vdd [dict get $target vdd]
+    lassign [range $target] i0 top
+    set choices [dict get $inputs vi_cell_n]
+    set tables [dict get $corner_tables [dict get $target corner]]
+    set vout [dict get $inputs bias_point output]
+    set start [n_start $corner_tables $inputs $code $gm_cell $area_least]
+    set cell [dict get $start cell]
+    set triple [dict get $start triple]
+    set ic [dict get $start ic]
+    set tail_choice [dict get $choices tail]
+    set model [dict get $tail_choice model]
+    set unit [::scuvi::tables::unit_width $model]
+
+    set wanted [expr {$tuning_ratio * [dict get $choices tuning_margin]}]
+    set names [dict keys $corner_tables]
+    set rest [lmap name $names {expr {$name in $screening ? [continue] : $name}}]
+    set best {}
+    foreach l [dict get $tail_choice lengths] {
+        set fingers [least_fingers [list ::scuvi::converter::tail_tunes $corner_tables $screening $cell \
+            $model $l $i0 $top $vout $vdd $wanted]]
+        if {$fingers eq ""} continue
+        while {$fingers <= $::scuvi::sizes::finger_limit
+                && ![tail_tunes $corner_tables $rest $cell $model $l $i0 $top $vout $vdd $wanted $fingers]} {
+            incr fingers
+        }
+        if {$fingers > $::scuvi::sizes::finger_limit} continue
+        set area [expr {$fingers * $unit * $l}]
+        if {$best eq "" || $area < [dict get $best area] - 1e-9} {
+            set best [dict create model $model w $unit l $l fingers $fingers area $area]
+        }
+    }
+    if {$best eq ""} {
+        dict set cell M7 [dict create model $model w $unit l [lindex [dict get $tail_choice lengths] 0] \
+            fingers $::scuvi::sizes::finger_limit]
+        lassign [worst_tuning $corner_tables $names $cell $i0 $top $vout $vdd] ratio corner
+        error "size: gm_tuning: no $model tail of up to $::scuvi::sizes::finger_limit fingers gives the N cell a tuning ratio of [format %.3g $wanted]; with the widest it reaches [format %.3f $ratio] at $corner"
+    }
+    dict set cell M7 [dict filter $best key model w l fingers]
+    set shift [n_shift $tables $choices $cell $ic [dict get $triple point vs] $vdd]
+    dict set cell M12 [dict get $shift size]
+    lassign [worst_tuning $corner_tables $names $cell $i0 $top $vout $vdd] ratio corner
+    if {$ratio < $wanted} {
+        error "size: gm_tuning: with M12 sized on the tail chosen, the N cell's tuning ratio falls to [format %.3f $ratio] at $corner, under [format %.3g $wanted]"
+    }
+    ::scuvi::size::check_cell vi_cell_n $cell
+    set loop [::scuvi::size::loop_drain $tables $cell $ic [dict get $triple point vs] $vdd]
+    return [dict create cell $cell gm [dict get $triple gm] vs [dict get $triple point vs] \
+        d3 [dict get $loop d3] vsd5 [expr {$vdd - [dict get $loop d3]}] vsd4 [dict get $shift vsd4] \
+        vsg4 [dict get $shift vsg4] vsg12 [dict get $shift vsg12] tuning $ratio tuning_corner $corner ic $ic]
+}
+
+proc ::scuvi::converter::n_shift {tables choices cell ic vs vdd} {
+    set loop [::scuvi::size::loop_drain $tables $cell $ic $vs $vdd]
+    set vsd5 [expr {$vdd - [dict get $loop d3]}]
+    return [::scuvi::size::size_shift $tables [dict get $choices shift] [dict get $cell M4] $ic $vsd5]
+}
+
+# The tables of every corner, as corner name -> flavour -> table, in the order of the corners.
+proc ::scuvi::converter::corner_tables {folder corners} {
+    set found [dict create]
+    foreach corner $corners {
+        dict set found [dict get $corner name] [::scuvi::size::corner_tables $folder $corner]
+    }
+    return $found
+}
+
+# The copy pairs whose relative error refers to the input, as {cell name model w l fingers
+# gm_id}, each taken at the smaller device of the pair.
+proc ::scuvi::converter::copy_pairs {plan} {
+    variable copies
+    set found {}
+    foreach {cell names} $copies {
+        set smaller {}
+        foreach name $names {
+            set size [dict get $plan $cell $name]
+            set area [expr {[::scuvi::sizes::width $size] * [dict get $size l]}]
+            if {$smaller eq "" || $area < [lindex $smaller 0]} {
+                set smaller [list $area $size]
+            }
+        }
+        lappend found [dict merge [lindex $smaller 1] [dict create cell $cell name [join $names /]]]
+    }
+    return $found
+}
+
+# The 3 sigma input offset of each side, N and P, from its pair and every copy pair, as
+# {worst side bound_n bound_p pair_n pair_p copies}. A relative copy error delta refers to the input as delta
+# times the full-scale IC_P over the target gm, whatever the gain.
+proc ::scuvi::converter::offset_bound {inputs n_triple n_gm_id p_triple p_gm_id copies} {
+    set target [dict get $inputs target]
+    set full_p [expr {[full_scale $target] * [dict get $target ic_p_ratio]}]
+    set gm [dict get $target gm]
+    set copy_sum 0.0
+    foreach copy $copies {
+        set delta [::scuvi::offset::copy_sigma [dict get $copy model] [dict get $copy w] [dict get $copy l] \
+            [dict get $copy fingers] [dict get $copy gm_id]]
+        set copy_sum [expr {$copy_sum + ($delta * $full_p / $gm) ** 2}]
+    }
+    set bounds {}
+    set pairs {}
+    foreach {triple gm_id} [list $n_triple $n_gm_id $p_triple $p_gm_id] {
+        set pair [::scuvi::offset::pair_sigma [dict get $triple model] [dict get $triple w] \
+            [dict get $triple l] [dict get $triple fingers] $gm_id]
+        lappend bounds [expr {3 * sqrt($pair ** 2 + $copy_sum)}]
+        lappend pairs [expr {3 * $pair}]
+    }
+    lassign $bounds n p
+    return [list [expr {max($n, $p)}] [expr {$n >= $p ? "N" : "P"}] $n $p {*}$pairs [expr {3 * sqrt($copy_sum)}]]
+}
+
+# The gate area plus the placer's routing estimate of every cell of a sizes dict.
+proc ::scuvi::converter::area {sizes} {
+    set total 0.0
+    set cells [dict create]
+    dict for {cell devices} $sizes {
+        set predicted [::scuvi::area::predict $sizes $cell]
+        dict set cells $cell $predicted
+        set total [expr {$total + $predicted}]
+    }
+    return [dict create total $total cells $cells]
+}
+
+# The sizes dict of the whole converter from the two cells and the plan.
+proc ::scuvi::converter::sizes_of {n p plan} {
+    set sizes [dict create vi_cell_n $n vi_cell_p $p]
+    dict for {cell devices} $plan {
+        dict for {name size} $devices {
+            dict set sizes $cell $name [dict filter $size key model w l fingers]
+        }
+    }
+    return $sizes
+}
+
+# The budget of one design: the N cell counted from the tables at every corner, its spread
+# standing for that of the paths not drawn, and the plan's paths at the nominal code.
+proc ::scuvi::converter::budget_of {corner_tables corners inputs n_cell ic quantities cards limit} {
+    set target [dict get $inputs target]
+    set bias [dict get $inputs bias_point]
+    set totals [dict create]
+    set typical {}
+    dict for {name tables} $corner_tables {
+        set count [::scuvi::budget::n_cell_paths $tables $n_cell $ic [dict get $bias common_mode] \
+            [dict get $bias output] [dict get $target vdd]]
+        dict set totals $name [dict get $count total]
+        if {$name eq [dict get $target corner]} {
+            set typical $count
+        }
+    }
+    set spread [::scuvi::budget::spread $totals [dict get $target corner]]
+    set paths {}
+    foreach {name words counted} $::scuvi::budget::n_cell {
+        lappend paths [list vi_cell_n $name [dict get $typical paths $name] $words]
+    }
+    set paths [concat $paths [dict get $inputs budget]]
+    return [::scuvi::budget::count $paths $quantities $corners $spread $cards $limit]
+}
+
+# The converter of least area over the codes, copy scales and gate-line scales that meet the
+# supply limit in every case and the offset bound. A code whose start already misses the
+# budget at its cheapest scales is not searched further. With no design left, the error
+# names the constraint and the case or corner that came nearest.
+proc ::scuvi::converter::size {folder corners inputs limits} {
+    set target [dict get $inputs target]
+    set scale [dict get $inputs scale]
+    set vdd [dict get $target vdd]
+    lassign [range $target] i0 top
+    set full [full_scale $target]
+    ::scuvi::size::corner_named $corners [dict get $target corner]
+    set corner_tables [corner_tables $folder $corners]
+    set tables [dict get $corner_tables [dict get $target corner]]
+    set limit [::scuvi::budget::limit $limits]
+    set offset_limit [::scuvi::budget::limit $limits offset mV 1e3]
+    set cards [dict create nom [::scuvi::resistor::card nom] low [::scuvi::resistor::card low]]
+
+    # pair areas from the Pelgrom bound
+    set gm_id_n [expr {2.0 / [dict get $target vdc_n]}]
+    set gm_id_p [expr {$gm_id_n / [dict get $target ic_p_ratio]}]
+    set pair_sigma [expr {[dict get $inputs offset pair] / 3.0}]
+    set area_n [::scuvi::offset::least_area [dict get $inputs vi_cell_n triple model] $gm_id_n $pair_sigma]
+    set area_p [::scuvi::offset::least_area [dict get $inputs vi_cell_p triple model] $gm_id_p $pair_sigma]
+
+    set best {}
+    set nearest {}
+    set outcomes {}
+    set tried 0
+    foreach code [codes $target] {
+        set gm_cell [expr {[dict get $target gm] * $code * $i0 / $full}]
+        set ic [expr {$code * $i0}]
+        if {[catch {n_start $corner_tables $inputs $code $gm_cell $area_n} start]} {
+            refuse $code - - -Inf "code $code at vdd = $vdd V: $start"
+            continue
+        }
+
+        # cheapest budget of the start
+        set cheapest [quantities $inputs $code [lindex [lsort -real [dict get $scale copies]] 0] \
+            [lindex [lsort -real [dict get $scale lines]] 0] $gm_cell]
+        if {[catch {budget_of $corner_tables $corners $inputs [dict get $start cell] $ic $cheapest $cards $limit} count]} {
+            refuse $code - - -Inf "headroom: code $code at vdd = $vdd V: $count"
+            continue
+        }
+        set case [dict get $count binding]
+        if {[dict get $case margin] < 0} {
+            refuse $code - - [expr {[dict get $case margin] / $limit}] \
+                [format "supply current: code %d draws %.2f uA at its cheapest scales, past %g uA, in %s" \
+                    $code [expr {[dict get $case total] * 1e6}] [expr {$limit * 1e6}] [dict get $case about]]
+            continue
+        }
+
+        if {[catch {p_cell $corner_tables $inputs $code $gm_cell $area_p} p]} {
+            refuse $code - - -Inf "code $code: $p"
+            continue
+        }
+        if {[catch {n_cell $corner_tables $inputs $code $gm_cell $area_n} n]} {
+            refuse $code - - -Inf "code $code: $n"
+            continue
+        }
+        set n_triple [dict get $n cell M1]
+        set p_triple [dict get $p cell M1]
+        foreach copy [dict get $scale copies] {
+            foreach line [dict get $scale lines] {
+                incr tried
+                set nominal [quantities $inputs $code $copy $line $gm_cell]
+                set high [quantities $inputs $code $copy $line $gm_cell $top]
+                if {[catch {size_plan $tables $inputs $nominal $high} plan]} {
+                    refuse $code $copy $line -Inf "code $code, copy $copy, line $line: $plan"
+                    continue
+                }
+                if {[dict get $nominal gain] > [dict get $scale gain_limit]} {
+                    refuse $code $copy $line [expr {1 - [dict get $nominal gain] / [dict get $scale gain_limit]}] \
+                        [format "output gain: the output stage would multiply by %.3g, more than %g (code %d, copy %g)" \
+                            [dict get $nominal gain] [dict get $scale gain_limit] $code $copy]
+                    continue
+                }
+                if {[catch {budget_of $corner_tables $corners $inputs [dict get $n cell] $ic $nominal $cards $limit} count]} {
+                    refuse $code $copy $line -Inf "headroom: code $code at vdd = $vdd V: $count"
+                    continue
+                }
+                set case [dict get $count binding]
+                if {[dict get $case margin] < 0} {
+                    refuse $code $copy $line [expr {[dict get $case margin] / $limit}] \
+                        [format "supply current: %.2f uA, past %g uA, in %s (code %d, copy %g, line %g)" \
+                            [expr {[dict get $case total] * 1e6}] [expr {$limit * 1e6}] [dict get $case about] \
+                            $code $copy $line]
+                    continue
+                }
+                set offset [offset_bound $inputs $n_triple $gm_id_n $p_triple $gm_id_p [copy_pairs $plan]]
+                set sizes [sizes_of [dict get $n cell] [dict get $p cell] $plan]
+                set area [area $sizes]
+                set over [expr {[lindex $offset 0] > $offset_limit ? ", over the stretch row's [format %g [expr {$offset_limit * 1e3}]] mV with the copies" : ""}]
+                lappend outcomes [list $code $copy $line [dict get $area total] \
+                    [format "meets every binding bound, worst supply case %.2f uA; offset %.2f mV%s" \
+                        [expr {[dict get $case total] * 1e6}] [expr {[lindex $offset 0] * 1e3}] $over]]
+                # on equal areas the lower worst supply case wins
+                set worse [expr {$best eq "" ? 0 : [dict get $best count binding total]}]
+                if {$best eq "" || [dict get $area total] < [dict get $best area total] - 1e-6
+                        || (abs([dict get $area total] - [dict get $best area total]) <= 1e-6
+                            && [dict get $case total] < $worse)} {
+                    set best [dict create code $code copy $copy line $line gm_cell $gm_cell ic_n $ic \
+                        n $n p $p plan $plan sizes $sizes count $count offset $offset area $area \
+                        nominal $nominal high $high]
+                }
+            }
+        }
+    }
+    if {$best eq ""} {
+        error "size: no sizing meets the specification; nearest: [lindex $nearest 1]"
+    }
+
+    # Every headroom row at the nominal code must hold, except the N cell's M3 drain window,
+    # which the tail wide enough for the tuning ratio leaves short at vcm = 1.7 V. The tuning
+    # ratio is a binding row and the window only a bound of the tool, so it is printed.
+    set biased $inputs
+    dict set biased target ic_n [dict get $best ic_n]
+    dict set biased target ic_top $top
+    set headroom [::scuvi::headroom::compute $folder $corners [dict get $best sizes] $biased]
+    set printed {}
+    foreach failure [::scuvi::headroom::failures $headroom] {
+        lassign $failure case row corner margin
+        if {$case eq "nominal" && $row ne "n_m3_drain"} {
+            error [format "size: headroom: %s fails at the nominal code by %s mV at %s" $row \
+                [::scuvi::headroom::millivolts [expr {-$margin}]] $corner]
+        }
+        lappend printed $failure
+    }
+    dict set best headroom $headroom
+    dict set best headroom_failures $printed
+    dict set best tried $tried
+    dict set best outcomes $outcomes
+    dict set best area_least [dict create n $area_n p $area_p]
+    dict set best offset_limit $offset_limit
+    dict set best limit $limit
+    return $best
+}
+
+# Records a design refused, in the caller's outcomes, and keeps in its nearest the refusal
+# of larger relative margin.
+proc ::scuvi::converter::refuse {code copy line margin words} {
+    upvar 1 nearest nearest outcomes outcomes
+    lappend outcomes [list $code $copy $line {} $words]
+    if {$nearest eq "" || $margin > [lindex $nearest 0]} {
+        set nearest [list $margin $words]
+    }
+}
+
+# The THD of both cells at every corner on the chosen sizes, clean and with M3 doubled, in
+# ngspice: the N cell at vcm = 1.5 V on its schematic netlist, the P triple at vcm = 0.3 V
+# with ideal drain nodes and loop. Returns the results with the run count and times.
+proc ::scuvi::converter::confirm {root sizes_path design folder} {
+    package require scuvi::check
+    package require scuvi::p_thd
+    set sizes [::scuvi::sizes::read $sizes_path]
+    set shown [::scuvi::netlist::relative $root $sizes_path]
+    set start [clock milliseconds]
+    set n [::scuvi::check::thd_runs $root $sizes $shown [file join $folder n_thd]]
+    set middle [clock milliseconds]
+    set p [::scuvi::p_thd::run $root $sizes [dict get $design nominal ic_p] [file join $folder p_thd]]
+    set end [clock milliseconds]
+    set runs [expr {[llength [dict keys $n]] * 2 + [llength [dict keys $p]] * 2}]
+    return [dict create n $n p $p runs $runs n_seconds [expr {($middle - $start) / 1000.0}] \
+        p_seconds [expr {($end - $middle) / 1000.0}]]
+}
+
+proc ::scuvi::converter::size_rows {cell devices {plan {}}} {
+    set text ""
+    dict for {name size} [lsort -stride 2 -dictionary $devices] {
+        set role [expr {[dict exists $plan $name role] ? [dict get $plan $name role] : ""}]
+        set current [expr {[dict exists $plan $name current] ? [format %.3g [expr {[dict get $plan $name current] * 1e6}]] : ""}]
+        append text [format "| %s | %s | %s | %s | %s | %s | %s | %s |\n" $cell $name [dict get $size model] \
+            [dict get $size w] [dict get $size l] [dict get $size fingers] $current $role]
+    }
+    return $text
+}
+
+# The report "Sizing of the converter".
+proc ::scuvi::converter::report {design inputs corners confirm searched seconds command} {
+    set target [dict get $inputs target]
+    set nominal [dict get $design nominal]
+    set n [dict get $design n]
+    set p [dict get $design p]
+    set count [dict get $design count]
+    set offset [dict get $design offset]
+    set area [dict get $design area]
+    set microamperes {value {format %.3g [expr {$value * 1e6}]}}
+
+    set text "Generated by lib/converter.tcl ($command).\n\n# Sizing of the converter\n\n"
+    append text "The converter is sized for gm = [apply $microamperes [dict get $target gm]] uS at vdd = [dict get $target vdd] V "
+    append text "with IC from [apply $microamperes [dict get $nominal i0]] to [apply $microamperes [dict get $design ic_top]] uA. "
+    append text "The DAC's unit I0 is the low end of that range, and the nominal code [dict get $design code] gives IC_N = [apply $microamperes [dict get $design ic_n]] uA "
+    append text "and IC_P = [apply $microamperes [dict get $nominal ic_p]] uA. One cell alone would give the target gm at IC_N = [apply $microamperes [full_scale $target]] uA "
+    append text "(the N triple at Vdc = [dict get $target vdc_n] V), so the cells run at [format %.3g [expr {[dict get $design ic_n] / [full_scale $target]}]] of that scale, "
+    append text "each with a gm of [apply $microamperes [dict get $design gm_cell]] uS, and the output stage restores the gain. "
+    append text "The sensing copies and the selectors run at [dict get $design copy] of the cells' currents, the gate lines and the reference core at [dict get $design line], "
+    append text "and the output stage multiplies the difference by [format %.3g [dict get $nominal gain]].\n\n"
+
+    append text "## Choice\n\n"
+    append text "Every nominal code up to the full scale was tried, and for each every copy scale of [join [dict get $inputs scale copies] {, }] "
+    append text "and every gate-line scale of [join [dict get $inputs scale lines] {, }]. A design is kept when it meets the supply limit in every case, "
+    append text "the Pelgrom bound on each input pair, the gm tuning ratio with the N tail's margin and the P input bound at every corner. "
+    append text "The offset of the copy pairs is worked and printed, and does not decide, because the offset row is a stretch row. "
+    append text "Of those kept, the one of least predicted area is chosen. [dict get $design tried] designs were worked in full.\n\n"
+    append text "| Code | Copy | Line | Predicted area (um2) | Outcome |\n|---|---|---|---|---|\n"
+    foreach outcome [dict get $design outcomes] {
+        lassign $outcome code copy line predicted words
+        set shown [expr {$predicted eq "" ? "" : [format %.0f $predicted]}]
+        append text "| $code | $copy | $line | $shown | $words |\n"
+    }
+    append text "\nThe chosen design is code [dict get $design code], copy [dict get $design copy], line [dict get $design line]. "
+    append text "A larger code raises every current with the scale and misses the supply limit. "
+    append text "A smaller copy scale saves supply current but makes the copies and the output stage's gain larger.\n\n"
+
+    append text "## Cells\n\n"
+    append text "vi_cell_n and the triple and tail of vi_cell_p are sized from the tables. "
+    append text "The other cells are not drawn yet. Their devices are sized from the plan in design/spec.tcl as the least gate area that carries the larger of the device's currents at the nominal code and at the top of the range with its VDSAT within the plan's bound, at [dict get $target corner].\n\n"
+    append text "| Cell | Device | Model | W (um) | L (um) | Fingers | Current (uA) | Role |\n|---|---|---|---|---|---|---|---|\n"
+    append text [size_rows vi_cell_n [dict get $n cell]]
+    append text [size_rows vi_cell_p [dict get $design sizes vi_cell_p] [dict get $design plan vi_cell_p]]
+    dict for {cell devices} [dict get $design plan] {
+        if {$cell eq "vi_cell_p"} continue
+        append text [size_rows $cell [dict get $design sizes $cell] $devices]
+    }
+    append text "\nThe N triple gives [apply $microamperes [dict get $n gm]] uS at IC_N and vcm = [dict get $inputs bias_point common_mode] V from the tables, "
+    append text "and the P triple [apply $microamperes [dict get $p gm]] uS at IC_P. "
+    append text "Each triple's gate area is at least the Pelgrom bound's [format %.3g [dict get $design area_least n]] um2 (N) and [format %.3g [dict get $design area_least p]] um2 (P) per device. "
+    append text "The N tail M7 is the least that gives a gm tuning ratio (gm at [apply $microamperes [dict get $nominal i0]] uA over gm at [apply $microamperes [dict get $design ic_top]] uA, vcm = 1.4 V, from the tables) of at least [format %.3g [expr {2.5 * [dict get $inputs vi_cell_n tuning_margin]}]] at every corner: "
+    append text "the least is [format %.3f [dict get $n tuning]] at [dict get $n tuning_corner]. "
+    append text "The P tail holds the P input bound with [format %.0f [expr {1000 * [dict get $p p_margin]}]] mV to spare at [dict get $p p_corner].\n\n"
+
+    append text "## Headroom\n\n"
+    append text "Every row of the headroom table (report \"Headroom of the converter\") was worked on these sizes at every corner. "
+    set failures [dict get $design headroom_failures]
+    if {[llength $failures] == 0} {
+        append text "Every required row holds in both cases.\n\n"
+    } else {
+        append text "The rows below fail. The N cell's M3 drain window at the nominal code is not a bound of the search, because the tail that the gm tuning ratio, a binding row, asks for lowers the M3 drain at vcm = 1.7 V.\n\n"
+        append text "| Case | Row | Corner | Margin (mV) |\n|---|---|---|---|\n"
+        foreach failure $failures {
+            lassign $failure case row corner margin
+            append text "| $case | $row | $corner | [::scuvi::headroom::millivolts $margin] |\n"
+        }
+        append text "\n"
+    }
+
+    append text "## Supply current\n\n"
+    append text "The N cell's paths are counted from the tables at every corner. Its spread over the corners stands for that of the paths not drawn yet. "
+    append text "The other paths follow from the plan at the nominal code.\n\n"
+    append text [::scuvi::budget::table $count]
+    append text "\n## Offset\n\n"
+    append text [format "The input pair of each cell and every copy pair, added in quadrature, give %.2f mV at 3 sigma on the N side and %.2f mV on the P side, against %g mV.\n\n" \
+        [expr {[lindex $offset 2] * 1e3}] [expr {[lindex $offset 3] * 1e3}] [expr {[dict get $design offset_limit] * 1e3}]]
+
+    append text "## Area\n\n| Cell | Predicted area (um2) |\n|---|---|\n"
+    dict for {cell value} [dict get $area cells] {
+        append text [format "| %s | %.0f |\n" $cell $value]
+    }
+    append text [format "| total | %.0f |\n\n" [dict get $area total]]
+    append text "The prediction is the placer's own estimate for vi_cell_n, and one row per model for the cells without a floor plan. "
+    if {[dict exists $design magic]} {
+        set magic [dict get $design magic]
+        set predicted [dict get $area cells vi_cell_n]
+        append text [format "Magic's area of vi_cell_n in the sign-off run in build/signoff is %.1f um2 against %.1f um2 predicted, a ratio of %.3f (the specification asks for 15 %%). " \
+            $magic $predicted [expr {$predicted / $magic}]]
+        append text "That run must be of these sizes, which `bin/scuvi area` checks after every sign-off run in `make test`.\n\n"
+    } else {
+        append text "No sign-off run was found in build/signoff, so Magic's area is not given here. `bin/scuvi area` prints it after every sign-off run in `make test`.\n\n"
+    }
+
+    append text "## DAC\n\n"
+    lassign [range $target] i0 top
+    append text [format "The DAC's unit I0 is %g uA, so codes 1 to %d give IC_N from %g to %g uA, the whole tuning range. " \
+        [expr {$i0 * 1e6}] [expr {round($top / $i0)}] [expr {$i0 * 1e6}] [expr {$top * 1e6}]]
+    append text [format "The nominal code %d gives IC_N = %g uA, where the cells give %.2f uS each from the tables and the output stage's gain of %.3g over the copy scale of %g brings the converter to %.1f uS.\n\n" \
+        [dict get $design code] [expr {[dict get $design ic_n] * 1e6}] [expr {[dict get $n gm] * 1e6}] \
+        [dict get $nominal gain] [dict get $design copy] \
+        [expr {[dict get $n gm] * [dict get $nominal gain] * [dict get $design copy] * 1e6}]]
+
+    append text "## THD at 0.4 Vpp\n\n"
+    if {$confirm eq ""} {
+        append text "Not run (--confirm no).\n\n"
+    } else {
+        append text "The N cell runs at vcm = 1.5 V on its schematic netlist and the P triple at vcm = 0.3 V with its drain nodes and tail loop ideal, because the P cell is not drawn yet.\n\n"
+        append text "| Corner | N clean (%) | N, M3 doubled (%) | P clean (%) | P, M3 doubled (%) |\n|---|---|---|---|---|\n"
+        foreach corner $corners {
+            set name [dict get $corner name]
+            append text [format "| %s | %.3f | %.3f | %.3f | %.3f |\n" $name \
+                [dict get $confirm n $name clean] [dict get $confirm n $name doubled] \
+                [dict get $confirm p $name clean thd_pct] [dict get $confirm p $name doubled thd_pct]]
+        }
+        append text "\n"
+    }
+
+    append text "## Cost\n\n"
+    append text [format "The search over the tables took %.1f s and ran no ngspice. " $searched]
+    if {$confirm ne ""} {
+        append text [format "The confirmation ran %d ngspice runs: the N cell's THD sweep over the %d corners, clean and doubled, in %.1f s, and the P triple's in %.1f s. " \
+            [dict get $confirm runs] [llength $corners] [dict get $confirm n_seconds] [dict get $confirm p_seconds]]
+        append text [format "One corner sweep of a cell bench (%d runs) took %.1f s in this run, so the sizing cost %.1f corner sweeps. " \
+            [llength $corners] [expr {[dict get $confirm n_seconds] / 2.0}] [expr {$seconds / ([dict get $confirm n_seconds] / 2.0)}]]
+    }
+    append text [format "The whole command took %.1f s.\n" $seconds]
+    return $text
+}

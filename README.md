@@ -12,7 +12,9 @@ Every command that reads design/vi_converter.sizes checks each device against th
 
 The sizes are written by the tool from gm/ID tables that it sweeps from the kit itself. `bin/scuvi tables` writes one ngspice deck per device flavour (nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt) and corner of the specification, 44 decks in all, each sweeping VGS from 0 to 1.8 V in 10 mV steps on 80 devices at L = 0.5, 1, 2 and 4 um, VDS = 0.1, 0.3, 0.9 and 1.8 V and VSB = 0, 0.3, 0.6, 0.9 and 1.2 V. Each device is one finger of the layout's unit width (1 um for NMOS, 2 um for PMOS). The tables are stored under build/tables with the SHA-256 of the kit files they were swept from, and a table is swept again when the kit or the sweep changes. The lookup gives the current density, VGS, VDSAT, gds/ID, gmb/gm and Cgg/W at a given gm/ID, current density or VGS.
 
-`bin/scuvi size` reads the sizing inputs in design/spec.tcl and the tables at the sizing corner (tt_025C_1v80). It sizes the N triple for the target gm at IC_N with its real VSB and VDS, taking the least gate area within 3 % of the target, and sizes M12 for the drain voltage of M4. The devices that the inputs fix are kept as given. `bin/scuvi headroom` works every row of the converter's headroom table at the eleven corners, at the nominal IC_N and at IC_N = 20 uA, and writes the report "Headroom of the converter" (doc/reports/headroom.md). `bin/scuvi predict` prints the gm of the N cell that the tables predict beside the gm of the extracted cell from the last sign-off run. lib/resistor.tcl gives the temperature ratio of res_xhigh_po from the kit's card, which ngspice does not apply.
+`bin/scuvi size --gm 50u --vdd 1.8 --ic 2u:20u` (the main job, run by `make`) sizes the whole converter for least area from the tables and the inputs in design/spec.tcl, and writes design/vi_converter.sizes (every device of vi_cell_n, vi_cell_p, the two flavours of current_sense, max_selector, output_stage and bias_reference), design/vi_converter.bias (the DAC's unit, the nominal code, the currents and the scales) and the report "Sizing of the converter" (doc/reports/sizing.md). It tries every nominal code up to the full scale, every copy scale and every gate-line scale, and keeps the least predicted area that meets the supply limit in every case (each corner, res low, and the resistor's card view at -40 C and 125 C, alone and with res low), the Pelgrom bound on each input pair, the gm tuning ratio from 2 to 20 uA at every corner with a 5 % margin, the P input bound and every headroom row at the nominal code. The supply current is counted path by path: the N cell's paths from the tables at every corner, the others from the plan in design/spec.tcl. Cells that are not drawn yet are sized from that plan for current and VDSAT. ngspice runs only to confirm the chosen point, the THD of both cells at every corner, clean and with M3 doubled (44 runs). A specification that no sizing meets stops the command with the constraint and case that came nearest. `bin/scuvi area` prints the predicted area of vi_cell_n beside Magic's area from the last sign-off run.
+
+`bin/scuvi headroom` works every row of the converter's headroom table at the eleven corners, at the nominal IC_N and at IC_N = 20 uA, and writes the report "Headroom of the converter" (doc/reports/headroom.md). `bin/scuvi predict` prints the gm of the N cell that the tables predict beside the gm of the extracted cell from the last sign-off run. lib/resistor.tcl gives the temperature ratio of res_xhigh_po from the kit's card, which ngspice does not apply.
 
 ## Commands
 
@@ -44,6 +46,8 @@ A tcltest case that the design fails is named in tests/misses beside its row on 
 The kit is sky130A under $PDK_ROOT. Every tool named in the specification is served here at the version given above.
 
 ## Run times
+
+`bin/scuvi size` in the last `make commit-views` of this landing (8 cores, 3 ngspice runs at once) searched the tables for 26.7 s with no ngspice run and then ran 44 confirmation runs in 57.7 s, 84.7 s in all. In the same run one corner sweep of a cell bench (11 runs of the N cell's THD bench) took 14.0 s, so the sizing cost 6.0 corner sweeps. The table sweep that `make` runs before it (44 runs, skipped when the tables are current) is not counted in that figure.
 
 `make tables-bench` swept the 44 tables from an empty folder in 46.8 s with `CORES=8` on this machine (8 cores), and in 106.6 s with `CORES=2` held to 2 cores by `taskset -c 0,1`, 44 ngspice runs each time. Both runs were made on the working tree of this landing before its commit.
 

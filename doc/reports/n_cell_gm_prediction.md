@@ -6,14 +6,14 @@ The predicted gm is that of M1 at IC_N as the gm/ID tables give it at each corne
 
 | Corner | Process | Temperature (C) | Predicted gm (uS) | Extracted gm (uS) | Predicted over extracted | Within 15 % |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80 | typical | 25 | 49.67 | 50.10 | 0.991 | yes |
-| tt_n40C_1v80 | typical | -40 | 58.34 | 58.21 | 1.002 | yes |
-| tt_125C_1v80 | typical | 125 | 41.75 | 42.55 | 0.981 | yes |
-| ss_n40C_1v80 | NMOS and PMOS slow | -40 | 56.79 | 56.30 | 1.009 | yes |
-| ss_125C_1v80 | NMOS and PMOS slow | 125 | 40.71 | 41.37 | 0.984 | yes |
-| ff_n40C_1v80 | NMOS and PMOS fast | -40 | 59.81 | 60.02 | 0.996 | yes |
-| ff_125C_1v80 | NMOS and PMOS fast | 125 | 42.73 | 43.70 | 0.978 | yes |
-| sf_n40C_1v80 | NMOS fast, PMOS slow | -40 | 58.66 | 59.44 | 0.987 | yes |
-| sf_125C_1v80 | NMOS fast, PMOS slow | 125 | 41.97 | 43.27 | 0.970 | yes |
-| fs_n40C_1v80 | NMOS slow, PMOS fast | -40 | 57.99 | 56.82 | 1.021 | yes |
-| fs_125C_1v80 | NMOS slow, PMOS fast | 125 | 41.52 | 41.85 | 0.992 | yes |
+| tt_025C_1v80 | typical | 25 | 24.02 | 24.28 | 0.989 | yes |
+| tt_n40C_1v80 | typical | -40 | 28.21 | 28.32 | 0.996 | yes |
+| tt_125C_1v80 | typical | 125 | 20.25 | 20.63 | 0.982 | yes |
+| ss_n40C_1v80 | NMOS and PMOS slow | -40 | 27.48 | 27.50 | 0.999 | yes |
+| ss_125C_1v80 | NMOS and PMOS slow | 125 | 19.73 | 20.06 | 0.984 | yes |
+| ff_n40C_1v80 | NMOS and PMOS fast | -40 | 28.89 | 29.11 | 0.993 | yes |
+| ff_125C_1v80 | NMOS and PMOS fast | 125 | 20.75 | 21.19 | 0.979 | yes |
+| sf_n40C_1v80 | NMOS fast, PMOS slow | -40 | 28.30 | 28.73 | 0.985 | yes |
+| sf_125C_1v80 | NMOS fast, PMOS slow | 125 | 20.34 | 20.89 | 0.974 | yes |
+| fs_n40C_1v80 | NMOS slow, PMOS fast | -40 | 28.09 | 27.89 | 1.007 | yes |
+| fs_125C_1v80 | NMOS slow, PMOS fast | 125 | 20.15 | 20.37 | 0.989 | yes |

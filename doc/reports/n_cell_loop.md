@@ -6,7 +6,7 @@ In vi_cell_n the reference device M3 compares its drain d3 with the bias current
 
 ## Method
 
-The command `bin/scuvi check loop` wrote a deck around the schematic netlist of vi_cell_n from design/vi_converter.sizes at each of the 11 corners of the specification and at vcm = 0.8, 1.2 and 1.65 V, once as sized and once with the XM11 line removed, and ran the 66 decks in ngspice. Both inputs are at vcm, out1 and out2 are held at 1.6 V by ideal sources, and an ideal source pulls IC = 4 uA out of ibias.
+The command `bin/scuvi check loop` wrote a deck around the schematic netlist of vi_cell_n from design/vi_converter.sizes at each of the 11 corners of the specification and at vcm = 0.8, 1.2 and 1.65 V, once as sized and once with the XM11 line removed, and ran the 66 decks in ngspice. Both inputs are at vcm, out1 and out2 are held at 1.6 V by ideal sources, and an ideal source pulls IC = 2 uA out of ibias, the nominal IC_N of the sizing.
 
 Each deck breaks the loop at the gate of M7, which moves to a new net g7m. An inductor of 1 GH from g7 to g7m keeps the operating point, and a 1 F capacitor from g7m to an AC source of 1 V brings in the test signal. M6 runs on a small current, so the gate capacitance of M7 is a large load on g7. A copy of M7 with its gate on g7 and its drain on a source that follows s keeps that load on g7. The loop gain T = -v(g7)/v(g7m) is swept from 1 kHz to 10 GHz at 20 points a decade. A run fails unless T at 1 kHz is over unity with a phase within 30 degrees of zero, and unless |T| falls through unity within the sweep. The unity-gain frequency and the phase margin are interpolated in log frequency between the two points about the first fall through unity.
 
@@ -14,38 +14,38 @@ Each deck breaks the loop at the gate of M7, which moves to a new net g7m. An in
 
 | Corner | Process | Temperature (C) | vcm (V) | DC loop gain (dB) | Unity-gain frequency (MHz) | Phase margin (degrees) | Phase margin without M11 (degrees) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | typical | 25 | 0.8 | 38.9 | 44.7 | 63.0 | -5.0 |
-| tt_025C_1v80 | typical | 25 | 1.2 | 39.2 | 47.4 | 62.2 | -5.3 |
-| tt_025C_1v80 | typical | 25 | 1.65 | 38.5 | 47.8 | 62.4 | -4.0 |
-| tt_n40C_1v80 | typical | -40 | 0.8 | 37.6 | 50.1 | 63.1 | -2.7 |
-| tt_n40C_1v80 | typical | -40 | 1.2 | 38.1 | 53.6 | 62.3 | -3.3 |
-| tt_n40C_1v80 | typical | -40 | 1.65 | 37.8 | 54.0 | 62.5 | -2.0 |
-| tt_125C_1v80 | typical | 125 | 0.8 | 39.3 | 38.0 | 63.9 | -5.7 |
-| tt_125C_1v80 | typical | 125 | 1.2 | 39.4 | 40.1 | 63.2 | -5.9 |
-| tt_125C_1v80 | typical | 125 | 1.65 | 36.9 | 40.2 | 63.7 | -3.0 |
-| ss_n40C_1v80 | NMOS and PMOS slow | -40 | 0.8 | 35.4 | 47.1 | 64.1 | 0.8 |
-| ss_n40C_1v80 | NMOS and PMOS slow | -40 | 1.2 | 36.4 | 52.3 | 62.6 | -1.4 |
-| ss_n40C_1v80 | NMOS and PMOS slow | -40 | 1.65 | 36.3 | 52.7 | 62.7 | -0.4 |
-| ss_125C_1v80 | NMOS and PMOS slow | 125 | 0.8 | 38.6 | 36.5 | 64.1 | -4.7 |
-| ss_125C_1v80 | NMOS and PMOS slow | 125 | 1.2 | 39.0 | 39.5 | 63.0 | -5.7 |
-| ss_125C_1v80 | NMOS and PMOS slow | 125 | 1.65 | 37.5 | 39.7 | 63.3 | -3.9 |
-| ff_n40C_1v80 | NMOS and PMOS fast | -40 | 0.8 | 38.9 | 52.2 | 62.7 | -4.5 |
-| ff_n40C_1v80 | NMOS and PMOS fast | -40 | 1.2 | 39.0 | 54.7 | 62.3 | -4.3 |
-| ff_n40C_1v80 | NMOS and PMOS fast | -40 | 1.65 | 38.6 | 55.1 | 62.5 | -2.9 |
-| ff_125C_1v80 | NMOS and PMOS fast | 125 | 0.8 | 39.8 | 39.2 | 63.9 | -6.3 |
-| ff_125C_1v80 | NMOS and PMOS fast | 125 | 1.2 | 39.6 | 40.7 | 63.5 | -6.0 |
-| ff_125C_1v80 | NMOS and PMOS fast | 125 | 1.65 | 35.1 | 40.6 | 64.3 | -0.5 |
-| sf_n40C_1v80 | NMOS fast, PMOS slow | -40 | 0.8 | 39.2 | 51.5 | 62.4 | -3.3 |
-| sf_n40C_1v80 | NMOS fast, PMOS slow | -40 | 1.2 | 39.3 | 54.1 | 61.9 | -3.1 |
-| sf_n40C_1v80 | NMOS fast, PMOS slow | -40 | 1.65 | 38.7 | 54.4 | 62.2 | -1.7 |
-| sf_125C_1v80 | NMOS fast, PMOS slow | 125 | 0.8 | 39.9 | 38.9 | 63.7 | -5.1 |
-| sf_125C_1v80 | NMOS fast, PMOS slow | 125 | 1.2 | 39.6 | 40.5 | 63.3 | -4.9 |
-| sf_125C_1v80 | NMOS fast, PMOS slow | 125 | 1.65 | 33.3 | 40.2 | 64.6 | 2.8 |
-| fs_n40C_1v80 | NMOS slow, PMOS fast | -40 | 0.8 | 33.9 | 47.5 | 64.9 | 1.7 |
-| fs_n40C_1v80 | NMOS slow, PMOS fast | -40 | 1.2 | 35.1 | 52.7 | 63.3 | -0.9 |
-| fs_n40C_1v80 | NMOS slow, PMOS fast | -40 | 1.65 | 35.2 | 53.2 | 63.4 | -0.1 |
-| fs_125C_1v80 | NMOS slow, PMOS fast | 125 | 0.8 | 38.5 | 36.9 | 64.3 | -5.9 |
-| fs_125C_1v80 | NMOS slow, PMOS fast | 125 | 1.2 | 38.8 | 39.8 | 63.3 | -6.8 |
-| fs_125C_1v80 | NMOS slow, PMOS fast | 125 | 1.65 | 37.7 | 40.0 | 63.5 | -5.2 |
+| tt_025C_1v80 | typical | 25 | 0.8 | 44.5 | 9.6 | 64.8 | -41.0 |
+| tt_025C_1v80 | typical | 25 | 1.2 | 44.5 | 9.8 | 64.6 | -40.9 |
+| tt_025C_1v80 | typical | 25 | 1.65 | 43.7 | 9.8 | 64.8 | -39.0 |
+| tt_n40C_1v80 | typical | -40 | 0.8 | 44.0 | 10.9 | 64.0 | -38.9 |
+| tt_n40C_1v80 | typical | -40 | 1.2 | 44.1 | 11.2 | 63.8 | -38.7 |
+| tt_n40C_1v80 | typical | -40 | 1.65 | 43.8 | 11.2 | 63.9 | -37.8 |
+| tt_125C_1v80 | typical | 125 | 0.8 | 44.3 | 7.8 | 66.7 | -40.4 |
+| tt_125C_1v80 | typical | 125 | 1.2 | 44.2 | 8.0 | 66.5 | -40.1 |
+| tt_125C_1v80 | typical | 125 | 1.65 | 30.5 | 7.9 | 68.9 | -11.6 |
+| ss_n40C_1v80 | NMOS and PMOS slow | -40 | 0.8 | 43.4 | 10.7 | 63.9 | -38.4 |
+| ss_n40C_1v80 | NMOS and PMOS slow | -40 | 1.2 | 43.7 | 11.1 | 63.5 | -38.6 |
+| ss_n40C_1v80 | NMOS and PMOS slow | -40 | 1.65 | 43.4 | 11.1 | 63.7 | -37.9 |
+| ss_125C_1v80 | NMOS and PMOS slow | 125 | 0.8 | 44.1 | 7.7 | 66.4 | -40.6 |
+| ss_125C_1v80 | NMOS and PMOS slow | 125 | 1.2 | 44.1 | 8.0 | 66.1 | -40.7 |
+| ss_125C_1v80 | NMOS and PMOS slow | 125 | 1.65 | 38.2 | 7.9 | 66.9 | -27.9 |
+| ff_n40C_1v80 | NMOS and PMOS fast | -40 | 0.8 | 44.4 | 11.1 | 64.2 | -39.2 |
+| ff_n40C_1v80 | NMOS and PMOS fast | -40 | 1.2 | 44.4 | 11.3 | 64.1 | -38.8 |
+| ff_n40C_1v80 | NMOS and PMOS fast | -40 | 1.65 | 43.9 | 11.3 | 64.2 | -37.6 |
+| ff_125C_1v80 | NMOS and PMOS fast | 125 | 0.8 | 44.4 | 7.9 | 66.9 | -40.2 |
+| ff_125C_1v80 | NMOS and PMOS fast | 125 | 1.2 | 44.1 | 8.1 | 66.8 | -39.5 |
+| ff_125C_1v80 | NMOS and PMOS fast | 125 | 1.65 | 20.3 | 7.9 | 74.3 | 14.3 |
+| sf_n40C_1v80 | NMOS fast, PMOS slow | -40 | 0.8 | 44.6 | 11.0 | 63.6 | -37.8 |
+| sf_n40C_1v80 | NMOS fast, PMOS slow | -40 | 1.2 | 44.6 | 11.3 | 63.5 | -37.4 |
+| sf_n40C_1v80 | NMOS fast, PMOS slow | -40 | 1.65 | 44.1 | 11.3 | 63.6 | -36.1 |
+| sf_125C_1v80 | NMOS fast, PMOS slow | 125 | 0.8 | 44.6 | 7.9 | 66.4 | -39.4 |
+| sf_125C_1v80 | NMOS fast, PMOS slow | 125 | 1.2 | 44.2 | 8.1 | 66.3 | -38.6 |
+| sf_125C_1v80 | NMOS fast, PMOS slow | 125 | 1.65 | 16.8 | 8.1 | 77.1 | 26.7 |
+| fs_n40C_1v80 | NMOS slow, PMOS fast | -40 | 0.8 | 43.0 | 10.7 | 64.6 | -39.5 |
+| fs_n40C_1v80 | NMOS slow, PMOS fast | -40 | 1.2 | 43.2 | 11.2 | 64.2 | -39.8 |
+| fs_n40C_1v80 | NMOS slow, PMOS fast | -40 | 1.65 | 43.1 | 11.2 | 64.3 | -39.1 |
+| fs_125C_1v80 | NMOS slow, PMOS fast | 125 | 0.8 | 43.9 | 7.7 | 66.9 | -41.4 |
+| fs_125C_1v80 | NMOS slow, PMOS fast | 125 | 1.2 | 43.9 | 8.0 | 66.6 | -41.5 |
+| fs_125C_1v80 | NMOS slow, PMOS fast | 125 | 1.65 | 40.2 | 7.9 | 67.1 | -32.8 |
 
-The DC loop gain column gives |T| at 1 kHz. The smallest phase margin as sized is 61.9 degrees at sf_n40C_1v80 and vcm = 1.2 V. Without M11 the smallest phase margin is -6.8 degrees at fs_125C_1v80 and vcm = 1.2 V, so M11 raises the smallest margin by 68.7 degrees.
+The DC loop gain column gives |T| at 1 kHz. The smallest phase margin as sized is 63.5 degrees at sf_n40C_1v80 and vcm = 1.2 V. Without M11 the smallest phase margin is -41.5 degrees at fs_125C_1v80 and vcm = 1.2 V, so M11 raises the smallest margin by 105.0 degrees.
