@@ -734,8 +734,8 @@ proc ::scuvi::converter::report {design inputs corners confirm searched seconds 
         append text "| $code | $copy | $line | $shown | $words |\n"
     }
     append text "\nThe chosen design is code [dict get $design code], copy [dict get $design copy], line [dict get $design line]. "
-    append text "A larger code raises every current with the scale and misses the supply limit. "
-    append text "A smaller copy scale saves supply current but makes the copies and the output stage's gain larger.\n\n"
+    append text "A larger code raises every current with the scale. "
+    append text "A smaller copy scale saves supply current but raises the output stage's gain, which is held to [dict get $inputs scale gain_limit].\n\n"
 
     append text "## Cells\n\n"
     append text "vi_cell_n and the triple and tail of vi_cell_p are sized from the tables. "

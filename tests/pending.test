@@ -30,7 +30,7 @@ test pending-keys-committed "the committed list holds the listed misses of tests
         if {[regexp {^\S+\s+(scuvi:miss:\S+)$} [string trim $line] -> row]} {set row} else continue
     }]
     close $channel
-    list [expr {[llength $wanted] > 0}] [lmap row $wanted {expr {$row in $keys}}]
-} -result {1 {1 1}}
+    list [expr {[llength $wanted] > 0}] [lmap row $wanted {expr {$row in $keys ? [continue] : $row}}]
+} -result {1 {}}
 
 cleanupTests

@@ -21,7 +21,7 @@ The sizes are written by the tool from gm/ID tables that it sweeps from the kit 
 | Command | What it does |
 |---|---|
 | `make` | Sweeps the gm/ID tables, sizes the converter from them into build/views/, and builds the netlist and schematic into build/views/ and the layout into build/layout/ from the committed sizes. |
-| `make test` | Runs the sign-off run `signoff run signoff/vi_converter.toml` on what `make` built, then the gm prediction against that run and the tcltest suite (tests/all.tcl). |
+| `make test` | Runs the sign-off run `signoff run signoff/vi_converter.toml` on what `make` built, then the gm and area predictions of the N cell against that run (`bin/scuvi predict`, `bin/scuvi area`) and the tcltest suite (tests/all.tcl). |
 
 `CORES` sets the number of ngspice runs at once for the tables (2 unless given). `make commit-views` rewrites the committed sizes, netlist and schematic after a change of inputs or generators. `make headroom` writes the headroom report, and `make prediction-report` writes the report "Predicted and extracted gm of the N cell" (doc/reports/n_cell_gm_prediction.md) from the last sign-off run. Two characterisation runs of the N cell on its schematic netlist write reports under doc/reports. `make thd-corners` runs its THD at the eleven corners, clean and with M3 doubled (report "THD of the N cell with the reference device doubled"). `make loop-corners` runs the gain and phase margin of its tail loop at the eleven corners and three common modes, with and without the compensation capacitor M11 (report "Tail loop of the N cell"). `make tables-bench` sweeps all 44 tables into an empty folder and prints the number of runs and the time.
 
@@ -47,7 +47,7 @@ The kit is sky130A under $PDK_ROOT. Every tool named in the specification is ser
 
 ## Run times
 
-`bin/scuvi size` in the last `make commit-views` of this landing (8 cores, 3 ngspice runs at once) searched the tables for 26.7 s with no ngspice run and then ran 44 confirmation runs in 57.7 s, 84.7 s in all. In the same run one corner sweep of a cell bench (11 runs of the N cell's THD bench) took 14.0 s, so the sizing cost 6.0 corner sweeps. The table sweep that `make` runs before it (44 runs, skipped when the tables are current) is not counted in that figure.
+`bin/scuvi size` in the last `make commit-views` of this landing (8 cores, 2 or 3 ngspice runs at once) searched the tables for 24.4 s with no ngspice run and then ran 44 confirmation runs in 63.7 s, 88.1 s in all. In the same run one corner sweep of a cell bench (11 runs of the N cell's THD bench) took 13.5 s, so the sizing cost 6.5 corner sweeps. The table sweep that `make` runs before it (44 runs, skipped when the tables are current) is not counted in that figure.
 
 `make tables-bench` swept the 44 tables from an empty folder in 46.8 s with `CORES=8` on this machine (8 cores), and in 106.6 s with `CORES=2` held to 2 cores by `taskset -c 0,1`, 44 ngspice runs each time. Both runs were made on the working tree of this landing before its commit.
 

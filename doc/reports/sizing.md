@@ -21,7 +21,7 @@ Every nominal code up to the full scale was tried, and for each every copy scale
 | 1 | 0.125 | 0.25 | 9625 | meets every binding bound, worst supply case 39.20 uA; offset 130.80 mV, over the stretch row's 10 mV with the copies |
 | 2 | - | - |  | supply current: code 2 draws 76.00 uA at its cheapest scales, past 50 uA, in card view at 125 C and res low (R 0.676 of nominal at 25 C), spread of NMOS fast, PMOS slow, 125 C |
 
-The chosen design is code 1, copy 0.125, line 0.25. A larger code raises every current with the scale and misses the supply limit. A smaller copy scale saves supply current but makes the copies and the output stage's gain larger.
+The chosen design is code 1, copy 0.125, line 0.25. A larger code raises every current with the scale. A smaller copy scale saves supply current but raises the output stage's gain, which is held to 16.
 
 ## Cells
 
@@ -188,4 +188,4 @@ The N cell runs at vcm = 1.5 V on its schematic netlist and the P triple at vcm 
 
 ## Cost
 
-The search over the tables took 26.7 s and ran no ngspice. The confirmation ran 44 ngspice runs: the N cell's THD sweep over the 11 corners, clean and doubled, in 28.0 s, and the P triple's in 29.7 s. One corner sweep of a cell bench (11 runs) took 14.0 s in this run, so the sizing cost 6.0 corner sweeps. The whole command took 84.7 s.
+The search over the tables took 24.4 s and ran no ngspice. The confirmation ran 44 ngspice runs: the N cell's THD sweep over the 11 corners, clean and doubled, in 27.1 s, and the P triple's in 36.6 s. One corner sweep of a cell bench (11 runs) took 13.5 s in this run, so the sizing cost 6.5 corner sweeps. The whole command took 88.1 s.
