@@ -15,8 +15,8 @@ namespace eval ::scuvi::check {
     variable loop_common_modes {0.8 1.2 1.65}
     variable loop_variants {sized without_m11}
     variable loop_figures {dc_gain_db unity_mhz margin_deg}
-    # IC that the loop decks pull out of ibias, the nominal IC_N of the bias file
-    variable ic 2e-6
+    # IC that the loop decks pull out of ibias, the nominal IC_N of the bias file, set by main
+    variable ic {}
 }
 
 proc ::scuvi::check::main {root args} {
@@ -303,6 +303,9 @@ proc ::scuvi::check::volts {value} {
 # The loop deck around one netlist at one corner and common mode.
 proc ::scuvi::check::loop_deck {corner common_mode variant netlist shown} {
     variable ic
+    if {![string is double -strict $ic] || $ic <= 0} {
+        error "check loop: no nominal IC to pull out of ibias; set ::scuvi::check::ic from the bias file"
+    }
     set label [dict get {sized "as sized" without_m11 "without M11"} $variant]
     set deck [list \
         "vi_cell_n tail loop gain at the gate of M7, [dict get $corner name], vcm = $common_mode V, $label" \

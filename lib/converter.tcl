@@ -172,19 +172,11 @@ proc ::scuvi::converter::tail_tunes {corner_tables names cell model l ic_low ic_
     return [expr {[lindex [worst_tuning $corner_tables $names $cell $ic_low $ic_high $vout $vdd] 0] >= $wanted}]
 }
 
-# The margin of the P input bound at one corner: vdd less VSG1 less the least VSD of the
-# tail at its largest gate drive, over the bound, as the headroom table works it.
+# The margin of the P input bound at one corner over the bound, as the headroom table works it.
 proc ::scuvi::converter::p_input_margin {tables triple tail ic_p vdd} {
     variable p_bound
-    set sense $::scuvi::headroom::sense_p
-    set least [::scuvi::headroom::tail_vds_min [dict get $tables [dict get $tail model]] [dict get $tail l] \
-        [expr {$vdd - $sense}] [expr {3 * $ic_p / [::scuvi::sizes::width $tail]}]]
-    if {$least eq ""} {
-        return -Inf
-    }
-    set point [::scuvi::tables::saturated [dict get $tables [dict get $triple model]] [dict get $triple l] \
-        [expr {$vdd - $sense - $least}] $least density [expr {$ic_p / [::scuvi::sizes::width $triple]}]]
-    return [expr {$vdd - [dict get $point vgs] - $least - $p_bound}]
+    set least [::scuvi::headroom::p_tail_least $tables $tail $ic_p $vdd]
+    return [expr {[::scuvi::headroom::p_input_bound $tables $triple $least $ic_p $vdd] - $p_bound}]
 }
 
 # The least P input margin over every corner at both ends of the range, as {margin corner}.
@@ -214,16 +206,9 @@ proc ::scuvi::converter::p_tail_holds {corner_tables triple model l currents vdd
 # The margin of the P cell at mid-supply at one corner: its common source less the least
 # VSD of its tail at the largest gate drive, both from vdd. -Inf when the cell is off there.
 proc ::scuvi::converter::p_middle_margin {tables triple tail ic_p vdd} {
-    set sense $::scuvi::headroom::sense_p
-    set table [dict get $tables [dict get $triple model]]
-    set found [::scuvi::headroom::attempt {::scuvi::size::triple_point $table [::scuvi::sizes::width $triple] \
-        [dict get $triple l] $ic_p [expr {$vdd / 2.0}] [expr {$vdd - $sense}]}]
-    if {![dict exists $found vs]} {
-        return -Inf
-    }
-    set least [::scuvi::headroom::tail_vds_min [dict get $tables [dict get $tail model]] [dict get $tail l] \
-        [expr {$vdd - $sense}] [expr {3 * $ic_p / [::scuvi::sizes::width $tail]}]]
-    if {$least eq ""} {
+    set found [::scuvi::headroom::p_middle $tables $triple $ic_p $vdd]
+    set least [::scuvi::headroom::p_tail_least $tables $tail $ic_p $vdd]
+    if {![dict exists $found vs] || $least eq ""} {
         return -Inf
     }
     return [expr {[dict get $found vs] - $least}]
@@ -284,18 +269,22 @@ proc ::scuvi::converter::p_cell {corner_tables inputs code gm_cell area_least} {
     set choice [dict get $choices triple]
     set triple_target [dict create gm $gm_cell ic_n $ic_p \
         common_mode [dict get $inputs bias_point common_mode] output [dict get $inputs bias_point output]]
-    set within {}
+    # tried over the floor from the least area up, then under it from the largest down
+    set above {}
+    set below {}
     foreach candidate [::scuvi::size::triple_candidates [dict get $tables [dict get $choice model]] $choice $triple_target] {
-        if {[dict get $candidate miss] <= $tolerance} {
-            lappend within $candidate
+        if {[dict get $candidate miss] > $tolerance} continue
+        set entry [list [dict get $candidate area] $candidate]
+        if {[dict get $candidate area] >= $area_least - 1e-9} {
+            lappend above $entry
+        } else {
+            lappend below $entry
         }
     }
-    set above [lmap c $within {expr {[dict get $c area] >= $area_least - 1e-9 ? [list [dict get $c area] $c] : [continue]}}]
-    set below [lsort -real -decreasing -index 0 [lmap c $within {expr {[dict get $c area] < $area_least - 1e-9 ? [list [dict get $c area] $c] : [continue]}}]]
-    set above [lsort -real -index 0 $above]
+    set order [concat [lsort -real -index 0 $above] [lsort -real -decreasing -index 0 $below]]
     set currents [list $ic_p [expr {$top * $ratio}]]
     set tried {}
-    foreach entry [concat $above $below] {
+    foreach entry $order {
         set candidate [lindex $entry 1]
         set size [dict filter $candidate key model w l fingers]
         if {[catch {p_tail $corner_tables [dict get $choices tail] $size $currents $vdd} tail]} {
@@ -312,7 +301,7 @@ proc ::scuvi::converter::p_cell {corner_tables inputs code gm_cell area_least} {
         return [dict create cell $cell gm [dict get $candidate gm] ic_p $ic_p p_margin $margin p_corner $bound_corner \
             middle $middle middle_corner $corner area_met [expr {[dict get $candidate area] >= $area_least - 1e-9}]]
     }
-    if {[llength $within] == 0} {
+    if {[llength $order] == 0} {
         error "size: no length and finger count of the [dict get $choice model] triple gives gm = [format %.4g [expr {$gm_cell * 1e6}]] uS within [format %g [expr {$tolerance * 100}]] % at IC_P = [format %.4g [expr {$ic_p * 1e6}]] uA"
     }
     set nearest [lindex [lsort -real -decreasing -index 0 $tried] 0]

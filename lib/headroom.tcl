@@ -8,7 +8,7 @@ package require scuvi::netlist
 package require scuvi::options
 
 namespace eval ::scuvi::headroom {
-    namespace export cases tail_vds_min rows binding verdict report main
+    namespace export cases tail_vds_min p_tail_least p_input_bound p_middle rows binding verdict report main
     # row, what it holds, and the cases in which the specification needs it
     variable rows {
         n_input    {N cell input bound, the least vcm: VGS1 + least tail VDS, at most the N limit} {nominal top}
@@ -60,6 +60,34 @@ proc ::scuvi::headroom::tail_vds_min {table l vgs density} {
     return {}
 }
 
+# The least VSD of the P tail at its largest gate drive, its gate at the P-side bound, when it
+# carries 3 IC_P. Empty when it cannot.
+proc ::scuvi::headroom::p_tail_least {tables tail ic_p vdd} {
+    variable sense_p
+    return [tail_vds_min [dict get $tables [dict get $tail model]] [dict get $tail l] \
+        [expr {$vdd - $sense_p}] [expr {3 * $ic_p / [::scuvi::sizes::width $tail]}]]
+}
+
+# The P input bound, vdd - VSG1 - the least tail VSD, with the drains at the P-side bound.
+# -Inf when the tail cannot carry 3 IC_P.
+proc ::scuvi::headroom::p_input_bound {tables triple least ic_p vdd} {
+    variable sense_p
+    if {$least eq ""} {
+        return -Inf
+    }
+    set point [::scuvi::tables::saturated [dict get $tables [dict get $triple model]] [dict get $triple l] \
+        [expr {$vdd - $sense_p - $least}] $least density [expr {$ic_p / [::scuvi::sizes::width $triple]}]]
+    return [expr {$vdd - [dict get $point vgs] - $least}]
+}
+
+# The P triple at mid-supply, as attempt gives it: its point with vs measured from vdd, or
+# {off message} when the cell is off there.
+proc ::scuvi::headroom::p_middle {tables triple ic_p vdd} {
+    variable sense_p
+    return [attempt {::scuvi::size::triple_point [dict get $tables [dict get $triple model]] \
+        [::scuvi::sizes::width $triple] [dict get $triple l] $ic_p [expr {$vdd / 2.0}] [expr {$vdd - $sense_p}]}]
+}
+
 # The figures of every row at one corner and one case, each a dict of value, margin and
 # words. Voltages of the P cell are worked in magnitudes from vdd and given back as voltages.
 proc ::scuvi::headroom::corner_rows {tables cell p_cell case vdd} {
@@ -94,9 +122,7 @@ proc ::scuvi::headroom::corner_rows {tables cell p_cell case vdd} {
         [expr {3 * $ic / [::scuvi::sizes::width $m7]}]]
 
     # P tail at the largest gate drive, its gate at the P-side bound
-    set p_tail_size [dict get $p_cell tail]
-    set p_tail [tail_vds_min [dict get $tables [dict get $p_tail_size model]] [dict get $p_tail_size l] \
-        [expr {$vdd - $sense_p}] [expr {3 * $ic_p / [::scuvi::sizes::width $p_tail_size]}]]
+    set p_tail [p_tail_least $tables [dict get $p_cell tail] $ic_p $vdd]
     set p1 [dict get $p_cell triple]
     set p_table [dict get $tables [dict get $p1 model]]
     set wp [::scuvi::sizes::width $p1]
@@ -110,12 +136,9 @@ proc ::scuvi::headroom::corner_rows {tables cell p_cell case vdd} {
         set point [::scuvi::tables::saturated $n_table $l1 [expr {$vdd - $sense_n - $n_tail}] $n_tail density [expr {$ic / $w1}]]
         set n_low [expr {[dict get $point vgs] + $n_tail}]
     }
+    set p_high [p_input_bound $tables $p1 $p_tail $ic_p $vdd]
     if {$p_tail eq ""} {
-        set p_high -Inf
         dict set result p_tail [dict create value none margin -Inf words "the tail cannot carry 3 IC_P"]
-    } else {
-        set point [::scuvi::tables::saturated $p_table $lp [expr {$vdd - $sense_p - $p_tail}] $p_tail density [expr {$ic_p / $wp}]]
-        set p_high [expr {$vdd - [dict get $point vgs] - $p_tail}]
     }
     dict set result n_input [dict create value $n_low margin [expr {[dict get $case n_limit] - $n_low}] \
         words [expr {$n_tail eq "" ? "the tail cannot carry 3 IC" : "at most [dict get $case n_limit] V"}]]
@@ -136,7 +159,7 @@ proc ::scuvi::headroom::corner_rows {tables cell p_cell case vdd} {
         }
     }
     if {$p_tail ne ""} {
-        set found [attempt {::scuvi::size::triple_point $p_table $wp $lp $ic_p [expr {$vdd - $middle}] [expr {$vdd - $sense_p}]}]
+        set found [p_middle $tables $p1 $ic_p $vdd]
         if {[dict exists $found vs]} {
             dict set result p_tail [dict create value $p_tail margin [expr {[dict get $found vs] - $p_tail}] \
                 words "vdd - VS [format %.3f [dict get $found vs]] V"]

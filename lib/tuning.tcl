@@ -2,29 +2,16 @@ package provide scuvi::tuning 0.1
 package require scuvi::tables
 package require scuvi::sizes
 package require scuvi::size
+package require scuvi::budget
 
 namespace eval ::scuvi::tuning {
     namespace export mirror_gate source_current drain_point loop ratio
     variable steps 24
 }
 
-# VSG of M4 carrying ic, with its VSD left by the diode M12 above it.
+# VSG of M4 carrying ic, with its VSD left by the diode M12 above it, as the budget works it.
 proc ::scuvi::tuning::mirror_gate {tables cell ic vdd} {
-    set m4 [dict get $cell M4]
-    set m12 [dict get $cell M12]
-    set t4 [dict get $tables [dict get $m4 model]]
-    set t12 [dict get $tables [dict get $m12 model]]
-    set vsd 0.3
-    for {set k 0} {$k < 20} {incr k} {
-        set vsg4 [dict get [::scuvi::tables::lookup $t4 [dict get $m4 l] $vsd 0 density \
-            [expr {$ic / [::scuvi::sizes::width $m4]}]] vgs]
-        set diode [::scuvi::size::diode_point $t12 [dict get $m12 l] \
-            [expr {$ic / [::scuvi::sizes::width $m12]}] [expr {max($vsd, 0.0)}]]
-        set next [expr {max($vsg4 - [dict get $diode vgs], [lindex [dict get $t4 drains] 0])}]
-        if {abs($next - $vsd) < 1e-5} break
-        set vsd $next
-    }
-    return $vsg4
+    return [dict get [::scuvi::budget::bias_diode $tables $cell $ic] vsg4]
 }
 
 # The current of M5 at a gate drive and VSD. Below the lowest VDS of the tables the
