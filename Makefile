@@ -1,5 +1,5 @@
 TCLSH := tclsh
-CELLS := vi_cell_n
+CELLS := vi_cell_n vi_cell_p current_sense_n current_sense_p bias_lines
 # ngspice runs at once for the tables; CI has 2 cores
 CORES ?= 2
 

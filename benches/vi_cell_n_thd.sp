@@ -9,8 +9,9 @@ einp inp vcm vin 0 0.5
 einn inn vcm vin 0 -0.5
 vo1 out1 0 1.6
 vo2 out2 0 1.6
-ibias ibias 0 2u
-xdut vdd 0 inp inn vcm out1 out2 ibias vi_cell_n
+ipgate pgate 0 2u
+xlines vdd 0 pgate cgn cgp cgl skg pl nl bias_lines
+xdut vdd 0 inp inn vcm out1 out2 pgate vi_cell_n
 
 .control
 set thd_frequency = 10k

@@ -8,19 +8,20 @@ einp inp vcm vin 0 0.5
 einn inn vcm vin 0 -0.5
 vo1 out1 0 1.6
 vo2 out2 0 1.6
-ibias ibias 0 2u
-xdut vdd 0 inp inn vcm out1 out2 ibias vi_cell_n
+ipgate pgate 0 2u
+xlines vdd 0 pgate cgn cgp cgl skg pl nl bias_lines
+xdut vdd 0 inp inn vcm out1 out2 pgate vi_cell_n
 
 .control
 * gm at 2 uA
-alter ibias dc = 2u
+alter ipgate dc = 2u
 dc vin -10m 10m 20m
 let gm_last = length(v(vin)) - 1
 let gm_2u_us = 1e6*((i(vo2) - i(vo1))[gm_last] - (i(vo2) - i(vo1))[0])/(v(vin)[gm_last] - v(vin)[0])
 set gm_2u_plot = $curplot
 
 * gm at 20 uA
-alter ibias dc = 20u
+alter ipgate dc = 20u
 dc vin -10m 10m 20m
 let gm_last = length(v(vin)) - 1
 let gm_20u_us = 1e6*((i(vo2) - i(vo1))[gm_last] - (i(vo2) - i(vo1))[0])/(v(vin)[gm_last] - v(vin)[0])

@@ -64,6 +64,48 @@ vi_cell_p {
     tail {model pfet_01v8 lengths {0.5 1}}
 }
 
+# Unit devices of the P cell's loop, the two sensing inputs and the bias lines. The tool gives
+# each mirror the finger count that its current and the copy scale ask, and takes the rest as
+# given. M13 of vi_cell_p and M2 of each sensing input are common-gate devices whose gate lines
+# are diodes of the other threshold (cgl, cgp) or of four times the density (cgn), which set
+# the M3 drain near 0.09 V, the P-side nodes near 0.12 V and the N-side nodes near vdd - 0.25 V.
+# The capacitors M16 and M5 make the gate node of each loop dominant. In ngspice runs of these
+# units at the eleven corners, with the input nodes loaded by 100 fF, a 10 % step of the input
+# current overshot by at most 11.6 % (P cell, M16 of 8 fingers), 6.5 % (N side, shunt of 4
+# fingers, M5 of 12) and 11.8 % (P side, shunt of 8 fingers, whose gate is large enough alone).
+# Without M16 the P cell oscillated at -40 C, and without M5 the N side overshot by 47 to 54 %.
+loop {
+    vi_cell_p {
+        M13 {role {loop common gate, gate on cgl} model nfet_01v8_lvt w 1 l 1 fingers 1 current loop}
+        M14 {role {loop source on pl} model pfet_01v8 w 2 l 1 current loop line pl}
+        M15 {role {sink of IC_P and the loop current on skg} model nfet_01v8 w 1 l 2 current {ic_p + loop} line skg}
+        M16 {role {compensation of the tail gate} model pfet_01v8_lvt w 2 l 2 fingers 8}
+    }
+    current_sense_n {
+        M1 {role {shunt} model pfet_01v8 w 2 l 1 copy M4 current {ic_n + sense_n}}
+        M2 {role {common gate, gate on cgn} model pfet_01v8_lvt w 2 l 0.5 fingers 2 current sense_n}
+        M3 {role {bias sink on nl} model nfet_01v8 w 1 l 1 current sense_n line nl}
+        M4 {role {copy to the selector} model pfet_01v8 w 2 l 1 fingers 1 current {copy * (ic_n + sense_n)}}
+        M5 {role {compensation of the shunt gate} model pfet_01v8_lvt w 2 l 4 fingers 12}
+    }
+    current_sense_p {
+        M1 {role {shunt} model nfet_01v8 w 2 l 4 copy M4 current {ic_p + sense_p}}
+        M2 {role {common gate, gate on cgp} model nfet_01v8_lvt w 1 l 1 fingers 1 current sense_p}
+        M3 {role {bias source on pl} model pfet_01v8 w 2 l 1 current sense_p line pl}
+        M4 {role {copy to node X of the selector} model nfet_01v8 w 2 l 4 fingers 2 current {copy * (ic_p + sense_p)}}
+        M5 {role {copy to the selector output} model nfet_01v8 w 2 l 4 fingers 2 current {copy * (ic_p + sense_p)}}
+    }
+    bias_lines {
+        M3 {role {cgn diode} model pfet_01v8_lvt w 0.42 l 1 fingers 1 current sense_n}
+        M4 {role {cgp diode} model nfet_01v8 w 0.5 l 1 fingers 1 current sense_p}
+        M5 {role {cgl diode} model nfet_01v8 w 1 l 1 fingers 1 current loop}
+        M6 {role {skg cascode, as M13} model nfet_01v8_lvt w 1 l 1 fingers 1 current loop}
+        M7 {role {skg diode, as M15} model nfet_01v8 w 1 l 2 fingers 3 current loop}
+        M8 {role {pl diode, as M14} model pfet_01v8 w 2 l 1 fingers 1 current loop}
+        M9 {role {nl diode, as M3 of current_sense_n} model nfet_01v8 w 1 l 1 fingers 1 current sense_n}
+    }
+}
+
 # devices kept from the first sizing
 # M11 compensates the tail loop. With the tail of 22 fingers that the tuning ratio asks, the
 # step bench on the schematic netlist gave 35 % overshoot with 5 fingers, 15.2 % with 12 and
@@ -77,29 +119,11 @@ fixed {
     }
 }
 
-# Devices of the cells that are not drawn yet, each sized as the least gate area that carries
+# Devices of the cells not drawn yet, each sized as the least gate area that carries
 # the larger of its currents at the nominal code and at the top of the range with at most
 # vdsat of VDSAT. Currents are expressions of ic_n, ic_p, copy, line, sense, loop, quiescent,
 # gain and i0, in A.
 plan {
-    vi_cell_p {
-        M13 {model nfet_01v8_lvt current {loop} vdsat 0.15 role {loop common gate}}
-        M14 {model pfet_01v8 current {loop} vdsat 0.25 role {loop current source}}
-        M15 {model nfet_01v8 current {ic_p + loop} vdsat 0.1 role {loop sink, holds the M3 drain}}
-    }
-    current_sense_n {
-        M1 {model pfet_01v8 current {ic_n + sense_n} vdsat 0.3 role {shunt}}
-        M2 {model pfet_01v8_lvt current {sense_n} vdsat 0.15 role {common gate}}
-        M3 {model nfet_01v8 current {sense_n} vdsat 0.25 role {bias sink}}
-        M4 {model pfet_01v8 current {copy * (ic_n + sense_n)} vdsat 0.3 role {copy to the selector}}
-    }
-    current_sense_p {
-        M1 {model nfet_01v8 current {ic_p + sense_p} vdsat 0.1 role {shunt}}
-        M2 {model nfet_01v8_lvt current {sense_p} vdsat 0.15 role {common gate}}
-        M3 {model pfet_01v8 current {sense_p} vdsat 0.25 role {bias source}}
-        M4 {model nfet_01v8 current {copy * (ic_p + sense_p)} vdsat 0.25 role {copy to node X}}
-        M5 {model nfet_01v8 current {copy * (ic_p + sense_p)} vdsat 0.25 role {copy to the output}}
-    }
     max_selector {
         M1 {model pfet_01v8 current {copy * (ic_p - ic_n)} vdsat 0.25 role {hand-over source}}
         M2 {model nfet_01v8 current {copy * (ic_p + sense_p)} vdsat 0.25 role {excess diode}}
@@ -119,31 +143,30 @@ plan {
         M3 {model pfet_01v8 current {line * i0} vdsat 0.25 role {core mirror}}
         M4 {model pfet_01v8 current {line * i0} vdsat 0.25 role {core mirror}}
         M5 {model nfet_01v8 current {startup} vdsat 0.25 role {start-up}}
-        M6 {model nfet_01v8 current {i0} vdsat 0.25 role {DAC unit, weight 1, sinks from the N cell's bias diode}}
-        M7 {model nfet_01v8 current {2 * i0} vdsat 0.25 role {DAC unit, weight 2, sinks from the N cell's bias diode}}
-        M8 {model nfet_01v8 current {4 * i0} vdsat 0.25 role {DAC unit, weight 4, sinks from the N cell's bias diode}}
-        M9 {model nfet_01v8 current {8 * i0} vdsat 0.25 role {DAC unit, weight 8, sinks from the N cell's bias diode}}
-        M10 {model nfet_01v8 current {line * ic_p} vdsat 0.25 role {P gate line diode}}
-        M11 {model pfet_01v8 current {line * ic_p} vdsat 0.25 role {P gate line source}}
+        M6 {model nfet_01v8 current {i0} vdsat 0.25 role {DAC unit, weight 1, sinks from the pgate diode}}
+        M7 {model nfet_01v8 current {2 * i0} vdsat 0.25 role {DAC unit, weight 2, sinks from the pgate diode}}
+        M8 {model nfet_01v8 current {4 * i0} vdsat 0.25 role {DAC unit, weight 4, sinks from the pgate diode}}
+        M9 {model nfet_01v8 current {8 * i0} vdsat 0.25 role {DAC unit, weight 8, sinks from the pgate diode}}
     }
 }
 
 # Paths from vdd to vss at vin = 0, at the nominal code. The N cell's own paths are worked from
 # the tables at every corner and so are not listed here. The sinking copies and the selectors'
 # output branches are fed by other paths and draw nothing of their own. The DAC sinks IC_N
-# from the N cell's bias diode, so that path is the N cell's own.
+# from the pgate diode of bias_lines, which the N cell's count takes as its own path.
 budget {
     {vi_cell_p p_input {2 * ic_p} {tail, M1 and M2, the P-side sensing inputs' shunts}}
-    {vi_cell_p p_reference {ic_p} {tail, M3, loop sink M15}}
+    {vi_cell_p p_reference {ic_p} {tail, M3, sink M15}}
     {vi_cell_p p_loop {loop} {loop source M14, common gate M13, sink M15}}
-    {current_sense n_bias {2 * sense_n} {two N-side inputs, shunt M1 to bias sink M3}}
-    {current_sense n_copies {2 * copy * (ic_n + sense_n)} {two N-side copies into the selectors}}
-    {current_sense p_bias {2 * sense_p} {two P-side inputs, bias source M3 to shunt M1}}
+    {current_sense_n n_bias {2 * sense_n} {two N-side inputs, shunt M1 through M2 to bias sink M3}}
+    {current_sense_n n_copies {2 * copy * (ic_n + sense_n)} {two N-side copies into the selectors}}
+    {current_sense_p p_bias {2 * sense_p} {two P-side inputs, bias source M3 through M2 to shunt M1}}
     {max_selector hand_over {2 * copy * (ic_p - ic_n)} {hand-over sources of both selectors}}
     {output_stage selector_a {copy * (ic_p + sense_p)} {diode M1 into selector A's output}}
     {output_stage selector_b {copy * (ic_p + sense_p)} {copy M2 into selector B's output}}
     {output_stage quiescent {quiescent * (1 + gain)} {class AB diodes and the output pair}}
     {bias_reference core {2 * line * i0} {two core branches}}
     {bias_reference startup {startup} {start-up}}
-    {bias_reference p_line {line * ic_p} {P gate line}}
+    {bias_lines sense_lines {2 * sense_n + sense_p} {diodes of cgn, nl and cgp}}
+    {bias_lines loop_lines {3 * loop} {diodes of cgl, skg and pl}}
 }

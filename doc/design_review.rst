@@ -3,7 +3,7 @@ Design review
 
 This table follows each finding of the document "Design review of the converter plan" by the identifier given there, with its severity, the change made to the plan and what covers it. The failing cases of R1 to R12 quote that document's figures, which this project has not rerun except where a coverage entry names a run. The figures in the coverage entries and in the second table come from this project's runs, each named where it is given.
 
-Coverage refers to the build order of the scuvi architecture (section "Build order"). Step 1 is the N-type cell, step 2 the sizing engine, step 3 the P cell, current sensing, selectors, output stage and bias reference with their benches, step 4 the whole converter with its specification rows and faults, step 5 the ramp integrator and step 6 the views. Step 1 has landed, and step 2 has landed in two parts: the gm/ID tables, the headroom table, the resistor's temperature model and the N cell sized from the tables, and then the least-area sizing of the whole converter with its supply budget, cell scale, Pelgrom bound and area predictor (report "Sizing of the converter").
+Coverage refers to the build order of the scuvi architecture (section "Build order"). Step 1 is the N-type cell, step 2 the sizing engine, step 3 the P cell, current sensing, selectors, output stage and bias reference with their benches, step 4 the whole converter with its specification rows and faults, step 5 the ramp integrator and step 6 the views. Step 1 has landed, and step 2 has landed in two parts: the gm/ID tables, the headroom table, the resistor's temperature model and the N cell sized from the tables, and then the least-area sizing of the whole converter with its supply budget, cell scale, Pelgrom bound and area predictor (report "Sizing of the converter"). Of step 3, the P cell, both flavours of the sensing input and the cell bias_lines, which holds the diodes of the gate lines in place of the bias reference, have landed through layout and sign-off. The figures below marked as from the sign-off run of this landing are from ``signoff run signoff/vi_converter.toml`` on the extracted cells at the eleven corners.
 
 Findings of the first review
 ----------------------------
@@ -21,7 +21,7 @@ Findings of the first review
      - Biased like the N triple (IC = 4 uA, Vdc = 0.16 V), the P triple distorts 1.4 to 2.7 % at vcm = 0.3 V and 0.4 Vpp over the corners for any length from 0.35 to 4 um, and up to 3.5 % at the crossover.
      - high
      - The P cell runs at about 1.5 IC_N, which puts its Vdc near 0.24 V. Its K is scaled so that KN IC_N = KP IC_P and both cells keep the same gm. The THD of each cell is simulated at every corner before IC is fixed.
-     - Covered in part. ``bin/scuvi size`` simulates the THD of the P triple at vcm = 0.3 V and 0.4 Vpp at the eleven corners with its drain nodes and tail loop ideal (benches/vi_cell_p_thd.sp, because the P cell is not drawn), clean and with M3 doubled, beside the N cell's at vcm = 1.5 V. In the run of this landing, at IC_P = 3 uA with the P triple sized by the tool (5 fingers of 2 by 4 um), the P triple gives 0.205 to 0.581 % and the N cell 0.032 to 0.387 % (report "Sizing of the converter"). The P cell's bench on its drawn cell comes in step 3, and step 4 judges the row thd.
+     - Covered for the P cell. ``bin/scuvi size`` simulates the THD of the P triple at vcm = 0.3 V and 0.4 Vpp at the eleven corners with its drain nodes and tail loop ideal (benches/p_triple_thd.sp), clean and with M3 doubled, beside the N cell's at vcm = 1.5 V, while it sizes the triple. The drawn P cell has its own benches on the extracted cell. In the sign-off run of this landing, at IC_P = 3 uA with the triple sized by the tool (5 fingers of 2 by 4 um), vi_cell_p_thd gives 0.183 to 0.582 % at vcm = 0.3 V, and vi_cell_p_gm gives 21.1 to 34.3 uS over vcm 0.1 to 0.8 V with a gm ratio of 1.072 to 1.143 within each corner. These are stretch rows of the project. The N cell gives 0.031 to 0.414 % at vcm = 1.3 V. Step 4 judges the row thd on the whole converter.
    * - R2
      - The first current budget left out several branches. Counted in full, the converter draws about 56 uA at IC = 4 uA and 66 uA with the resistor low, against a limit of 50 uA.
      - high
@@ -31,12 +31,12 @@ Findings of the first review
      - A P cell built as the mirror image of the N loop sets the drain of M3p at vdd less two VSGs, which move between 0.66 and 1.04 V over the corners while the drain has under 0.1 V of room at vcm = 0.1 V. At tt 27 C each input device then draws twice its current at vcm = 0.1 V (gm ratio 1.61). With the PMOS fast at 125 C the cell draws over 140 uA, and with standard PMOS the loop does not close at -40 C.
      - high
      - The current of M3p goes into a low-voltage sensing input that holds its drain within 0.1 V of vss. The tail gate is driven from the high-impedance node of that input. The tool simulates the loop at vcm = 0.1 V with the PMOS fast at 125 C, and at the top of the P range with the PMOS slow at -40 C.
-     - Not built yet. Step 3 adds the vi_cell_p bench that sweeps vcm at those corners and prints the current of M3p. Step 4 judges the row gm_ratio.
+     - Covered for the P cell. In vi_cell_p the common-gate device M13 (nfet_01v8_lvt) holds the drain of M3p at its gate line cgl less its VGS, and the sink M15 takes IC_P and the loop current from the line skg, whose diode is cascoded like M15 so that both see the same drain voltage. The difference between IC_P and the current of M3p moves the high-impedance drain of M13, which is the tail gate, over its full range. The bench vi_cell_p_gm sweeps vcm from 0.1 to 0.8 V at every corner and prints the M3 current at each point, as the vss pin's current less the loop current (test bench-p-m3-current compares that with the device's own drain current on the schematic at tt, within 0.05 %). In the sign-off run of this landing it reads 3.099 uA at vcm = 0.1 V with the PMOS fast at 125 C, and 3.001 and 3.000 uA at vcm = 0.8 V with the PMOS slow at -40 C (NMOS fast and slow), and the row vi_cell_p_m3_current holds the deviation from IC_P to at most 10 % (3.52 % at worst, NMOS and PMOS slow, 125 C). The bench current_sense_nodes holds the drain of M3p at or below 0.1 V (row vi_cell_p_m3_drain, 0.098 V at worst, NMOS and PMOS fast, -40 C). Step 4 judges the row gm_ratio.
    * - R4
      - With the P-side sensing node allowed up to 0.4 V, the P cell's gm at vcm = 0.1 V (PMOS fast, 125 C) falls from 38 uS to 19.5 uS, a gm ratio of 2.15. With the P well tied to S the source sits at 0.30 V and the ratio is 1.27 even with the node at 0.1 V.
      - high
      - P-side sensing nodes stay at or below 0.15 V and N-side nodes at or above vdd - 0.35 V. The P triple's well is tied to vdd, which keeps the P cell's gm flat up to a node voltage of 0.2 V.
-     - Not built yet. Step 3 adds the current_sense bench at the binding corners. Step 4 judges the row gm_ratio.
+     - Covered for the sensing inputs. current_sense_n and current_sense_p are flipped voltage followers whose common-gate devices take their gates from the lines cgn and cgp of bias_lines. The bench current_sense_nodes drives two inputs of each flavour from the cells at vin = -0.2, 0 and 0.2 V, sweeps vcm from 0.1 to 1.7 V at every corner, and gates rows for both bounds. In the sign-off run of this landing the N-side nodes stay at or above 1.517 V (margin 67 mV, NMOS and PMOS slow, 125 C) and the P-side nodes at or below 0.1385 V (margin 11.5 mV, NMOS slow, PMOS fast, 125 C). Step 4 judges the row gm_ratio.
    * - R5
      - Planting selector_as_min by exchanging a selector's inputs changes nothing, because MAX is symmetric. gm_ratio would not move, the fault could never fail, and its patch comment would be false.
      - high
@@ -96,11 +96,11 @@ These cases were raised in the issue "Cases from a second review of the plan".
    * - 1
      - Hand-over from the P cell to the N cell with IC_P = 1.5 IC_N. Each selector keeps the P current until it falls to the N cell's standing current. With KP = KN / 1.5 the square law then gives the P cell sqrt(IC_N / IC_P) = sqrt(4/6) = 0.816 of its full gm. The largest gm is at least the P cell's full value and the smallest at most 0.816 of it, so gm_ratio is at least 1 / 0.816 = 1.22 before any other spread. Both figures follow from the square law, and the test paper-hand-over computes them.
      - The candidate fix adds a constant IC_P - IC_N, at selector scale, to the N copy entering each selector, so that both inputs stand at the same current at hand-over. The constant enters both selectors and cancels in the subtraction. The rule for max_selector is that its two inputs carry equal standing currents at hand-over.
-     - Not built yet. The P cell and the selector come in step 3. The case stands on the pending list under scuvi:cell:max_selector.
+     - Not built yet. The P cell has landed, and the selector comes later in step 3. The case stands on the pending list under scuvi:cell:max_selector.
    * - 2
      - An oscillating loop can pass every binding row, because gm_cm and gm_tune are DC or small-signal measurements and the time step of the THD transient is too coarse to show ringing. For the N cell the case held. With the tail loop as first drawn, without M11, the phase margin of the loop on the schematic netlist is 17.2 to 25.2 degrees over the eleven corners and three common modes, and a 10 % step of IC overshoots by 28 to 34 % at tt, 27 C (test step-uncompensated). The rows of the first landing did not show it.
-     - The gate capacitor M11 (nfet_01v8, 4 fingers of 2/2 um in the first sizing, 5 fingers in the sizing from the tables) at d3 compensates the tail loop. In the run of this landing the phase margin is 61.9 to 64.9 degrees with M11 and -6.8 to 2.8 degrees without it (report "Tail loop of the N cell", ``bin/scuvi check loop``). The first sizing had 63.4 degrees or more with M11. The step bench vi_cell_n_step steps IC by 10 % and then vcm and the input, at vcm = 0.8, 1.2 and 1.65 V, and gates two figures on the extracted cell at the eleven corners. Row vi_cell_n_overshoot allows at most 15 % overshoot of I(out1) + I(out2), and row vi_cell_n_ring allows a peak-to-peak of at most 5 % of the settled change over the last fifth of the window. The test step-uncompensated removes M11 from a copy of the netlist by a patch and shows the overshoot over 15 % at every common mode. The whole converter gets a transient with small vcm and vin steps at codes 1, 2 and 10.
-     - Fixed for the N cell. In the sign-off run of this landing the extracted cell overshoots by 6.7 to 8.4 %. The converter transient is not built yet and comes with the converter in step 4. It stands on the pending list under scuvi:cell:vi_converter.
+     - The gate capacitor M11 (nfet_01v8, 16 fingers of 2/2 um) at d3 compensates the N tail loop. In the run of this landing the phase margin on the schematic netlist is 64.6 degrees at tt, 25 C and vcm = 1.2 V with M11 and -40.9 degrees without it (report "Tail loop of the N cell", ``bin/scuvi check loop``). The P cell's tail loop is compensated by M16 (pfet_01v8_lvt, 8 fingers of 2/2 um) at the tail gate, and the N-side sensing input by M5 (pfet_01v8_lvt, 12 fingers of 2/4 um) at the gate of its shunt. The P-side input needs none, because the gate of its shunt is large. Each loop has a step bench that gates an overshoot row (at most 15 %) and a ring row (peak-to-peak of at most 5 % of the settled change over the last fifth of 1 us) on the extracted cells at the eleven corners: vi_cell_n_step and vi_cell_p_step step IC by 10 % and then vcm and the input, current_sense_n_step and current_sense_p_step drive the inputs from their cells and step IC and then vin. The test step-uncompensated removes M11 from a copy of the netlist by a patch and shows the overshoot over 15 % at every common mode. The whole converter gets a transient with small vcm and vin steps at codes 1, 2 and 10.
+     - Fixed for the four loops built. In the sign-off run of this landing the overshoot is 10.4 to 14.6 % for the N cell, 1.5 to 12.5 % for the P cell, at most 5.4 % for the N-side inputs and at most 13.8 % for the P-side inputs, and no ring ratio exceeds 8e-6. The N cell's margin to the overshoot row is 0.4 %. The tests step-p-uncompensated and step-sense-n-uncompensated remove M16 and M5 from copies of the schematic netlists by patches. Without M16 the P cell's step overshoots by 520 to 804 % at tt, -40 C, where the loop oscillates, against 5.9 to 8.6 % as sized, and without M5 the N-side input overshoots by 17.2 to 17.4 % after the vin step at tt, 25 C, against none as sized. The converter transient is not built yet and comes with the converter in step 4. It stands on the pending list under scuvi:cell:vi_converter.
    * - 3
      - No bench powers the converter up, so a start-up circuit that fails would pass every row.
      - The rule for bias_reference is a vdd ramp from 0 to 1.8 V, fast and slow, from discharged nodes at every corner, after which IC_N must settle.

@@ -15,7 +15,7 @@ namespace eval ::scuvi::area {
     # the trunks, and h the row's widest finger and its tracks. The coefficients were
     # fitted by fit to the placer's vi_cell_n and are committed here; `bin/scuvi area fit`
     # prints them afresh, and a test refits and compares them.
-    variable coefficients {scale 1 width_margin 2.86 row_margin 3.692 margin_area 10.5591}
+    variable coefficients {scale 1 width_margin 2.86 row_margin 3.62125 margin_area 10.3568}
 
     # finger pitch beyond l: the diffusion on both sides of the gate and the gap to the next finger
     variable finger_margin 1.28
@@ -357,15 +357,23 @@ proc ::scuvi::area::main {root args} {
         return
     }
 
-    set predicted [predict $sizes $cell]
-    set placed [::scuvi::layout::area [::scuvi::layout::place $sizes $cell]]
-    set measured [magic $root $cell [dict get $options --report]]
-    set compared [compare $predicted $measured]
-    puts [format "area: %s predicted %.1f um2, placer %.1f um2, Magic %.1f um2 (%s)" $cell \
-        $predicted $placed $measured [::scuvi::netlist::relative $root [dict get $options --report]]]
-    puts [format "area: predicted over Magic %.3f" [dict get $compared ratio]]
-    if {![dict get $compared within]} {
-        error [format "predicted area of %s is %.3f times Magic's, outside %d %%" $cell \
-            [dict get $compared ratio] [expr {round($tolerance * 100)}]]
+    # every drawn cell that the sizes hold, each against its own figure in the report
+    set outside {}
+    foreach cell [::scuvi::cells::drawn] {
+        if {![dict exists $sizes $cell]} continue
+        set predicted [predict $sizes $cell]
+        set placed [::scuvi::layout::area [::scuvi::layout::place $sizes $cell]]
+        set measured [magic $root $cell [dict get $options --report]]
+        set compared [compare $predicted $measured]
+        puts [format "area: %s predicted %.1f um2, placer %.1f um2, Magic %.1f um2 (%s)" $cell \
+            $predicted $placed $measured [::scuvi::netlist::relative $root [dict get $options --report]]]
+        puts [format "area: predicted over Magic %.3f" [dict get $compared ratio]]
+        if {![dict get $compared within]} {
+            lappend outside [format "predicted area of %s is %.3f times Magic's, outside %d %%" $cell \
+                [dict get $compared ratio] [expr {round($tolerance * 100)}]]
+        }
+    }
+    if {[llength $outside]} {
+        error [join $outside "; "]
     }
 }

@@ -9,7 +9,7 @@ namespace eval ::scuvi::budget {
     namespace export n_cell_paths n_cell_corners n_cell_table spread evaluate limit multipliers cases binding count hold table
     # path, what it is, and whether the cell bench's vdd pin carries it
     variable n_cell {
-        n_bias_diode    {M4 and the diode M12, fed by the bias input} 1
+        n_bias_diode    {the pgate diode of bias_lines, M1 and M2, fed by the DAC} 1
         n_reference     {M5 into M3} 1
         n_follower_bias {M10 into the diode M9} 1
         n_follower      {M6 through M8, which copies M9} 1
@@ -27,8 +27,8 @@ proc ::scuvi::budget::device {tables cell name} {
     return [list [dict get $tables [dict get $size model]] [dict get $size l] [::scuvi::sizes::width $size]]
 }
 
-# M4 carries IC with its drain at the source of the diode M12, so its VSD is its VSG less
-# that of M12, whose body sits at vdd and so sees the VSD of M4 as VSB.
+# M4 (M1 of bias_lines) carries IC with its drain at the source of the diode M12 (M2 there),
+# so its VSD is its VSG less that of M12, whose body sits at vdd and so sees the VSD of M4 as VSB.
 proc ::scuvi::budget::bias_diode {tables cell ic} {
     variable settle
     variable steps
@@ -121,7 +121,7 @@ proc ::scuvi::budget::n_cell_paths {tables cell ic vcm vout vdd} {
             set bench [expr {$bench + [dict get $paths $name]}]
         }
     }
-    set nodes [dict create ibias [expr {$vdd - $vsg4}] shift [expr {$vdd - $vsg4 + [dict get $bias vsg12]}] \
+    set nodes [dict create pgate [expr {$vdd - $vsg4}] shift [expr {$vdd - $vsg4 + [dict get $bias vsg12]}] \
         d3 [dict get $reference d3] s $vs g7 $g7 nb [dict get $follower_bias vgs9]]
     set total 0.0
     dict for {name current} $paths {

@@ -1,13 +1,24 @@
 package provide scuvi::cells 0.1
 
 namespace eval ::scuvi::cells {
-    namespace export ports devices names
+    namespace export drawn ports devices check_sizes
+    # cells with a topology, in the order of the sizes file
+    variable drawn {vi_cell_n vi_cell_p current_sense_n current_sense_p bias_lines}
+}
+
+proc ::scuvi::cells::drawn {} {
+    variable drawn
+    return $drawn
 }
 
 # Port order of each cell, as the schematic, netlist and layout give it.
 proc ::scuvi::cells::ports {cell} {
     switch -- $cell {
-        vi_cell_n {return {vdd vss inp inn vcm out1 out2 ibias}}
+        vi_cell_n       {return {vdd vss inp inn vcm out1 out2 pgate}}
+        vi_cell_p       {return {vdd vss inp inn vcm out1 out2 cgl skg pl}}
+        current_sense_n {return {vdd vss in cgn nl copy}}
+        current_sense_p {return {vdd vss in cgp pl copy1 copy2}}
+        bias_lines      {return {vdd vss pgate cgn cgp cgl skg pl nl}}
         default {error "cells: no topology for cell $cell"}
     }
 }
@@ -21,15 +32,56 @@ proc ::scuvi::cells::devices {cell} {
                 M1  {out1 inp  s    vss}
                 M2  {out2 inn  s    vss}
                 M3  {d3   vcm  s    vss}
-                M4  {shift ibias vdd vdd}
-                M5  {d3   ibias vdd vdd}
+                M5  {d3   pgate vdd vdd}
                 M6  {vdd  d3   g7   vss}
                 M7  {s    g7   vss  vss}
                 M8  {g7   nb   vss  vss}
                 M9  {nb   nb   vss  vss}
-                M10 {nb   ibias vdd vdd}
+                M10 {nb   pgate vdd vdd}
                 M11 {vss  d3   vss  vss}
-                M12 {ibias ibias shift vdd}
+            }
+        }
+        vi_cell_p {
+            return {
+                M1  {out1 inp  s    vdd}
+                M2  {out2 inn  s    vdd}
+                M3  {d3   vcm  s    vdd}
+                M7  {s    y    vdd  vdd}
+                M13 {y    cgl  d3   vss}
+                M14 {y    pl   vdd  vdd}
+                M15 {d3   skg  vss  vss}
+                M16 {vdd  y    vdd  vdd}
+            }
+        }
+        current_sense_n {
+            return {
+                M1 {in   y    vdd  vdd}
+                M2 {y    cgn  in   vdd}
+                M3 {y    nl   vss  vss}
+                M4 {copy y    vdd  vdd}
+                M5 {vdd  y    vdd  vdd}
+            }
+        }
+        current_sense_p {
+            return {
+                M1 {in    y    vss  vss}
+                M2 {y     cgp  in   vss}
+                M3 {y     pl   vdd  vdd}
+                M4 {copy1 y    vss  vss}
+                M5 {copy2 y    vss  vss}
+            }
+        }
+        bias_lines {
+            return {
+                M1 {shift pgate vdd   vdd}
+                M2 {pgate pgate shift vdd}
+                M3 {cgn   cgn   vdd   vdd}
+                M4 {cgp   cgp   vss   vss}
+                M5 {cgl   cgl   vss   vss}
+                M6 {skg   cgl   skr   vss}
+                M7 {skr   skg   vss   vss}
+                M8 {pl    pl    vdd   vdd}
+                M9 {nl    nl    vss   vss}
             }
         }
         default {error "cells: no topology for cell $cell"}
@@ -53,4 +105,15 @@ proc ::scuvi::cells::check_sizes {cell sizes} {
             error "cells: the sizes of $cell name device $name, which $cell does not have"
         }
     }
+}
+
+# The N cell as the tables work it: its own devices with the diode of its gate line, M1 and
+# M2 of bias_lines, under the names M4 and M12 that the budget and the loop solver use.
+proc ::scuvi::cells::n_model {sizes} {
+    check_sizes vi_cell_n $sizes
+    check_sizes bias_lines $sizes
+    set cell [dict get $sizes vi_cell_n]
+    dict set cell M4 [dict get $sizes bias_lines M1]
+    dict set cell M12 [dict get $sizes bias_lines M2]
+    return $cell
 }

@@ -126,6 +126,102 @@ proc ::scuvi::converter::size_plan {tables inputs nominal top} {
     return $cells
 }
 
+# The devices of the P cell's loop, the sensing inputs and the bias lines, from the units of
+# the loop section. A device with `copy NAME` takes the fingers of NAME over the copy scale,
+# one with `line NET` those of the diode of bias_lines that sets NET, scaled by the two
+# currents. Each carries its current at the nominal code, its role and, from the tables at
+# the sizing corner, its gm/ID.
+proc ::scuvi::converter::loop_cells {tables inputs quantities n_cell} {
+    set units [dict get $inputs loop]
+    set found [dict create]
+    set order {}
+    dict for {cell devices} $units {
+        dict for {name unit} $devices {
+            if {![dict exists $unit copy] && ![dict exists $unit line]} {
+                lappend order [list $cell $name]
+            }
+        }
+    }
+    dict for {cell devices} $units {
+        dict for {name unit} $devices {
+            if {[dict exists $unit line]} {lappend order [list $cell $name]}
+        }
+    }
+    dict for {cell devices} $units {
+        dict for {name unit} $devices {
+            if {[dict exists $unit copy]} {lappend order [list $cell $name]}
+        }
+    }
+    dict set found bias_lines M1 [dict merge [dict get $n_cell M4] [dict create current [dict get $quantities ic_n] role {pgate diode, as M5 of vi_cell_n}]]
+    dict set found bias_lines M2 [dict merge [dict get $n_cell M12] [dict create current [dict get $quantities ic_n] role {pgate level shift}]]
+    set gates [::scuvi::cells::devices bias_lines]
+    foreach entry $order {
+        lassign $entry cell name
+        set unit [dict get $units $cell $name]
+        set where "$cell $name"
+        foreach key {role model w l} {
+            if {![dict exists $unit $key]} {
+                error "size: loop $where lacks $key"
+            }
+        }
+        set current {}
+        if {[dict exists $unit current]} {
+            set current [current [dict get $unit current] $quantities $where]
+        }
+        if {[dict exists $unit fingers]} {
+            set fingers [dict get $unit fingers]
+        } elseif {[dict exists $unit copy]} {
+            set copy [dict get $units $cell [dict get $unit copy]]
+            set ratio [expr {double([dict get $copy fingers]) / [dict get $quantities copy]}]
+            if {abs($ratio - round($ratio)) > 1e-6} {
+                error "size: loop $where: the copy [dict get $unit copy] of [dict get $copy fingers] fingers at a copy scale of [dict get $quantities copy] asks for [format %.3g $ratio] fingers, not a whole number"
+            }
+            set fingers [expr {round($ratio)}]
+        } elseif {[dict exists $unit line]} {
+            set net [dict get $unit line]
+            set diode {}
+            dict for {other terminals} $gates {
+                if {[lindex $terminals 1] eq $net && [dict get $units bias_lines $other model] eq [dict get $unit model]} {
+                    set diode $other
+                }
+            }
+            if {$diode eq ""} {
+                error "size: loop $where: bias_lines has no [dict get $unit model] diode on $net"
+            }
+            set line [dict get $found bias_lines $diode]
+            foreach key {w l} {
+                if {[dict get $line $key] != [dict get $unit $key]} {
+                    error "size: loop $where: $key = [dict get $unit $key] um differs from the $net diode's [dict get $line $key] um, so it would not copy its current"
+                }
+            }
+            set ratio [expr {[dict get $line fingers] * $current / [dict get $line current]}]
+            if {abs($ratio - round($ratio)) > 1e-6} {
+                error "size: loop $where: [format %.3g [expr {$current * 1e6}]] uA from the $net diode of [dict get $line fingers] fingers at [format %.3g [expr {[dict get $line current] * 1e6}]] uA asks for [format %.3g $ratio] fingers, not a whole number"
+            }
+            set fingers [expr {round($ratio)}]
+        } else {
+            error "size: loop $where gives no fingers, copy or line"
+        }
+        set size [dict create model [dict get $unit model] w [dict get $unit w] l [dict get $unit l] fingers $fingers]
+        set fault [::scuvi::sizes::check_device $size]
+        if {$fault ne ""} {
+            error "size: loop $where $fault"
+        }
+        set entry [dict merge $size [dict create role [dict get $unit role]]]
+        if {$current ne ""} {
+            dict set entry current $current
+            set table [dict get $tables [dict get $unit model]]
+            set density [expr {$current / [::scuvi::sizes::width $size]}]
+            if {![catch {::scuvi::tables::lookup $table [dict get $unit l] 0.3 0 density $density} point]} {
+                dict set entry gm_id [dict get $point gm_id]
+                dict set entry vdsat [dict get $point vdsat]
+            }
+        }
+        dict set found $cell $name $entry
+    }
+    return $found
+}
+
 # The least finger count from 1 to the bound for which the command, given the count last,
 # is true, by bisection, given that it is true for every count above one for which it is.
 # Empty when it is true for none.
@@ -478,19 +574,22 @@ proc ::scuvi::converter::area {sizes} {
     return [dict create total $total cells $cells]
 }
 
-# The sizes dict of the whole converter from the two cells and the plan.
-proc ::scuvi::converter::sizes_of {n p plan} {
-    set sizes [dict create vi_cell_n $n vi_cell_p $p]
-    dict for {cell devices} $plan {
-        dict for {name size} $devices {
-            dict set sizes $cell $name [dict filter $size key model w l fingers]
+# The sizes dict of the whole converter from the two cells, the loop cells and the plan. The
+# N cell's M4 and M12 are the pgate diode of bias_lines, its M1 and M2.
+proc ::scuvi::converter::sizes_of {n p loop plan} {
+    set sizes [dict create vi_cell_n [dict remove $n M4 M12] vi_cell_p $p]
+    foreach part [list $loop $plan] {
+        dict for {cell devices} $part {
+            dict for {name size} $devices {
+                dict set sizes $cell $name [dict filter $size key model w l fingers]
+            }
         }
     }
     return $sizes
 }
 
 # The budget of one design: the N cell counted from the tables at every corner, its spread
-# standing for that of the paths not drawn, and the plan's paths at the nominal code.
+# standing for that of the other paths, and the expressions' paths at the nominal code.
 proc ::scuvi::converter::budget_of {corner_tables corners inputs n_cell ic quantities cards limit} {
     set target [dict get $inputs target]
     set bias [dict get $inputs bias_point]
@@ -583,6 +682,10 @@ proc ::scuvi::converter::size {folder corners inputs limits} {
                     refuse $code $copy $line -Inf "code $code, copy $copy, line $line: $plan"
                     continue
                 }
+                if {[catch {loop_cells $tables $inputs $nominal [dict get $n cell]} loop]} {
+                    refuse $code $copy $line -Inf "code $code, copy $copy, line $line: $loop"
+                    continue
+                }
                 if {[dict get $nominal gain] > [dict get $scale gain_limit]} {
                     refuse $code $copy $line [expr {1 - [dict get $nominal gain] / [dict get $scale gain_limit]}] \
                         [format "output gain: the output stage would multiply by %.3g, more than %g (code %d, copy %g)" \
@@ -601,8 +704,8 @@ proc ::scuvi::converter::size {folder corners inputs limits} {
                             $code $copy $line]
                     continue
                 }
-                set offset [offset_bound $inputs $n_triple $gm_id_n $p_triple $gm_id_p [copy_pairs $plan]]
-                set sizes [sizes_of [dict get $n cell] [dict get $p cell] $plan]
+                set offset [offset_bound $inputs $n_triple $gm_id_n $p_triple $gm_id_p [copy_pairs [dict merge $plan $loop]]]
+                set sizes [sizes_of [dict get $n cell] [dict get $p cell] $loop $plan]
                 set area [area $sizes]
                 set over [expr {[lindex $offset 0] > $offset_limit ? ", over the stretch row's [format %g [expr {$offset_limit * 1e3}]] mV with the copies" : ""}]
                 lappend outcomes [list $code $copy $line [dict get $area total] \
@@ -614,7 +717,7 @@ proc ::scuvi::converter::size {folder corners inputs limits} {
                         || (abs([dict get $area total] - [dict get $best area total]) <= 1e-6
                             && [dict get $case total] < $worse)} {
                     set best [dict create code $code copy $copy line $line gm_cell $gm_cell ic_n $ic \
-                        n $n p $p plan $plan sizes $sizes count $count offset $offset area $area \
+                        n $n p $p plan $plan loop $loop sizes $sizes count $count offset $offset area $area \
                         nominal $nominal high $high]
                 }
             }
@@ -727,13 +830,15 @@ proc ::scuvi::converter::report {design inputs corners confirm searched seconds 
     append text "A smaller copy scale saves supply current but raises the output stage's gain, which is held to [dict get $inputs scale gain_limit].\n\n"
 
     append text "## Cells\n\n"
-    append text "vi_cell_n and the triple and tail of vi_cell_p are sized from the tables. "
+    append text "vi_cell_n, the gate line diode of its mirror and the triple and tail of vi_cell_p are sized from the tables. "
+    append text "The P cell's loop, the sensing inputs and the bias lines take the unit devices of the loop section of design/spec.tcl, and each mirror the finger count that its current and the copy scale ask. "
     append text "The other cells are not drawn yet. Their devices are sized from the plan in design/spec.tcl as the least gate area that carries the larger of the device's currents at the nominal code and at the top of the range with its VDSAT within the plan's bound, at [dict get $target corner].\n\n"
     append text "| Cell | Device | Model | W (um) | L (um) | Fingers | Current (uA) | Role |\n|---|---|---|---|---|---|---|---|\n"
-    append text [size_rows vi_cell_n [dict get $n cell]]
-    append text [size_rows vi_cell_p [dict get $design sizes vi_cell_p] [dict get $design plan vi_cell_p]]
+    append text [size_rows vi_cell_n [dict get $design sizes vi_cell_n]]
+    foreach cell {vi_cell_p current_sense_n current_sense_p bias_lines} {
+        append text [size_rows $cell [dict get $design sizes $cell] [dict get $design loop $cell]]
+    }
     dict for {cell devices} [dict get $design plan] {
-        if {$cell eq "vi_cell_p"} continue
         append text [size_rows $cell [dict get $design sizes $cell] $devices]
     }
     append text "\nThe N triple gives [apply $microamperes [dict get $n gm]] uS at IC_N and vcm = [dict get $inputs bias_point common_mode] V from the tables, "
@@ -759,8 +864,8 @@ proc ::scuvi::converter::report {design inputs corners confirm searched seconds 
     }
 
     append text "## Supply current\n\n"
-    append text "The N cell's paths are counted from the tables at every corner. Its spread over the corners stands for that of the paths not drawn yet. "
-    append text "The other paths follow from the plan at the nominal code.\n\n"
+    append text "The N cell's paths are counted from the tables at every corner. Its spread over the corners stands for that of the other paths. "
+    append text "The other paths follow from the expressions of the budget section of design/spec.tcl at the nominal code.\n\n"
     append text [::scuvi::budget::table $count]
     append text "\n## Offset\n\n"
     append text [format "The input pair of each cell and every copy pair, added in quadrature, give %.2f mV at 3 sigma on the N side and %.2f mV on the P side, against %g mV.\n\n" \
@@ -795,7 +900,7 @@ proc ::scuvi::converter::report {design inputs corners confirm searched seconds 
     if {$confirm eq ""} {
         append text "Not run (--confirm no).\n\n"
     } else {
-        append text "The N cell runs at vcm = 1.5 V on its schematic netlist and the P triple at vcm = 0.3 V with its drain nodes and tail loop ideal, because the P cell is not drawn yet.\n\n"
+        append text "The N cell runs at vcm = 1.5 V on its schematic netlist and the P triple at vcm = 0.3 V with its drain nodes and tail loop ideal, because the tool runs it before it sizes the P cell's loop. The drawn P cell is judged by its own THD bench in the sign-off run.\n\n"
         append text "| Corner | N clean (%) | N, M3 doubled (%) | P clean (%) | P, M3 doubled (%) |\n|---|---|---|---|---|\n"
         foreach corner $corners {
             set name [dict get $corner name]

@@ -249,7 +249,7 @@ proc ::scuvi::headroom::verdict {margin} {
 # Every row at every corner in both cases, as case -> row -> corner -> figures.
 proc ::scuvi::headroom::compute {folder corners sizes inputs} {
     variable rows
-    set cell [dict get $sizes vi_cell_n]
+    set cell [::scuvi::cells::n_model $sizes]
     ::scuvi::cells::check_sizes vi_cell_n $sizes
     foreach name {M1 M5 M6 M7} {
         ::scuvi::size::check_unit $name [dict get $cell $name]
@@ -329,9 +329,9 @@ proc ::scuvi::headroom::report {computed corners shown} {
     append text "IC_P is [dict get $target ic_p_ratio] times IC_N. The margin is positive where the bound is met, and a row fails where its margin is negative. "
     append text "Each binding corner is named by its measured effect.\n\n"
     append text "## Method\n\n"
-    append text "The N cell is taken from the sizes as drawn. The P cell is not drawn yet, so its triple "
+    append text "The N cell is taken from the sizes as drawn. Of the P cell the rows take only the triple "
     append text "([dict get $p1 model], [fingers $p1] of [dict get $p1 w] um at L = [dict get $p1 l] um) "
-    append text "and its tail ([dict get $tail model], [fingers $tail] of [dict get $tail w] um at L = [dict get $tail l] um) are taken from the sizes that the tool writes for it. "
+    append text "and the tail ([dict get $tail model], [fingers $tail] of [dict get $tail w] um at L = [dict get $tail l] um), from the sizes that the tool writes for it. "
     append text "Each tail is worked at the largest gate voltage that its loop can give: the N tail from a drain of M3 at vdd less the VSDAT of M5, less the follower's VGS, "
     append text "and the P tail from a gate at 0.15 V. Its least VDS is the VDS at which it still carries three times its cell's IC, linear in VDS below 0.1 V. "
     append text "A VDS above 0.9 V, the top of the tables, is taken at 0.9 V, where these devices are saturated.\n\n"

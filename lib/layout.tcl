@@ -64,8 +64,39 @@ proc ::scuvi::layout::rows {cell} {
                 compensation {M11}
                 bias_nmos {M7 M6 M8 M9}
                 triple    {M1 M2 M3}
-                mirror    {M4 M5 M10}
-                shift     {M12}
+                mirror    {M5 M10}
+            }
+        }
+        vi_cell_p {
+            return {
+                sink         {M15}
+                common_gate  {M13}
+                triple       {M1 M2 M3}
+                compensation {M16}
+                tail         {M7 M14}
+            }
+        }
+        current_sense_n {
+            return {
+                bias         {M3}
+                common_gate  {M2}
+                mirror       {M1 M4}
+                compensation {M5}
+            }
+        }
+        current_sense_p {
+            return {
+                mirror      {M1 M4 M5}
+                common_gate {M2}
+                bias        {M3}
+            }
+        }
+        bias_lines {
+            return {
+                nmos     {M4 M5 M7 M9}
+                nmos_lvt {M6}
+                pmos     {M1 M8}
+                pmos_lvt {M2 M3}
             }
         }
         default {error "layout: no floor plan for cell $cell"}

@@ -7,7 +7,8 @@ namespace eval ::scuvi::schematic {
     namespace export schematic symbol main xschem_netlist
     variable version {xschem version=3.4.7 file_version=1.2}
     variable directions {
-        vdd inout vss inout inp in inn in vcm in out1 out out2 out ibias inout
+        vdd inout vss inout inp in inn in vcm in out1 out out2 out in inout
+        copy out copy1 out copy2 out pgate inout cgn inout cgp inout cgl inout skg inout pl inout nl inout
     }
     variable column_pitch 360
     variable row_pitch 260
@@ -173,18 +174,18 @@ proc ::scuvi::schematic::symbol {cell {source design/vi_converter.sizes}} {
 proc ::scuvi::schematic::main {root args} {
     set options [::scuvi::netlist::options schematic $root $args]
     set sizes [::scuvi::sizes::read [dict get $options path]]
-    set cell vi_cell_n
     set source [dict get $options shown]
-    set schematic_text [schematic $sizes $cell $source]
-    set symbol_text [symbol $cell $source]
-
     set directory [dict get $options --out]
     if {$directory eq ""} {
         set directory [file join $root xschem]
     }
-    ::scuvi::netlist::write [file join $directory $cell.sch] $schematic_text
-    ::scuvi::netlist::write [file join $directory $cell.sym] $symbol_text
-    return [file join $directory $cell.sch]
+    set paths {}
+    foreach cell [::scuvi::cells::drawn] {
+        ::scuvi::netlist::write [file join $directory $cell.sch] [schematic $sizes $cell $source]
+        ::scuvi::netlist::write [file join $directory $cell.sym] [symbol $cell $source]
+        lappend paths [file join $directory $cell.sch]
+    }
+    return $paths
 }
 
 # Looks the program up on PATH afresh, where auto_execok would keep an old answer.

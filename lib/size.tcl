@@ -4,12 +4,13 @@ package require scuvi::corners
 package require scuvi::sizes
 package require scuvi::netlist
 package require scuvi::options
+package require scuvi::cells
 
 namespace eval ::scuvi::size {
     namespace export inputs quantity corner_named triple_point diode_point loop_drain \
         least_area nearest size_triple size_shift n_cell predicted_gm write main
     variable gm_tolerance 0.03
-    variable sections {target bias_point scale offset vi_cell_n vi_cell_p fixed plan budget}
+    variable sections {target bias_point scale offset vi_cell_n vi_cell_p loop fixed plan budget}
 }
 
 # A number with an optional SI prefix, such as 50u or 2e-6.
@@ -297,10 +298,10 @@ proc ::scuvi::size::write {path design command} {
         [format "# nominal code %d: IC_N = %.3g uA, N cell gm %.2f uS from the tables against %.2f uS" \
             [dict get $design code] [expr {[dict get $design ic_n] * 1e6}] [expr {[dict get $n gm] * 1e6}] \
             [expr {[dict get $design gm_cell] * 1e6}]] \
-        [format "# M3 drain %.3f V leaves M5 VSD = %.3f V, and M4 has VSD = %.3f V, its VSG %.3f V less %.3f V of M12" \
+        [format "# M3 drain %.3f V leaves M5 VSD = %.3f V, and M1 of bias_lines has VSD = %.3f V, its VSG %.3f V less %.3f V of M2" \
             [dict get $n d3] [dict get $n vsd5] [dict get $n vsd4] [dict get $n vsg4] [dict get $n vsg12]]]
     set sizes [dict get $design sizes]
-    foreach cell {vi_cell_n vi_cell_p current_sense_n current_sense_p max_selector output_stage bias_reference} {
+    foreach cell [concat [::scuvi::cells::drawn] {max_selector output_stage bias_reference}] {
         if {![dict exists $sizes $cell]} {
             error "size: the design has no cell $cell"
         }

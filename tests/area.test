@@ -18,10 +18,10 @@ set unplanned [dict create unplanned_cell [dict create \
     M3 {model pfet_01v8 w 1 l 2 fingers 1}]]
 
 # gate area
-test area-gate "the vi_cell_n of the case file has 106 um2 of gate" -body {
-    # triple 18, M4 and M5 32, M6 2, M7 4, M8 and M9 2, M10 4, M11 20, M12 24
+test area-gate "the vi_cell_n of the case file has 66 um2 of gate" -body {
+    # triple 18, M5 16, M6 2, M7 4, M8 and M9 2, M10 4, M11 20
     scuvi::area::gate $reference vi_cell_n
-} -result 106.0
+} -result 66.0
 
 test area-gate-no-cell "a cell that the sizes lack fails" -body {
     scuvi::area::gate $reference vi_cell_p
@@ -33,7 +33,7 @@ test area-row-triple "the triple's length, widest finger and tracks as counted b
     set geometry [scuvi::area::geometry [dict get $reference vi_cell_n] {M1 M2 M3}]
     lassign [scuvi::area::channels $reference vi_cell_n [scuvi::layout::rows vi_cell_n]] tracks trunks
     list [format %.2f [lindex $geometry 0]] [format %.2f [lindex $geometry 1]] [dict get $tracks triple] $trunks
-} -result {36.08 1.00 9 13}
+} -result {36.08 1.00 9 12}
 
 test area-row-triple-ring "the placer's ring around the triple is its length less one gap, with its clearances" -body {
     set placement [scuvi::layout::place $reference vi_cell_n]
@@ -47,19 +47,19 @@ test area-row-triple-ring "the placer's ring around the triple is its length les
 } -result {37.78 37.78}
 
 test area-channels-regrouped "rows given per model take their tracks from the topology" -body {
-    # lvt n: vss out1 s out2 d3 and vss inp inn vcm; p: vdd shift d3 nb and vdd ibias
-    # n: vss vdd g7 s nb and vss d3 g7 nb; lvt p: vdd ibias shift and vdd ibias
-    # trunks: the eight ports and s, d3, shift, nb, g7
+    # lvt n: vss out1 s out2 d3 and vss inp inn vcm; p: vdd d3 nb and vdd pgate
+    # n: vss vdd g7 s nb and vss d3 g7 nb
+    # trunks: the eight ports and s, d3, nb, g7
     scuvi::area::channels $reference vi_cell_n [scuvi::area::rows [dict create unplanned_cell \
         [dict get $reference vi_cell_n]] unplanned_cell]
-} -result {{nfet_01v8_lvt 9 pfet_01v8 6 nfet_01v8 9 pfet_01v8_lvt 5} 13}
+} -result {{nfet_01v8_lvt 9 pfet_01v8 5 nfet_01v8 9} 12}
 
 test area-unplanned "a cell without floor plan or topology gets one row per model, counted by hand" -body {
     # n row: 5 slots of 2.28 um, widest 2 um, 7 tracks; p row: 3 slots of 3.28 um, widest 1 um, 5 tracks
     # W = 11.4 + 4 trunks of 0.6 um = 13.8, H = 6.2 + 4.0 = 10.2, two rows
-    # 13.8 * 10.2 + 2.86 * 10.2 + 3.692 * 2 * 13.8 + 10.5591 * 2 = 292.9494
+    # 13.8 * 10.2 + 2.86 * 10.2 + 3.62125 * 2 * 13.8 + 10.3568 * 2 = 290.5921
     list [scuvi::area::rows $unplanned unplanned_cell] [format %.4f [scuvi::area::predict $unplanned unplanned_cell]]
-} -result {{nfet_01v8 {M1 M2} pfet_01v8 M3} 292.9494}
+} -result {{nfet_01v8 {M1 M2} pfet_01v8 M3} 290.5921}
 
 # largest and smallest, both orders
 test area-widest-both-orders "the widest finger of a row is found in either order" -body {
@@ -73,16 +73,16 @@ test area-longest-both-orders "the longest row sets the width whichever row come
     set forward [scuvi::area::predict $unplanned unplanned_cell {n {M1 M2} p M3}]
     set backward [scuvi::area::predict $unplanned unplanned_cell {p M3 n {M1 M2}}]
     list [format %.4f $forward] [format %.4f $backward]
-} -result {292.9494 292.9494}
+} -result {290.5921 290.5921}
 
 test area-longest-last "a longer row listed last widens the cell" -body {
     set sizes $unplanned
     dict set sizes unplanned_cell M3 fingers 4
     # p row: 6 slots of 3.28 um = 19.68 um, now the longest; W = 22.08
-    # 22.08 * 10.2 + 2.86 * 10.2 + 3.692 * 2 * 22.08 + 10.5591 * 2 = 438.5449
+    # 22.08 * 10.2 + 2.86 * 10.2 + 3.62125 * 2 * 22.08 + 10.3568 * 2 = 435.0160
     list [format %.4f [scuvi::area::predict $sizes unplanned_cell {n {M1 M2} p M3}]] \
         [format %.4f [scuvi::area::predict $sizes unplanned_cell {p M3 n {M1 M2}}]]
-} -result {438.5449 438.5449}
+} -result {435.0160 435.0160}
 
 test area-worst-both-orders "the largest error is found in either order, and by its size" -body {
     list [scuvi::area::worst {1.1 1.0 0.8 1.0}] [scuvi::area::worst {0.8 1.0 1.1 1.0}]
@@ -133,7 +133,7 @@ test area-fit-doubled "the M3-doubled variant of the fault is predicted within 0
 # Magic's area from the sign-off report
 test area-magic "the lvs check's area is read from the report" -body {
     scuvi::area::magic $root vi_cell_n [file join $cases area_report_high_inside.json]
-} -result 2235.7106
+} -result 1449.0531
 
 test area-magic-missing "a missing report fails with its path" -body {
     scuvi::area::magic [file join $root build tests area_no_run] vi_cell_n
@@ -149,7 +149,7 @@ foreach {name file message} {
     } -returnCodes error -match glob -result $message
 }
 
-# predicted over Magic, 2568.8315 um2 predicted for the case sizes
+# predicted over Magic, 1664.9620 um2 predicted for the case sizes
 foreach {name ratio within} {
     high_inside 1.149 1
     high_outside 1.151 0
@@ -160,7 +160,7 @@ foreach {name ratio within} {
     if {$within} {
         test area-main-$name "a ratio of $ratio passes" -body {
             scuvi::area::main $root --sizes $case_sizes --report $file
-        } -match glob -output "*predicted 2568.8 um2, placer 2568.8 um2, Magic *predicted over Magic $ratio\n"
+        } -match glob -output "*predicted 1665.0 um2, placer 1665.0 um2, Magic *predicted over Magic $ratio\n"
     } else {
         test area-main-$name "a ratio of $ratio fails" -body {
             scuvi::area::main $root --sizes $case_sizes --report $file

@@ -2,6 +2,7 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 package require scuvi::ngspice
 package require scuvi::check
+package require scuvi::cells
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases]
@@ -102,8 +103,10 @@ proc read_file {path} {
     return $text
 }
 
+set lines_netlist [read_file [file join $root cells bias_lines.spice]]
+
 test step-compensated "the tail loop as sized overshoots by under 15 % at tt, 25 C" -body {
-    set found [step_overshoot step_compensated [read_file [file join $root cells vi_cell_n.spice]]]
+    set found [step_overshoot step_compensated "[read_file [file join $root cells vi_cell_n.spice]]$lines_netlist"]
     list [llength [lmap value [dict get $found overshoot_pct] {expr {$value > 2 && $value < 15 ? 1 : [continue]}}]] \
         [llength [lmap value [dict get $found ring_ratio] {expr {$value < 0.05 ? 1 : [continue]}}]]
 } -result {3 6}
@@ -114,23 +117,117 @@ test step-uncompensated "without M11 the tail loop overshoots by over 15 % at ev
     file copy -force [file join $root cells vi_cell_n.spice] $copy
     exec patch -s $copy [file join $cases step_no_compensation.patch]
     set netlist [read_file $copy]
-    set found [step_overshoot step_uncompensated $netlist]
+    set found [step_overshoot step_uncompensated "$netlist$lines_netlist"]
     list [regexp -line {^XM11 } $netlist] \
         [llength [lmap value [dict get $found overshoot_pct] {expr {$value > 15 ? 1 : [continue]}}]]
 } -result {0 3}
 
-# cell benches as signoff reads them
-foreach bench {gm thd step} {
-    test bench-$bench "the $bench bench of vi_cell_n is a plain deck around xdut" -body {
-        set channel [open [file join $root benches vi_cell_n_$bench.sp] r]
-        set text [read $channel]
-        close $channel
+# The step benches of the new loops on the schematic netlists, as sized and with the
+# compensation capacitor removed by a patch to a copy.
+proc loop_step {name bench corner netlists count} {
+    set netlist ""
+    foreach path $netlists {
+        append netlist [read_file $path]
+    }
+    set path [file join $::runs $name $name.sp]
+    scuvi::netlist::write $path [scuvi::check::around [file join $::root benches $bench.sp] \
+        $name "tests/benches.test from benches/$bench.sp" $corner $netlist]
+    set result [scuvi::ngspice::run $path [file join $::runs $name] -figures [list overshoot_pct $count] -root $::root]
+    return [dict get $result figures overshoot_pct]
+}
+
+proc patched {cell patch} {
+    set copy [file join $::runs ${cell}_patched $cell.spice]
+    file mkdir [file dirname $copy]
+    file copy -force [file join $::root cells $cell.spice] $copy
+    exec patch -s $copy [file join $::cases $patch]
+    return $copy
+}
+
+# the largest overshoot at each vcm of a bench that prints `per` figures a vcm
+proc largest_each {values per} {
+    set found {}
+    for {set k 0} {$k < [llength $values]} {incr k $per} {
+        lappend found [tcl::mathfunc::max {*}[lrange $values $k [expr {$k + $per - 1}]]]
+    }
+    return $found
+}
+
+set cold [dict create name tt_n40C_1v80 process tt vdd 1.8 temp -40]
+set typical [dict create name tt_025C_1v80 process tt vdd 1.8 temp 25]
+set lines_path [file join $root cells bias_lines.spice]
+
+test step-p-compensated "the P cell's tail loop as sized overshoots by under 15 % at tt, -40 C at every vcm" -body {
+    set found [loop_step step_p_compensated vi_cell_p_step $cold [list [file join $root cells vi_cell_p.spice] $lines_path] 3]
+    list [llength $found] [llength [lmap value $found {expr {$value < 15 ? 1 : [continue]}}]]
+} -result {3 3}
+
+test step-p-uncompensated "without M16 the P cell's tail loop overshoots by over 15 % at tt, -40 C at every vcm" -body {
+    set copy [patched vi_cell_p step_p_no_compensation.patch]
+    set found [loop_step step_p_uncompensated vi_cell_p_step $cold [list $copy $lines_path] 3]
+    list [regexp -line {^XM16 } [read_file $copy]] [llength [lmap value $found {expr {$value > 15 ? 1 : [continue]}}]]
+} -result {0 3}
+
+test step-sense-n-compensated "the N-side input as sized overshoots by under 15 % after either step at tt, 25 C" -body {
+    set found [loop_step step_sense_n_compensated current_sense_n_step $typical \
+        [list [file join $root cells vi_cell_n.spice] [file join $root cells current_sense_n.spice] $lines_path] 6]
+    list [llength $found] [llength [lmap value $found {expr {$value < 15 ? 1 : [continue]}}]]
+} -result {6 6}
+
+test step-sense-n-uncompensated "without M5 the N-side input overshoots by over 15 % at tt, 25 C at every vcm" -body {
+    set copy [patched current_sense_n sense_n_no_compensation.patch]
+    set found [loop_step step_sense_n_uncompensated current_sense_n_step $typical \
+        [list [file join $root cells vi_cell_n.spice] $copy $lines_path] 6]
+    list [regexp -line {^XM5 } [read_file $copy]] [llength [lmap value [largest_each $found 2] {expr {$value > 15 ? 1 : [continue]}}]]
+} -result {0 3}
+
+# The P cell bench works the M3 current out of the vss pin, less the loop current that M14
+# copies from pl. On the schematic netlists at tt that must agree with the drain current of
+# XM3 itself at every vcm of the sweep.
+test bench-p-m3-current "the P bench's M3 current agrees with the device's own within 1 % at tt, 25 C" -body {
+    set netlist "[read_file [file join $root cells vi_cell_p.spice]][read_file [file join $root cells bias_lines.spice]]"
+    set corner [dict create name tt_025C_1v80 process tt vdd 1.8 temp 25]
+    set deck [scuvi::check::around [file join $root benches vi_cell_p_gm.sp] p_m3_current \
+        "tests/benches.test from benches/vi_cell_p_gm.sp" $corner $netlist]
+    set device {@m.xdut.xm3.msky130_fd_pr__pfet_01v8_lvt[id]}
+    set added [join [list \
+        "save all $device" \
+        "dc vcm 0.1 0.8 0.05" \
+        "let i3_bench = i(vss) - loop" \
+        "let i3_device = abs($device)" \
+        "let i3_disagreement_pct = 100*vecmax(abs(i3_bench/i3_device - 1))" \
+        "let i3_device_ua = 1e6*mean(i3_device)" \
+        "print i3_disagreement_pct i3_device_ua"] \n]
+    set deck [string map [list ".control\n" ".control\n$added\n"] $deck]
+    set path [file join $runs p_m3_current p_m3_current.sp]
+    scuvi::netlist::write $path $deck
+    set figures [dict get [scuvi::ngspice::run $path [file join $runs p_m3_current] \
+        -figures {i3_disagreement_pct 1 i3_device_ua 1 i3_deviation_pct 1} -root $root] figures]
+    list [expr {[dict get $figures i3_disagreement_pct] < 1}] [expr {abs([dict get $figures i3_device_ua] - 3) < 0.3}]
+} -result {1 1}
+
+# cell benches as signoff reads them: a title line, no models, vdd from {vdd}, one control block,
+# and every instance of a drawn cell wired to as many nets as the cell has ports
+foreach path [lsort [glob -directory [file join $root benches] vi_cell_*.sp current_sense_*.sp]] {
+    set bench [file rootname [file tail $path]]
+    test bench-$bench "the bench $bench is a plain deck around drawn cells" -body {
+        set text [read_file $path]
         set lines [split $text \n]
+        set wired 1
+        set count 0
+        foreach line $lines {
+            if {![regexp {^x\S+\s+(.*)\s+(\S+)$} $line -> nets cell]} continue
+            if {$cell ni [scuvi::cells::drawn]} continue
+            incr count
+            if {[llength $nets] != [llength [scuvi::cells::ports $cell]]} {
+                set wired 0
+            }
+        }
         list \
             [regexp {^[a-z]} [lindex $lines 0]] \
             [regexp -nocase -line {^\s*\.(lib|inc)} $text] \
             [regexp -line {^vdd vdd 0 \{vdd\}$} $text] \
-            [regexp -line {^xdut vdd 0 inp inn vcm out1 out2 ibias vi_cell_n$} $text] \
+            [expr {$count > 0 && $wired}] \
             [regexp -all -line {^\.control$} $text] \
             [regexp -line {^\.end$} [lindex $lines end-1]]
     } -result {1 0 1 1 1 1}

@@ -122,7 +122,7 @@ test bins-negative "a negative width is refused" -body {
 
 test bins-sizes-file-committed "the committed sizes lie inside the bins" -body {
     lsort [dict keys [scuvi::sizes::read [file join $root design vi_converter.sizes]]]
-} -result {bias_reference current_sense_n current_sense_p max_selector output_stage vi_cell_n vi_cell_p}
+} -result {bias_lines bias_reference current_sense_n current_sense_p max_selector output_stage vi_cell_n vi_cell_p}
 
 # bins at every process corner
 test bins-processes-alike "the five process corners of each flavour share one set of bins" -body {

@@ -13,12 +13,13 @@ package require scuvi::budget
 package require scuvi::corners
 package require scuvi::sizes
 package require scuvi::size
+package require scuvi::cells
 package require scuvi::resistor
 package require scuvi::ngspice
 
 set limits [file join $root signoff vi_converter.limits.toml]
 set corners [scuvi::corners::read $limits]
-set cell [dict get [scuvi::sizes::read [file join $root design vi_converter.sizes]] vi_cell_n]
+set cell [scuvi::cells::n_model [scuvi::sizes::read [file join $root design vi_converter.sizes]]]
 set budget_paths {n_bias_diode n_reference n_follower_bias n_follower n_input}
 
 # cell bench of benches/vi_cell_n_gm.sp at vin = 0

@@ -59,7 +59,7 @@ foreach {name arguments message} {
 
 # just past each constraint
 test converter-tail-least "the N tail chosen gives the tuning ratio with its margin, one finger fewer does not" -body {
-    set cell [dict get $sizes vi_cell_n]
+    set cell [scuvi::cells::n_model $sizes]
     set m7 [dict get $cell M7]
     set wanted [expr {$::scuvi::converter::tuning_ratio * [dict get $inputs vi_cell_n tuning_margin]}]
     set arguments [list $corner_tables $names $cell [dict get $m7 model] [dict get $m7 l] \
@@ -110,10 +110,84 @@ test converter-plan-refused "a plan current that no device carries within its VD
     scuvi::converter::plan_device $table nfet_01v8 1e-3 0.02 {test M1}
 } -returnCodes error -match glob -result {size: test M1: no nfet_01v8 of the tables' lengths and up to 64 fingers carries 1e+03 uA with VDSAT at most 0.02 V, tt_025C_1v80}
 
+# the P cell's loop, the sensing inputs and the bias lines
+proc loop_quantities {copy {ic_p 3e-6}} {
+    set quantities [scuvi::converter::quantities $::inputs 1 $copy 0.25 [dict get $::bias gm_cell]]
+    dict set quantities ic_p $ic_p
+    dict set quantities loop [expr {0.25 * $ic_p}]
+    dict set quantities sense_p [expr {0.25 * $ic_p}]
+    return $quantities
+}
+proc loop_sizes {inputs quantities} {
+    set tables [dict get $::corner_tables [dict get $inputs target corner]]
+    scuvi::converter::loop_cells $tables $inputs $quantities [scuvi::cells::n_model $::sizes]
+}
+
+test converter-loop-committed "the loop cells of the committed sizes follow from the loop section at the chosen copy scale" -body {
+    set found [loop_sizes $inputs [loop_quantities [dict get $bias copy]]]
+    set differ {}
+    foreach cell {vi_cell_p current_sense_n current_sense_p bias_lines} {
+        dict for {name size} [dict get $found $cell] {
+            if {[dict filter $size key model w l fingers] ne [dict get $sizes $cell $name]} {
+                lappend differ "$cell $name"
+            }
+        }
+    }
+    set differ
+} -result {}
+
+test converter-loop-copy-scale "each shunt has its copy's fingers over the copy scale, in both orders of scale" -body {
+    set quarter [loop_sizes $inputs [loop_quantities 0.25]]
+    set eighth [loop_sizes $inputs [loop_quantities 0.125]]
+    list [dict get $quarter current_sense_n M1 fingers] [dict get $quarter current_sense_p M1 fingers] \
+        [dict get $eighth current_sense_n M1 fingers] [dict get $eighth current_sense_p M1 fingers]
+} -result {4 8 8 16}
+
+test converter-loop-copy-whole "a copy scale that asks for a part of a finger is refused" -body {
+    loop_sizes $inputs [loop_quantities 0.3]
+} -returnCodes error -match glob -result {size: loop current_sense_n M1: the copy M4 of 1 fingers at a copy scale of 0.3 asks for 3.33 fingers, not a whole number}
+
+test converter-loop-copy-past "shunts of 50 fingers, the kit's widest bins at 2 um, are taken, one of 51 is refused" -body {
+    set wide $inputs
+    foreach {cell copies} {current_sense_n M4 current_sense_p {M4 M5}} {
+        foreach copy $copies {
+            dict set wide loop $cell $copy fingers 5
+        }
+    }
+    set taken [loop_sizes $wide [loop_quantities 0.1]]
+    list [dict get $taken current_sense_n M1 fingers] [dict get $taken current_sense_p M1 fingers] \
+        [catch {loop_sizes $wide [loop_quantities [expr {5.0 / 51}]]} message] $message
+} -result {50 50 1 {size: loop current_sense_n M1 has a total width of 102 um (51 fingers of 2 um), past the 100 um that the kit's bins of pfet_01v8 cover at l = 1 um, the nearest allowed is 50 fingers}}
+
+test converter-loop-sink "M15 takes the skg diode's fingers times IC_P and the loop current over the loop current" -body {
+    set found [loop_sizes $inputs [loop_quantities [dict get $bias copy]]]
+    set line [dict get $found bias_lines M7]
+    list [dict get $found vi_cell_p M15 fingers] [dict get $line fingers] \
+        [format %.3g [expr {[dict get $found vi_cell_p M15 current] * 1e6}]] [format %.3g [expr {[dict get $line current] * 1e6}]]
+} -result {15 3 3.75 0.75}
+
+test converter-loop-line-whole "a current that is no whole multiple of its line's finger current is refused" -body {
+    set changed $inputs
+    dict set changed loop vi_cell_p M15 current {ic_p + 1.1 * loop}
+    loop_sizes $changed [loop_quantities [dict get $bias copy]]
+} -returnCodes error -match glob -result {size: loop vi_cell_p M15: 3.82 uA from the skg diode of 3 fingers at 0.75 uA asks for 15.3 fingers, not a whole number}
+
+test converter-loop-line-size "a device whose unit differs from its line's diode is refused" -body {
+    set changed $inputs
+    dict set changed loop vi_cell_p M14 l 2
+    loop_sizes $changed [loop_quantities [dict get $bias copy]]
+} -returnCodes error -result {size: loop vi_cell_p M14: l = 2 um differs from the pl diode's 1 um, so it would not copy its current}
+
+test converter-loop-no-fingers "a unit with no fingers, copy or line is refused" -body {
+    set changed $inputs
+    dict set changed loop vi_cell_p M16 [dict remove [dict get $inputs loop vi_cell_p M16] fingers]
+    loop_sizes $changed [loop_quantities [dict get $bias copy]]
+} -returnCodes error -result {size: loop vi_cell_p M16 gives no fingers, copy or line}
+
 # the loop's operating point from the tables
 test converter-source-linear "below the tables' least VDS the current of M5 falls linearly to zero" -body {
     set tables [dict get $corner_tables [dict get $inputs target corner]]
-    set cell [dict get $sizes vi_cell_n]
+    set cell [scuvi::cells::n_model $sizes]
     set vsg [scuvi::tuning::mirror_gate $tables $cell [dict get $bias ic_n] $vdd]
     set at [scuvi::tuning::source_current $tables $cell $vsg 0.1]
     set half [scuvi::tuning::source_current $tables $cell $vsg 0.05]
@@ -122,14 +196,14 @@ test converter-source-linear "below the tables' least VDS the current of M5 fall
 } -result {0.0 0.500000 1}
 
 test converter-loop-holds "at the nominal IC the loop holds M3 within 2 % of the current M4 carries" -body {
-    set point [scuvi::tuning::loop [dict get $corner_tables [dict get $inputs target corner]] [dict get $sizes vi_cell_n] \
+    set point [scuvi::tuning::loop [dict get $corner_tables [dict get $inputs target corner]] [scuvi::cells::n_model $sizes] \
         [dict get $bias ic_n] [dict get $inputs bias_point common_mode] [dict get $inputs bias_point output] $vdd]
     list [expr {abs([dict get $point i3] / [dict get $bias ic_n] - 1) < 0.02}] \
         [expr {abs([dict get $point delivered] / [dict get $point i3] - 1) < 1e-3}]
 } -result {1 1}
 
 test converter-loop-starved "at 20 uA and NMOS slow, PMOS fast, -40 C, M5 leaves saturation and M3 gets less than IC" -body {
-    set point [scuvi::tuning::loop [dict get $corner_tables fs_n40C_1v80] [dict get $sizes vi_cell_n] \
+    set point [scuvi::tuning::loop [dict get $corner_tables fs_n40C_1v80] [scuvi::cells::n_model $sizes] \
         [dict get $bias ic_top] 1.4 [dict get $inputs bias_point output] $vdd]
     expr {[dict get $point i3] < 0.95 * [dict get $bias ic_top]}
 } -result 1
@@ -149,7 +223,7 @@ test converter-tuning-extracted "the tables' tuning ratio lies within 10 % of th
         if {![regexp -line {^tuning_ratio\s*=\s*(\S+)} $text -> extracted]} {
             error "$log holds no tuning_ratio"
         }
-        set predicted [dict get [scuvi::tuning::ratio [dict get $corner_tables $name] [dict get $sizes vi_cell_n] \
+        set predicted [dict get [scuvi::tuning::ratio [dict get $corner_tables $name] [scuvi::cells::n_model $sizes] \
             [dict get $bias i0] [dict get $bias ic_top] 1.4 [dict get $inputs bias_point output] $vdd] ratio]
         if {abs($predicted / $extracted - 1) > 0.10} {
             lappend far [format "%s %.3f %.3f" $name $predicted $extracted]
@@ -158,18 +232,53 @@ test converter-tuning-extracted "the tables' tuning ratio lies within 10 % of th
     set far
 } -result {}
 
-test converter-benches-nominal "the cell benches bias the N cell at the nominal IC_N of the sizing" -body {
+# the current of each gate line at its net, by the bias file's names
+set line_currents {pgate ic_n cgn sense_n nl sense_n cgp sense_p cgl loop skg loop pl loop}
+
+# The value of a source's first current: a number with u, {name} of a .param, or the first
+# value after the start of a pwl.
+proc bench_current {text value} {
+    if {[regexp {^pwl\(0 (\S+)} $value -> first]} {
+        set value $first
+    }
+    if {[regexp {^\{(\w+)\}$} $value -> name]} {
+        if {![regexp -line "^\\.param $name = (\\S+)u\$" $text -> number]} {
+            error "no .param $name in micro-amperes"
+        }
+        return [expr {$number * 1e-6}]
+    }
+    if {![regexp {^([0-9.]+)u$} $value -> number]} {
+        error "cannot read the current $value"
+    }
+    return [expr {$number * 1e-6}]
+}
+
+test converter-benches-nominal "every cell bench feeds each gate line, and names each current, as the bias file gives it" -body {
     set found {}
-    foreach bench {vi_cell_n_gm vi_cell_n_thd} {
-        set channel [open [file join $root benches $bench.sp] r]
+    set wrong {}
+    foreach path [lsort [glob -directory [file join $root benches] vi_cell_*.sp current_sense_*.sp]] {
+        set channel [open $path r]
         set text [read $channel]
         close $channel
-        if {![regexp -line {^ibias ibias 0 (\S+)u$} $text -> value]} {
-            error "benches/$bench.sp has no ibias line"
+        foreach line [split $text \n] {
+            if {[regexp {^\.param (ic_n|ic_p|sense_n|sense_p|loop) = ([0-9.]+)u$} $line -> name number]} {
+                if {abs($number * 1e-6 - [dict get $bias $name]) > 1e-12} {
+                    lappend wrong "[file tail $path] $name $number"
+                }
+                continue
+            }
+            if {![regexp {^i\w+ (\S+) (\S+) (.*)$} $line -> plus minus value]} continue
+            set net [expr {$plus eq "vdd" ? $minus : $plus}]
+            if {![dict exists $line_currents $net]} continue
+            set wanted [dict get $bias [dict get $line_currents $net]]
+            set given [bench_current $text $value]
+            lappend found $net
+            if {abs($given - $wanted) > 1e-12} {
+                lappend wrong "[file tail $path] $net $given"
+            }
         }
-        lappend found [expr {abs($value * 1e-6 - [dict get $bias ic_n]) < 1e-12}]
     }
-    set found
-} -result {1 1}
+    list [lsort -unique $found] $wrong
+} -result {{cgl cgn cgp nl pgate pl skg} {}}
 
 cleanupTests

@@ -138,7 +138,7 @@ proc p_bound {name} {
 proc n_floor {name} {
     once n_sense,$name {
         set corner [corner $name]
-        set cell [dict get $::sizes vi_cell_n]
+        set cell [scuvi::cells::n_model $::sizes]
         set model [dict get $cell M1 model]
         set lines [list \
             "N sensing node of the headroom table, $name" \

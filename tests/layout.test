@@ -3,6 +3,7 @@ namespace import ::tcltest::*
 package require scuvi::sizes
 package require scuvi::layout
 package require scuvi::netlist
+package require scuvi::cells
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set committed [scuvi::sizes::read [file join $root design vi_converter.sizes]]
@@ -55,6 +56,75 @@ test place-counts "every finger of the sizes is placed, with one dummy at each r
     list $wrong [expr {[dict get $counts dummy] == 2 * [dict size [scuvi::layout::rows vi_cell_n]]}]
 } -result {{} 1}
 
+test place-counts-cells "every drawn cell places all its fingers, with one dummy at each row end" -body {
+    set wrong {}
+    foreach cell [scuvi::cells::drawn] {
+        set counts [finger_counts [scuvi::layout::place $committed $cell]]
+        dict for {name size} [dict get $committed $cell] {
+            if {[dict get $counts $name] != [dict get $size fingers]} {lappend wrong "$cell $name"}
+        }
+        if {[dict get $counts dummy] != 2 * [dict size [scuvi::layout::rows $cell]]} {lappend wrong "$cell dummies"}
+    }
+    set wrong
+} -result {}
+
+# The slots of one row, left to right, and the row's ring. A row's fingers share one centre line.
+proc row_slots {cell row} {
+    set placement [scuvi::layout::place $::committed $cell]
+    set member [lindex [dict get [scuvi::layout::rows $cell] $row] 0]
+    set fingers [dict get $placement fingers]
+    set cy [dict get [lsearch -inline -index 1 $fingers $member] cy]
+    set chosen [lmap finger $fingers {expr {[dict get $finger cy] == $cy ? $finger : [continue]}}]
+    set slots [lmap finger [lsort -real -command {apply {{a b} {expr {[dict get $a cx] < [dict get $b cx] ? -1 : 1}}}} $chosen] {
+        dict get $finger name
+    }]
+    return [list $slots [lsearch -inline -index 1 [dict get $placement rings] $row]]
+}
+
+# The largest distance of a device's finger centroid from the centre of the row's devices, in finger pitches.
+proc centroid_offset {slots} {
+    set inner [lrange $slots 1 end-1]
+    set centre [expr {([llength $inner] - 1) / 2.0}]
+    set sums {}
+    set index 0
+    foreach name $inner {
+        dict lappend sums $name $index
+        incr index
+    }
+    set worst 0.0
+    dict for {name positions} $sums {
+        set mean [expr {[tcl::mathop::+ {*}$positions] / double([llength $positions])}]
+        set worst [expr {max($worst, abs($mean - $centre))}]
+    }
+    return $worst
+}
+
+test place-p-triple "the P triple is one row of its three devices between two dummies, centred within a fifth of a pitch, in an n+ ring at vdd" -body {
+    lassign [row_slots vi_cell_p triple] slots ring
+    list [lindex $slots 0] [lindex $slots end] [lsort -unique [lrange $slots 1 end-1]] \
+        [expr {[centroid_offset $slots] <= 0.2 + 1e-9}] [dict get $ring kind] [dict get $ring rail]
+} -result {dummy dummy {M1 M2 M3} 1 p vdd}
+
+test place-sense-mirrors "each sensing input's copies sit between the fingers of its shunt, in a ring of their own" -body {
+    set found {}
+    foreach {cell copies} {current_sense_n M4 current_sense_p {M4 M5}} {
+        lassign [row_slots $cell mirror] slots ring
+        set inner [lrange $slots 1 end-1]
+        set first [lsearch $inner M1]
+        set last [lsearch -all $inner M1]
+        set last [lindex $last end]
+        set between 1
+        foreach copy $copies {
+            foreach index [lsearch -all $inner $copy] {
+                if {$index < $first || $index > $last} {set between 0}
+            }
+        }
+        set rings [llength [lsearch -all -index 1 [dict get [scuvi::layout::place $committed $cell] rings] mirror]]
+        lappend found $cell $between [dict get $ring kind] $rings
+    }
+    set found
+} -result {current_sense_n 1 p 1 current_sense_p 1 n 1}
+
 # the variant that the reference_doubled fault builds: M3 at twice the fingers of M1
 set doubled $committed
 dict set doubled vi_cell_n M3 fingers [expr {2 * [dict get $committed vi_cell_n M1 fingers]}]
@@ -91,17 +161,15 @@ test place-length-at-limit "a length of exactly 0.5 um is drawn" -body {
 
 test place-row-full "a row of 64 fingers, the most one row holds, is placed" -body {
     set sizes $committed
-    dict set sizes vi_cell_n M4 fingers 32
-    dict set sizes vi_cell_n M5 fingers 30
+    dict set sizes vi_cell_n M5 fingers 62
     dict set sizes vi_cell_n M10 fingers 2
     set counts [finger_counts [scuvi::layout::place $sizes vi_cell_n]]
-    list [dict get $counts M4] [dict get $counts M5] [dict get $counts M10]
-} -result {32 30 2}
+    list [dict get $counts M5] [dict get $counts M10]
+} -result {62 2}
 
 test place-row-past "a row of 65 fingers is refused, though each device is under the bound" -body {
     set sizes $committed
-    dict set sizes vi_cell_n M4 fingers 32
-    dict set sizes vi_cell_n M5 fingers 31
+    dict set sizes vi_cell_n M5 fingers 63
     dict set sizes vi_cell_n M10 fingers 2
     scuvi::layout::place $sizes vi_cell_n
 } -returnCodes error -result "layout: row mirror of vi_cell_n holds 65 fingers, more than the 64 that one row of the floor plan holds"
@@ -119,7 +187,7 @@ test place-unknown-cell "a cell without a floor plan is refused" -body {
 test place-ports-on-trunks "every port of the cell has a labelled trunk" -body {
     set placement [scuvi::layout::place $committed vi_cell_n]
     lsort [dict keys [dict get $placement trunks]]
-} -match glob -result "*ibias*inn*inp*out1*out2*vcm*vdd*vss*"
+} -match glob -result "*inn*inp*out1*out2*pgate*vcm*vdd*vss*"
 
 test layout-missing-sizes "a missing sizes file stops the layout" -body {
     scuvi::layout::main $root --sizes [file join $root tests cases sizes_missing] --out [file join $root build tests layout_missing]
@@ -138,7 +206,9 @@ test layout-doubled-signoff "the M3-doubled variant passes drc and lvs in signof
     file mkdir $out
     set sizes_path [file join $out m3_doubled.sizes]
     set channel [open $sizes_path w]
-    puts $channel [list vi_cell_n [dict get $doubled vi_cell_n]]
+    dict for {cell devices} $doubled {
+        puts $channel [list $cell $devices]
+    }
     close $channel
     scuvi::layout::main $root --sizes $sizes_path --out $out
     scuvi::netlist::main $root --sizes $sizes_path --out $out

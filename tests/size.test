@@ -216,18 +216,20 @@ proc mirror_deck {} {
         ".lib [scuvi::tables::library] tt" \
         ".temp 25" \
         [string trimright [scuvi::netlist::subckt $sizes vi_cell_n]] \
+        [string trimright [scuvi::netlist::subckt $sizes bias_lines]] \
         "" \
         "vdd vdd 0 1.8" \
         "vcm vcm 0 1.2" \
         "vo1 out1 0 1.6" \
         "vo2 out2 0 1.6" \
-        "ibias ibias 0 [format %g $::ic]" \
-        "xdut vdd 0 vcm vcm vcm out1 out2 ibias vi_cell_n" \
+        "ipgate pgate 0 [format %g $::ic]" \
+        "xlines vdd 0 pgate cgn cgp cgl skg pl nl bias_lines" \
+        "xdut vdd 0 vcm vcm vcm out1 out2 pgate vi_cell_n" \
         "" \
         ".control" \
         "save all $id3 $gm1" \
         "op" \
-        "let vsd4 = 1.8 - v(xdut.shift)" \
+        "let vsd4 = 1.8 - v(xlines.shift)" \
         "let vsd5 = 1.8 - v(xdut.d3)" \
         "let d3 = v(xdut.d3)" \
         "let id3 = $id3" \
@@ -263,7 +265,7 @@ proc op_figure {name} {
     return [dict get $::mirror $name]
 }
 
-test size-op-vsd "M4 has the VSD of M5 within 20 mV" -body {
+test size-op-vsd "M1 of bias_lines, the pgate diode, has the VSD of M5 within 20 mV" -body {
     within "VSD of M4 less VSD of M5" [expr {[op_figure vsd4] - [op_figure vsd5]}] 0 0.020
 } -result 1
 

@@ -73,6 +73,6 @@ test sizes-schematic-good "bin/scuvi schematic exits 0 on the committed sizes" -
     set out [file join $run schematic_good]
     lassign [scuvi schematic --out $out] status output
     list $status $output [lsort [glob -tails -directory $out *]]
-} -result {0 {} {vi_cell_n.sch vi_cell_n.sym}}
+} -result {0 {} {bias_lines.sch bias_lines.sym current_sense_n.sch current_sense_n.sym current_sense_p.sch current_sense_p.sym vi_cell_n.sch vi_cell_n.sym vi_cell_p.sch vi_cell_p.sym}}
 
 cleanupTests

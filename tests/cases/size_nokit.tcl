@@ -5,6 +5,7 @@ scale {}
 offset {}
 vi_cell_n {}
 vi_cell_p {}
+loop {}
 fixed {}
 plan {}
 budget {}

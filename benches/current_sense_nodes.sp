@@ -1,0 +1,45 @@
+sensing nodes of both cells against common mode
+.param vdd = 1.8
+.param ic_n = 2u
+.param sense_n = 0.5u
+.param sense_p = 0.75u
+.param loop = 0.75u
+
+vdd vdd 0 {vdd}
+vcm vcm 0 0.9
+vin vin 0 0
+einp inp vcm vin 0 0.5
+einn inn vcm vin 0 -0.5
+ipgate pgate 0 {ic_n}
+icgn cgn 0 {sense_n}
+inl vdd nl {sense_n}
+icgp vdd cgp {sense_p}
+icgl vdd cgl {loop}
+iskg vdd skg {loop}
+ipl pl 0 {loop}
+xlines vdd 0 pgate cgn cgp cgl skg pl nl bias_lines
+xn vdd 0 inp inn vcm n1 n2 pgate vi_cell_n
+xp vdd 0 inp inn vcm p1 p2 cgl skg pl vi_cell_p
+xsn1 vdd 0 n1 cgn nl cn1 current_sense_n
+xsn2 vdd 0 n2 cgn nl cn2 current_sense_n
+xsp1 vdd 0 p1 cgp pl cp11 cp12 current_sense_p
+xsp2 vdd 0 p2 cgp pl cp21 cp22 current_sense_p
+* the copies into the selectors held at mid-supply
+vcn1 cn1 0 0.9
+vcn2 cn2 0 0.9
+vcp11 cp11 0 0.9
+vcp12 cp12 0 0.9
+vcp21 cp21 0 0.9
+vcp22 cp22 0 0.9
+
+.control
+* vcm swept at the two peaks of the THD bench's 0.4 Vpp and at zero input
+dc vcm 0.1 1.7 0.02 vin -0.2 0.2 0.2
+let n_node_v = min(vecmin(v(n1)), vecmin(v(n2)))
+let p_node_v = max(vecmax(v(p1)), vecmax(v(p2)))
+let p_drain_v = vecmax(v(xp.d3))
+print n_node_v
+print p_node_v
+print p_drain_v
+.endc
+.end

@@ -2,9 +2,19 @@
 
 scuvi sizes the rail-to-rail V-I converter of "Low-Voltage CMOS Rail-to-Rail V-I Converters" (Approach I, Section 3.1) on SKY130 and proves the result in ngspice, xschem, Magic and netgen. The converter places an N-type and a P-type cell in parallel and passes the larger of their output currents through two maximum-current selectors to a subtraction stage, so its transconductance stays flat from rail to rail. It feeds the ramp capacitor of a single-slope converter.
 
-The first cell is built. vi_cell_n is the N-type cell: an nfet_01v8_lvt input triple (M1, M2 and the reference device M3 at vcm) on a common source, a PMOS mirror M4 and M5 that feeds M3 with IC_N, and a loop of source follower M6 and tail M7 that holds the current of M3. The gate capacitor M11 at the drain of M3 compensates that loop. The diode of the mirror is M4 in series with the low-threshold diode M12, so that M4 sits at the VSD that the loop leaves M5 and the two copy IC_N without a drain-voltage error.
+Five cells are built, each through schematic, layout, DRC, LVS and extraction.
 
-The netlist (cells/vi_cell_n.spice), the xschem schematic and symbol (xschem/) and the Magic layout are generated from design/vi_converter.sizes by the Tcl packages in lib/, so a change of one size changes every view. The layout is drawn with the kit's own device and guard-ring generators. Each group of devices is a common-centroid row of unit fingers with a dummy at each end, inside its own guard ring, and the pins are labelled on metal 2 in the top cell.
+| Cell | Contents |
+|---|---|
+| vi_cell_n | The N-type cell: an nfet_01v8_lvt input triple (M1, M2 and the reference device M3 at vcm) on a common source, a PMOS source M5 that feeds M3 with IC_N from the gate line pgate, and a loop of source follower M6 and tail M7 that holds the current of M3. The gate capacitor M11 at the drain of M3 compensates that loop. |
+| vi_cell_p | The P-type cell: a pfet_01v8_lvt triple with its n-well at vdd and a PMOS tail M7. The drain of M3 is held near 0.09 V by the common-gate device M13, whose gate is the line cgl, and the sink M15 takes IC_P and the loop current from the line skg. The drain of M13, fed by M14 from the line pl, is the tail gate, so the loop holds the current of M3 at IC_P. M16 at the tail gate compensates that loop. |
+| current_sense_n | The sensing input of an N cell output: a flipped voltage follower whose common-gate device M2 (gate on cgn) holds the input node near vdd - 0.25 V, with the PMOS shunt M1 and its copy M4, which sources current into a selector. M5 compensates its loop. |
+| current_sense_p | The sensing input of a P cell output: the same in NMOS, with its node near 0.12 V (gate on cgp) and two sinking copies, M4 and M5. |
+| bias_lines | The diodes of the seven gate lines, which the bias reference will drive (pgate from the DAC, the others at the sense and loop currents). The pgate diode is M1 in series with the low-threshold diode M2, so that M1 sits at the VSD that the N loop leaves M5. The skg diode M7 is cascoded by M6 as M15 is by M13. |
+
+The netlists (cells/), the xschem schematics and symbols (xschem/) and the Magic layouts are generated from design/vi_converter.sizes by the Tcl packages in lib/, so a change of one size changes every view. The layouts are drawn with the kit's own device and guard-ring generators. Each group of devices is a row of unit fingers with a dummy at each end, inside its own guard ring (a p+ ring for NMOS, an n+ ring in the n-well for PMOS), and the pins are labelled on metal 2 in the top cell. Each input triple is a common-centroid row, and each mirror and its copies are interdigitated in one row. With an odd finger count the row is symmetric apart from its middle fingers, so a device's centroid may lie up to a fifth of a finger pitch from the row's centre in the P triple.
+
+The benches feed the gate lines through bias_lines from ideal current sources at the currents of design/vi_converter.bias, in place of the bias reference, which is not built yet. The extracted cell bias_lines is simulated with them.
 
 ## Sizing engine
 
@@ -12,7 +22,7 @@ Every command that reads design/vi_converter.sizes checks each device against th
 
 The sizes are written by the tool from gm/ID tables that it sweeps from the kit itself. `bin/scuvi tables` writes one ngspice deck per device flavour (nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt) and corner of the specification, 44 decks in all, each sweeping VGS from 0 to 1.8 V in 10 mV steps on 80 devices at L = 0.5, 1, 2 and 4 um, VDS = 0.1, 0.3, 0.9 and 1.8 V and VSB = 0, 0.3, 0.6, 0.9 and 1.2 V. Each device is one finger of the layout's unit width (1 um for NMOS, 2 um for PMOS). The tables are stored under build/tables with the SHA-256 of the kit files they were swept from, and a table is swept again when the kit or the sweep changes. The lookup gives the current density, VGS, VDSAT, gds/ID, gmb/gm and Cgg/W at a given gm/ID, current density or VGS.
 
-`bin/scuvi size --gm 50u --vdd 1.8 --ic 2u:20u` (the main job, run by `make`) sizes the whole converter for least area from the tables and the inputs in design/spec.tcl, and writes design/vi_converter.sizes (every device of vi_cell_n, vi_cell_p, the two flavours of current_sense, max_selector, output_stage and bias_reference), design/vi_converter.bias (the DAC's unit, the nominal code, the currents and the scales) and the report "Sizing of the converter" (doc/reports/sizing.md). It tries every nominal code up to the full scale, every copy scale and every gate-line scale, and keeps the least predicted area that meets the supply limit in every case (each corner, res low, and the resistor's card view at -40 C and 125 C, alone and with res low), the Pelgrom bound on each input pair, the gm tuning ratio from 2 to 20 uA at every corner with a 5 % margin, the P input bound and every headroom row at the nominal code. The supply current is counted path by path: the N cell's paths from the tables at every corner, the others from the plan in design/spec.tcl. Cells that are not drawn yet are sized from that plan for current and VDSAT. ngspice runs only to confirm the chosen point, the THD of both cells at every corner, clean and with M3 doubled (44 runs). A specification that no sizing meets stops the command with the constraint and case that came nearest. `bin/scuvi area` prints the predicted area of vi_cell_n beside Magic's area from the last sign-off run.
+`bin/scuvi size --gm 50u --vdd 1.8 --ic 2u:20u` (the main job, run by `make`) sizes the whole converter for least area from the tables and the inputs in design/spec.tcl, and writes design/vi_converter.sizes (every device of the five cells above, max_selector, output_stage and bias_reference), design/vi_converter.bias (the DAC's unit, the nominal code, the currents and the scales) and the report "Sizing of the converter" (doc/reports/sizing.md). It tries every nominal code up to the full scale, every copy scale and every gate-line scale, and keeps the least predicted area that meets the supply limit in every case (each corner, res low, and the resistor's card view at -40 C and 125 C, alone and with res low), the Pelgrom bound on each input pair, the gm tuning ratio from 2 to 20 uA at every corner with a 5 % margin, the P input bound and every headroom row at the nominal code. The supply current is counted path by path: the N cell's paths from the tables at every corner, the others from the expressions in design/spec.tcl. The P cell's loop, the sensing inputs and the bias lines take the unit devices of the section loop of design/spec.tcl, chosen from ngspice runs at the eleven corners, and each mirror the finger count that its current and the copy scale ask. Cells that are not drawn yet are sized from the plan for current and VDSAT. ngspice runs only to confirm the chosen point, the THD of the N cell and of the P triple with ideal drain nodes and loop at every corner, clean and with M3 doubled (44 runs). A specification that no sizing meets stops the command with the constraint and case that came nearest. `bin/scuvi area` prints the predicted area of vi_cell_n beside Magic's area from the last sign-off run.
 
 `bin/scuvi headroom` works every row of the converter's headroom table at the eleven corners, at the nominal IC_N and at IC_N = 20 uA, and writes the report "Headroom of the converter" (doc/reports/headroom.md). `bin/scuvi predict` prints the gm of the N cell that the tables predict beside the gm of the extracted cell from the last sign-off run. lib/resistor.tcl gives the temperature ratio of res_xhigh_po from the kit's card, which ngspice does not apply.
 

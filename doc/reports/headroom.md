@@ -6,7 +6,7 @@ Each row below is a voltage bound of the converter's headroom table, worked from
 
 ## Method
 
-The N cell is taken from the sizes as drawn. The P cell is not drawn yet, so its triple (pfet_01v8_lvt, 5 fingers of 2 um at L = 4 um) and its tail (pfet_01v8, 11 fingers of 2 um at L = 0.5 um) are taken from the sizes that the tool writes for it. Each tail is worked at the largest gate voltage that its loop can give: the N tail from a drain of M3 at vdd less the VSDAT of M5, less the follower's VGS, and the P tail from a gate at 0.15 V. Its least VDS is the VDS at which it still carries three times its cell's IC, linear in VDS below 0.1 V. A VDS above 0.9 V, the top of the tables, is taken at 0.9 V, where these devices are saturated.
+The N cell is taken from the sizes as drawn. Of the P cell the rows take only the triple (pfet_01v8_lvt, 5 fingers of 2 um at L = 4 um) and the tail (pfet_01v8, 11 fingers of 2 um at L = 0.5 um), from the sizes that the tool writes for it. Each tail is worked at the largest gate voltage that its loop can give: the N tail from a drain of M3 at vdd less the VSDAT of M5, less the follower's VGS, and the P tail from a gate at 0.15 V. Its least VDS is the VDS at which it still carries three times its cell's IC, linear in VDS below 0.1 V. A VDS above 0.9 V, the top of the tables, is taken at 0.9 V, where these devices are saturated.
 
 At the nominal IC the N rows are taken at vcm = 1.7 V and the P rows at 0.1 V, with the input gate 0.1 V beyond vcm, the peak of the THD bench. At the top of the tuning range they are taken at the gm_tuning row's 1.4 V and 0.4 V with no signal. The input bounds are held to those common modes, the lowest and highest at which a single cell carries the signal in a row of the specification. The crossover and the tails at mid-supply are required at the nominal IC only, because at the top of the tuning range the two cells cannot both be on at mid-supply.
 

@@ -6,7 +6,7 @@ In vi_cell_n the reference device M3 compares its drain d3 with the bias current
 
 ## Method
 
-The command `bin/scuvi check loop` wrote a deck around the schematic netlist of vi_cell_n from design/vi_converter.sizes at each of the 11 corners of the specification and at vcm = 0.8, 1.2 and 1.65 V, once as sized and once with the XM11 line removed, and ran the 66 decks in ngspice. Both inputs are at vcm, out1 and out2 are held at 1.6 V by ideal sources, and an ideal source pulls IC = 2 uA out of ibias, the nominal IC_N of the sizing.
+The command `bin/scuvi check loop` wrote a deck around the schematic netlist of vi_cell_n from design/vi_converter.sizes at each of the 11 corners of the specification and at vcm = 0.8, 1.2 and 1.65 V, once as sized and once with the XM11 line removed, and ran the 66 decks in ngspice. Both inputs are at vcm, out1 and out2 are held at 1.6 V by ideal sources, and an ideal source pulls IC = 2 uA out of the gate line pgate, whose diode is M1 and M2 of bias_lines, the nominal IC_N of the sizing.
 
 Each deck breaks the loop at the gate of M7, which moves to a new net g7m. An inductor of 1 GH from g7 to g7m keeps the operating point, and a 1 F capacitor from g7m to an AC source of 1 V brings in the test signal. M6 runs on a small current, so the gate capacitance of M7 is a large load on g7. A copy of M7 with its gate on g7 and its drain on a source that follows s keeps that load on g7. The loop gain T = -v(g7)/v(g7m) is swept from 1 kHz to 10 GHz at 20 points a decade. A run fails unless T at 1 kHz is over unity with a phase within 30 degrees of zero, and unless |T| falls through unity within the sweep. The unity-gain frequency and the phase margin are interpolated in log frequency between the two points about the first fall through unity.
 

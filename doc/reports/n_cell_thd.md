@@ -6,7 +6,7 @@ The fault reference_doubled gives M3 of vi_cell_n twice its fingers. The loop st
 
 ## Method
 
-The command `bin/scuvi check thd` wrote the cell's THD bench (benches/vi_cell_n_thd.sp) at vcm = 1.5 V around the schematic netlist of vi_cell_n from design/vi_converter.sizes, once as sized and once with the finger count of M3 doubled, at each of the 11 corners of the specification, and ran the 22 decks in ngspice. The input is a 0.4 Vpp differential sine at 10 kHz, out1 and out2 are held at 1.6 V by ideal sources, and an ideal source pulls IC = 2 uA out of ibias, the nominal IC_N of the sizing. THD is computed from the difference of the two output currents over ten periods after two settling periods, at 256 steps a period, from harmonics 2 to 10.
+The command `bin/scuvi check thd` wrote the cell's THD bench (benches/vi_cell_n_thd.sp) at vcm = 1.5 V around the schematic netlist of vi_cell_n from design/vi_converter.sizes, once as sized and once with the finger count of M3 doubled, at each of the 11 corners of the specification, and ran the 22 decks in ngspice. The input is a 0.4 Vpp differential sine at 10 kHz, out1 and out2 are held at 1.6 V by ideal sources, and an ideal source pulls IC = 2 uA out of the gate line pgate, whose diode is M1 and M2 of bias_lines, the nominal IC_N of the sizing. THD is computed from the difference of the two output currents over ten periods after two settling periods, at 256 steps a period, from harmonics 2 to 10.
 
 ## Results
 
