@@ -67,8 +67,9 @@ vi_cell_p {
 # Unit devices of the P cell's loop, the two sensing inputs and the bias lines. The tool gives
 # each mirror the finger count that its current and the copy scale ask, and takes the rest as
 # given. M13 of vi_cell_p and M2 of each sensing input are common-gate devices whose gate lines
-# are diodes of the other threshold (cgl, cgp) or of four times the density (cgn), which set
-# the M3 drain near 0.09 V, the P-side nodes near 0.12 V and the N-side nodes near vdd - 0.25 V.
+# are diodes of the standard threshold (cgl, cgp) or of a W/L of 0.42 against 8 for M2 (cgn),
+# which set the M3 drain near 0.09 V, the P-side nodes near 0.12 V and the N-side nodes near
+# vdd - 0.25 V.
 # The capacitors M16 and M5 make the gate node of each loop dominant. In ngspice runs of these
 # units at the eleven corners, with the input nodes loaded by 100 fF, a 10 % step of the input
 # current overshot by at most 11.6 % (P cell, M16 of 8 fingers), 6.5 % (N side, shunt of 4
