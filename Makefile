@@ -1,5 +1,4 @@
 TCLSH := tclsh
-CELLS := vi_cell_n vi_cell_p current_sense_n current_sense_p bias_lines
 # ngspice runs at once for the tables; CI has 2 cores
 CORES ?= 2
 
@@ -26,7 +25,7 @@ commit-views: tables
 	$(TCLSH) bin/scuvi schematic
 
 layouts:
-	$(foreach cell,$(CELLS),$(TCLSH) bin/scuvi layout --cell $(cell) &&) true
+	$(TCLSH) bin/scuvi layout
 
 signoff: all
 	@start=$$(date +%s); status=0; signoff run signoff/vi_converter.toml || status=$$?; \

@@ -359,8 +359,13 @@ proc ::scuvi::area::main {root args} {
 
     # every drawn cell that the sizes hold, each against its own figure in the report
     set outside {}
+    set compared_cells {}
     foreach cell [::scuvi::cells::drawn] {
-        if {![dict exists $sizes $cell]} continue
+        if {![dict exists $sizes $cell]} {
+            puts "area: the sizes hold no $cell, so it is not compared"
+            continue
+        }
+        lappend compared_cells $cell
         set predicted [predict $sizes $cell]
         set placed [::scuvi::layout::area [::scuvi::layout::place $sizes $cell]]
         set measured [magic $root $cell [dict get $options --report]]
@@ -372,6 +377,9 @@ proc ::scuvi::area::main {root args} {
             lappend outside [format "predicted area of %s is %.3f times Magic's, outside %d %%" $cell \
                 [dict get $compared ratio] [expr {round($tolerance * 100)}]]
         }
+    }
+    if {[llength $compared_cells] == 0} {
+        error "area: the sizes hold none of the drawn cells [join [::scuvi::cells::drawn] {, }]"
     }
     if {[llength $outside]} {
         error [join $outside "; "]

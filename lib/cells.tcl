@@ -4,6 +4,8 @@ namespace eval ::scuvi::cells {
     namespace export drawn ports devices check_sizes
     # cells with a topology, in the order of the sizes file
     variable drawn {vi_cell_n vi_cell_p current_sense_n current_sense_p bias_lines}
+    # the N cell's gate line diode as the tables work it, name in the cell -> name in bias_lines
+    variable line_diode {M4 M1 M12 M2}
 }
 
 proc ::scuvi::cells::drawn {} {
@@ -110,10 +112,12 @@ proc ::scuvi::cells::check_sizes {cell sizes} {
 # The N cell as the tables work it: its own devices with the diode of its gate line, M1 and
 # M2 of bias_lines, under the names M4 and M12 that the budget and the loop solver use.
 proc ::scuvi::cells::n_model {sizes} {
+    variable line_diode
     check_sizes vi_cell_n $sizes
     check_sizes bias_lines $sizes
     set cell [dict get $sizes vi_cell_n]
-    dict set cell M4 [dict get $sizes bias_lines M1]
-    dict set cell M12 [dict get $sizes bias_lines M2]
+    dict for {name line} $line_diode {
+        dict set cell $name [dict get $sizes bias_lines $line]
+    }
     return $cell
 }

@@ -1,6 +1,7 @@
 package provide scuvi::converter 0.1
 package require scuvi::tables
 package require scuvi::sizes
+package require scuvi::cells
 package require scuvi::size
 package require scuvi::tuning
 package require scuvi::headroom
@@ -126,37 +127,38 @@ proc ::scuvi::converter::size_plan {tables inputs nominal top} {
     return $cells
 }
 
+# The whole finger count that a ratio asks for, or an error that says why.
+proc ::scuvi::converter::whole_fingers {ratio where why} {
+    if {abs($ratio - round($ratio)) > 1e-6} {
+        error "size: loop $where: $why asks for [format %.3g $ratio] fingers, not a whole number"
+    }
+    return [expr {round($ratio)}]
+}
+
 # The devices of the P cell's loop, the sensing inputs and the bias lines, from the units of
 # the loop section. A device with `copy NAME` takes the fingers of NAME over the copy scale,
 # one with `line NET` those of the diode of bias_lines that sets NET, scaled by the two
-# currents. Each carries its current at the nominal code, its role and, from the tables at
-# the sizing corner, its gm/ID.
+# currents, so given counts come first, then lines, then copies (lsort keeps the order of
+# equal ranks). Each carries its current at the nominal code, its role and, from the tables
+# at the sizing corner, its gm/ID and VDSAT.
 proc ::scuvi::converter::loop_cells {tables inputs quantities n_cell} {
     set units [dict get $inputs loop]
-    set found [dict create]
     set order {}
     dict for {cell devices} $units {
         dict for {name unit} $devices {
-            if {![dict exists $unit copy] && ![dict exists $unit line]} {
-                lappend order [list $cell $name]
-            }
+            set rank [expr {[dict exists $unit copy] ? 2 : [dict exists $unit line] ? 1 : 0}]
+            lappend order [list $rank $cell $name]
         }
     }
-    dict for {cell devices} $units {
-        dict for {name unit} $devices {
-            if {[dict exists $unit line]} {lappend order [list $cell $name]}
-        }
+    set found [dict create]
+    set roles {M1 {pgate diode, as M5 of vi_cell_n} M2 {pgate level shift}}
+    dict for {name line} $::scuvi::cells::line_diode {
+        dict set found bias_lines $line [dict merge [dict get $n_cell $name] \
+            [dict create current [dict get $quantities ic_n] role [dict get $roles $line]]]
     }
-    dict for {cell devices} $units {
-        dict for {name unit} $devices {
-            if {[dict exists $unit copy]} {lappend order [list $cell $name]}
-        }
-    }
-    dict set found bias_lines M1 [dict merge [dict get $n_cell M4] [dict create current [dict get $quantities ic_n] role {pgate diode, as M5 of vi_cell_n}]]
-    dict set found bias_lines M2 [dict merge [dict get $n_cell M12] [dict create current [dict get $quantities ic_n] role {pgate level shift}]]
     set gates [::scuvi::cells::devices bias_lines]
-    foreach entry $order {
-        lassign $entry cell name
+    foreach entry [lsort -integer -index 0 $order] {
+        lassign $entry -> cell name
         set unit [dict get $units $cell $name]
         set where "$cell $name"
         foreach key {role model w l} {
@@ -172,11 +174,8 @@ proc ::scuvi::converter::loop_cells {tables inputs quantities n_cell} {
             set fingers [dict get $unit fingers]
         } elseif {[dict exists $unit copy]} {
             set copy [dict get $units $cell [dict get $unit copy]]
-            set ratio [expr {double([dict get $copy fingers]) / [dict get $quantities copy]}]
-            if {abs($ratio - round($ratio)) > 1e-6} {
-                error "size: loop $where: the copy [dict get $unit copy] of [dict get $copy fingers] fingers at a copy scale of [dict get $quantities copy] asks for [format %.3g $ratio] fingers, not a whole number"
-            }
-            set fingers [expr {round($ratio)}]
+            set fingers [whole_fingers [expr {double([dict get $copy fingers]) / [dict get $quantities copy]}] $where \
+                "the copy [dict get $unit copy] of [dict get $copy fingers] fingers at a copy scale of [dict get $quantities copy]"]
         } elseif {[dict exists $unit line]} {
             set net [dict get $unit line]
             set diode {}
@@ -194,11 +193,8 @@ proc ::scuvi::converter::loop_cells {tables inputs quantities n_cell} {
                     error "size: loop $where: $key = [dict get $unit $key] um differs from the $net diode's [dict get $line $key] um, so it would not copy its current"
                 }
             }
-            set ratio [expr {[dict get $line fingers] * $current / [dict get $line current]}]
-            if {abs($ratio - round($ratio)) > 1e-6} {
-                error "size: loop $where: [format %.3g [expr {$current * 1e6}]] uA from the $net diode of [dict get $line fingers] fingers at [format %.3g [expr {[dict get $line current] * 1e6}]] uA asks for [format %.3g $ratio] fingers, not a whole number"
-            }
-            set fingers [expr {round($ratio)}]
+            set fingers [whole_fingers [expr {[dict get $line fingers] * $current / [dict get $line current]}] $where \
+                "[format %.3g [expr {$current * 1e6}]] uA from the $net diode of [dict get $line fingers] fingers at [format %.3g [expr {[dict get $line current] * 1e6}]] uA"]
         } else {
             error "size: loop $where gives no fingers, copy or line"
         }
@@ -209,13 +205,11 @@ proc ::scuvi::converter::loop_cells {tables inputs quantities n_cell} {
         }
         set entry [dict merge $size [dict create role [dict get $unit role]]]
         if {$current ne ""} {
-            dict set entry current $current
-            set table [dict get $tables [dict get $unit model]]
             set density [expr {$current / [::scuvi::sizes::width $size]}]
-            if {![catch {::scuvi::tables::lookup $table [dict get $unit l] 0.3 0 density $density} point]} {
-                dict set entry gm_id [dict get $point gm_id]
-                dict set entry vdsat [dict get $point vdsat]
+            if {[catch {::scuvi::tables::lookup [dict get $tables [dict get $unit model]] [dict get $unit l] 0.3 0 density $density} point]} {
+                error "size: loop $where: $point"
             }
+            set entry [dict merge $entry [dict create current $current gm_id [dict get $point gm_id] vdsat [dict get $point vdsat]]]
         }
         dict set found $cell $name $entry
     }
@@ -575,9 +569,9 @@ proc ::scuvi::converter::area {sizes} {
 }
 
 # The sizes dict of the whole converter from the two cells, the loop cells and the plan. The
-# N cell's M4 and M12 are the pgate diode of bias_lines, its M1 and M2.
+# gate line diode of the N cell's model stands in bias_lines, where loop_cells put it.
 proc ::scuvi::converter::sizes_of {n p loop plan} {
-    set sizes [dict create vi_cell_n [dict remove $n M4 M12] vi_cell_p $p]
+    set sizes [dict create vi_cell_n [dict remove $n {*}[dict keys $::scuvi::cells::line_diode]] vi_cell_p $p]
     foreach part [list $loop $plan] {
         dict for {cell devices} $part {
             dict for {name size} $devices {

@@ -519,7 +519,7 @@ proc ::scuvi::layout::build {sizes cell out_dir} {
 proc ::scuvi::layout::main {root args} {
     set sizes_path [file join $root design vi_converter.sizes]
     set out_dir [file join $root build layout]
-    set cells {vi_cell_n}
+    set cells [::scuvi::cells::drawn]
     foreach {option value} $args {
         switch -- $option {
             --sizes {set sizes_path $value}

@@ -149,6 +149,15 @@ foreach {name file message} {
     } -returnCodes error -match glob -result $message
 }
 
+test area-main-no-cell "sizes that hold no drawn cell compare nothing and fail" -body {
+    set path [file join $root build tests area_no_cell.sizes]
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel [list max_selector [dict create M1 {model pfet_01v8 w 2 l 0.5 fingers 1}]]
+    close $channel
+    scuvi::area::main $root --sizes $path --report [file join $cases area_report_high_inside.json]
+} -returnCodes error -output * -match glob -result "area: the sizes hold none of the drawn cells vi_cell_n, *"
+
 # predicted over Magic, 1664.9620 um2 predicted for the case sizes
 foreach {name ratio within} {
     high_inside 1.149 1
@@ -160,7 +169,7 @@ foreach {name ratio within} {
     if {$within} {
         test area-main-$name "a ratio of $ratio passes" -body {
             scuvi::area::main $root --sizes $case_sizes --report $file
-        } -match glob -output "*predicted 1665.0 um2, placer 1665.0 um2, Magic *predicted over Magic $ratio\n"
+        } -match glob -output "*predicted 1665.0 um2, placer 1665.0 um2, Magic *predicted over Magic $ratio\narea: the sizes hold no vi_cell_p, so it is not compared\n*"
     } else {
         test area-main-$name "a ratio of $ratio fails" -body {
             scuvi::area::main $root --sizes $case_sizes --report $file

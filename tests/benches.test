@@ -233,4 +233,14 @@ foreach path [lsort [glob -directory [file join $root benches] vi_cell_*.sp curr
     } -result {1 0 1 1 1 1}
 }
 
+# the N cell's own benches drive it from pgate, fed through bias_lines
+foreach bench {vi_cell_n_gm vi_cell_n_thd vi_cell_n_step vi_cell_n_tune} {
+    test bench-$bench-wiring "the bench $bench wires vi_cell_n and bias_lines as the N cell expects" -body {
+        set text [read_file [file join $root benches $bench.sp]]
+        list [regexp -line {^xdut vdd 0 inp inn vcm out1 out2 pgate vi_cell_n$} $text] \
+            [regexp -line {^xlines vdd 0 pgate cgn cgp cgl skg pl nl bias_lines$} $text] \
+            [regexp -line {^ipgate pgate 0 } $text]
+    } -result {1 1 1}
+}
+
 cleanupTests

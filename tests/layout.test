@@ -210,7 +210,7 @@ test layout-doubled-signoff "the M3-doubled variant passes drc and lvs in signof
         puts $channel [list $cell $devices]
     }
     close $channel
-    scuvi::layout::main $root --sizes $sizes_path --out $out
+    scuvi::layout::main $root --sizes $sizes_path --out $out --cell vi_cell_n
     scuvi::netlist::main $root --sizes $sizes_path --out $out
     set here [pwd]
     cd $root
