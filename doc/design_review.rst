@@ -129,7 +129,7 @@ These are the findings B1 to B5 of the same document, section "Review of the rev
      - At IC = 20 uA the M3 drain of the N cell must sit at VGS6 + VGS7, M5 leaves saturation and M3 gets only part of IC. With every width of the first cell halved the tuning ratio fell to 1.11, and the first cell at full scale reached 2.48 at NMOS slow, -40 C.
      - high
      - M5, the follower and the tail are sized for IC = 20 uA, the follower may use a low-threshold device, and the tool chooses the scale with the tuning row and its headroom at code 10 in view.
-     - Covered for the N cell's tuning ratio. ``bin/scuvi size`` works the loop's operating point from the tables at 2 and 20 uA (lib/tuning.tcl) and takes the least tail whose ratio is at least 2.625 at every corner: 22 fingers of 1 by 0.5 um, 2.646 at NMOS slow, PMOS fast, -40 C. On the extracted cell vi_cell_n_tune gives 2.696 to 3.246, and tests/converter.test holds the tables' ratio within 10 % of it at every corner. The headroom table at 20 uA still fails at four corners (M5 leaves saturation), and the wide tail leaves the M3 drain window at vcm = 1.7 V 47 to 180 mV short at the nominal code at three hot corners; both stand on the pending list, as does the cell's gm ratio of 1.204 at NMOS fast, PMOS slow, 125 C.
+     - Covered for the N cell's tuning ratio. ``bin/scuvi size`` works the loop's operating point from the tables at 2 and 20 uA (lib/tuning.tcl) and takes the least tail whose ratio is at least 2.625 at every corner: 22 fingers of 1 by 0.5 um, 2.646 at NMOS slow, PMOS fast, -40 C. On the extracted cell vi_cell_n_tune gives 2.696 to 3.246, and tests/converter.test holds the tables' ratio within 10 % of it at every corner. The headroom table at 20 uA still fails at four corners (M5 leaves saturation), and the wide tail leaves the M3 drain window at vcm = 1.7 V 22 to 135 mV short at the nominal code at three hot corners; both stand on the pending list, as does the cell's gm ratio of 1.204 at NMOS fast, PMOS slow, 125 C.
    * - B3
      - The DAC's output n I0 flows in the diode of the gate line, so moving the bias diode out of the cell keeps its current. A second polarity's line, a reference core of two branches and a start-up add to it, for 6.5 uA at half scale and 9 uA at full scale.
      - medium

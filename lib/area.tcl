@@ -346,10 +346,14 @@ proc ::scuvi::area::main {root args} {
             --report [file join $root build signoff vi_converter report.json]] $args} options]} {
         error "$options; $usage"
     }
-    set sizes [::scuvi::sizes::read [dict get $options --sizes]]
+    set sizes_path [dict get $options --sizes]
+    set sizes [::scuvi::sizes::read $sizes_path]
     set cell vi_cell_n
 
     if {$command eq "fit"} {
+        if {![dict exists $sizes $cell]} {
+            error "area: $sizes_path holds no cell $cell, on which the coefficients are fitted"
+        }
         set result [fit $sizes $cell]
         puts "area: fitted on [dict get $result samples] placements of $cell, largest error\
             [format %.2g [expr {100 * [dict get $result worst]}]] %"
@@ -357,15 +361,19 @@ proc ::scuvi::area::main {root args} {
         return
     }
 
-    # every drawn cell that the sizes hold, each against its own figure in the report
-    set outside {}
-    set compared_cells {}
+    # every drawn cell, each against its own figure in the report
+    set missing {}
     foreach cell [::scuvi::cells::drawn] {
         if {![dict exists $sizes $cell]} {
-            puts "area: the sizes hold no $cell, so it is not compared"
-            continue
+            lappend missing $cell
         }
-        lappend compared_cells $cell
+    }
+    if {[llength $missing]} {
+        error "area: $sizes_path lacks the drawn [expr {[llength $missing] == 1 ? "cell" : "cells"}]\
+            [join $missing {, }], and every drawn cell is compared"
+    }
+    set outside {}
+    foreach cell [::scuvi::cells::drawn] {
         set predicted [predict $sizes $cell]
         set placed [::scuvi::layout::area [::scuvi::layout::place $sizes $cell]]
         set measured [magic $root $cell [dict get $options --report]]
@@ -377,9 +385,6 @@ proc ::scuvi::area::main {root args} {
             lappend outside [format "predicted area of %s is %.3f times Magic's, outside %d %%" $cell \
                 [dict get $compared ratio] [expr {round($tolerance * 100)}]]
         }
-    }
-    if {[llength $compared_cells] == 0} {
-        error "area: the sizes hold none of the drawn cells [join [::scuvi::cells::drawn] {, }]"
     }
     if {[llength $outside]} {
         error [join $outside "; "]

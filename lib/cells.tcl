@@ -1,9 +1,11 @@
 package provide scuvi::cells 0.1
 
 namespace eval ::scuvi::cells {
-    namespace export drawn ports devices check_sizes
+    namespace export drawn planned known ports devices check_sizes
     # cells with a topology, in the order of the sizes file
     variable drawn {vi_cell_n vi_cell_p current_sense_n current_sense_p bias_lines}
+    # cells sized but not yet drawn, in the order of the sizes file
+    variable planned {max_selector output_stage bias_reference}
     # the N cell's gate line diode as the tables work it, name in the cell -> name in bias_lines
     variable line_diode {M4 M1 M12 M2}
 }
@@ -11,6 +13,18 @@ namespace eval ::scuvi::cells {
 proc ::scuvi::cells::drawn {} {
     variable drawn
     return $drawn
+}
+
+proc ::scuvi::cells::planned {} {
+    variable planned
+    return $planned
+}
+
+# Every cell that a sizes file may hold, drawn and planned.
+proc ::scuvi::cells::known {} {
+    variable drawn
+    variable planned
+    return [concat $drawn $planned]
 }
 
 # Port order of each cell, as the schematic, netlist and layout give it.

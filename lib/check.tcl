@@ -9,7 +9,8 @@ package require scuvi::corners
 namespace eval ::scuvi::check {
     namespace export main thd_runs corner_decks doubled around thd_deck thd_report extreme \
         loop_netlists loop_deck loop_runs loop_report weakest
-    variable processes 3
+    # ngspice runs at once, set by main
+    variable processes 2
     variable common_mode 1.5
     variable variants {clean doubled}
     variable loop_common_modes {0.8 1.2 1.65}
@@ -20,7 +21,8 @@ namespace eval ::scuvi::check {
 }
 
 proc ::scuvi::check::main {root args} {
-    set usage "usage: scuvi check thd|loop ?--sizes FILE? ?--bias FILE? ?--report FILE?"
+    variable processes
+    set usage "usage: scuvi check thd|loop ?--sizes FILE? ?--bias FILE? ?--report FILE? ?--processes N?"
     set check [lindex $args 0]
     if {$check ni {thd loop}} {
         error $usage
@@ -32,10 +34,16 @@ proc ::scuvi::check::main {root args} {
     set defaults [dict create \
         --sizes [file join $root design vi_converter.sizes] \
         --bias [file join $root design vi_converter.bias] \
-        --report [file join $root doc reports n_cell_$check.md]]
+        --report [file join $root doc reports n_cell_$check.md] \
+        --processes 2]
     if {[catch {::scuvi::options::parse check $defaults $rest} options]} {
         error "$options; $usage"
     }
+    set count [dict get $options --processes]
+    if {![regexp {^[1-9][0-9]*$} $count]} {
+        error "check: --processes $count is not a positive integer"
+    }
+    set processes $count
     package require scuvi::size
     variable ic [dict get [::scuvi::size::bias [dict get $options --bias]] ic_n]
     return [$check $root [dict get $options --sizes] [dict get $options --report]]

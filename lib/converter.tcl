@@ -98,14 +98,18 @@ proc ::scuvi::converter::plan_device {table model current vdsat where} {
             set area [expr {$fingers * $unit * $l}]
             if {$best ne "" && $area >= [dict get $best area] - 1e-9} break
             if {![::scuvi::size::allowed $model $unit $l $fingers]} continue
-            if {[catch {::scuvi::tables::lookup $table $l 0.3 0 density [expr {$current / ($fingers * $unit)}]} point]} continue
+            try {
+                set point [::scuvi::tables::lookup $table $l 0.3 0 density [expr {$current / ($fingers * $unit)}]]
+            } trap {SCUVI RANGE} {} {
+                continue
+            }
             if {[dict get $point vdsat] > $vdsat} continue
             set best [dict create model $model w $unit l $l fingers $fingers area $area \
                 vdsat [dict get $point vdsat] gm_id [dict get $point gm_id]]
         }
     }
     if {$best eq ""} {
-        error "size: $where: no $model of the tables' lengths and up to $::scuvi::sizes::finger_limit fingers carries [format %.3g [expr {$current * 1e6}]] uA with VDSAT at most $vdsat V, [dict get $table corner]"
+        ::scuvi::size::refuse "size: $where: no $model of the tables' lengths and up to $::scuvi::sizes::finger_limit fingers carries [format %.3g [expr {$current * 1e6}]] uA with VDSAT at most $vdsat V, [dict get $table corner]"
     }
     return $best
 }
@@ -130,7 +134,7 @@ proc ::scuvi::converter::size_plan {tables inputs nominal top} {
 # The whole finger count that a ratio asks for, or an error that says why.
 proc ::scuvi::converter::whole_fingers {ratio where why} {
     if {abs($ratio - round($ratio)) > 1e-6} {
-        error "size: loop $where: $why asks for [format %.3g $ratio] fingers, not a whole number"
+        ::scuvi::size::refuse "size: loop $where: $why asks for [format %.3g $ratio] fingers, not a whole number"
     }
     return [expr {round($ratio)}]
 }
@@ -198,16 +202,23 @@ proc ::scuvi::converter::loop_cells {tables inputs quantities n_cell} {
         } else {
             error "size: loop $where gives no fingers, copy or line"
         }
+        # a unit that no finger count takes is a fault of the inputs, a count past the bins an outcome of the scales
+        set fault [::scuvi::sizes::check_device [dict create model [dict get $unit model] w [dict get $unit w] l [dict get $unit l] fingers 1]]
+        if {$fault ne ""} {
+            error "size: loop $where $fault"
+        }
         set size [dict create model [dict get $unit model] w [dict get $unit w] l [dict get $unit l] fingers $fingers]
         set fault [::scuvi::sizes::check_device $size]
         if {$fault ne ""} {
-            error "size: loop $where $fault"
+            ::scuvi::size::refuse "size: loop $where $fault"
         }
         set entry [dict merge $size [dict create role [dict get $unit role]]]
         if {$current ne ""} {
             set density [expr {$current / [::scuvi::sizes::width $size]}]
-            if {[catch {::scuvi::tables::lookup [dict get $tables [dict get $unit model]] [dict get $unit l] 0.3 0 density $density} point]} {
-                error "size: loop $where: $point"
+            try {
+                set point [::scuvi::tables::lookup [dict get $tables [dict get $unit model]] [dict get $unit l] 0.3 0 density $density]
+            } trap {SCUVI RANGE} {message} {
+                ::scuvi::size::refuse "size: loop $where: $message"
             }
             set entry [dict merge $entry [dict create current $current gm_id [dict get $point gm_id] vdsat [dict get $point vdsat]]]
         }
@@ -237,16 +248,17 @@ proc ::scuvi::converter::least_fingers {command} {
 }
 
 # The least tuning ratio of the N cell over the given corners, as {ratio corner}. A corner
-# where the tail carries nothing counts as a ratio of 0.
+# where the tail carries nothing, the cell is off or a point falls outside the tables counts
+# as a ratio of 0.
 proc ::scuvi::converter::worst_tuning {corner_tables names cell ic_low ic_high vout vdd} {
     variable tuning_vcm
     set worst {}
     foreach name $names {
-        if {[catch {::scuvi::tuning::ratio [dict get $corner_tables $name] $cell $ic_low $ic_high \
-                $tuning_vcm $vout $vdd} result]} {
+        try {
+            set ratio [dict get [::scuvi::tuning::ratio [dict get $corner_tables $name] $cell $ic_low $ic_high \
+                $tuning_vcm $vout $vdd] ratio]
+        } trap SCUVI {} {
             set ratio 0.0
-        } else {
-            set ratio [dict get $result ratio]
         }
         if {$worst eq "" || $ratio < [lindex $worst 0]} {
             set worst [list $ratio $name]
@@ -333,9 +345,9 @@ proc ::scuvi::converter::p_tail {corner_tables choice triple currents vdd} {
         lassign [p_input_worst $corner_tables $triple $widest $currents $vdd] margin corner
         lassign [p_middle_worst $corner_tables $triple $widest [lindex $currents 0] $vdd] middle middle_corner
         if {$margin >= 0} {
-            error "size: headroom: no $model tail of up to $::scuvi::sizes::finger_limit fingers leaves the P cell's tail room at mid-supply; with the widest it is [expr {$middle == -Inf ? "off" : "[format %.0f [expr {-1000 * $middle}]] mV short"}] at $middle_corner"
+            ::scuvi::size::refuse "size: headroom: no $model tail of up to $::scuvi::sizes::finger_limit fingers leaves the P cell's tail room at mid-supply; with the widest it is [expr {$middle == -Inf ? "off" : "[format %.0f [expr {-1000 * $middle}]] mV short"}] at $middle_corner"
         }
-        error "size: headroom: no $model tail of up to $::scuvi::sizes::finger_limit fingers holds the P input bound of $::scuvi::converter::p_bound V; with the widest it misses by [format %.0f [expr {-1000 * $margin}]] mV at $corner"
+        ::scuvi::size::refuse "size: headroom: no $model tail of up to $::scuvi::sizes::finger_limit fingers holds the P input bound of $::scuvi::converter::p_bound V; with the widest it misses by [format %.0f [expr {-1000 * $margin}]] mV at $corner"
     }
     return [dict filter $best key model w l fingers]
 }
@@ -377,8 +389,10 @@ proc ::scuvi::converter::p_cell {corner_tables inputs code gm_cell area_least} {
     foreach entry $order {
         set candidate [lindex $entry 1]
         set size [dict filter $candidate key model w l fingers]
-        if {[catch {p_tail $corner_tables [dict get $choices tail] $size $currents $vdd} tail]} {
-            lappend tried [list -Inf $tail]
+        try {
+            set tail [p_tail $corner_tables [dict get $choices tail] $size $currents $vdd]
+        } trap SCUVI {message} {
+            lappend tried [list -Inf $message]
             continue
         }
         lassign [p_middle_worst $corner_tables $size $tail $ic_p $vdd] middle corner
@@ -392,10 +406,10 @@ proc ::scuvi::converter::p_cell {corner_tables inputs code gm_cell area_least} {
             middle $middle middle_corner $corner area_met [expr {[dict get $candidate area] >= $area_least - 1e-9}]]
     }
     if {[llength $order] == 0} {
-        error "size: no length and finger count of the [dict get $choice model] triple gives gm = [format %.4g [expr {$gm_cell * 1e6}]] uS within [format %g [expr {$tolerance * 100}]] % at IC_P = [format %.4g [expr {$ic_p * 1e6}]] uA"
+        ::scuvi::size::refuse "size: no length and finger count of the [dict get $choice model] triple gives gm = [format %.4g [expr {$gm_cell * 1e6}]] uS within [format %g [expr {$tolerance * 100}]] % at IC_P = [format %.4g [expr {$ic_p * 1e6}]] uA"
     }
     set nearest [lindex [lsort -real -decreasing -index 0 $tried] 0]
-    error "size: headroom: no P triple within the gm tolerance keeps the P cell's tail room at mid-supply; nearest: [lindex $nearest 1]"
+    ::scuvi::size::refuse "size: headroom: no P triple within the gm tolerance keeps the P cell's tail room at mid-supply; nearest: [lindex $nearest 1]"
 }
 
 # The start of the N cell at one code: the triple for the cell's gm with its gate area at
@@ -481,14 +495,14 @@ proc ::scuvi::converter::n_cell {corner_tables inputs code gm_cell area_least} {
         dict set cell M7 [dict create model $model w $unit l [lindex [dict get $tail_choice lengths] 0] \
             fingers $::scuvi::sizes::finger_limit]
         lassign [worst_tuning $corner_tables $names $cell $i0 $top $vout $vdd] ratio corner
-        error "size: gm_tuning: no $model tail of up to $::scuvi::sizes::finger_limit fingers gives the N cell a tuning ratio of [format %.3g $wanted]; with the widest it reaches [format %.3f $ratio] at $corner"
+        ::scuvi::size::refuse "size: gm_tuning: no $model tail of up to $::scuvi::sizes::finger_limit fingers gives the N cell a tuning ratio of [format %.3g $wanted]; with the widest it reaches [format %.3f $ratio] at $corner"
     }
     dict set cell M7 [dict filter $best key model w l fingers]
     set shift [n_shift $tables $choices $cell $ic [dict get $triple point vs] $vdd]
     dict set cell M12 [dict get $shift size]
     lassign [worst_tuning $corner_tables $names $cell $i0 $top $vout $vdd] ratio corner
     if {$ratio < $wanted} {
-        error "size: gm_tuning: with M12 sized on the tail chosen, the N cell's tuning ratio falls to [format %.3f $ratio] at $corner, under [format %.3g $wanted]"
+        ::scuvi::size::refuse "size: gm_tuning: with M12 sized on the tail chosen, the N cell's tuning ratio falls to [format %.3f $ratio] at $corner, under [format %.3g $wanted]"
     }
     ::scuvi::size::check_cell vi_cell_n $cell
     set loop [::scuvi::size::loop_drain $tables $cell $ic [dict get $triple point vs] $vdd]
@@ -637,16 +651,20 @@ proc ::scuvi::converter::size {folder corners inputs limits} {
     foreach code [codes $target] {
         set gm_cell [expr {[dict get $target gm] * $code * $i0 / $full}]
         set ic [expr {$code * $i0}]
-        if {[catch {n_start $corner_tables $inputs $code $gm_cell $area_n} start]} {
-            refuse $code - - -Inf "code $code at vdd = $vdd V: $start"
+        try {
+            set start [n_start $corner_tables $inputs $code $gm_cell $area_n]
+        } trap SCUVI {message} {
+            refuse $code - - -Inf "code $code at vdd = $vdd V: $message"
             continue
         }
 
         # cheapest budget of the start
         set cheapest [quantities $inputs $code [lindex [lsort -real [dict get $scale copies]] 0] \
             [lindex [lsort -real [dict get $scale lines]] 0] $gm_cell]
-        if {[catch {budget_of $corner_tables $corners $inputs [dict get $start cell] $ic $cheapest $cards $limit} count]} {
-            refuse $code - - -Inf "headroom: code $code at vdd = $vdd V: $count"
+        try {
+            set count [budget_of $corner_tables $corners $inputs [dict get $start cell] $ic $cheapest $cards $limit]
+        } trap SCUVI {message} {
+            refuse $code - - -Inf "headroom: code $code at vdd = $vdd V: $message"
             continue
         }
         set case [dict get $count binding]
@@ -657,12 +675,16 @@ proc ::scuvi::converter::size {folder corners inputs limits} {
             continue
         }
 
-        if {[catch {p_cell $corner_tables $inputs $code $gm_cell $area_p} p]} {
-            refuse $code - - -Inf "code $code: $p"
+        try {
+            set p [p_cell $corner_tables $inputs $code $gm_cell $area_p]
+        } trap SCUVI {message} {
+            refuse $code - - -Inf "code $code: $message"
             continue
         }
-        if {[catch {n_cell $corner_tables $inputs $code $gm_cell $area_n} n]} {
-            refuse $code - - -Inf "code $code: $n"
+        try {
+            set n [n_cell $corner_tables $inputs $code $gm_cell $area_n]
+        } trap SCUVI {message} {
+            refuse $code - - -Inf "code $code: $message"
             continue
         }
         set n_triple [dict get $n cell M1]
@@ -672,12 +694,16 @@ proc ::scuvi::converter::size {folder corners inputs limits} {
                 incr tried
                 set nominal [quantities $inputs $code $copy $line $gm_cell]
                 set high [quantities $inputs $code $copy $line $gm_cell $top]
-                if {[catch {size_plan $tables $inputs $nominal $high} plan]} {
-                    refuse $code $copy $line -Inf "code $code, copy $copy, line $line: $plan"
+                try {
+                    set plan [size_plan $tables $inputs $nominal $high]
+                } trap SCUVI {message} {
+                    refuse $code $copy $line -Inf "code $code, copy $copy, line $line: $message"
                     continue
                 }
-                if {[catch {loop_cells $tables $inputs $nominal [dict get $n cell]} loop]} {
-                    refuse $code $copy $line -Inf "code $code, copy $copy, line $line: $loop"
+                try {
+                    set loop [loop_cells $tables $inputs $nominal [dict get $n cell]]
+                } trap SCUVI {message} {
+                    refuse $code $copy $line -Inf "code $code, copy $copy, line $line: $message"
                     continue
                 }
                 if {[dict get $nominal gain] > [dict get $scale gain_limit]} {
@@ -686,8 +712,10 @@ proc ::scuvi::converter::size {folder corners inputs limits} {
                             [dict get $nominal gain] [dict get $scale gain_limit] $code $copy]
                     continue
                 }
-                if {[catch {budget_of $corner_tables $corners $inputs [dict get $n cell] $ic $nominal $cards $limit} count]} {
-                    refuse $code $copy $line -Inf "headroom: code $code at vdd = $vdd V: $count"
+                try {
+                    set count [budget_of $corner_tables $corners $inputs [dict get $n cell] $ic $nominal $cards $limit]
+                } trap SCUVI {message} {
+                    refuse $code $copy $line -Inf "headroom: code $code at vdd = $vdd V: $message"
                     continue
                 }
                 set case [dict get $count binding]

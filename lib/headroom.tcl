@@ -192,9 +192,9 @@ proc ::scuvi::headroom::corner_rows {tables cell p_cell case vdd} {
     set vs [dict get $point vs]
     set loop [::scuvi::size::loop_drain $tables $cell $ic $vs $vdd]
     set d3 [dict get $loop d3]
-    # with M3 below the lowest VDS of the tables its VDSAT is taken at that VDS
-    set m3 [::scuvi::tables::saturated $n_table $l1 [expr {max($d3 - $vs, 0.1)}] $vs density [expr {$ic / $w1}]]
-    set low [expr {$vs + [dict get $m3 vdsat]}]
+    # M3 saturated has the size, current, source and gate of M1, so it has M1's VDSAT; a
+    # lookup at its own drain would take a VDS in triode, below the tables when it is short
+    set low [expr {$vs + [dict get $point vdsat]}]
     set high $d3_top
     set below [expr {$d3 - $low}]
     set above [expr {$high - $d3}]

@@ -1,6 +1,7 @@
 package provide scuvi::layout 0.1
 package require scuvi::sizes
 package require scuvi::cells
+package require scuvi::options
 
 namespace eval ::scuvi::layout {
     namespace export order rows place script main
@@ -517,15 +518,20 @@ proc ::scuvi::layout::build {sizes cell out_dir} {
 }
 
 proc ::scuvi::layout::main {root args} {
-    set sizes_path [file join $root design vi_converter.sizes]
-    set out_dir [file join $root build layout]
+    set usage "usage: scuvi layout ?--sizes FILE? ?--out DIR? ?--cell CELL?"
+    if {[catch {::scuvi::options::parse layout [dict create \
+            --sizes [file join $root design vi_converter.sizes] \
+            --out [file join $root build layout] \
+            --cell {}] $args} options]} {
+        error "$options; $usage"
+    }
+    set sizes_path [dict get $options --sizes]
+    set out_dir [dict get $options --out]
     set cells [::scuvi::cells::drawn]
-    foreach {option value} $args {
-        switch -- $option {
-            --sizes {set sizes_path $value}
-            --out {set out_dir $value}
-            --cell {set cells [list $value]}
-            default {error "unknown option $option"}
+    if {[dict get $options --cell] ne ""} {
+        set cells [list [dict get $options --cell]]
+        if {$cells ni [::scuvi::cells::drawn]} {
+            error "layout: --cell $cells is not a drawn cell; the drawn cells are [join [::scuvi::cells::drawn] {, }]"
         }
     }
     set sizes [::scuvi::sizes::read $sizes_path]

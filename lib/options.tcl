@@ -14,6 +14,9 @@ proc ::scuvi::options::parse {command defaults arguments {form {}}} {
         if {![dict exists $defaults $key]} {
             error "$command: unknown option $key"
         }
+        if {$value eq ""} {
+            error "$command: $key has an empty value"
+        }
         dict set defaults $key $value
     }
     return $defaults

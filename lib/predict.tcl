@@ -1,6 +1,7 @@
 package provide scuvi::predict 0.1
 package require scuvi::size
 package require scuvi::sizes
+package require scuvi::cells
 package require scuvi::corners
 package require scuvi::netlist
 package require scuvi::options
@@ -101,6 +102,12 @@ proc ::scuvi::predict::main {root args} {
         --report {}] $args "--sizes F --spec F --bias F --tables DIR --limits F --run DIR --pending F --report F"]
     set corners [::scuvi::corners::read [dict get $options --limits]]
     set sizes [::scuvi::sizes::read [dict get $options --sizes]]
+    if {![dict exists $sizes vi_cell_n]} {
+        error "predict: [dict get $options --sizes] holds no cell vi_cell_n, whose gm is predicted"
+    }
+    if {[catch {::scuvi::cells::check_sizes vi_cell_n $sizes} message]} {
+        error "predict: [dict get $options --sizes]: $message"
+    }
     set inputs [::scuvi::size::biased [::scuvi::size::inputs [dict get $options --spec]] \
         [::scuvi::size::bias [dict get $options --bias]]]
     set common_mode [dict get $inputs bias_point common_mode]

@@ -23,6 +23,14 @@ proc ::scuvi::size::quantity {name text} {
     return [expr {$value * $factor}]
 }
 
+# A candidate that misses a bound of the search is refused with the error code SCUVI
+# REFUSED. That code, SCUVI RANGE (a point outside the tables) and SCUVI OFF (a cell that
+# is off) are the only codes under SCUVI, so the search traps SCUVI to weigh the next
+# candidate, and any other error, a garbled table or a missing key, stops it.
+proc ::scuvi::size::refuse {message} {
+    return -code error -errorcode {SCUVI REFUSED} $message
+}
+
 proc ::scuvi::size::positive {name value} {
     if {![string is double -strict $value] || [catch {expr {$value > 0 && $value < Inf}} ok] || !$ok} {
         error "size: $name = $value is not a positive number"
@@ -82,7 +90,7 @@ proc ::scuvi::size::triple_point {table w l current vcm vd {by density} {value {
     for {set k 0} {$k < 80} {incr k} {
         set vds [expr {$vd - $vs}]
         if {$vds < [lindex [dict get $table drains] 0]} {
-            error "size: the input device has VDS = [format %.3f $vds] V at vcm = $vcm V, below the tables"
+            ::scuvi::tables::out_of_range "size: the input device has VDS = [format %.3f $vds] V at vcm = $vcm V, below the tables"
         }
         set point [::scuvi::tables::saturated $table $l $vds $vs $by $value]
         set next [expr {$vcm - [dict get $point vgs]}]
@@ -111,7 +119,7 @@ proc ::scuvi::size::diode_point {table l density {vsb 0}} {
         }
         set vds [dict get $point vgs]
         if {$vds < [lindex [dict get $table drains] 0]} {
-            error "size: the diode sits at VGS = [format %.3f $vds] V, below the tables"
+            ::scuvi::tables::out_of_range "size: the diode sits at VGS = [format %.3f $vds] V, below the tables"
         }
     }
     error "size: the diode's VGS does not settle"
@@ -211,7 +219,9 @@ proc ::scuvi::size::triple_candidates {table choice target} {
             if {![allowed $model $unit $l $fingers]} continue
             set w [expr {$fingers * $unit}]
             if {$w * $l < $area_least - 1e-9} continue
-            if {[catch {triple_point $table $w $l $ic [dict get $target common_mode] [dict get $target output]} point]} {
+            try {
+                set point [triple_point $table $w $l $ic [dict get $target common_mode] [dict get $target output]]
+            } trap {SCUVI RANGE} {} - trap {SCUVI OFF} {} {
                 continue
             }
             set predicted [expr {[dict get $point gm_id] * $ic}]
@@ -238,7 +248,7 @@ proc ::scuvi::size::size_triple {table choice target} {
         set closest [nearest $candidates]
         set near [expr {$closest eq "" ? "none in the tables" : "[format %.1f [expr {[dict get $closest gm] * 1e6}]] uS at L = [dict get $closest l] um and [dict get $closest fingers] fingers"}]
         set floor [expr {$area_least > 0 ? " and a gate area of at least [format %.3g $area_least] um2" : ""}]
-        error "size: no length and finger count up to $finger_limit of the $model triple gives gm = [format %.4g [expr {$gm * 1e6}]] uS within [format %g [expr {$tolerance * 100}]] %$floor at IC = [format %.4g [expr {$ic * 1e6}]] uA, [dict get $table corner] (closest $near)"
+        refuse "size: no length and finger count up to $finger_limit of the $model triple gives gm = [format %.4g [expr {$gm * 1e6}]] uS within [format %g [expr {$tolerance * 100}]] %$floor at IC = [format %.4g [expr {$ic * 1e6}]] uA, [dict get $table corner] (closest $near)"
     }
     return [dict filter $best key model w l fingers gm point]
 }
@@ -258,7 +268,9 @@ proc ::scuvi::size::size_shift {tables choice mirror ic vsd} {
     foreach l $lengths {
         for {set fingers 1} {$fingers <= $finger_limit} {incr fingers} {
             if {![allowed $model $unit $l $fingers]} continue
-            if {[catch {diode_point $table $l [expr {$ic / ($fingers * $unit)}] $vsd} point]} {
+            try {
+                set point [diode_point $table $l [expr {$ic / ($fingers * $unit)}] $vsd]
+            } trap {SCUVI RANGE} {} {
                 continue
             }
             lappend candidates [dict create l $l fingers $fingers area [expr {$fingers * $unit * $l}] \
@@ -268,7 +280,7 @@ proc ::scuvi::size::size_shift {tables choice mirror ic vsd} {
     # misses within 10 mV count as equal, so the smaller diode wins
     set best [nearest $candidates 0.01]
     if {$best eq ""} {
-        error "size: no length and finger count up to $finger_limit of the $model diode is in the tables at IC = [format %.4g [expr {$ic * 1e6}]] uA, [dict get $table corner]"
+        refuse "size: no length and finger count up to $finger_limit of the $model diode is in the tables at IC = [format %.4g [expr {$ic * 1e6}]] uA, [dict get $table corner]"
     }
     set l [dict get $best l]
     return [dict create size [dict create model $model w $unit l $l fingers [dict get $best fingers]] \
@@ -301,7 +313,12 @@ proc ::scuvi::size::write {path design command} {
         [format "# M3 drain %.3f V leaves M5 VSD = %.3f V, and M1 of bias_lines has VSD = %.3f V, its VSG %.3f V less %.3f V of M2" \
             [dict get $n d3] [dict get $n vsd5] [dict get $n vsd4] [dict get $n vsg4] [dict get $n vsg12]]]
     set sizes [dict get $design sizes]
-    foreach cell [concat [::scuvi::cells::drawn] {max_selector output_stage bias_reference}] {
+    foreach cell [dict keys $sizes] {
+        if {$cell ni [::scuvi::cells::known]} {
+            error "size: the design holds a cell $cell, which no reader of the sizes takes; the known cells are [join [::scuvi::cells::known] {, }]"
+        }
+    }
+    foreach cell [::scuvi::cells::known] {
         if {![dict exists $sizes $cell]} {
             error "size: the design has no cell $cell"
         }

@@ -1,5 +1,6 @@
 package provide scuvi::sizes 0.1
 package require scuvi::bins
+package require scuvi::cells
 
 namespace eval ::scuvi::sizes {
     namespace export read dict_file width finite check_device
@@ -31,12 +32,20 @@ proc ::scuvi::sizes::dict_file {caller path holds} {
 
 # Reads a sizes file into a dict of cell -> device -> {model w l fingers}.
 # Any fault in the file stops with an error naming the file, the cell and the device.
+# A cell that is neither drawn nor planned is a fault; a missing cell is not, for the
+# callers that need one cell check for it themselves.
 # models_folder is the kit's model folder, by default the one under PDK_ROOT.
 proc ::scuvi::sizes::read {path {models_folder {}}} {
     variable fields
     set body [dict_file sizes $path cells]
     if {[dict size $body] == 0} {
         error "sizes: $path holds no cell"
+    }
+    set known [::scuvi::cells::known]
+    foreach cell [dict keys $body] {
+        if {$cell ni $known} {
+            error "sizes: $path holds the cell $cell, which is neither drawn nor planned; the cells are [join $known {, }]"
+        }
     }
 
     dict for {cell devices} $body {

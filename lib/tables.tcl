@@ -36,6 +36,12 @@ proc ::scuvi::tables::is_pmos {flavour} {
     return [string match p* $flavour]
 }
 
+# A point outside a table is an outcome that the search weighs, not a fault, so its refusal
+# carries the error code SCUVI RANGE, which the search catches alone.
+proc ::scuvi::tables::out_of_range {message} {
+    return -code error -errorcode {SCUVI RANGE} $message
+}
+
 # The kit's combined model library, through PDK_ROOT.
 proc ::scuvi::tables::library {{kit sky130A}} {
     if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
@@ -192,6 +198,19 @@ proc ::scuvi::tables::header {path} {
     return $lines
 }
 
+# Why a table whose header is current cannot be used, such as a body cut short or garbled,
+# or an empty string when it loads. Only the refusal of the table by load is caught.
+proc ::scuvi::tables::fault {path} {
+    if {[catch {load $path} message options]} {
+        set prefix "tables: $path "
+        if {![string equal -length [string length $prefix] $prefix $message]} {
+            return -options $options $message
+        }
+        return [string range $message [string length "tables: "] end]
+    }
+    return {}
+}
+
 proc ::scuvi::tables::header_lines {flavour corner library checksum} {
     variable columns
     return [list \
@@ -273,7 +292,11 @@ proc ::scuvi::tables::build {folder corners processes {kit sky130A}} {
         foreach flavour $flavours {
             set target [path $folder $flavour $corner]
             set header [header_lines $flavour $corner $library [dict get $checksums $section]]
-            if {[header $target] eq $header} continue
+            if {[header $target] eq $header} {
+                set fault [fault $target]
+                if {$fault eq ""} continue
+                puts "tables: $fault; it is swept again"
+            }
             set run [file join $folder runs [dict get $corner name]_$flavour]
             file delete -force $run
             set deck [file join $run $flavour.sp]
@@ -421,7 +444,7 @@ proc ::scuvi::tables::bracket {grid value name path} {
     set low [lindex $grid 0]
     set high [lindex $grid end]
     if {$value < $low - 1e-9 || $value > $high + 1e-9} {
-        error "tables: $name = $value is outside the table's $low to $high V ($path)"
+        out_of_range "tables: $name = $value is outside the table's $low to $high V ($path)"
     }
     for {set i 0} {$i < [llength $grid] - 1} {incr i} {
         set a [lindex $grid $i]
@@ -467,7 +490,7 @@ proc ::scuvi::tables::on_curve {curve by value where} {
             set low [lindex $vgs 0]
             set high [lindex $vgs end]
             if {$value < $low || $value > $high} {
-                error "tables: VGS = $value is outside the table's $low to $high V ($where)"
+                out_of_range "tables: VGS = $value is outside the table's $low to $high V ($where)"
             }
             set step [expr {([lindex $vgs end] - $low) / ($count - 1)}]
             set i [expr {min($count - 2, int(floor(($value - $low) / $step)))}]
@@ -476,7 +499,7 @@ proc ::scuvi::tables::on_curve {curve by value where} {
         density {
             set id [dict get $curve id]
             if {$value < [lindex $id 0] || $value > [lindex $id end]} {
-                error "tables: ID/W = $value A/um is outside the table's [lindex $id 0] to [lindex $id end] ($where)"
+                out_of_range "tables: ID/W = $value A/um is outside the table's [lindex $id 0] to [lindex $id end] ($where)"
             }
             for {set i 0} {$i < $count - 1} {incr i} {
                 set a [lindex $id $i]
@@ -500,7 +523,7 @@ proc ::scuvi::tables::on_curve {curve by value where} {
             set top [lindex $ratios $peak]
             set bottom [lindex $ratios end]
             if {$value > $top || $value < $bottom} {
-                error "tables: gm/ID = $value /V is outside the table's [format %.4g $bottom] to [format %.4g $top] /V ($where)"
+                out_of_range "tables: gm/ID = $value /V is outside the table's [format %.4g $bottom] to [format %.4g $top] /V ($where)"
             }
             for {set i $peak} {$i < $count - 1} {incr i} {
                 set a [lindex $ratios $i]
@@ -514,7 +537,7 @@ proc ::scuvi::tables::on_curve {curve by value where} {
             error "tables: look up by vgs, density or gm_id, not $by"
         }
     }
-    error "tables: $by = $value is not reached on the curve ($where)"
+    out_of_range "tables: $by = $value is not reached on the curve ($where)"
 }
 
 # The curves about a point of length l, VDS and VSB with their weights, as a list of
@@ -611,7 +634,7 @@ proc ::scuvi::tables::on_parts {parts by value where} {
         set low [lindex $vgs 0]
         set high [lindex $vgs end]
         if {$value < $low || $value > $high} {
-            error "tables: VGS = $value is outside the table's $low to $high V ($where)"
+            out_of_range "tables: VGS = $value is outside the table's $low to $high V ($where)"
         }
         set step [expr {($high - $low) / ($count - 1)}]
         set i [expr {min($count - 2, int(floor(($value - $low) / $step)))}]
@@ -623,7 +646,7 @@ proc ::scuvi::tables::on_parts {parts by value where} {
     set bottom [dict get [mixed_row $parts 0] id]
     set top [dict get [mixed_row $parts [expr {$count - 1}]] id]
     if {$value < $bottom || $value > $top} {
-        error "tables: ID/W = $value A/um is outside the table's $bottom to $top ($where)"
+        out_of_range "tables: ID/W = $value A/um is outside the table's $bottom to $top ($where)"
     }
     set low 0
     set high [expr {$count - 1}]
@@ -709,7 +732,7 @@ proc ::scuvi::tables::saturated {table l vds vsb by value} {
     }
     set point [lookup $table $l $top $vsb $by $value]
     if {[dict get $point vdsat] >= $top} {
-        error "tables: [dict get $table flavour] at [dict get $table corner] is not saturated at VDS = $top V, so VDS = $vds V cannot be taken there"
+        out_of_range "tables: [dict get $table flavour] at [dict get $table corner] is not saturated at VDS = $top V, so VDS = $vds V cannot be taken there"
     }
     return $point
 }

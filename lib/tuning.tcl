@@ -47,8 +47,10 @@ proc ::scuvi::tuning::drain_point {tables cell i3 follower vcm vout vdd} {
     if {$vs < [lindex [dict get $t7 drains] 0]} {
         return {}
     }
-    if {[catch {::scuvi::tables::saturated $t7 [dict get $m7 l] $vs 0 density \
-            [expr {3 * $i3 / [::scuvi::sizes::width $m7]}]} tail]} {
+    try {
+        set tail [::scuvi::tables::saturated $t7 [dict get $m7 l] $vs 0 density \
+            [expr {3 * $i3 / [::scuvi::sizes::width $m7]}]]
+    } trap {SCUVI RANGE} {} {
         return {}
     }
     set g7 [dict get $tail vgs]
@@ -87,7 +89,7 @@ proc ::scuvi::tuning::loop {tables cell ic vcm vout vdd} {
     }
     if {$best eq ""} {
         set corner [dict get [dict get $tables [dict get $cell M1 model]] corner]
-        error "tuning: the tail of vi_cell_n carries no current at IC = [format %.3g [expr {$ic * 1e6}]] uA and vcm = $vcm V, $corner"
+        ::scuvi::size::refuse "tuning: the tail of vi_cell_n carries no current at IC = [format %.3g [expr {$ic * 1e6}]] uA and vcm = $vcm V, $corner"
     }
     dict set best vsg5 $vsg
     return $best

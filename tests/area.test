@@ -24,7 +24,7 @@ test area-gate "the vi_cell_n of the case file has 66 um2 of gate" -body {
 } -result 66.0
 
 test area-gate-no-cell "a cell that the sizes lack fails" -body {
-    scuvi::area::gate $reference vi_cell_p
+    scuvi::area::gate [dict remove $reference vi_cell_p] vi_cell_p
 } -returnCodes error -result {area: the sizes hold no cell vi_cell_p}
 
 # a hand-checked row: the triple, three devices of three fingers at l = 2 um, w = 1 um
@@ -149,16 +149,43 @@ foreach {name file message} {
     } -returnCodes error -match glob -result $message
 }
 
-test area-main-no-cell "sizes that hold no drawn cell compare nothing and fail" -body {
+test area-main-no-cell "sizes that hold no drawn cell compare nothing and fail naming every drawn cell" -body {
     set path [file join $root build tests area_no_cell.sizes]
     file mkdir [file dirname $path]
     set channel [open $path w]
     puts $channel [list max_selector [dict create M1 {model pfet_01v8 w 2 l 0.5 fingers 1}]]
     close $channel
     scuvi::area::main $root --sizes $path --report [file join $cases area_report_high_inside.json]
-} -returnCodes error -output * -match glob -result "area: the sizes hold none of the drawn cells vi_cell_n, *"
+} -returnCodes error -output {} -match glob -result "area: */build/tests/area_no_cell.sizes lacks the drawn cells\
+    vi_cell_n, vi_cell_p, current_sense_n, current_sense_p, bias_lines, and every drawn cell is compared"
 
-# predicted over Magic, 1664.9620 um2 predicted for the case sizes
+# The case sizes without one cell, written under build/tests.
+proc sizes_without {missing} {
+    set path [file join $::root build tests area_no_$missing.sizes]
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    dict for {cell devices} [dict remove $::reference $missing] {
+        puts $channel [list $cell $devices]
+    }
+    close $channel
+    return $path
+}
+
+# one drawn cell missing, first and last in the order of the drawn cells
+foreach missing {vi_cell_n bias_lines} {
+    test area-main-missing-$missing "sizes without $missing compare nothing and fail naming it" -body {
+        scuvi::area::main $root --sizes [sizes_without $missing] --report [file join $cases area_report_high_inside.json]
+    } -returnCodes error -output {} -match glob \
+        -result "area: */build/tests/area_no_$missing.sizes lacks the drawn cell $missing, and every drawn cell is compared"
+}
+
+test area-main-fit-no-cell "the fit fails on sizes without vi_cell_n and names the file" -body {
+    scuvi::area::main $root fit --sizes [sizes_without vi_cell_n]
+} -returnCodes error -output {} -match glob \
+    -result "area: */build/tests/area_no_vi_cell_n.sizes holds no cell vi_cell_n, on which the coefficients are fitted"
+
+# predicted over Magic, 1664.9620 um2 predicted for the vi_cell_n of the case sizes; the
+# reports put every other drawn cell at its predicted area
 foreach {name ratio within} {
     high_inside 1.149 1
     high_outside 1.151 0
@@ -169,7 +196,13 @@ foreach {name ratio within} {
     if {$within} {
         test area-main-$name "a ratio of $ratio passes" -body {
             scuvi::area::main $root --sizes $case_sizes --report $file
-        } -match glob -output "*predicted 1665.0 um2, placer 1665.0 um2, Magic *predicted over Magic $ratio\narea: the sizes hold no vi_cell_p, so it is not compared\n*"
+        } -match glob -output [join [list \
+            "area: vi_cell_n predicted 1665.0 um2, placer 1665.0 um2, Magic *" \
+            "area: predicted over Magic $ratio" \
+            "area: vi_cell_p predicted *" "area: predicted over Magic 1.000" \
+            "area: current_sense_n predicted *" "area: predicted over Magic 1.000" \
+            "area: current_sense_p predicted *" "area: predicted over Magic 1.000" \
+            "area: bias_lines predicted *" "area: predicted over Magic 1.000" ""] \n]
     } else {
         test area-main-$name "a ratio of $ratio fails" -body {
             scuvi::area::main $root --sizes $case_sizes --report $file

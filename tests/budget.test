@@ -39,6 +39,21 @@ proc budget_counts {} {
     return $::budget_counts
 }
 
+# The operating point of the cell bench takes one ngspice run, shared by the cases that
+# compare with it; its result or failure is kept as for the count.
+proc budget_operating {} {
+    if {![info exists ::budget_operating]} {
+        set ::budget_operating_failed [catch {
+            dict get [scuvi::ngspice::run [file join $::cases budget_vi_cell_n.sp] [file join $::runs vi_cell_n_tt] \
+                -figures {vdd_ua 1 n_bias_diode_ua 1 n_reference_ua 1 n_follower_bias_ua 1 n_follower_ua 1 n_input_ua 1}] figures
+        } ::budget_operating]
+    }
+    if {$::budget_operating_failed} {
+        error "operating point failed: $::budget_operating"
+    }
+    return $::budget_operating
+}
+
 proc budget_spread {} {
     return [scuvi::budget::spread [dict map {corner count} [budget_counts] {dict get $count total}]]
 }
@@ -76,9 +91,7 @@ proc budget_currents {paths quantities} {
 
 # the N cell against ngspice
 test budget-n-cell-ngspice "the count of vi_cell_n at tt agrees with ngspice's operating point within 1 % on every path and the vdd pin" -body {
-    set result [scuvi::ngspice::run [file join $cases budget_vi_cell_n.sp] [file join $runs vi_cell_n_tt] \
-        -figures {vdd_ua 1 n_bias_diode_ua 1 n_reference_ua 1 n_follower_bias_ua 1 n_follower_ua 1 n_input_ua 1}]
-    set operating [dict get $result figures]
+    set operating [budget_operating]
     set count [dict get [budget_counts] tt_025C_1v80]
     set compared [list vdd [dict get $count bench] [dict get $operating vdd_ua]]
     foreach name $budget_paths {
@@ -96,15 +109,20 @@ test budget-n-cell-ngspice "the count of vi_cell_n at tt agrees with ngspice's o
     set misses
 } -result {}
 
-test budget-n-cell-bench "the cell bench's vdd pin carries every path but the input pair, and the bias diode exactly IC" -body {
+# The bench runs at tt only, so the bias diode is compared there.
+test budget-n-cell-bench "the cell bench's vdd pin carries every path but the input pair, and the bias diode at tt is within 1 % of ngspice's M1 of bias_lines" -body {
     set count [dict get [budget_counts] tt_025C_1v80]
     set paths [dict get $count paths]
     set sum [expr {[dict get $paths n_bias_diode] + [dict get $paths n_reference] \
         + [dict get $paths n_follower_bias] + [dict get $paths n_follower]}]
+    set diode [dict get [budget_operating] n_bias_diode_ua]
+    set ratio [expr {[dict get $paths n_bias_diode] * 1e6 / $diode}]
+    puts [format "budget: vi_cell_n at tt_025C_1v80, bias diode counted %6.3f uA, ngspice %6.3f uA (%+.2f %%)" \
+        [microamperes [dict get $paths n_bias_diode]] $diode [expr {100 * ($ratio - 1)}]]
     list [expr {abs([dict get $count bench] - $sum) < 1e-15}] \
         [expr {abs([dict get $count total] - $sum - [dict get $paths n_input]) < 1e-15}] \
-        [lsort -unique [lmap {corner count} [budget_counts] {dict get $count paths n_bias_diode}]]
-} -result {1 1 4e-6}
+        [expr {abs($ratio - 1) <= 0.01}]
+} -result {1 1 1}
 
 test budget-n-cell-corners "the count runs at all eleven corners, and its spread stays within 10 % of tt" -body {
     set factors [budget_spread]

@@ -102,35 +102,252 @@ proc once {key script} {
     return $value
 }
 
-# ngspice's P input bound: the vcm at which the P tail, its gate at 0.15 V, falls to 3 IC_P
-proc p_bound {name} {
+# the share of IC that M10 copies from M4 and M8 repeats from M9, from the finger counts
+proc follower_share {cell} {
+    return [expr {double([dict get $cell M10 fingers]) / [dict get $cell M4 fingers] \
+        * [dict get $cell M8 fingers] / [dict get $cell M9 fingers]}]
+}
+
+proc amps {value} {
+    return [format %.6g $value]
+}
+
+proc volts {value} {
+    return [format %.6g $value]
+}
+
+proc kit_lines {title corner} {
+    return [list "$title, [dict get $corner name]" \
+        ".lib [scuvi::tables::library] [dict get $corner process]" \
+        ".temp [dict get $corner temp]" ""]
+}
+
+proc vdsat {instance size} {
+    return "@m.$instance.msky130_fd_pr__[dict get $size model]\[vdsat\]"
+}
+
+# Runs a deck written under the file's runs folder and returns its figures, each of them
+# printed once.
+proc simulate {folder file lines names} {
+    set folder [file join $::runs $folder]
+    set deck [write_deck [file join $folder $file] $lines]
+    set wanted [dict create]
+    foreach name $names {
+        dict set wanted $name 1
+    }
+    set figures [dict get [scuvi::ngspice::run $deck $folder -figures $wanted] figures]
+    set found [dict create]
+    dict for {name values} $figures {
+        dict set found $name [lindex $values 0]
+    }
+    return $found
+}
+
+# ngspice's P side at one corner: the input bound, the vcm at which the P tail, its gate at
+# 0.15 V, falls to 3 IC_P, and at 6 IC_P; the least tail VSD that carries 3 IC_P and
+# 6 IC_P; and vdd - VS of the triple at vcm = vdd/2 at IC_P and 2 IC_P.
+proc p_side {name} {
     once p_input,$name {
         set corner [corner $name]
         set vdd [dict get $corner vdd]
         set tail [dict get $::sizes vi_cell_p M7]
         set triple [dict get [computed] p_cell triple]
         set target [dict get $::inputs target]
-        set current [expr {3 * [dict get $target ic_n] * [dict get $target ic_p_ratio]}]
-        set lines [list \
-            "P input bound of the headroom table, $name" \
-            ".lib [scuvi::tables::library] [dict get $corner process]" \
-            ".temp [dict get $corner temp]" \
-            "" \
+        set ic_p [expr {[dict get $target ic_n] * [dict get $target ic_p_ratio]}]
+        set lines [concat [kit_lines "P input bound of the headroom table" $corner] [list \
             "vdd vdd 0 $vdd" \
             "vsense vdd top 0" \
             "vgate gate 0 0.15" \
             "vdrain drain 0 0.15" \
             "vcm cm 0 0" \
-            [device xtail $tail "s gate top vdd"]]
+            "vmiddle middle 0 [volts [expr {$vdd / 2.0}]]" \
+            [device xtail $tail "s gate top vdd"]]]
         foreach index {1 2 3} {
             lappend lines [device x$index $triple "drain cm s vdd"]
         }
-        lappend lines "" ".control" "dc vcm 0 $vdd 0.001" \
-            "meas dc bound when i(vsense)=[format %g $current]" \
-            {echo p_bound = $&bound} ".endc" ".end"
-        set folder [file join $::runs p_input_$name]
-        set deck [write_deck [file join $folder p_input.sp] $lines]
-        dict get [scuvi::ngspice::run $deck $folder -figures {p_bound 1}] figures p_bound
+        foreach k {1 2} {
+            lappend lines \
+                "itail_$k t_$k 0 [amps [expr {3 * $k * $ic_p}]]" \
+                [device xt_$k $tail "t_$k gate vdd vdd"] \
+                "imiddle_$k vdd m_$k [amps [expr {$k * $ic_p}]]" \
+                [device xm_$k $triple "drain middle m_$k vdd"]
+        }
+        lappend lines "" ".control" "op"
+        foreach k {1 2} {
+            lappend lines "let tail_$k = $vdd - v(t_$k)" "echo p_tail_$k = \$&tail_$k" \
+                "let middle_$k = $vdd - v(m_$k)" "echo p_middle_$k = \$&middle_$k"
+        }
+        lappend lines "dc vcm 0 $vdd 0.001" \
+            "meas dc bound when i(vsense)=[amps [expr {3 * $ic_p}]]" \
+            "meas dc doubled when i(vsense)=[amps [expr {6 * $ic_p}]]" \
+            {echo p_bound = $&bound} {echo p_doubled = $&doubled} ".endc" ".end"
+        simulate p_input_$name p_input.sp $lines {p_bound p_doubled p_tail_1 p_tail_2 p_middle_1 p_middle_2}
+    }
+}
+
+proc p_bound {name} {
+    return [dict get [p_side $name] p_bound]
+}
+
+# M5 of the N cell with its drain held at VSD = 0.3 V and its gate swept, from which the
+# control lines take the top of the M3 drain, vdd - VSDAT5, at IC and 2 IC as top_1 and top_2
+proc m5_lines {cell vdd} {
+    return [list "vm5 d5 0 [volts [expr {$vdd - 0.3}]]" "vg5 g5 0 0" \
+        [device x5 [dict get $cell M5] "d5 g5 vdd vdd"]]
+}
+
+proc m5_control {cell vdd ic} {
+    set saturation [vdsat x5 [dict get $cell M5]]
+    set lines [list "save all $saturation" "dc vg5 0 $vdd 0.001"]
+    foreach k {1 2} {
+        lappend lines "meas dc vsdat5_$k find $saturation when i(vm5)=[amps [expr {$k * $ic}]]" \
+            "let top_$k = $vdd - vsdat5_$k"
+    }
+    return $lines
+}
+
+# ngspice's N side at one corner, the tail's gate at the largest drive of the loop: the top
+# of the M3 drain at vdd - VSDAT5 less VGS6 at the follower's share of IC. The input bound
+# is the vcm at which the tail reaches 3 IC, the tail figure its least VDS at 3 IC, and the
+# middle figure VS of the triple at vcm = vdd/2. A second copy works at 2 IC.
+proc n_side {name} {
+    once n_side,$name {
+        set corner [corner $name]
+        set vdd [dict get $corner vdd]
+        set cell [scuvi::cells::n_model $::sizes]
+        set ic [dict get $::inputs target ic_n]
+        set share [follower_share $cell]
+        set lines [concat [kit_lines "N input bound of the headroom table" $corner] [list \
+            "vdd vdd 0 $vdd" \
+            "vdrain drain 0 [volts [expr {$vdd - 0.35}]]" \
+            "vmiddle middle 0 [volts [expr {$vdd / 2.0}]]" \
+            "vcm cm 0 0"] [m5_lines $cell $vdd]]
+        foreach k {1 2} {
+            set current [expr {$k * $ic}]
+            lappend lines "" \
+                "vd3_$k d3_$k 0 0" \
+                [device x6_$k [dict get $cell M6] "vdd d3_$k g7_$k 0"] \
+                "ifollow_$k g7_$k 0 [amps [expr {$share * $current}]]" \
+                "vsense_$k s_$k st_$k 0" \
+                [device x7_$k [dict get $cell M7] "st_$k g7_$k 0 0"] \
+                "itail_$k vdd t_$k [amps [expr {3 * $current}]]" \
+                [device xt_$k [dict get $cell M7] "t_$k g7_$k 0 0"] \
+                "imiddle_$k m_$k 0 [amps $current]" \
+                [device xm_$k [dict get $cell M1] "drain middle m_$k 0"]
+            foreach index {1 2 3} {
+                lappend lines [device x${index}_$k [dict get $cell M1] "drain cm s_$k 0"]
+            }
+        }
+        lappend lines "" ".control" {*}[m5_control $cell $vdd $ic]
+        foreach k {1 2} {
+            lappend lines "echo n_top_$k = \$&top_$k" "alter vd3_$k dc = \$&top_$k"
+        }
+        lappend lines "op"
+        foreach k {1 2} {
+            lappend lines "let g7_$k = v(g7_$k)" "echo n_g7_$k = \$&g7_$k" \
+                "let tail_$k = v(t_$k)" "echo n_tail_$k = \$&tail_$k" \
+                "let middle_$k = v(m_$k)" "echo n_middle_$k = \$&middle_$k"
+        }
+        lappend lines "dc vcm 0 $vdd 0.001"
+        foreach k {1 2} {
+            lappend lines "meas dc bound_$k when i(vsense_$k)=[amps [expr {3 * $k * $ic}]]" \
+                "echo n_bound_$k = \$&bound_$k"
+        }
+        lappend lines ".endc" ".end"
+        simulate n_side_$name n_side.sp $lines \
+            {n_top_1 n_top_2 n_g7_1 n_g7_2 n_tail_1 n_tail_2 n_middle_1 n_middle_2 n_bound_1 n_bound_2}
+    }
+}
+
+# ngspice's M3 drain of the N cell at one corner: the d3 at which the follower, at its share
+# of IC, drives the tail, its drain at VS, to 3 IC, with VS set by M3 at vcm = 1.7 V and IC;
+# and the window from VS + VDSAT3 to vdd - VSDAT5. A second copy works at 2 IC.
+proc n_drain {name} {
+    once n_drain,$name {
+        set corner [corner $name]
+        set vdd [dict get $corner vdd]
+        set cell [scuvi::cells::n_model $::sizes]
+        set ic [dict get $::inputs target ic_n]
+        set share [follower_share $cell]
+        set vcm [dict get [scuvi::headroom::cases [dict get $::inputs target]] nominal n_vcm]
+        set lines [concat [kit_lines "N cell M3 drain of the headroom table" $corner] [list \
+            "vdd vdd 0 $vdd" \
+            "vdrain drain 0 [volts [expr {$vdd - 0.35}]]" \
+            "vcm cm 0 $vcm" \
+            "vd3 d3 0 0"] [m5_lines $cell $vdd]]
+        foreach k {1 2} {
+            set current [expr {$k * $ic}]
+            lappend lines "" \
+                [device x3_$k [dict get $cell M3] "drain cm s_$k 0"] \
+                "isink_$k s_$k 0 [amps $current]" \
+                "efollow_$k sd_$k 0 s_$k 0 1" \
+                "vtail_$k sd_$k td_$k 0" \
+                [device x7_$k [dict get $cell M7] "td_$k g7_$k 0 0"] \
+                [device x6_$k [dict get $cell M6] "vdd d3 g7_$k 0"] \
+                "ifollow_$k g7_$k 0 [amps [expr {$share * $current}]]"
+        }
+        lappend lines "" ".control" {*}[m5_control $cell $vdd $ic]
+        foreach k {1 2} {
+            lappend lines "echo n_high_$k = \$&top_$k" \
+                "let high_swapped_$k = $vdd + vsdat5_$k" "echo n_high_swapped_$k = \$&high_swapped_$k"
+        }
+        lappend lines "op"
+        foreach k {1 2} {
+            set vdsat3 [vdsat x3_$k [dict get $cell M3]]
+            lappend lines "let low_$k = v(s_$k) + $vdsat3" "echo n_low_$k = \$&low_$k" \
+                "let low_swapped_$k = v(s_$k) - $vdsat3" "echo n_low_swapped_$k = \$&low_swapped_$k"
+        }
+        lappend lines "dc vd3 0 $vdd 0.001"
+        foreach k {1 2} {
+            set tail [amps [expr {3 * $k * $ic}]]
+            lappend lines "meas dc d3_$k when i(vtail_$k)=$tail" "echo n_d3_$k = \$&d3_$k" \
+                "meas dc g7_$k find v(g7_$k) when i(vtail_$k)=$tail" "echo n_g7_$k = \$&g7_$k"
+        }
+        lappend lines ".endc" ".end"
+        simulate n_drain_$name n_drain.sp $lines {n_low_1 n_low_2 n_low_swapped_1 n_low_swapped_2 \
+            n_high_1 n_high_2 n_high_swapped_1 n_high_swapped_2 n_d3_1 n_d3_2 n_g7_1 n_g7_2}
+    }
+}
+
+# ngspice's P sensing node and M3 drain at one corner, at vcm = 0.1 V: the sensing node's
+# ceiling VS - VSDAT1 with the drains at 0.15 V and M1's gate at the peak, 0 V, and M3's
+# VS - VSDAT3 with its drain held at 0.1 V. A second copy works at 2 IC_P, and each figure
+# is also given with VSDAT added, the sense swapped.
+proc p_nodes {name} {
+    once p_nodes,$name {
+        set corner [corner $name]
+        set vdd [dict get $corner vdd]
+        set triple [dict get [computed] p_cell triple]
+        set target [dict get $::inputs target]
+        set ic_p [expr {[dict get $target ic_n] * [dict get $target ic_p_ratio]}]
+        set case [dict get [scuvi::headroom::cases $target] nominal]
+        set lines [concat [kit_lines "P sensing node and M3 drain of the headroom table" $corner] [list \
+            "vdd vdd 0 $vdd" \
+            "vcm cm 0 [dict get $case p_vcm]" \
+            "vgate gate 0 [expr {[dict get $case p_vcm] - [dict get $case peak]}]" \
+            "vsense sense 0 0.15" \
+            "vheld held 0 0.1"]]
+        foreach k {1 2} {
+            set current [amps [expr {$k * $ic_p}]]
+            lappend lines "" \
+                [device x3_$k $triple "sense cm s_$k vdd"] \
+                "isource_$k vdd s_$k $current" \
+                "efollow_$k source_$k 0 s_$k 0 1" \
+                [device x1_$k $triple "sense gate source_$k vdd"] \
+                [device xh_$k $triple "held cm h_$k vdd"] \
+                "iheld_$k vdd h_$k $current"
+        }
+        lappend lines "" ".control" "op"
+        foreach k {1 2} {
+            lappend lines \
+                "let sense_$k = v(s_$k) - [vdsat x1_$k $triple]" "echo p_sense_$k = \$&sense_$k" \
+                "let swapped_$k = v(s_$k) + [vdsat x1_$k $triple]" "echo p_sense_swapped_$k = \$&swapped_$k" \
+                "let drain_$k = v(h_$k) - [vdsat xh_$k $triple]" "echo p_drain_$k = \$&drain_$k" \
+                "let drain_swapped_$k = v(h_$k) + [vdsat xh_$k $triple]" "echo p_drain_swapped_$k = \$&drain_swapped_$k"
+        }
+        lappend lines ".endc" ".end"
+        simulate p_nodes_$name p_nodes.sp $lines \
+            {p_sense_1 p_sense_2 p_sense_swapped_1 p_sense_swapped_2 p_drain_1 p_drain_2 p_drain_swapped_1 p_drain_swapped_2}
     }
 }
 
@@ -167,6 +384,32 @@ proc agreement {tool simulated tolerance} {
         return agrees
     }
     return [format "tool %.4f V against ngspice %.4f V, %.1f mV apart" $tool $simulated [expr {1000 * $apart}]]
+}
+
+# agreement with both figures printed under a label
+proc compared {label tool simulated tolerance} {
+    puts [format "%s: tool %.5f V, ngspice %.5f V" $label $tool $simulated]
+    return [agreement $tool $simulated $tolerance]
+}
+
+# whether ngspice's figure moves by more than twice the tolerance from the first run to the
+# second, where the second doubles the row's current or swaps its sense
+proc moves {label first second tolerance} {
+    set apart [expr {abs($second - $first)}]
+    puts [format "%s: ngspice %.5f V, then %.5f V" $label $first $second]
+    if {$apart > 2 * $tolerance} {
+        return moves
+    }
+    return [format "ngspice moves %.1f mV, not more than twice the %.1f mV tolerance" \
+        [expr {1000 * $apart}] [expr {1000 * $tolerance}]]
+}
+
+# The window of the N cell's M3 drain from the words of its row, each end to 1 mV.
+proc window {words} {
+    if {![regexp {^(-?[0-9.]+) to (-?[0-9.]+) V, M[35] side$} $words -> low high]} {
+        error "the M3 drain row says \"$words\", not a window"
+    }
+    return [list $low $high]
 }
 
 # binding corner
@@ -327,6 +570,179 @@ test headroom-n-sense-order "ngspice puts the N sensing floor higher at the bind
     lassign [two_least nominal n_sense] first second
     expr {[n_floor $first] > [n_floor $second]}
 } -result 1
+
+test headroom-p-input-doubled "ngspice moves the P input bound by more than 50 mV when IC_P doubles" -body {
+    set corner [lindex [two_least nominal p_input] 0]
+    set figures [p_side $corner]
+    moves "p_input at $corner, IC_P and 2 IC_P" [dict get $figures p_bound] [dict get $figures p_doubled] 0.025
+} -result moves
+
+# N input bound against ngspice
+# VGS1 from the tables over a tail VDS of a few mV, one looked-up figure as for the sensing floor
+set n_input_tolerance 0.015
+
+test headroom-n-input-binding "the N input bound at its binding corner agrees with ngspice within 15 mV" -body {
+    set corner [lindex [two_least nominal n_input] 0]
+    compared "n_input at $corner" [tool_value nominal n_input $corner] [dict get [n_side $corner] n_bound_1] \
+        $n_input_tolerance
+} -result agrees
+
+test headroom-n-input-doubled "ngspice moves the N input bound by more than 30 mV when IC doubles" -body {
+    set corner [lindex [two_least nominal n_input] 0]
+    set figures [n_side $corner]
+    moves "n_input at $corner, IC and 2 IC" [dict get $figures n_bound_1] [dict get $figures n_bound_2] \
+        $n_input_tolerance
+} -result moves
+
+# crossover against ngspice
+# the difference of the two input bounds, so the sum of their tolerances
+set crossover_tolerance [expr {0.025 + $n_input_tolerance}]
+
+proc crossover {name k} {
+    set p_figures [p_side $name]
+    set p_high [dict get $p_figures [expr {$k == 1 ? "p_bound" : "p_doubled"}]]
+    return [expr {$p_high - [dict get [n_side $name] n_bound_$k]}]
+}
+
+test headroom-crossover-binding "the crossover at its binding corner agrees with ngspice's two bounds within 40 mV" -body {
+    set corner [lindex [two_least nominal crossover] 0]
+    compared "crossover at $corner" [tool_value nominal crossover $corner] [crossover $corner 1] $crossover_tolerance
+} -result agrees
+
+test headroom-crossover-doubled "ngspice moves the crossover by more than 80 mV when both ICs double" -body {
+    set corner [lindex [two_least nominal crossover] 0]
+    moves "crossover at $corner, IC and 2 IC" [crossover $corner 1] [crossover $corner 2] $crossover_tolerance
+} -result moves
+
+# tails at mid-supply against ngspice
+# The least tail VDS is a few mV and about doubles with the current, so 1 mV tells a factor
+# of 2. VS at mid-supply is one VGS from the tables, as the sensing floor.
+set tail_tolerance 0.001
+set middle_tolerance 0.015
+
+test headroom-n-tail-binding "the least N tail VDS at its binding corner agrees with ngspice within 1 mV" -body {
+    set corner [lindex [two_least nominal n_tail] 0]
+    compared "n_tail at $corner" [tool_value nominal n_tail $corner] [dict get [n_side $corner] n_tail_1] \
+        $tail_tolerance
+} -result agrees
+
+test headroom-n-tail-middle "VS of the N triple at mid-supply, the rest of the N tail's margin, agrees with ngspice within 15 mV" -body {
+    set corner [lindex [two_least nominal n_tail] 0]
+    set values [dict get [computed] results nominal n_tail $corner]
+    compared "n_tail VS at $corner" [expr {[dict get $values value] + [dict get $values margin]}] \
+        [dict get [n_side $corner] n_middle_1] $middle_tolerance
+} -result agrees
+
+test headroom-n-tail-doubled "ngspice moves the least N tail VDS by more than 2 mV and VS by more than 30 mV when IC doubles" -body {
+    set corner [lindex [two_least nominal n_tail] 0]
+    set figures [n_side $corner]
+    list [moves "n_tail at $corner, IC and 2 IC" [dict get $figures n_tail_1] [dict get $figures n_tail_2] $tail_tolerance] \
+        [moves "n_tail VS at $corner, IC and 2 IC" [dict get $figures n_middle_1] [dict get $figures n_middle_2] $middle_tolerance]
+} -result {moves moves}
+
+test headroom-p-tail-binding "the least P tail VSD at its binding corner agrees with ngspice within 1 mV" -body {
+    set corner [lindex [two_least nominal p_tail] 0]
+    compared "p_tail at $corner" [tool_value nominal p_tail $corner] [dict get [p_side $corner] p_tail_1] \
+        $tail_tolerance
+} -result agrees
+
+test headroom-p-tail-middle "vdd - VS of the P triple at mid-supply, the rest of the P tail's margin, agrees with ngspice within 15 mV" -body {
+    set corner [lindex [two_least nominal p_tail] 0]
+    set values [dict get [computed] results nominal p_tail $corner]
+    compared "p_tail vdd - VS at $corner" [expr {[dict get $values value] + [dict get $values margin]}] \
+        [dict get [p_side $corner] p_middle_1] $middle_tolerance
+} -result agrees
+
+test headroom-p-tail-doubled "ngspice moves the least P tail VSD by more than 2 mV and vdd - VS by more than 30 mV when IC_P doubles" -body {
+    set corner [lindex [two_least nominal p_tail] 0]
+    set figures [p_side $corner]
+    list [moves "p_tail at $corner, IC_P and 2 IC_P" [dict get $figures p_tail_1] [dict get $figures p_tail_2] $tail_tolerance] \
+        [moves "p_tail vdd - VS at $corner, IC_P and 2 IC_P" [dict get $figures p_middle_1] [dict get $figures p_middle_2] $middle_tolerance]
+} -result {moves moves}
+
+test headroom-p-tail-verdict "ngspice gives the P tail row at its binding corner the tool's verdict" -body {
+    set corner [lindex [two_least nominal p_tail] 0]
+    set figures [p_side $corner]
+    set margin [expr {[dict get $figures p_middle_1] - [dict get $figures p_tail_1]}]
+    puts [format "p_tail margin at %s: tool %.5f V, ngspice %.5f V" $corner \
+        [dict get [computed] results nominal p_tail $corner margin] $margin]
+    expr {[scuvi::headroom::verdict $margin] eq [scuvi::headroom::verdict [dict get [computed] results nominal p_tail $corner margin]]}
+} -result 1
+
+# P sensing node and M3 drain against ngspice
+# VS less a VSDAT from the tables, as the N sensing floor. Doubling IC_P moves these figures
+# by only 6 to 7 mV, as VSDAT at the fixed gate falls by nearly what VS gains, so the case
+# that shows the tolerance tells them apart is the swapped sense.
+set p_node_tolerance 0.015
+
+test headroom-p-sense-binding "the P sensing ceiling at its binding corner agrees with ngspice within 15 mV" -body {
+    set corner [lindex [two_least nominal p_sense] 0]
+    compared "p_sense at $corner" [tool_value nominal p_sense $corner] [dict get [p_nodes $corner] p_sense_1] \
+        $p_node_tolerance
+} -result agrees
+
+test headroom-p-sense-swapped "ngspice moves the P sensing ceiling by more than 30 mV when VSDAT is added" -body {
+    set corner [lindex [two_least nominal p_sense] 0]
+    set figures [p_nodes $corner]
+    moves "p_sense at $corner, VS - VSDAT and VS + VSDAT" [dict get $figures p_sense_1] \
+        [dict get $figures p_sense_swapped_1] $p_node_tolerance
+} -result moves
+
+test headroom-p-m3-drain-binding "the P M3 drain ceiling at its binding corner agrees with ngspice within 15 mV" -body {
+    set corner [lindex [two_least nominal p_m3_drain] 0]
+    compared "p_m3_drain at $corner" [tool_value nominal p_m3_drain $corner] [dict get [p_nodes $corner] p_drain_1] \
+        $p_node_tolerance
+} -result agrees
+
+test headroom-p-m3-drain-swapped "ngspice moves the P M3 drain ceiling by more than 30 mV when VSDAT is added" -body {
+    set corner [lindex [two_least nominal p_m3_drain] 0]
+    set figures [p_nodes $corner]
+    moves "p_m3_drain at $corner, VS - VSDAT and VS + VSDAT" [dict get $figures p_drain_1] \
+        [dict get $figures p_drain_swapped_1] $p_node_tolerance
+} -result moves
+
+# N M3 drain against ngspice
+# The drain is VGS6 + VGS7, two looked-up figures, so twice the sensing floor's tolerance.
+# Each end of the window is one figure, VS + VDSAT3 or vdd - VSDAT5.
+set n_drain_tolerance 0.03
+set window_tolerance 0.015
+
+test headroom-n-m3-drain-binding "the N M3 drain at its binding corner agrees with ngspice within 30 mV" -body {
+    set corner [lindex [two_least nominal n_m3_drain] 0]
+    compared "n_m3_drain at $corner" [tool_value nominal n_m3_drain $corner] [dict get [n_drain $corner] n_d3_1] \
+        $n_drain_tolerance
+} -result agrees
+
+test headroom-n-m3-drain-doubled "ngspice moves the N M3 drain by more than 60 mV when IC doubles" -body {
+    set corner [lindex [two_least nominal n_m3_drain] 0]
+    set figures [n_drain $corner]
+    moves "n_m3_drain at $corner, IC and 2 IC" [dict get $figures n_d3_1] [dict get $figures n_d3_2] $n_drain_tolerance
+} -result moves
+
+test headroom-n-m3-drain-low "the low end of the N M3 drain window, VS + VDSAT3, agrees with ngspice within 15 mV" -body {
+    set corner [lindex [two_least nominal n_m3_drain] 0]
+    set low [lindex [window [dict get [computed] results nominal n_m3_drain $corner words]] 0]
+    compared "n_m3_drain low end at $corner" $low [dict get [n_drain $corner] n_low_1] $window_tolerance
+} -result agrees
+
+test headroom-n-m3-drain-high "the high end of the N M3 drain window, vdd - VSDAT5, agrees with ngspice within 15 mV" -body {
+    set corner [lindex [two_least nominal n_m3_drain] 0]
+    set high [lindex [window [dict get [computed] results nominal n_m3_drain $corner words]] 1]
+    compared "n_m3_drain high end at $corner" $high [dict get [n_drain $corner] n_high_1] $window_tolerance
+} -result agrees
+
+test headroom-n-m3-drain-window-swapped "ngspice moves each end of the N M3 drain window by more than 30 mV when its VDSAT is swapped" -body {
+    set corner [lindex [two_least nominal n_m3_drain] 0]
+    set figures [n_drain $corner]
+    list [moves "n_m3_drain low end at $corner, VS + VDSAT3 and VS - VDSAT3" [dict get $figures n_low_1] \
+            [dict get $figures n_low_swapped_1] $window_tolerance] \
+        [moves "n_m3_drain high end at $corner, vdd - VSDAT5 and vdd + VSDAT5" [dict get $figures n_high_1] \
+            [dict get $figures n_high_swapped_1] $window_tolerance]
+} -result {moves moves}
+
+test headroom-window-garbled "words of the M3 drain row that give no window fail" -body {
+    window "1.244 to V, M3 side"
+} -returnCodes error -result {the M3 drain row says "1.244 to V, M3 side", not a window}
 
 # failing inputs
 test headroom-no-tables "a missing tables folder fails and names the table" -body {

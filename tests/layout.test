@@ -200,6 +200,21 @@ test layout-garbled-sizes "a garbled sizes file stops the layout" -body {
 # The doubled reference must come through Magic's DRC and the match, because
 # the reference_doubled fault builds exactly this variant. signoff makes both checks,
 # and the test fails where signoff or Magic is missing.
+# options
+foreach {name arguments message} {
+    no-value {--cell bias_lines --out} {layout: options come in pairs: --cell bias_lines --out}
+    no-value-first {--out} {layout: options come in pairs: --out}
+    empty-out {--out {}} {layout: --out has an empty value}
+    empty-sizes {--sizes {} --cell bias_lines} {layout: --sizes has an empty value}
+    unknown-option {--cells bias_lines} {layout: unknown option --cells}
+    unknown-cell {--cell max_selector} {layout: --cell max_selector is not a drawn cell; the drawn cells are vi_cell_n, vi_cell_p, current_sense_n, current_sense_p, bias_lines}
+} {
+    test layout-main-$name "layout::main refuses $arguments before it builds" -body {
+        scuvi::layout::main $root {*}$arguments
+    } -returnCodes error -result [expr {$name eq "unknown-cell" ? $message
+        : "$message; usage: scuvi layout ?--sizes FILE? ?--out DIR? ?--cell CELL?"}]
+}
+
 test layout-doubled-signoff "the M3-doubled variant passes drc and lvs in signoff" -body {
     set out [file join $root build tests m3_doubled]
     file delete -force $out

@@ -23,4 +23,8 @@ test options-odd-form "an odd count fails and shows the form" -body {
     scuvi::options::parse tool {-a 1} {-a 1 -b} "-a VALUE"
 } -returnCodes error -result {tool: options come in pairs: -a VALUE}
 
+test options-empty "an empty value fails, so that no command falls back to a folder it was not given" -body {
+    scuvi::options::parse tool {-a 1 -b 2} {-a 3 -b {}}
+} -returnCodes error -result {tool: -b has an empty value}
+
 cleanupTests

@@ -103,6 +103,30 @@ proc predict_command {run pending} {
         --limits [file join $::cases predict_corners.toml]
 }
 
+# sizes without the cell whose gm is predicted, or without its M1
+proc sizes_file {name sizes} {
+    set path [file join $::runs $name.sizes]
+    file mkdir $::runs
+    set channel [open $path w]
+    dict for {cell devices} $sizes {
+        puts $channel [list $cell $devices]
+    }
+    close $channel
+    return $path
+}
+set committed [scuvi::sizes::read [file join $root design vi_converter.sizes]]
+
+test predict-main-no-cell "sizes without vi_cell_n fail the command, naming the file and the cell" -body {
+    set path [sizes_file no_vi_cell_n [dict remove $committed vi_cell_n]]
+    list $path [catch {scuvi::predict::main $root --sizes $path --limits [file join $cases predict_corners.toml]} message] $message
+} -result [list [file join $runs no_vi_cell_n.sizes] 1 \
+    "predict: [file join $runs no_vi_cell_n.sizes] holds no cell vi_cell_n, whose gm is predicted"]
+
+test predict-main-no-m1 "a vi_cell_n without M1 fails the command, naming the file and the device" -body {
+    set path [sizes_file no_m1 [dict replace $committed vi_cell_n [dict remove [dict get $committed vi_cell_n] M1]]]
+    scuvi::predict::main $root --sizes $path --limits [file join $cases predict_corners.toml]
+} -returnCodes error -result "predict: [file join $runs no_m1.sizes]: cells: the sizes of vi_cell_n lack device M1"
+
 test predict-main-miss-unlisted "a corner outside 15 % that is not on the pending list fails the command" -body {
     set run [run_folder far [dict merge $good [dict create ss_n40C_1v80 "gm_us = 40.0 at vcm 1.2 V\n"]]]
     predict_command $run [pending_file none ""]

@@ -314,4 +314,24 @@ test size-pmos-off "a PMOS triple that needs more VSG than vcm from vdd is off, 
         [expr {[dict get $on vs] > 0 && [dict get $on vs] < 0.02}]
 } -result {1 {SCUVI OFF} 1 1}
 
+# the sizes file written from a design
+proc write_design {name sizes} {
+    set design [dict create code 1 ic_n 2e-6 gm_cell 25e-6 sizes $sizes \
+        n {gm 24e-6 d3 1.3 vsd5 0.5 vsd4 0.5 vsg4 1.0 vsg12 0.5}]
+    set path [file join $::runs $name.sizes]
+    scuvi::size::write $path $design test
+    return $path
+}
+
+test size-write-committed "the committed cells written again read back the same" -body {
+    set sizes [scuvi::sizes::read $committed]
+    expr {[scuvi::sizes::read [write_design again $sizes]] eq $sizes}
+} -result 1
+
+test size-write-unknown "a design that holds a cell no reader takes is refused, not dropped" -body {
+    set sizes [scuvi::sizes::read $committed]
+    dict set sizes spare {M1 {model nfet_01v8 w 1 l 1 fingers 1}}
+    list [catch {write_design spare $sizes} message] $message [file exists [file join $runs spare.sizes]]
+} -match glob -result {1 {size: the design holds a cell spare, which no reader of the sizes takes; the known cells are vi_cell_n, *} 0}
+
 cleanupTests

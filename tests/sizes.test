@@ -54,6 +54,49 @@ test sizes-read-no-m7 "sizes::read takes sizes without M7, check_sizes refuses t
     list [dict exists $sizes vi_cell_n M7] [catch {scuvi::cells::check_sizes vi_cell_n $sizes} message] $message
 } -result {0 1 {cells: the sizes of vi_cell_n lack device M7}}
 
+# cells the reader knows
+test sizes-known "the known cells are the drawn ones and then the planned ones" -body {
+    list [scuvi::cells::known] [expr {[scuvi::cells::known] eq [concat [scuvi::cells::drawn] [scuvi::cells::planned]]}]
+} -result {{vi_cell_n vi_cell_p current_sense_n current_sense_p bias_lines max_selector output_stage bias_reference} 1}
+
+test sizes-planned-spec "the planned cells are those of the plan in design/spec.tcl" -body {
+    set spec [scuvi::sizes::dict_file sizes [file join $root design spec.tcl] sections]
+    expr {[dict keys [dict get $spec plan]] eq [scuvi::cells::planned]}
+} -result 1
+
+test sizes-committed-cells "the committed sizes hold every known cell" -body {
+    expr {[dict keys [scuvi::sizes::read [file join $root design vi_converter.sizes]]] eq [scuvi::cells::known]}
+} -result 1
+
+proc write_sizes {name sizes} {
+    set path [file join $::run $name.sizes]
+    set channel [open $path w]
+    dict for {cell devices} $sizes {
+        puts $channel [list $cell $devices]
+    }
+    close $channel
+    return $path
+}
+
+set spare_cell {spare_cell {M1 {model nfet_01v8 w 1 l 1 fingers 1}}}
+set committed [scuvi::sizes::read [file join $root design vi_converter.sizes]]
+foreach {name sizes} [list \
+    last [dict merge $committed $spare_cell] \
+    first [dict merge $spare_cell $committed] \
+    alone $spare_cell \
+    case [dict merge $committed {Vi_cell_n {M1 {model nfet_01v8 w 1 l 1 fingers 1}}}]] {
+    set cell [lindex [dict keys [dict remove $sizes {*}[scuvi::cells::known]]] 0]
+    test sizes-read-unknown-cell-$name "sizes::read refuses the cell $cell, which is neither drawn nor planned, placed $name" -body {
+        scuvi::sizes::read [write_sizes unknown_$name $sizes]
+    } -returnCodes error -result "sizes: [file join $run unknown_$name.sizes] holds the cell $cell, which is neither drawn\
+        nor planned; the cells are vi_cell_n, vi_cell_p, current_sense_n, current_sense_p, bias_lines, max_selector,\
+        output_stage, bias_reference"
+}
+
+test sizes-read-planned-alone "sizes of one planned cell are read" -body {
+    dict keys [scuvi::sizes::read [write_sizes planned_alone [dict create output_stage [dict get $committed output_stage]]]]
+} -result output_stage
+
 # bin/scuvi schematic
 foreach {name file message} {
     missing sizes_missing {scuvi schematic: sizes: cannot read *tests/cases/sizes_missing}

@@ -395,42 +395,87 @@ test tables-ngspice "ID/W and gm/ID off the VGS grid agree with ngspice within 1
 } -result {}
 
 # limits
-test tables-limit-vgs "the lowest and highest VGS of the table look up and 1e-6 V beyond fails" -body {
+# The error code of a refused script, and "matched" when its message matches pattern or
+# else the message itself, so that a failure shows the wording it got.
+proc refusal {pattern script} {
+    if {![catch {uplevel 1 $script} message options]} {
+        return [list accepted $message]
+    }
+    set code [dict get $options -errorcode]
+    if {[string match $pattern $message]} {
+        return [list $code matched]
+    }
+    return [list $code $message]
+}
+
+test tables-limit-vgs "the lowest and highest VGS of the table look up and 1e-6 V beyond is refused as out of range" -body {
     set table [real nfet_01v8_lvt]
     set vgs [dict get [dict get $table curves] {1.0 0.9 0.3} vgs]
     set low [lindex $vgs 0]
     set high [lindex $vgs end]
+    set where "nfet_01v8_lvt at tt_025C_1v80, L = 1, VDS = 0.9, VSB = 0.3"
     list $low $high \
         [format %.6f [dict get [scuvi::tables::lookup $table 1 0.9 0.3 vgs $low] vgs]] \
         [format %.6f [dict get [scuvi::tables::lookup $table 1 0.9 0.3 vgs $high] vgs]] \
-        [catch {scuvi::tables::lookup $table 1 0.9 0.3 vgs [expr {$low - 1e-6}]}] \
-        [catch {scuvi::tables::lookup $table 1 0.9 0.3 vgs [expr {$high + 1e-6}]} message] \
-        [string match "tables: VGS = 1.800001 is outside the table's * to * V (*)" $message]
-} -result {0.0000 1.8000 0.000000 1.800000 1 1 1}
+        [refusal "tables: VGS = -0.000001 is outside the table's 0.0000 to 1.8000 V ($where)" {
+            scuvi::tables::lookup $table 1 0.9 0.3 vgs -0.000001
+        }] \
+        [refusal "tables: VGS = 1.800001 is outside the table's 0.0000 to 1.8000 V ($where)" {
+            scuvi::tables::lookup $table 1 0.9 0.3 vgs 1.800001
+        }]
+} -result {0.0000 1.8000 0.000000 1.800000 {{SCUVI RANGE} matched} {{SCUVI RANGE} matched}}
 
-test tables-limit-grid "the ends of the VDS and VSB grid look up and 1e-6 V beyond fails" -body {
+test tables-limit-grid "the ends of the VDS and VSB grid look up and 1e-6 V beyond is refused as out of range" -body {
     set table [real pfet_01v8]
-    lmap {vds vsb} {0.1 0 1.8 1.2 0.099999 0 1.800001 0 0.1 -0.000001 0.1 1.200001} {
+    set path [real_path pfet_01v8]
+    set found [lmap {vds vsb} {0.1 0 1.8 1.2} {
         catch {scuvi::tables::lookup $table 1 $vds $vsb vgs 0.9}
+    }]
+    foreach {vds vsb message} {
+        0.099999 0 "VDS = 0.099999 is outside the table's 0.1 to 1.8 V"
+        1.800001 0 "VDS = 1.800001 is outside the table's 0.1 to 1.8 V"
+        0.1 -0.000001 "VSB = -0.000001 is outside the table's 0.0 to 1.2 V"
+        0.1 1.200001 "VSB = 1.200001 is outside the table's 0.0 to 1.2 V"
+    } {
+        lappend found [refusal "tables: $message ($path)" {
+            scuvi::tables::lookup $table 1 $vds $vsb vgs 0.9
+        }]
     }
-} -result {0 0 1 1 1 1}
+    set found
+} -result {0 0 {{SCUVI RANGE} matched} {{SCUVI RANGE} matched} {{SCUVI RANGE} matched} {{SCUVI RANGE} matched}}
 
-test tables-limit-density "the least and greatest density of a curve look up and beyond them fails" -body {
+test tables-limit-density "the least and greatest density of a curve look up and beyond them is refused as out of range" -body {
     set table [real pfet_01v8_lvt]
     set id [dict get [dict get $table curves] {1.0 0.9 0.3} id]
-    lmap value [list [lindex $id 0] [lindex $id end] [expr {[lindex $id 0] * (1 - 1e-6)}] [expr {[lindex $id end] * (1 + 1e-6)}]] {
+    set least [lindex $id 0]
+    set greatest [lindex $id end]
+    set found [lmap value [list $least $greatest] {
         catch {scuvi::tables::lookup $table 1 0.9 0.3 density $value}
+    }]
+    foreach value [list [expr {$least * (1 - 1e-6)}] [expr {$greatest * (1 + 1e-6)}]] {
+        lappend found [refusal "tables: ID/W = $value A/um is outside the table's $least to $greatest\
+            (pfet_01v8_lvt at tt_025C_1v80, L = 1, VDS = 0.9, VSB = 0.3)" {
+            scuvi::tables::lookup $table 1 0.9 0.3 density $value
+        }]
     }
-} -result {0 0 1 1}
+    set found
+} -result {0 0 {{SCUVI RANGE} matched} {{SCUVI RANGE} matched}}
 
-test tables-limit-gm-id "the peak and least gm/ID of a curve look up and beyond them fails" -body {
+test tables-limit-gm-id "the peak and least gm/ID of a curve look up and beyond them is refused as out of range" -body {
     set table [real nfet_01v8]
     set ratios [gm_id_curve $table 1.0 0.9 0.3]
     set peak [tcl::mathfunc::max {*}$ratios]
     set least [lindex $ratios end]
-    lmap value [list $peak $least [expr {$peak * (1 + 1e-6)}] [expr {$least * (1 - 1e-6)}]] {
+    set found [lmap value [list $peak $least] {
         catch {scuvi::tables::lookup $table 1 0.9 0.3 gm_id $value}
+    }]
+    foreach value [list [expr {$peak * (1 + 1e-6)}] [expr {$least * (1 - 1e-6)}]] {
+        lappend found [refusal "tables: gm/ID = $value /V is outside the table's [format %.4g $least] to\
+            [format %.4g $peak] /V (nfet_01v8 at tt_025C_1v80, L = 1, VDS = 0.9, VSB = 0.3)" {
+            scuvi::tables::lookup $table 1 0.9 0.3 gm_id $value
+        }]
     }
-} -result {0 0 1 1}
+    set found
+} -result {0 0 {{SCUVI RANGE} matched} {{SCUVI RANGE} matched}}
 
 cleanupTests

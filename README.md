@@ -20,9 +20,11 @@ The benches feed the gate lines through bias_lines from ideal current sources at
 
 Every command that reads design/vi_converter.sizes checks each device against the kit's model bins, read from the model files of its flavour under $PDK_ROOT/sky130A/libs.ref/sky130_fd_pr/spice at the five process corners. The finger width, the length and the total width (by which ngspice 45 picks the bin) must fall in a bin of every process corner, every number must be finite and decimal, and a device has at most 64 fingers, the most that one row of the floor plan holds. A size outside these bounds is refused with the cell, the device, the value and the nearest allowed value before any view is written or Magic starts, and the sizing engine considers only sizes that pass the same check.
 
-The sizes are written by the tool from gm/ID tables that it sweeps from the kit itself. `bin/scuvi tables` writes one ngspice deck per device flavour (nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt) and corner of the specification, 44 decks in all, each sweeping VGS from 0 to 1.8 V in 10 mV steps on 80 devices at L = 0.5, 1, 2 and 4 um, VDS = 0.1, 0.3, 0.9 and 1.8 V and VSB = 0, 0.3, 0.6, 0.9 and 1.2 V. Each device is one finger of the layout's unit width (1 um for NMOS, 2 um for PMOS). The tables are stored under build/tables with the SHA-256 of the kit files they were swept from, and a table is swept again when the kit or the sweep changes. The lookup gives the current density, VGS, VDSAT, gds/ID, gmb/gm and Cgg/W at a given gm/ID, current density or VGS.
+The sizes are written by the tool from gm/ID tables that it sweeps from the kit itself. `bin/scuvi tables` writes one ngspice deck per device flavour (nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt) and corner of the specification, 44 decks in all, each sweeping VGS from 0 to 1.8 V in 10 mV steps on 80 devices at L = 0.5, 1, 2 and 4 um, VDS = 0.1, 0.3, 0.9 and 1.8 V and VSB = 0, 0.3, 0.6, 0.9 and 1.2 V. Each device is one finger of the layout's unit width (1 um for NMOS, 2 um for PMOS). The tables are stored under build/tables with the SHA-256 of the kit files they were swept from, and a table is swept again when the kit or the sweep changes, or when its body is short or cannot be read. The lookup gives the current density, VGS, VDSAT, gds/ID, gmb/gm and Cgg/W at a given gm/ID, current density or VGS.
 
-`bin/scuvi size --gm 50u --vdd 1.8 --ic 2u:20u` (the main job, run by `make`) sizes the whole converter for least area from the tables and the inputs in design/spec.tcl, and writes design/vi_converter.sizes (every device of the five cells above, max_selector, output_stage and bias_reference), design/vi_converter.bias (the DAC's unit, the nominal code, the currents and the scales) and the report "Sizing of the converter" (doc/reports/sizing.md). It tries every nominal code up to the full scale, every copy scale and every gate-line scale, and keeps the least predicted area that meets the supply limit in every case (each corner, res low, and the resistor's card view at -40 C and 125 C, alone and with res low), the Pelgrom bound on each input pair, the gm tuning ratio from 2 to 20 uA at every corner with a 5 % margin, the P input bound and every headroom row at the nominal code. The supply current is counted path by path: the N cell's paths from the tables at every corner, the others from the expressions in design/spec.tcl. The P cell's loop, the sensing inputs and the bias lines take the unit devices of the section loop of design/spec.tcl, chosen from ngspice runs at the eleven corners, and each mirror the finger count that its current and the copy scale ask. Cells that are not drawn yet are sized from the plan for current and VDSAT. ngspice runs only to confirm the chosen point, the THD of the N cell and of the P triple with ideal drain nodes and loop at every corner, clean and with M3 doubled (44 runs). A specification that no sizing meets stops the command with the constraint and case that came nearest. `bin/scuvi area` prints the predicted area of vi_cell_n beside Magic's area from the last sign-off run.
+`bin/scuvi size --gm 50u --vdd 1.8 --ic 2u:20u` (the main job, run by `make`) sizes the whole converter for least area from the tables and the inputs in design/spec.tcl, and writes design/vi_converter.sizes (every device of the five cells above, max_selector, output_stage and bias_reference), design/vi_converter.bias (the DAC's unit, the nominal code, the currents and the scales) and the report "Sizing of the converter" (doc/reports/sizing.md). It tries every nominal code up to the full scale, every copy scale and every gate-line scale, and keeps the least predicted area that meets the supply limit in every case (each corner, res low, and the resistor's card view at -40 C and 125 C, alone and with res low), the Pelgrom bound on each input pair, the gm tuning ratio from 2 to 20 uA at every corner with a 5 % margin, the P input bound and every headroom row at the nominal code. The supply current is counted path by path: the N cell's paths from the tables at every corner, the others from the expressions in design/spec.tcl. The P cell's loop, the sensing inputs and the bias lines take the unit devices of the section loop of design/spec.tcl, chosen from ngspice runs at the eleven corners, and each mirror the finger count that its current and the copy scale ask. Cells that are not drawn yet are sized from the plan for current and VDSAT. ngspice runs only to confirm the chosen point, the THD of the N cell and of the P triple with ideal drain nodes and loop at every corner, clean and with M3 doubled (44 runs). A specification that no sizing meets stops the command with the constraint and case that came nearest. The search passes over a candidate only for a point outside the tables, a cell that is off at its common mode or a bound that the candidate misses. Any other error, such as a garbled table row or a missing key, stops the command with its own message. `bin/scuvi area` prints the predicted area of every drawn cell beside Magic's area from the last sign-off run, and fails when the sizes lack one of them.
+
+Every command that reads the sizes refuses a cell that is neither drawn nor one of the planned cells max_selector, output_stage and bias_reference, and an option given an empty value.
 
 `bin/scuvi headroom` works every row of the converter's headroom table at the eleven corners, at the nominal IC_N and at IC_N = 20 uA, and writes the report "Headroom of the converter" (doc/reports/headroom.md). `bin/scuvi predict` prints the gm of the N cell that the tables predict beside the gm of the extracted cell from the last sign-off run. lib/resistor.tcl gives the temperature ratio of res_xhigh_po from the kit's card, which ngspice does not apply.
 
@@ -33,7 +35,7 @@ The sizes are written by the tool from gm/ID tables that it sweeps from the kit 
 | `make` | Sweeps the gm/ID tables, sizes the converter from them into build/views/, and builds the netlist and schematic into build/views/ and the layout into build/layout/ from the committed sizes. |
 | `make test` | Runs the sign-off run `signoff run signoff/vi_converter.toml` on what `make` built, then the gm and area predictions of the N cell against that run (`bin/scuvi predict`, `bin/scuvi area`) and the tcltest suite (tests/all.tcl). |
 
-`CORES` sets the number of ngspice runs at once for the tables (2 unless given). `make commit-views` rewrites the committed sizes, netlist and schematic after a change of inputs or generators. `make headroom` writes the headroom report, and `make prediction-report` writes the report "Predicted and extracted gm of the N cell" (doc/reports/n_cell_gm_prediction.md) from the last sign-off run. Two characterisation runs of the N cell on its schematic netlist write reports under doc/reports. `make thd-corners` runs its THD at the eleven corners, clean and with M3 doubled (report "THD of the N cell with the reference device doubled"). `make loop-corners` runs the gain and phase margin of its tail loop at the eleven corners and three common modes, with and without the compensation capacitor M11 (report "Tail loop of the N cell"). `make tables-bench` sweeps all 44 tables into an empty folder and prints the number of runs and the time.
+`CORES` sets the number of ngspice runs at once for the tables (2 unless given), and `bin/scuvi check --processes N` that of the characterisation runs below (also 2 unless given). `make commit-views` rewrites the committed sizes, netlist and schematic after a change of inputs or generators. `make headroom` writes the headroom report, and `make prediction-report` writes the report "Predicted and extracted gm of the N cell" (doc/reports/n_cell_gm_prediction.md) from the last sign-off run. Two characterisation runs of the N cell on its schematic netlist write reports under doc/reports. `make thd-corners` runs its THD at the eleven corners, clean and with M3 doubled (report "THD of the N cell with the reference device doubled"). `make loop-corners` runs the gain and phase margin of its tail loop at the eleven corners and three common modes, with and without the compensation capacitor M11 (report "Tail loop of the N cell"). `make tables-bench` sweeps all 44 tables into an empty folder and prints the number of runs and the time.
 
 ## Sign-off
 

@@ -21,24 +21,24 @@ At the nominal IC the N rows are taken at vcm = 1.7 V and the P rows at 0.1 V, w
 | p_tail | vdd - VS of the P cell at vcm = vdd/2 over the least tail VSD | 0 | NMOS fast, PMOS slow, -40 C | yes | pass |
 | n_sense | N cell output: vdd - 0.35 V at or above VS + VDSAT of M1 at the signal peak | 165 | NMOS fast, PMOS slow, 125 C | yes | pass |
 | p_sense | P cell output: 0.15 V at or below VS - VSDAT of M1 at the signal peak | 224 | NMOS slow, PMOS fast, 125 C | yes | pass |
-| n_m3_drain | N cell M3 drain VGS6 + VGS7 between VS + VDSAT3 and vdd - VSDAT5 | -180 | NMOS fast, PMOS slow, 125 C | yes | fail |
+| n_m3_drain | N cell M3 drain VGS6 + VGS7 between VS + VDSAT3 and vdd - VSDAT5 | -135 | NMOS fast, PMOS slow, 125 C | yes | fail |
 | p_m3_drain | P cell M3 drain, held at 0.1 V, at or below VS - VSDAT3 | 353 | NMOS slow, PMOS fast, 125 C | yes | pass |
 
 Margins in mV at each corner:
 
 | Corner | Process | Temperature (C) | n_input | p_input | crossover | n_tail | p_tail | n_sense | p_sense | n_m3_drain | p_m3_drain |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | typical | 25 | 810 | 721 | 431 | 259 | 181 | 266 | 519 | 197 | 645 |
+| tt_025C_1v80 | typical | 25 | 810 | 721 | 431 | 259 | 181 | 266 | 519 | 198 | 645 |
 | tt_n40C_1v80 | typical | -40 | 784 | 629 | 313 | 237 | 105 | 316 | 625 | 321 | 751 |
-| tt_125C_1v80 | typical | 125 | 845 | 866 | 611 | 287 | 300 | 193 | 359 | -47 | 486 |
+| tt_125C_1v80 | typical | 125 | 845 | 866 | 611 | 287 | 300 | 193 | 359 | -22 | 486 |
 | ss_n40C_1v80 | NMOS and PMOS slow | -40 | 757 | 550 | 207 | 214 | 40 | 336 | 703 | 269 | 828 |
-| ss_125C_1v80 | NMOS and PMOS slow | 125 | 816 | 786 | 502 | 263 | 233 | 212 | 436 | 41 | 563 |
-| ff_n40C_1v80 | NMOS and PMOS fast | -40 | 810 | 706 | 416 | 260 | 170 | 296 | 547 | 285 | 674 |
-| ff_125C_1v80 | NMOS and PMOS fast | 125 | 873 | 944 | 717 | 311 | 366 | 173 | 280 | -137 | 408 |
+| ss_125C_1v80 | NMOS and PMOS slow | 125 | 816 | 786 | 502 | 263 | 233 | 212 | 436 | 50 | 563 |
+| ff_n40C_1v80 | NMOS and PMOS fast | -40 | 810 | 706 | 416 | 260 | 170 | 296 | 547 | 286 | 674 |
+| ff_125C_1v80 | NMOS and PMOS fast | 125 | 873 | 944 | 717 | 311 | 366 | 173 | 280 | -95 | 408 |
 | sf_n40C_1v80 | NMOS fast, PMOS slow | -40 | 815 | 501 | 216 | 264 | 0 | 288 | 755 | 245 | 879 |
-| sf_125C_1v80 | NMOS fast, PMOS slow | 125 | 877 | 739 | 515 | 314 | 193 | 165 | 487 | -180 | 613 |
+| sf_125C_1v80 | NMOS fast, PMOS slow | 125 | 877 | 739 | 515 | 314 | 193 | 165 | 487 | -135 | 613 |
 | fs_n40C_1v80 | NMOS slow, PMOS fast | -40 | 751 | 757 | 408 | 209 | 214 | 344 | 490 | 237 | 618 |
-| fs_125C_1v80 | NMOS slow, PMOS fast | 125 | 813 | 994 | 707 | 260 | 408 | 220 | 224 | 87 | 353 |
+| fs_125C_1v80 | NMOS slow, PMOS fast | 125 | 813 | 994 | 707 | 260 | 408 | 220 | 224 | 90 | 353 |
 
 ## Top of the tuning range, IC_N = 20 uA
 
@@ -76,9 +76,9 @@ Required rows that fail:
 - n_input, top of the tuning range, at ss_n40C_1v80 (NMOS and PMOS slow, -40 C): the tail cannot carry 3 IC
 - n_input, top of the tuning range, at fs_n40C_1v80 (NMOS slow, PMOS fast, -40 C): the tail cannot carry 3 IC
 - n_input, top of the tuning range, at fs_125C_1v80 (NMOS slow, PMOS fast, 125 C): -979 mV
-- n_m3_drain, nominal IC, at tt_125C_1v80 (typical, 125 C): -47 mV
-- n_m3_drain, nominal IC, at ff_125C_1v80 (NMOS and PMOS fast, 125 C): -137 mV
-- n_m3_drain, nominal IC, at sf_125C_1v80 (NMOS fast, PMOS slow, 125 C): -180 mV
+- n_m3_drain, nominal IC, at tt_125C_1v80 (typical, 125 C): -22 mV
+- n_m3_drain, nominal IC, at ff_125C_1v80 (NMOS and PMOS fast, 125 C): -95 mV
+- n_m3_drain, nominal IC, at sf_125C_1v80 (NMOS fast, PMOS slow, 125 C): -135 mV
 - n_m3_drain, top of the tuning range, at tt_n40C_1v80 (typical, -40 C): -34 mV
 - n_m3_drain, top of the tuning range, at ss_n40C_1v80 (NMOS and PMOS slow, -40 C): -92 mV
 - n_m3_drain, top of the tuning range, at fs_n40C_1v80 (NMOS slow, PMOS fast, -40 C): -118 mV

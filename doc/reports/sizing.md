@@ -97,9 +97,9 @@ Every row of the headroom table (report "Headroom of the converter") was worked 
 | top | n_input | ss_n40C_1v80 | none |
 | top | n_input | fs_n40C_1v80 | none |
 | top | n_input | fs_125C_1v80 | -979 |
-| nominal | n_m3_drain | tt_125C_1v80 | -47 |
-| nominal | n_m3_drain | ff_125C_1v80 | -137 |
-| nominal | n_m3_drain | sf_125C_1v80 | -180 |
+| nominal | n_m3_drain | tt_125C_1v80 | -22 |
+| nominal | n_m3_drain | ff_125C_1v80 | -95 |
+| nominal | n_m3_drain | sf_125C_1v80 | -135 |
 | top | n_m3_drain | tt_n40C_1v80 | -34 |
 | top | n_m3_drain | ss_n40C_1v80 | -92 |
 | top | n_m3_drain | fs_n40C_1v80 | -118 |
@@ -197,4 +197,4 @@ The N cell runs at vcm = 1.5 V on its schematic netlist and the P triple at vcm 
 
 ## Cost
 
-The search over the tables took 23.0 s and ran no ngspice. The confirmation ran 44 ngspice runs: the N cell's THD sweep over the 11 corners, clean and doubled, in 25.9 s, and the P triple's in 31.8 s. One corner sweep of a cell bench (11 runs) took 12.9 s in this run, so the sizing cost 6.2 corner sweeps. The whole command took 80.8 s.
+The search over the tables took 65.6 s and ran no ngspice. The confirmation ran 44 ngspice runs: the N cell's THD sweep over the 11 corners, clean and doubled, in 72.6 s, and the P triple's in 61.9 s. One corner sweep of a cell bench (11 runs) took 36.3 s in this run, so the sizing cost 5.5 corner sweeps. The whole command took 200.5 s.
