@@ -39,11 +39,7 @@ proc ::scuvi::check::main {root args} {
     if {[catch {::scuvi::options::parse check $defaults $rest} options]} {
         error "$options; $usage"
     }
-    set count [dict get $options --processes]
-    if {![regexp {^[1-9][0-9]*$} $count]} {
-        error "check: --processes $count is not a positive integer"
-    }
-    set processes $count
+    set processes [::scuvi::options::count check --processes [dict get $options --processes]]
     package require scuvi::size
     variable ic [dict get [::scuvi::size::bias [dict get $options --bias]] ic_n]
     return [$check $root [dict get $options --sizes] [dict get $options --report]]

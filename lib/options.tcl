@@ -21,3 +21,11 @@ proc ::scuvi::options::parse {command defaults arguments {form {}}} {
     }
     return $defaults
 }
+
+# A count of runs at once, a decimal integer from 1, as the value of an option.
+proc ::scuvi::options::count {command option value} {
+    if {![regexp {^[1-9][0-9]*$} $value]} {
+        error "$command: $option $value is not a positive integer"
+    }
+    return $value
+}

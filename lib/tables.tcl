@@ -710,10 +710,7 @@ proc ::scuvi::tables::main {root args} {
         --kit sky130A \
         --limits [file join $root signoff vi_converter.limits.toml]] $args \
         "--out DIR --processes N --kit NAME --limits FILE"]
-    set processes [dict get $options --processes]
-    if {![string is integer -strict $processes] || $processes < 1} {
-        error "tables: --processes $processes is not a positive integer"
-    }
+    set processes [::scuvi::options::count tables --processes [dict get $options --processes]]
     set corners [::scuvi::corners::read [dict get $options --limits]]
     set start [clock milliseconds]
     set runs [build [dict get $options --out] $corners $processes [dict get $options --kit]]

@@ -102,12 +102,6 @@ proc once {key script} {
     return $value
 }
 
-# the share of IC that M10 copies from M4 and M8 repeats from M9, from the finger counts
-proc follower_share {cell} {
-    return [expr {double([dict get $cell M10 fingers]) / [dict get $cell M4 fingers] \
-        * [dict get $cell M8 fingers] / [dict get $cell M9 fingers]}]
-}
-
 proc amps {value} {
     return [format %.6g $value]
 }
@@ -216,7 +210,7 @@ proc n_side {name} {
         set vdd [dict get $corner vdd]
         set cell [scuvi::cells::n_model $::sizes]
         set ic [dict get $::inputs target ic_n]
-        set share [follower_share $cell]
+        set share [scuvi::size::follower_share $cell]
         set lines [concat [kit_lines "N input bound of the headroom table" $corner] [list \
             "vdd vdd 0 $vdd" \
             "vdrain drain 0 [volts [expr {$vdd - 0.35}]]" \
@@ -268,7 +262,7 @@ proc n_drain {name} {
         set vdd [dict get $corner vdd]
         set cell [scuvi::cells::n_model $::sizes]
         set ic [dict get $::inputs target ic_n]
-        set share [follower_share $cell]
+        set share [scuvi::size::follower_share $cell]
         set vcm [dict get [scuvi::headroom::cases [dict get $::inputs target]] nominal n_vcm]
         set lines [concat [kit_lines "N cell M3 drain of the headroom table" $corner] [list \
             "vdd vdd 0 $vdd" \

@@ -27,4 +27,10 @@ test options-empty "an empty value fails, so that no command falls back to a fol
     scuvi::options::parse tool {-a 1 -b 2} {-a 3 -b {}}
 } -returnCodes error -result {tool: -b has an empty value}
 
+foreach {value taken} {1 1 12 1 0 0 -1 0 1.5 0 02 0 0x2 0 two 0} {
+    test options-count-$value "a count of $value is [expr {$taken ? {taken} : {refused}}]" -body {
+        list [catch {scuvi::options::count tool --processes $value} message] $message
+    } -result [expr {$taken ? [list 0 $value] : [list 1 "tool: --processes $value is not a positive integer"]}]
+}
+
 cleanupTests
