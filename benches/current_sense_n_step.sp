@@ -1,5 +1,6 @@
 current_sense_n step response, driven by vi_cell_n
 .param vdd = 1.8
+.param loop_n = 0.5u
 .param sense_n = 0.5u
 
 vdd vdd 0 {vdd}
@@ -10,8 +11,9 @@ einn inn vcm vin 0 -0.5
 ipgate pgate 0 pwl(0 2u 100n 2u 101n 2.2u)
 icgn cgn 0 {sense_n}
 inl vdd nl {sense_n}
-xlines vdd 0 pgate cgn cgp cgl skg pl nl bias_lines
-xcell vdd 0 inp inn vcm out1 out2 pgate vi_cell_n
+icgr cgr 0 {loop_n}
+xlines vdd 0 pgate cgn cgp cgl skg pl nl cgr bias_lines
+xcell vdd 0 inp inn vcm out1 out2 pgate cgr nl vi_cell_n
 xsense1 vdd 0 out1 cgn nl copy1 current_sense_n
 xsense2 vdd 0 out2 cgn nl copy2 current_sense_n
 * the copies into the selector held at mid-supply

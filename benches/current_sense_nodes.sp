@@ -1,6 +1,7 @@
 sensing nodes of both cells against common mode
 .param vdd = 1.8
 .param ic_n = 2u
+.param loop_n = 0.5u
 .param sense_n = 0.5u
 .param sense_p = 0.75u
 .param loop = 0.75u
@@ -13,12 +14,13 @@ einn inn vcm vin 0 -0.5
 ipgate pgate 0 {ic_n}
 icgn cgn 0 {sense_n}
 inl vdd nl {sense_n}
+icgr cgr 0 {loop_n}
 icgp vdd cgp {sense_p}
 icgl vdd cgl {loop}
 iskg vdd skg {loop}
 ipl pl 0 {loop}
-xlines vdd 0 pgate cgn cgp cgl skg pl nl bias_lines
-xn vdd 0 inp inn vcm n1 n2 pgate vi_cell_n
+xlines vdd 0 pgate cgn cgp cgl skg pl nl cgr bias_lines
+xn vdd 0 inp inn vcm n1 n2 pgate cgr nl vi_cell_n
 xp vdd 0 inp inn vcm p1 p2 cgl skg pl vi_cell_p
 xsn1 vdd 0 n1 cgn nl cn1 current_sense_n
 xsn2 vdd 0 n2 cgn nl cn2 current_sense_n

@@ -12,7 +12,7 @@ icgl vdd cgl {loop}
 iskg vdd skg pwl(0 0.75u 100n 0.75u 101n 0.825u)
 ipl pl 0 {loop}
 icgp vdd cgp {sense_p}
-xlines vdd 0 pgate cgn cgp cgl skg pl nl bias_lines
+xlines vdd 0 pgate cgn cgp cgl skg pl nl cgr bias_lines
 xcell vdd 0 inp inn vcm out1 out2 cgl skg pl vi_cell_p
 xsense1 vdd 0 out1 cgp pl copy11 copy12 current_sense_p
 xsense2 vdd 0 out2 cgp pl copy21 copy22 current_sense_p

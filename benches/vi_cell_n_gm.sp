@@ -1,5 +1,7 @@
 vi_cell_n gm against common mode
 .param vdd = 1.8
+.param loop_n = 0.5u
+.param sense_n = 0.5u
 
 vdd vdd 0 {vdd}
 vcm vcm 0 1.2
@@ -9,8 +11,11 @@ einn inn vcm vin 0 -0.5
 vo1 out1 0 1.6
 vo2 out2 0 1.6
 ipgate pgate 0 2u
-xlines vdd 0 pgate cgn cgp cgl skg pl nl bias_lines
-xdut vdd 0 inp inn vcm out1 out2 pgate vi_cell_n
+* gate lines of the N cell's loop
+icgr cgr 0 {loop_n}
+inl vdd nl {sense_n}
+xlines vdd 0 pgate cgn cgp cgl skg pl nl cgr bias_lines
+xdut vdd 0 inp inn vcm out1 out2 pgate cgr nl vi_cell_n
 
 .control
 set gm_sweep = "0.7 1.7 0.05"

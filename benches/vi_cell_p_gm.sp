@@ -18,7 +18,7 @@ vo2 out2 0 0.15
 icgl vdd cgl {loop}
 iskg vdd skg {loop}
 ipl pl 0 {loop}
-xlines vdd 0 pgate cgn cgp cgl skg pl nl bias_lines
+xlines vdd 0 pgate cgn cgp cgl skg pl nl cgr bias_lines
 xdut vdd vss inp inn vcm out1 out2 cgl skg pl vi_cell_p
 
 .control

@@ -39,20 +39,28 @@ offset {
     pair 9e-3
 }
 
-# N cell: the tool sizes the triple, the tail M7 and M12 from the tables, and takes the mirror as given
+# N cell: the tool sizes the triple, the tail M7 and M12 from the tables, and takes the mirror,
+# the common gate and its line diode as given
 # the triple takes the least gate area within gm_tolerance of the cell's gm at the nominal code,
 # no smaller than the Pelgrom bound allows
 # M7 is the least area whose gm tuning ratio, worked from the tables at every corner, is at least
-# tuning_margin over the specification's ratio, with every required headroom row held
+# tuning_margin over the specification's ratio, and which holds the N input bound at the top of
+# the range at every corner
 # M12 is a low-threshold diode in series with M4, its length and fingers chosen so that M4's
-# VSD, its VSG less that of M12, comes nearest the VSD that the tail loop leaves M5 at the sizing corner
-# M4 and M5 share one size, and M10 copies follower_bias_ratio of it for the follower's bias
+# VSD, its VSG less that of M12, comes nearest the VSD that the common gate leaves M5 at the
+# sizing corner, the larger miss of the nominal code and the top of the range counting
+# M5 copies M4 with loop_share more fingers, so that it feeds IC_N and the loop current
+# The cgr diode (M10 of bias_lines) carries the loop current, like M13. Its W/L of 0.5 against 8
+# for M13 held the M3 drain 0.23 to 0.32 V under vdd at the nominal code and 0.40 to 0.58 V at
+# code 10 in ngspice runs of the two devices at tt, 25 C, ss and fs at -40 C and ff and sf at
+# 125 C, inside the window of M3 and M5.
 vi_cell_n {
     triple {model nfet_01v8_lvt}
     mirror {model pfet_01v8 l 1 fingers 8}
     shift {model pfet_01v8_lvt}
     tail {model nfet_01v8 lengths {0.5 1}}
-    follower_bias_ratio 0.25
+    gate_diode {model pfet_01v8_lvt w 2 l 4 fingers 1}
+    loop_share 0.25
     gm_tolerance 0.05
     tuning_margin 1.05
 }
@@ -107,16 +115,21 @@ loop {
     }
 }
 
-# devices kept from the first sizing
-# M11 compensates the tail loop. With the tail of 22 fingers that the tuning ratio asks, the
-# step bench on the schematic netlist gave 35 % overshoot with 5 fingers, 15.2 % with 12 and
-# 8.5 % with 16 at NMOS and PMOS slow, -40 C, so it takes 16.
+# Unit devices of the N cell's loop. M13 is the size of M2 of current_sense_n, which sets the
+# sensing nodes near vdd - 0.25 V at the same current. M14 is a copy of the nl diode of bias_lines,
+# whose current sense_n equals the loop current. M16 at the tail gate makes that node dominant.
+# In ngspice runs of the schematic netlist with the tail of 4 fingers at the eleven corners, a
+# 10 % step of IC at vcm 0.8, 1.2 and 1.65 V oscillated without M16 at both codes. With M16 of
+# 4, 6 and 8 fingers the worst overshoot was 8.1, 3.6 and 1.6 % at the nominal code and, at
+# code 10 and vcm 1.2 and 1.65 V, 20.1, 10.2 and 4.6 %. The extracted cell rings more. In the
+# step bench vi_cell_n_step on the extracted cell with M16 of 8, the worst was 11.2 % at the
+# nominal code and 14.1 % at code 10 (sign-off run). With 4 or 8 more fingers added to the
+# extracted netlist it fell to 6.7 and 3.4 % at the eleven corners. M16 takes 12 fingers.
 fixed {
     vi_cell_n {
-        M6  {model nfet_01v8 w 1 l 1 fingers 2}
-        M8  {model nfet_01v8 w 1 l 1 fingers 1}
-        M9  {model nfet_01v8 w 1 l 1 fingers 1}
-        M11 {model nfet_01v8 w 2 l 2 fingers 16}
+        M13 {model pfet_01v8_lvt w 2 l 0.5 fingers 2}
+        M14 {model nfet_01v8 w 1 l 1 fingers 1}
+        M16 {model nfet_01v8_lvt w 2 l 2 fingers 12}
     }
 }
 

@@ -3,7 +3,7 @@ Design review
 
 This table follows each finding of the document "Design review of the converter plan" by the identifier given there, with its severity, the change made to the plan and what covers it. The failing cases of R1 to R12 quote that document's figures, which this project has not rerun except where a coverage entry names a run. The figures in the coverage entries and in the second table come from this project's runs, each named where it is given.
 
-Coverage refers to the build order of the scuvi architecture (section "Build order"). Step 1 is the N-type cell, step 2 the sizing engine, step 3 the P cell, current sensing, selectors, output stage and bias reference with their benches, step 4 the whole converter with its specification rows and faults, step 5 the ramp integrator and step 6 the views. Step 1 has landed, and step 2 has landed in two parts: the gm/ID tables, the headroom table, the resistor's temperature model and the N cell sized from the tables, and then the least-area sizing of the whole converter with its supply budget, cell scale, Pelgrom bound and area predictor (report "Sizing of the converter"). Of step 3, the P cell, both flavours of the sensing input and the cell bias_lines, which holds the diodes of the gate lines in place of the bias reference, have landed through layout and sign-off. The figures below marked as from the sign-off run of this landing are from ``signoff run signoff/vi_converter.toml`` on the extracted cells at the eleven corners.
+Coverage refers to the build order of the scuvi architecture (section "Build order"). Step 1 is the N-type cell, step 2 the sizing engine, step 3 the P cell, current sensing, selectors, output stage and bias reference with their benches, step 4 the whole converter with its specification rows and faults, step 5 the ramp integrator and step 6 the views. Step 1 has landed, and step 2 has landed in two parts: the gm/ID tables, the headroom table, the resistor's temperature model and the N cell sized from the tables, and then the least-area sizing of the whole converter with its supply budget, cell scale, Pelgrom bound and area predictor (report "Sizing of the converter"). Of step 3, the P cell, both flavours of the sensing input and the cell bias_lines, which holds the diodes of the gate lines in place of the bias reference, have landed through layout and sign-off. The N cell has since been rebuilt on the common-gate loop of the revised plan (architecture, section "N-type cell"), which the review of the flatness revision read. The figures below marked as from the sign-off run of this landing are from ``signoff run signoff/vi_converter.toml`` on the extracted cells at the eleven corners.
 
 Findings of the first review
 ----------------------------
@@ -21,12 +21,12 @@ Findings of the first review
      - Biased like the N triple (IC = 4 uA, Vdc = 0.16 V), the P triple distorts 1.4 to 2.7 % at vcm = 0.3 V and 0.4 Vpp over the corners for any length from 0.35 to 4 um, and up to 3.5 % at the crossover.
      - high
      - The P cell runs at about 1.5 IC_N, which puts its Vdc near 0.24 V. Its K is scaled so that KN IC_N = KP IC_P and both cells keep the same gm. The THD of each cell is simulated at every corner before IC is fixed.
-     - Covered for the P cell. ``bin/scuvi size`` simulates the THD of the P triple at vcm = 0.3 V and 0.4 Vpp at the eleven corners with its drain nodes and tail loop ideal (benches/p_triple_thd.sp), clean and with M3 doubled, beside the N cell's at vcm = 1.5 V, while it sizes the triple. The drawn P cell has its own benches on the extracted cell. In the sign-off run of this landing, at IC_P = 3 uA with the triple sized by the tool (5 fingers of 2 by 4 um), vi_cell_p_thd gives 0.183 to 0.582 % at vcm = 0.3 V, and vi_cell_p_gm gives 21.1 to 34.3 uS over vcm 0.1 to 0.8 V with a gm ratio of 1.072 to 1.143 within each corner. These are stretch rows of the project. The N cell gives 0.031 to 0.414 % at vcm = 1.3 V. Step 4 judges the row thd on the whole converter.
+     - Covered for the P cell. ``bin/scuvi size`` simulates the THD of the P triple at vcm = 0.3 V and 0.4 Vpp at the eleven corners with its drain nodes and tail loop ideal (benches/p_triple_thd.sp), clean and with M3 doubled, beside the N cell's at vcm = 1.5 V, while it sizes the triple. The drawn P cell has its own benches on the extracted cell. In the sign-off run of this landing, at IC_P = 3 uA with the triple sized by the tool (5 fingers of 2 by 4 um), vi_cell_p_thd gives 0.183 to 0.582 % at vcm = 0.3 V, and vi_cell_p_gm gives 21.1 to 34.3 uS over vcm 0.1 to 0.8 V with a gm ratio of 1.072 to 1.143 within each corner. These are stretch rows of the project. The N cell gives 0.056 to 0.483 % at vcm = 1.3 V in the sign-off run of its common-gate loop. Step 4 judges the row thd on the whole converter.
    * - R2
      - The first current budget left out several branches. Counted in full, the converter draws about 56 uA at IC = 4 uA and 66 uA with the resistor low, against a limit of 50 uA.
      - high
      - Selector copies run at a quarter scale or less and the output stage restores the gain. The tool adds up every branch of the netlist it writes, at each corner and at res low, and holds the typical total to 42.4 uA.
-     - Covered by the tool's budget. ``bin/scuvi size`` counts every path from vdd to vss (lib/budget.tcl): the N cell's paths from the tables at every corner, the paths of the cells not drawn yet from the plan in design/spec.tcl. tests/budget.test compares the count for the N cell with ngspice's operating point at tt within 1 % on every path (0.11 % at worst). The chosen design draws 26.0 uA at typical and 39.2 uA in its worst case (card view at 125 C with res low), against 50 uA. The row supply_current comes in step 4, and the res-low crossing in simulation before the corners are closed.
+     - Covered by the tool's budget. ``bin/scuvi size`` counts every path from vdd to vss (lib/budget.tcl): the N cell's paths from the tables at every corner, the paths of the cells not drawn yet from the plan in design/spec.tcl. tests/budget.test compares the count for the N cell with ngspice's operating point at tt within 1 % on every path (0.15 % at worst for the common-gate loop). The chosen design draws 30.92 uA at typical and 46.26 uA in its worst case (card view at 125 C with res low), against 50 uA. The row supply_current comes in step 4, and the res-low crossing in simulation before the corners are closed.
    * - R3
      - A P cell built as the mirror image of the N loop sets the drain of M3p at vdd less two VSGs, which move between 0.66 and 1.04 V over the corners while the drain has under 0.1 V of room at vcm = 0.1 V. At tt 27 C each input device then draws twice its current at vcm = 0.1 V (gm ratio 1.61). With the PMOS fast at 125 C the cell draws over 140 uA, and with standard PMOS the loop does not close at -40 C.
      - high
@@ -46,7 +46,7 @@ Findings of the first review
      - If both cells shared one Vdc, the value at which the P cell passes THD (cell gm 38 uS) would also let the N cell with M3 doubled pass, at 0.61 %. At IC = 6 uA the doubled M3 gives only 0.05 to 0.31 %.
      - high
      - The N cell stays near Vdc = 0.16 V, where it is clean at 0.1 to 0.6 % and the doubled M3 gives 1.1 to 3.0 %. The tool prints the faulted THD. A sizing that brings it under 1 % lists the fault as a miss and the design is not weakened. The layout placer accepts unequal finger counts so that the fault build runs.
-     - Covered now for the N cell. ``bin/scuvi check thd`` (``make thd-corners``) simulates its THD at vcm = 1.5 V and 0.4 Vpp, clean and with M3 doubled, on the schematic netlist at the eleven corners, and writes the report "THD of the N cell with the reference device doubled". In the run of this landing, on the sizes from the tables, the cell gives 0.072 to 0.435 % (largest at ff, -40 C). With M3 doubled it gives 0.654 to 2.388 %, which is over 1 % at the six corners at -40 C or 25 C and under it at all five corners at 125 C (smallest at ss, 125 C). The fault can therefore be caught only at the cold and typical corners.
+     - Covered now for the N cell. ``bin/scuvi check thd`` (``make thd-corners``) simulates its THD at vcm = 1.5 V and 0.4 Vpp, clean and with M3 doubled, on the schematic netlist at the eleven corners, and writes the report "THD of the N cell with the reference device doubled". In the run of the common-gate loop's landing, on the sizes from the tables, the cell gives 0.045 to 0.458 % (largest at ff, -40 C). With M3 doubled it gives 0.580 to 2.155 %, which is over 1 % at the six corners at -40 C or 25 C and under it at all five corners at 125 C (smallest at ss, 125 C). The fault can therefore be caught only at the cold and typical corners.
 
        The fault reference_doubled against spec:thd comes in step 4.
    * - R7
@@ -58,7 +58,7 @@ Findings of the first review
      - A 4-bit DAC that gives exactly 2 and 20 uA at codes 1 and 10 fixes I0 at 2 uA, so IC_N can only be 2, 4 or 6 uA near its nominal value. The N cell distorts 1.6 to 2.3 % at 3 uA and 9.7 % at 2 uA.
      - medium
      - I0 is 2 uA. The nominal code follows the cell scale (code 1 at half scale, IC_N = 2 uA), as the second review corrected. IC_P follows IC_N through a mirror ratio instead of a code of its own.
-     - Covered in part. ``bin/scuvi size`` takes I0 from the low end of ``--ic``, tries every nominal code up to the full scale, and chose code 1 (design/vi_converter.bias), because code 2 draws 76 uA in its worst case. Codes 1 to 10 give 2 to 20 uA. The N cell bench vi_cell_n_tune gives the gm ratio from 2 to 20 uA on the extracted cell, 2.696 at the least, against 2.65 from the tables. The DAC comes with bias_reference in step 3, and the gm_tune and gm_vs_ic benches in step 4.
+     - Covered in part. ``bin/scuvi size`` takes I0 from the low end of ``--ic``, tries every nominal code up to the full scale, and chose code 1 (design/vi_converter.bias), because code 2 draws 83.67 uA in its worst case. Codes 1 to 10 give 2 to 20 uA. The N cell bench vi_cell_n_tune gives the gm ratio from 2 to 20 uA on the extracted cell, 3.007 at the least in the sign-off run of the common-gate loop, and vi_cell_p_tune gives 3.415 at the least for the P cell from 3 to 30 uA at vcm = 0.4 V. The DAC comes with bias_reference in step 3, and the gm_tune and gm_vs_ic benches in step 4.
    * - R9
      - The plan's headroom table gave the wrong skew corners for the two output bounds. The P bound binds with the PMOS fast at 125 C and the N bound with the NMOS fast at 125 C. The VSG of pfet_01v8_lvt at 4 uA falls to 0.32 V, not 0.45 V, with a threshold of 0.11 to 0.13 V at that corner.
      - medium
@@ -99,8 +99,8 @@ These cases were raised in the issue "Cases from a second review of the plan".
      - Not built yet. The P cell has landed, and the selector comes later in step 3. The case stands on the pending list under scuvi:cell:max_selector.
    * - 2
      - An oscillating loop can pass every binding row, because gm_cm and gm_tune are DC or small-signal measurements and the time step of the THD transient is too coarse to show ringing. For the N cell the case held. With the tail loop as first drawn, without M11, the phase margin of the loop on the schematic netlist is 17.2 to 25.2 degrees over the eleven corners and three common modes, and a 10 % step of IC overshoots by 28 to 34 % at tt, 27 C (test step-uncompensated). The rows of the first landing did not show it.
-     - The gate capacitor M11 (nfet_01v8, 16 fingers of 2/2 um) at d3 compensates the N tail loop. In the run of this landing the phase margin on the schematic netlist is 64.6 degrees at tt, 25 C and vcm = 1.2 V with M11 and -40.9 degrees without it (report "Tail loop of the N cell", ``bin/scuvi check loop``). The P cell's tail loop is compensated by M16 (pfet_01v8_lvt, 8 fingers of 2/2 um) at the tail gate, and the N-side sensing input by M5 (pfet_01v8_lvt, 12 fingers of 2/4 um) at the gate of its shunt. The P-side input needs none, because the gate of its shunt is large. Each loop has a step bench that gates an overshoot row (at most 15 %) and a ring row (peak-to-peak of at most 5 % of the settled change over the last fifth of 1 us) on the extracted cells at the eleven corners: vi_cell_n_step and vi_cell_p_step step IC by 10 % and then vcm and the input, current_sense_n_step and current_sense_p_step drive the inputs from their cells and step IC and then vin. The test step-uncompensated removes M11 from a copy of the netlist by a patch and shows the overshoot over 15 % at every common mode. The whole converter gets a transient with small vcm and vin steps at codes 1, 2 and 10.
-     - Fixed for the four loops built. In the sign-off run of this landing the overshoot is 10.4 to 14.6 % for the N cell, 1.5 to 12.5 % for the P cell, at most 5.4 % for the N-side inputs and at most 13.8 % for the P-side inputs, and no ring ratio exceeds 8e-6. The N cell's margin to the overshoot row is 0.4 %. The tests step-p-uncompensated and step-sense-n-uncompensated remove M16 and M5 from copies of the schematic netlists by patches. Without M16 the P cell's step overshoots by 520 to 804 % at tt, -40 C, where the loop oscillates, against 5.9 to 8.6 % as sized, and without M5 the N-side input overshoots by 17.2 to 17.4 % after the vin step at tt, 25 C, against none as sized. The converter transient is not built yet and comes with the converter in step 4. It stands on the pending list under scuvi:cell:vi_converter.
+     - The N tail loop, rebuilt on the common gate M13, is compensated by the gate capacitor M16 (nfet_01v8_lvt, 12 fingers of 2/2 um) at the tail gate, the drain of M13. In the run of ``bin/scuvi check loop`` of this landing the phase margin on the schematic netlist is 70.6 to 73.2 degrees over the eleven corners and three common modes with M16, and -51.6 to -63.2 degrees without it, where the loop oscillates (report "Tail loop of the N cell"). The first drawing of the cell compensated its follower loop by M11 (nfet_01v8, 16 fingers of 2/2 um) at d3. The P cell's tail loop is compensated by M16 (pfet_01v8_lvt, 8 fingers of 2/2 um) at the tail gate, and the N-side sensing input by M5 (pfet_01v8_lvt, 12 fingers of 2/4 um) at the gate of its shunt. The P-side input needs none, because the gate of its shunt is large. Each loop has a step bench that gates an overshoot row (at most 15 %) and a ring row (peak-to-peak of at most 5 % of the settled change over the last fifth of 1 us) on the extracted cells at the eleven corners: vi_cell_n_step and vi_cell_p_step step IC by 10 % and then vcm and the input, and vi_cell_n_step steps IC at code 10 as well, while current_sense_n_step and current_sense_p_step drive the inputs from their cells and step IC and then vin. The test step-uncompensated removes M16 from a copy of the N cell's netlist by a patch and shows the overshoot over 15 % at every common mode and code. The whole converter gets a transient with small vcm and vin steps at codes 1, 2 and 10.
+     - Fixed for the four loops built. In the sign-off run of this landing the overshoot is at most 6.5 % for the N cell at both codes, 1.4 to 12.3 % for the P cell, at most 1.3e-4 % for the N-side inputs and at most 13.6 % for the P-side inputs, and no ring ratio exceeds 4.1e-6. With M16 of 8 fingers, the size chosen from the schematic netlist, the extracted N cell overshot by up to 14.1 %, so M16 was widened to 12 (design/spec.tcl, loop section). The tests step-p-uncompensated and step-sense-n-uncompensated remove M16 and M5 from copies of the schematic netlists by patches. Without M16 the P cell's step overshoots by 520 to 804 % at tt, -40 C, where the loop oscillates, against 5.9 to 8.6 % as sized, and without M5 the N-side input overshoots by 17.2 to 17.4 % after the vin step at tt, 25 C, against none as sized. The converter transient is not built yet and comes with the converter in step 4. It stands on the pending list under scuvi:cell:vi_converter.
    * - 3
      - No bench powers the converter up, so a start-up circuit that fails would pass every row.
      - The rule for bias_reference is a vdd ramp from 0 to 1.8 V, fast and slow, from discharged nodes at every corner, after which IC_N must settle.
@@ -124,12 +124,12 @@ These are the findings B1 to B5 of the same document, section "Review of the rev
      - The typical allowance of 42.4 uA left out the resistor's temperature gap. ngspice holds res_xhigh_po flat, while the card makes R 1.172 times its 25 C value at -40 C, so a reference flat in the card view reads about 17 % high at -40 C in simulation, beyond 50 uA with the res-low crossing and the corner spread.
      - high
      - The reference is made flat in ngspice. The budget holds every corner, the res-low crossing and the card view at both temperatures at or below 50 uA, which brings the typical allowance near 35 uA, and the tool names the case that binds.
-     - Covered by the tool's budget. Every corner in ngspice (flat reference), res low (x 1.176), the card view at -40 C (x 0.853) and 125 C (x 1.282) and the card view with res low are held at or below 50 uA, each with the widest corner spread of the N cell's count (-1.6 % to +1.7 %). A reference flat in ngspice binds at 125 C in the card view, the reverse of the finding's direction. The binding case of the chosen design is the card view at 125 C with res low, 39.2 uA, so the typical total of 26.0 uA leaves 10.8 uA.
+     - Covered by the tool's budget. Every corner in ngspice (flat reference), res low (x 1.176), the card view at -40 C (x 0.853) and 125 C (x 1.282) and the card view with res low are held at or below 50 uA, each with the widest corner spread of the N cell's count (-0.8 % to +1.1 %). A reference flat in ngspice binds at 125 C in the card view, the reverse of the finding's direction. The binding case of the chosen design is the card view at 125 C with res low, 46.26 uA, so the typical total of 30.92 uA leaves 3.74 uA.
    * - B2
      - At IC = 20 uA the M3 drain of the N cell must sit at VGS6 + VGS7, M5 leaves saturation and M3 gets only part of IC. With every width of the first cell halved the tuning ratio fell to 1.11, and the first cell at full scale reached 2.48 at NMOS slow, -40 C.
      - high
      - M5, the follower and the tail are sized for IC = 20 uA, the follower may use a low-threshold device, and the tool chooses the scale with the tuning row and its headroom at code 10 in view.
-     - Covered for the N cell's tuning ratio. ``bin/scuvi size`` works the loop's operating point from the tables at 2 and 20 uA (lib/tuning.tcl) and takes the least tail whose ratio is at least 2.625 at every corner: 22 fingers of 1 by 0.5 um, 2.646 at NMOS slow, PMOS fast, -40 C. On the extracted cell vi_cell_n_tune gives 2.696 to 3.246, and tests/converter.test holds the tables' ratio within 10 % of it at every corner. The headroom table at 20 uA still fails at four corners (M5 leaves saturation), and the wide tail leaves the M3 drain window at vcm = 1.7 V 22 to 135 mV short at the nominal code at three hot corners; both stand on the pending list, as does the cell's gm ratio of 1.204 at NMOS fast, PMOS slow, 125 C.
+     - Covered for the N cell. The follower and the drain at VGS6 + VGS7 are gone. The current of M3 enters the common-gate device M13 (pfet_01v8_lvt, gate on the line cgr), which holds the M3 drain at vdd - VSG18 + VSG13, where M18 is the cgr diode M10 of bias_lines. From the tables that drain lies at 1.48 to 1.60 V at the nominal code and 1.21 to 1.43 V at code 10 over the eleven corners. M5 carries IC_N and a quarter more for the loop, and the sink M14 on the line nl takes that quarter from the drain of M13, the tail gate. ``bin/scuvi size`` works the loop's operating point from the tables at 2 and 20 uA (lib/tuning.tcl) and takes the least tail whose ratio is at least 2.625 at every corner and that holds the N input bound of 1.4 V at 20 uA: 4 fingers of 1 by 0.5 um, where the follower loop needed 22. In the sign-off run of this landing vi_cell_n_tune gives 3.007 to 3.408 on the extracted cell. Every required row of the headroom table holds at both codes (report "Headroom of the converter"). The M3 drain window at vcm = 1.7 V holds by 132 mV at the least at the nominal code and 207 mV at code 10, both at NMOS fast, PMOS slow, -40 C. The extracted cell's gm ratio over vcm 0.7 to 1.7 V is 1.006 to 1.034.
    * - B3
      - The DAC's output n I0 flows in the diode of the gate line, so moving the bias diode out of the cell keeps its current. A second polarity's line, a reference core of two branches and a start-up add to it, for 6.5 uA at half scale and 9 uA at full scale.
      - medium
@@ -139,10 +139,44 @@ These are the findings B1 to B5 of the same document, section "Review of the rev
      - Several rows of the budget were wrong: the hand-over constant was left out, the output stage needs three diodes, the sensing inputs at full scale carry IC_N + IC_P, and branches that other branches feed were counted.
      - low
      - The table is counted path by path from vdd to vss. Full scale comes to 62 to 65 uA and half scale to 35 to 38 uA.
-     - Covered. The budget is counted path by path (report "Sizing of the converter"), the hand-over constant and three output diodes included, and the N cell's count agrees with ngspice within 0.11 % at tt (tests/budget.test). Full scale (code 2) draws 76 uA in its worst case and is refused by the search.
+     - Covered. The budget is counted path by path (report "Sizing of the converter"), the hand-over constant and three output diodes included, and the N cell's count agrees with ngspice within 0.15 % at tt (tests/budget.test). Full scale (code 2) draws 83.67 uA in its worst case and is refused by the search.
    * - B5
      - The offset cost of the output gain was stated wrongly. A copy error delta refers to the input as about delta times 120 mV whatever the gain, and what binds is the half-scale input pair, whose 3 sigma was 23 to 27 mV against the 10 mV row.
      - medium
      - The triples' gate area comes from the Pelgrom bound, and every copy pair adds delta IC_P / gm in quadrature.
      - Covered in part. lib/offset.tcl reads the kit's mismatch coefficients (A_VT of a pair 7.7 mV um for nfet_01v8_lvt and 15.4 mV um for pfet_01v8_lvt, no beta mismatch in the kit as ngspice runs it), and a 30-sample Monte Carlo agrees within 25 % (tests/offset.test). At 7 mV the P pair needs 44 um2 a device, not 22, and no length of the tables gives that at the cell's gm, so the pairs take 9 mV (N 12 um2, P 40 um2 a device). The copy pairs of the cells not drawn yet are sized for current and VDSAT only and add about 130 mV, so the offset row stands open on the pending list. The offset bench comes with step 4.
 
+
+Findings of the review of the flatness revision
+-----------------------------------------------
+
+These are the findings F1 and F2 of the same document, section "Review of the flatness revision". Their failing cases quote that document's figures, which rest on hand calculation and which this project has not rerun.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 31 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Coverage
+   * - F1
+     - A hand-over constant that stays when the N cell is off sets a floor of copy (IC_P - IC_N + sense_p) = 0.4375 uA at the N input of each selector. At vcm = 0.3 V and 0.4 Vpp the trough of the P output current falls up to 46 nA under that floor at copy scale, and the selector clips it, which adds 0.4 to 1.4 % THD against the row's 1 %.
+     - high
+     - The constant is taken from the N cell's own standing current, so that it falls when the N cell turns off. The tool holds the P trough at the THD peak above the selector floor with margin at every corner.
+     - Not built yet. The hand-over current comes with the rebuilt sensing inputs, and the selectors after them. It stands on the pending list under scuvi:cell:max_selector.
+   * - F2
+     - A cascode on the common-gate line does not VDS-match the P-side copy. The shunt sits 8.6 % below saturation at 125 C, so the incremental copy gain falls from 0.976 to 0.882 of the ratio between -40 C and 125 C, and the P path moves about 10 % against the N path over temperature.
+     - medium
+     - The P-side copies take a regulated cascode with a loop gain of at least 10, or a shunt saturated at its node. The incremental copy gain is gated within 2 % of the ratio at 125 C.
+     - Not built yet. The landed P-side copies stand as drawn. The copy-gain bench comes with the rebuilt sensing inputs.
+
+The same review found the N cell's common-gate loop sound at vcm = 1.7 V and at code 10 by reading. The runs of this landing on the sizes of design/vi_converter.sizes show the following.
+
+- The headroom table from the gm/ID tables holds every required row at the nominal code and at code 10 at the eleven corners. The M3 drain window at vcm = 1.7 V holds by 132 mV at the least at the nominal code and by 207 mV at code 10 (report "Headroom of the converter").
+- In the sign-off run the extracted N cell gives a gm ratio of 1.006 to 1.034 over vcm 0.7 to 1.7 V, a tuning ratio of 3.007 to 3.408 from 2 to 20 uA, and a step overshoot of at most 6.5 % at both codes. The extracted P cell gives a tuning ratio of 3.415 to 4.016 at vcm = 0.4 V.
+- The review had M5 at a VSD of 0.3 V. The tool's figures put M5 at 0.254 V at the nominal code, tt, 25 C, and the held drain 0.2 V lower at code 10, so M5 sees about 0.47 V there. The shift diode of the pgate line can match M4 to M5 at only one of the two codes, and the tool splits the miss. In ngspice M4 sits 120 mV above M5 at the nominal code and 135 mV below it at code 10, and M3 carries IC_N within 1.4 %. The case stands on the pending list under scuvi:miss:mirror_vsd.
+- The phase margin of the loop is worked at the nominal IC only (report "Tail loop of the N cell"). At code 10 the loop is shown by the step bench alone, which steps IC from 20 to 22 uA on the extracted cell.
+- No start-up transient of the N cell was run. The review's finding that the loop has no dead state at start-up is not checked by a run here, and the start-up bench comes with bias_reference.
+- The sizing counts the converter at 30.92 uA at typical and 46.26 uA in its binding case, the card view at 125 C with res low (report "Sizing of the converter"), under the review's estimate of 47.7 to 49.9 uA.

@@ -15,7 +15,7 @@ namespace eval ::scuvi::area {
     # the trunks, and h the row's widest finger and its tracks. The coefficients were
     # fitted by fit to the placer's vi_cell_n and are committed here; `bin/scuvi area fit`
     # prints them afresh, and a test refits and compares them.
-    variable coefficients {scale 1 width_margin 2.86 row_margin 3.62125 margin_area 10.3568}
+    variable coefficients {scale 1 width_margin 2.86 row_margin 3.692 margin_area 10.5591}
 
     # finger pitch beyond l: the diffusion on both sides of the gate and the gap to the next finger
     variable finger_margin 1.28

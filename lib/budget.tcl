@@ -11,8 +11,8 @@ namespace eval ::scuvi::budget {
     variable n_cell {
         n_bias_diode    {the pgate diode of bias_lines, M1 and M2, fed by the DAC} 1
         n_reference     {M5 into M3} 1
-        n_follower_bias {M10 into the diode M9} 1
-        n_follower      {M6 through M8, which copies M9} 1
+        n_loop          {M5 through the common gate M13 into the sink M14} 1
+        n_gate_line     {the cgr diode of bias_lines, M10, at the loop current} 1
         n_input         {M1 and M2 from out1 and out2} 0
     }
     variable typical tt_025C_1v80
@@ -47,65 +47,41 @@ proc ::scuvi::budget::bias_diode {tables cell ic} {
     error "budget: the drain of M4 does not settle"
 }
 
-# M5 at the VSG of M4 feeds M3, and the tail loop holds the drain of M3 at VGS6 + VGS7. The
-# common source moves with the current that M5 delivers, and the drain with the source.
+# M5 at the VSG of M4 feeds the M3 drain, which the common gate M13 holds, and M3 takes what
+# the sink M14 leaves, the sink's drain being the tail gate. The common source moves with the
+# current of M3, and the tail gate with the source.
 proc ::scuvi::budget::reference {tables cell ic vsg4 vcm vout vdd} {
     variable settle
     variable steps
     lassign [device $tables $cell M3] table3 l3 w3
     lassign [device $tables $cell M5] table5 l5 w5
+    lassign [device $tables $cell M7] table7 l7 w7
+    set held [::scuvi::size::held_drain $tables $cell $ic $vdd]
+    set d3 [dict get $held d3]
+    set delivered [expr {[dict get [::scuvi::tables::lookup $table5 $l5 [expr {$vdd - $d3}] 0 vgs $vsg4] id_per_um] * $w5}]
     set current $ic
-    set d3 $vout
     for {set k 0} {$k < $steps} {incr k} {
         set triple [::scuvi::size::triple_point $table3 $w3 $l3 $current $vcm $d3]
         set vs [dict get $triple vs]
-        set loop [::scuvi::size::loop_drain $tables $cell $ic $vs $vdd]
-        set next_d3 [dict get $loop d3]
-        set m5 [::scuvi::tables::lookup $table5 $l5 [expr {$vdd - $next_d3}] 0 vgs $vsg4]
-        set next [expr {[dict get $m5 id_per_um] * $w5}]
-        set moved [expr {abs($next_d3 - $d3) + abs($next - $current) / $ic}]
-        set d3 $next_d3
-        set current $next
-        if {$moved < $settle} {
-            return [dict create current $current vs $vs d3 $d3 g7 [dict get $loop g7]]
+        set g7 [dict get [::scuvi::tables::saturated $table7 $l7 $vs 0 density [expr {3 * $current / $w7}]] vgs]
+        set sink [::scuvi::size::sink_current $tables $cell $ic $g7]
+        set next [expr {$delivered - $sink}]
+        if {abs($next - $current) / $ic < $settle} {
+            return [dict create current $next sink $sink delivered $delivered vs $vs d3 $d3 g7 $g7 \
+                line [dict get $held line]]
         }
+        set current [expr {0.5 * ($current + $next)}]
     }
-    error "budget: the drain of M3 does not settle"
-}
-
-# M10 at the VSG of M4 into the diode M9, whose VGS sets the VSD of M10.
-proc ::scuvi::budget::follower_bias {tables cell vsg4 vdd} {
-    variable settle
-    variable steps
-    lassign [device $tables $cell M9] table9 l9 w9
-    lassign [device $tables $cell M10] table10 l10 w10
-    set vgs9 0.7
-    for {set k 0} {$k < $steps} {incr k} {
-        set current [expr {[dict get [::scuvi::tables::lookup $table10 $l10 [expr {$vdd - $vgs9}] 0 vgs $vsg4] id_per_um] * $w10}]
-        set next [dict get [::scuvi::size::diode_point $table9 $l9 [expr {$current / $w9}]] vgs]
-        if {abs($next - $vgs9) < $settle} {
-            return [dict create current $current vgs9 $next]
-        }
-        set vgs9 [expr {0.5 * ($vgs9 + $next)}]
-    }
-    error "budget: the gate of M9 does not settle"
+    error "budget: the current of M3 does not settle"
 }
 
 # The current of each path of vi_cell_n from vdd to vss at vin = 0, at the corner of the
-# tables. The tail loop's drain comes from size::loop_drain, which takes the tail at 3 IC
-# and the follower at its share of IC; the counted currents differ from those by a few
-# percent, which moves the drain by a few mV.
+# tables. The cgr diode carries the loop current that M5 adds over M4.
 proc ::scuvi::budget::n_cell_paths {tables cell ic vcm vout vdd} {
     variable n_cell
     set bias [bias_diode $tables $cell $ic]
     set vsg4 [dict get $bias vsg4]
     set reference [reference $tables $cell $ic $vsg4 $vcm $vout $vdd]
-    set follower_bias [follower_bias $tables $cell $vsg4 $vdd]
-
-    # follower copy
-    lassign [device $tables $cell M8] table8 l8 w8
-    set g7 [dict get $reference g7]
-    set follower [expr {[dict get [::scuvi::tables::lookup $table8 $l8 $g7 0 vgs [dict get $follower_bias vgs9]] id_per_um] * $w8}]
 
     # input pair
     lassign [device $tables $cell M1] table1 l1 w1
@@ -114,7 +90,7 @@ proc ::scuvi::budget::n_cell_paths {tables cell ic vcm vout vdd} {
     set input [expr {2 * [dict get $m1 id_per_um] * $w1}]
 
     set paths [dict create n_bias_diode $ic n_reference [dict get $reference current] \
-        n_follower_bias [dict get $follower_bias current] n_follower $follower n_input $input]
+        n_loop [dict get $reference sink] n_gate_line [expr {[::scuvi::size::loop_share $cell] * $ic}] n_input $input]
     set bench 0.0
     foreach {name words counted} $n_cell {
         if {$counted} {
@@ -122,7 +98,7 @@ proc ::scuvi::budget::n_cell_paths {tables cell ic vcm vout vdd} {
         }
     }
     set nodes [dict create pgate [expr {$vdd - $vsg4}] shift [expr {$vdd - $vsg4 + [dict get $bias vsg12]}] \
-        d3 [dict get $reference d3] s $vs g7 $g7 nb [dict get $follower_bias vgs9]]
+        d3 [dict get $reference d3] s $vs y [dict get $reference g7] cgr [dict get $reference line]]
     set total 0.0
     dict for {name current} $paths {
         set total [expr {$total + $current}]

@@ -6,8 +6,8 @@ namespace eval ::scuvi::cells {
     variable drawn {vi_cell_n vi_cell_p current_sense_n current_sense_p bias_lines}
     # cells sized but not yet drawn, in the order of the sizes file
     variable planned {max_selector output_stage bias_reference}
-    # the N cell's gate line diode as the tables work it, name in the cell -> name in bias_lines
-    variable line_diode {M4 M1 M12 M2}
+    # the N cell's gate line diodes as the tables work them, name in the cell -> name in bias_lines
+    variable line_diode {M4 M1 M12 M2 M18 M10}
 }
 
 proc ::scuvi::cells::drawn {} {
@@ -30,11 +30,11 @@ proc ::scuvi::cells::known {} {
 # Port order of each cell, as the schematic, netlist and layout give it.
 proc ::scuvi::cells::ports {cell} {
     switch -- $cell {
-        vi_cell_n       {return {vdd vss inp inn vcm out1 out2 pgate}}
+        vi_cell_n       {return {vdd vss inp inn vcm out1 out2 pgate cgr nl}}
         vi_cell_p       {return {vdd vss inp inn vcm out1 out2 cgl skg pl}}
         current_sense_n {return {vdd vss in cgn nl copy}}
         current_sense_p {return {vdd vss in cgp pl copy1 copy2}}
-        bias_lines      {return {vdd vss pgate cgn cgp cgl skg pl nl}}
+        bias_lines      {return {vdd vss pgate cgn cgp cgl skg pl nl cgr}}
         default {error "cells: no topology for cell $cell"}
     }
 }
@@ -49,12 +49,10 @@ proc ::scuvi::cells::devices {cell} {
                 M2  {out2 inn  s    vss}
                 M3  {d3   vcm  s    vss}
                 M5  {d3   pgate vdd vdd}
-                M6  {vdd  d3   g7   vss}
-                M7  {s    g7   vss  vss}
-                M8  {g7   nb   vss  vss}
-                M9  {nb   nb   vss  vss}
-                M10 {nb   pgate vdd vdd}
-                M11 {vss  d3   vss  vss}
+                M7  {s    y    vss  vss}
+                M13 {y    cgr  d3   vdd}
+                M14 {y    nl   vss  vss}
+                M16 {vss  y    vss  vss}
             }
         }
         vi_cell_p {
@@ -98,6 +96,7 @@ proc ::scuvi::cells::devices {cell} {
                 M7 {skr   skg   vss   vss}
                 M8 {pl    pl    vdd   vdd}
                 M9 {nl    nl    vss   vss}
+                M10 {cgr  cgr   vdd   vdd}
             }
         }
         default {error "cells: no topology for cell $cell"}
@@ -123,8 +122,9 @@ proc ::scuvi::cells::check_sizes {cell sizes} {
     }
 }
 
-# The N cell as the tables work it: its own devices with the diode of its gate line, M1 and
-# M2 of bias_lines, under the names M4 and M12 that the budget and the loop solver use.
+# The N cell as the tables work it: its own devices with the diodes of its gate lines, M1 and
+# M2 of bias_lines for pgate and M10 for cgr, under the names M4, M12 and M18 that the budget
+# and the loop solver use.
 proc ::scuvi::cells::n_model {sizes} {
     variable line_diode
     check_sizes vi_cell_n $sizes

@@ -8,16 +8,19 @@ package require scuvi::corners
 
 namespace eval ::scuvi::check {
     namespace export main thd_runs corner_decks doubled around thd_deck thd_report extreme \
-        loop_netlists loop_deck loop_runs loop_report weakest
+        loop_bias loop_netlists loop_deck loop_runs loop_report weakest
     # ngspice runs at once, set by main
     variable processes 2
     variable common_mode 1.5
     variable variants {clean doubled}
     variable loop_common_modes {0.8 1.2 1.65}
-    variable loop_variants {sized without_m11}
+    variable loop_variants {sized without_m16}
     variable loop_figures {dc_gain_db unity_mhz margin_deg}
     # IC that the loop decks pull out of pgate, the nominal IC_N of the bias file, set by main
     variable ic {}
+    # line currents of the loop decks from the bias file, set by loop_bias
+    variable loop_current {}
+    variable sense_current {}
 }
 
 proc ::scuvi::check::main {root args} {
@@ -42,6 +45,9 @@ proc ::scuvi::check::main {root args} {
     set processes [::scuvi::options::count check --processes [dict get $options --processes]]
     package require scuvi::size
     variable ic [dict get [::scuvi::size::bias [dict get $options --bias]] ic_n]
+    if {$check eq "loop"} {
+        loop_bias [dict get $options --bias]
+    }
     return [$check $root [dict get $options --sizes] [dict get $options --report]]
 }
 
@@ -215,7 +221,7 @@ proc ::scuvi::check::thd_report {results corners shown} {
     }
     append text "The command `$command` wrote the cell's THD bench (benches/vi_cell_n_thd.sp) at vcm = $common_mode V around the schematic netlist of vi_cell_n from $shown, "
     append text "once as sized and once with the finger count of M3 doubled, at each of the $count corners of the specification, and ran the [expr {2 * $count}] decks in ngspice. "
-    append text "The input is a 0.4 Vpp differential sine at 10 kHz, out1 and out2 are held at 1.6 V by ideal sources, and an ideal source pulls IC = [format %g [expr {$::scuvi::check::ic * 1e6}]] uA out of the gate line pgate, whose diode is M1 and M2 of bias_lines, the nominal IC_N of the sizing. "
+    append text "The input is a 0.4 Vpp differential sine at 10 kHz, out1 and out2 are held at 1.6 V by ideal sources, and an ideal source pulls IC = [format %g [expr {$::scuvi::check::ic * 1e6}]] uA out of the gate line pgate, whose diode is M1 and M2 of bias_lines, the nominal IC_N of the sizing. Two more set the loop's lines cgr and nl at the bench's 0.5 uA. "
     append text "THD is computed from the difference of the two output currents over ten periods after two settling periods, at 256 steps a period, from harmonics 2 to 10.\n\n"
     append text "## Results\n\n"
     append text "| Corner | Process | Temperature (C) | THD as sized (%) | THD with M3 doubled (%) | Doubled over 1 % |\n"
@@ -232,7 +238,26 @@ proc ::scuvi::check::thd_report {results corners shown} {
     return $text
 }
 
-# Loop gain of the tail loop of vi_cell_n at every corner and common mode, as sized and without M11.
+# Sets the line currents of the loop decks from a bias file. The decks pull loop_n out of the
+# cgr diode and push sense_n into the nl diode M9, which has the size of M14.
+proc ::scuvi::check::loop_bias {path} {
+    variable loop_current
+    variable sense_current
+    set bias [::scuvi::sizes::dict_file check $path bias]
+    foreach key {loop_n sense_n} {
+        if {![dict exists $bias $key]} {
+            error "check loop: $path lacks $key"
+        }
+        set value [dict get $bias $key]
+        if {![string is double -strict $value] || $value <= 0} {
+            error "check loop: $key of $path is $value, which is not a positive current"
+        }
+    }
+    set loop_current [dict get $bias loop_n]
+    set sense_current [dict get $bias sense_n]
+}
+
+# Loop gain of the tail loop of vi_cell_n at every corner and common mode, as sized and without M16.
 proc ::scuvi::check::loop {root sizes_path report_path {folder {}}} {
     variable loop_common_modes
     if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
@@ -250,13 +275,13 @@ proc ::scuvi::check::loop {root sizes_path report_path {folder {}}} {
     return $report_path
 }
 
-# The schematic netlist of vi_cell_n as sized and with its XM11 line removed, each with the
-# netlist of bias_lines, whose diode sets the gate line pgate.
+# The schematic netlist of vi_cell_n as sized and with its XM16 line removed, each with the
+# netlist of bias_lines, whose diodes set the lines pgate, cgr and nl.
 proc ::scuvi::check::loop_netlists {sizes} {
     ::scuvi::cells::check_sizes vi_cell_n $sizes
     set netlist [::scuvi::netlist::subckt $sizes vi_cell_n]
     set lines [::scuvi::netlist::subckt $sizes bias_lines]
-    return [dict create sized [list $netlist $lines] without_m11 [list [without $netlist M11] $lines]]
+    return [dict create sized [list $netlist $lines] without_m16 [list [without $netlist M16] $lines]]
 }
 
 # The one line of a netlist that places device X<device>, as its index in lines.
@@ -274,30 +299,30 @@ proc ::scuvi::check::without {netlist device} {
     return [join [lreplace $lines $index $index] \n]
 }
 
-# The subcircuit with the gate of M7 moved to g7m, where the loop is broken. The inductor
-# holds g7m at g7 for the operating point and the capacitor brings the test signal in.
-# M6 runs on a small current, so the gate capacitance of M7 is a large load on g7, and a
-# copy of M7 with its drain on a source that follows s keeps that load there.
+# The subcircuit with the gate of M7 moved to y_broken, where the loop is broken. The inductor
+# holds y_broken at y for the operating point and the capacitor brings the test signal in.
+# y is the high-impedance node of the loop, so the gate capacitance of M7 is part of its
+# dominant load, and a copy of M7 with its drain on a source that follows s keeps it there.
 proc ::scuvi::check::broken {netlist} {
     set lines [split [string trimright $netlist \n] \n]
     set index [instance_line $lines M7]
     set words [regexp -all -inline {\S+} [lindex $lines $index]]
     lassign $words -> drain gate source
-    if {$gate ne "g7"} {
-        error "check: XM7 has its gate on $gate, not g7"
+    if {$gate ne "y"} {
+        error "check: XM7 has its gate on $gate, not y"
     }
     set ends [lsearch -all -exact $lines .ends]
     if {[llength $ends] != 1} {
         error "check: the netlist holds [llength $ends] .ends lines, not one"
     }
-    lset lines $index [join [lreplace $words 2 2 g7m]]
+    lset lines $index [join [lreplace $words 2 2 y_broken]]
     set added [list \
         "* loop break at the gate of M7" \
-        "lbreak g7 g7m 1G" \
-        "cbreak g7m inject 1" \
+        "lbreak y y_broken 1G" \
+        "cbreak y_broken inject 1" \
         "vinject inject $source dc 0 ac 1" \
-        "* gate load of M7 on g7" \
-        [join [lreplace $words 0 2 XM7load ${drain}_copy g7]] \
+        "* gate load of M7 on y" \
+        [join [lreplace $words 0 2 XM7load ${drain}_copy y]] \
         "ecopy ${drain}_copy $source $drain $source 1"]
     set ends [lindex $ends 0]
     return "[join [concat [lrange $lines 0 $ends-1] $added [lrange $lines $ends end]] \n]\n"
@@ -307,19 +332,34 @@ proc ::scuvi::check::volts {value} {
     return [string map {. v} [format %.2f $value]]
 }
 
-# The loop deck around one netlist at one corner and common mode.
-proc ::scuvi::check::loop_deck {corner common_mode variant netlists shown} {
+# The currents of the lines pgate, cgr and nl in the loop decks, as {ic loop sense}.
+proc ::scuvi::check::line_currents {} {
     variable ic
+    variable loop_current
+    variable sense_current
     if {![string is double -strict $ic] || $ic <= 0} {
         error "check loop: no nominal IC to pull out of pgate; set ::scuvi::check::ic from the bias file"
     }
+    if {![string is double -strict $loop_current] || $loop_current <= 0} {
+        error "check loop: no loop current to pull out of cgr; set ::scuvi::check::loop_current from the bias file"
+    }
+    if {![string is double -strict $sense_current] || $sense_current <= 0} {
+        error "check loop: no sense current to push into nl; set ::scuvi::check::sense_current from the bias file"
+    }
+    return [list $ic $loop_current $sense_current]
+}
+
+# The loop deck around one netlist at one corner and common mode.
+proc ::scuvi::check::loop_deck {corner common_mode variant netlists shown} {
     lassign $netlists netlist lines
-    set label [dict get {sized "as sized" without_m11 "without M11"} $variant]
+    set dut [broken $netlist]
+    lassign [line_currents] ic loop_current sense_current
+    set label [dict get {sized "as sized" without_m16 "without M16"} $variant]
     set deck [list \
         "vi_cell_n tail loop gain at the gate of M7, [dict get $corner name], vcm = $common_mode V, $label" \
         "* generated by lib/check.tcl (bin/scuvi check loop) from $shown" \
         {*}[::scuvi::corners::models $corner] \
-        [string trimright [broken $netlist]] \
+        [string trimright $dut] \
         [string trimright $lines] \
         ".param vdd = [dict get $corner vdd]" \
         ".param vcm = $common_mode" \
@@ -329,12 +369,14 @@ proc ::scuvi::check::loop_deck {corner common_mode variant netlists shown} {
         "vo1 out1 0 1.6" \
         "vo2 out2 0 1.6" \
         "ipgate pgate 0 [format %g $ic]" \
-        "xlines vdd 0 pgate cgn cgp cgl skg pl nl bias_lines" \
-        "xdut vdd 0 vcm vcm vcm out1 out2 pgate vi_cell_n" \
+        "icgr cgr 0 [format %g $loop_current]" \
+        "inl vdd nl [format %g $sense_current]" \
+        "xlines vdd 0 pgate cgn cgp cgl skg pl nl cgr bias_lines" \
+        "xdut vdd 0 vcm vcm vcm out1 out2 pgate cgr nl vi_cell_n" \
         "" \
         ".control" \
         "ac dec 20 1k 10g" \
-        "let loop_gain = -v(xdut.g7)/v(xdut.g7m)" \
+        "let loop_gain = -v(xdut.y)/v(xdut.y_broken)" \
         "source \$ROOT/benches/loop.ctl" \
         ".endc" \
         ".end"]
@@ -389,6 +431,10 @@ proc ::scuvi::check::tenths {value} {
     return [format %.1f $value]
 }
 
+proc ::scuvi::check::microamperes {value} {
+    return [format %g [expr {$value * 1e6}]]
+}
+
 # The report of the loop run. Every variant, corner and vcm must have all three figures.
 proc ::scuvi::check::loop_report {results corners common_modes shown} {
     variable loop_variants
@@ -437,13 +483,14 @@ proc ::scuvi::check::loop_report {results corners common_modes shown} {
             lappend rows "| $name | [::scuvi::corners::effect [dict get $corner process]] | [dict get $corner temp] | $common_mode\
                 | [tenths [dict get $sized dc_gain_db]] | [tenths [dict get $sized unity_mhz]]\
                 | [tenths [dict get $sized margin_deg]]\
-                | [tenths [dict get $ordered without_m11 $name $common_mode margin_deg]] |"
+                | [tenths [dict get $ordered without_m16 $name $common_mode margin_deg]] |"
         }
     }
     lassign [weakest $ordered sized] sized_corner sized_common_mode sized_margin
-    lassign [weakest $ordered without_m11] bare_corner bare_common_mode bare_margin
+    lassign [weakest $ordered without_m16] bare_corner bare_common_mode bare_margin
     set count [llength $corners]
     set runs [expr {[llength $loop_variants] * $count * [llength $common_modes]}]
+    lassign [line_currents] ic loop_current sense_current
     set listed "[join [lrange $common_modes 0 end-1] {, }] and [lindex $common_modes end]"
     if {[llength $common_modes] == 1} {
         set listed [lindex $common_modes 0]
@@ -451,27 +498,32 @@ proc ::scuvi::check::loop_report {results corners common_modes shown} {
 
     set text "Generated by lib/check.tcl (bin/scuvi check loop) from $shown.\n\n"
     append text "# Tail loop of the N cell\n\n"
-    append text "In vi_cell_n the reference device M3 compares its drain d3 with the bias current that M5 copies, the follower M6 drives the gate g7 of the tail M7, and the gate capacitor M11 at d3 compensates the loop. "
-    append text "This report gives the gain and phase margin of that loop at each corner of the specification, as sized and with M11 removed.\n\n"
+    append text "In vi_cell_n the reference device M3 compares its drain current with the current that M5 delivers from the gate line pgate less the loop current. "
+    append text "The common-gate device M13, its gate on the line cgr, passes the difference to the node y, where the sink M14 on the line nl takes the loop current, and y drives the gate of the tail M7. "
+    append text "The gate capacitor M16 at y compensates the loop. "
+    append text "This report gives the gain and phase margin of that loop at each corner of the specification, as sized and with M16 removed.\n\n"
     append text "## Method\n\n"
     set command "bin/scuvi check loop"
     if {$shown ne "design/vi_converter.sizes"} {
         append command " --sizes $shown"
     }
     append text "The command `$command` wrote a deck around the schematic netlist of vi_cell_n from $shown at each of the $count corners of the specification and at vcm = $listed V, "
-    append text "once as sized and once with the XM11 line removed, and ran the $runs decks in ngspice. "
-    append text "Both inputs are at vcm, out1 and out2 are held at 1.6 V by ideal sources, and an ideal source pulls IC = [format %g [expr {$::scuvi::check::ic * 1e6}]] uA out of the gate line pgate, whose diode is M1 and M2 of bias_lines, the nominal IC_N of the sizing.\n\n"
-    append text "Each deck breaks the loop at the gate of M7, which moves to a new net g7m. An inductor of 1 GH from g7 to g7m keeps the operating point, and a 1 F capacitor from g7m to an AC source of 1 V brings in the test signal. "
-    append text "M6 runs on a small current, so the gate capacitance of M7 is a large load on g7. A copy of M7 with its gate on g7 and its drain on a source that follows s keeps that load on g7. "
-    append text "The loop gain T = -v(g7)/v(g7m) is swept from 1 kHz to 10 GHz at 20 points a decade. A run fails unless T at 1 kHz is over unity with a phase within 30 degrees of zero, and unless |T| falls through unity within the sweep. "
+    append text "once as sized and once with the XM16 line removed, and ran the $runs decks in ngspice. "
+    append text "Both inputs are at vcm, and out1 and out2 are held at 1.6 V by ideal sources. "
+    append text "An ideal source pulls IC = [microamperes $ic] uA out of the gate line pgate, whose diode is M1 and M2 of bias_lines, the nominal IC_N of the sizing. "
+    append text "A second pulls loop_n = [microamperes $loop_current] uA of the bias file out of cgr, whose diode is M10 of bias_lines, "
+    append text "and a third pushes sense_n = [microamperes $sense_current] uA into nl, whose diode M9 has the size of M14.\n\n"
+    append text "Each deck breaks the loop at the gate of M7, which moves to a new net y_broken. An inductor of 1 GH from y to y_broken keeps the operating point, and a 1 F capacitor from y_broken to an AC source of 1 V brings in the test signal. "
+    append text "The node y meets only the drains of M13 and M14 and the gates of M7 and M16, so its impedance is high and it holds the dominant pole of the loop, with the gate capacitance of M7 as part of its load. A copy of M7 with its gate on y and its drain on a source that follows s keeps that load on y. "
+    append text "The loop gain T = -v(y)/v(y_broken) is swept from 1 kHz to 10 GHz at 20 points a decade. A run fails unless T at 1 kHz is over unity with a phase within 30 degrees of zero, and unless |T| falls through unity within the sweep. "
     append text "The unity-gain frequency and the phase margin are interpolated in log frequency between the two points about the first fall through unity.\n\n"
     append text "## Results\n\n"
-    append text "| Corner | Process | Temperature (C) | vcm (V) | DC loop gain (dB) | Unity-gain frequency (MHz) | Phase margin (degrees) | Phase margin without M11 (degrees) |\n"
+    append text "| Corner | Process | Temperature (C) | vcm (V) | DC loop gain (dB) | Unity-gain frequency (MHz) | Phase margin (degrees) | Phase margin without M16 (degrees) |\n"
     append text "|---|---|---|---|---|---|---|---|\n"
     append text [join $rows \n] \n\n
     append text "The DC loop gain column gives |T| at 1 kHz. "
     append text "The smallest phase margin as sized is [tenths $sized_margin] degrees at $sized_corner and vcm = $sized_common_mode V. "
-    append text "Without M11 the smallest phase margin is [tenths $bare_margin] degrees at $bare_corner and vcm = $bare_common_mode V, "
-    append text "so M11 raises the smallest margin by [tenths [expr {[tenths $sized_margin] - [tenths $bare_margin]}]] degrees.\n"
+    append text "Without M16 the smallest phase margin is [tenths $bare_margin] degrees at $bare_corner and vcm = $bare_common_mode V, "
+    append text "so M16 raises the smallest margin by [tenths [expr {[tenths $sized_margin] - [tenths $bare_margin]}]] degrees.\n"
     return $text
 }

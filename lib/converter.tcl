@@ -17,6 +17,7 @@ namespace eval ::scuvi::converter {
     variable tuning_vcm 1.4
     variable tuning_ratio 2.5
     variable p_bound 0.4
+    variable n_bound 1.4
     # copy pairs of the plan whose relative error refers to the input
     variable copies {
         current_sense_n {M1 M4} current_sense_p {M1 M4} current_sense_p {M1 M5}
@@ -75,6 +76,7 @@ proc ::scuvi::converter::quantities {inputs code copy line gm_cell {ic_n {}}} {
         sense_n [expr {[dict get $scale sense_share] * $ic_n}] \
         sense_p [expr {[dict get $scale sense_share] * $ic_p}] \
         loop [expr {[dict get $scale loop_share] * $ic_p}] \
+        loop_n [expr {[dict get $inputs vi_cell_n loop_share] * $ic_n}] \
         quiescent [expr {[dict get $scale quiescent_share] * $copy * $nominal_n}] \
         gain [expr {[dict get $target gm] / ($copy * $gm_cell)}] \
         startup [expr {[dict get $scale startup_share] * $line * $i0}]]
@@ -155,10 +157,15 @@ proc ::scuvi::converter::loop_cells {tables inputs quantities n_cell} {
         }
     }
     set found [dict create]
-    set roles {M1 {pgate diode, as M5 of vi_cell_n} M2 {pgate level shift}}
+    set roles {
+        M1  {{pgate diode, as M4 of vi_cell_n} ic_n}
+        M2  {{pgate level shift} ic_n}
+        M10 {{cgr diode, gate line of the common gate M13 of vi_cell_n} loop_n}
+    }
     dict for {name line} $::scuvi::cells::line_diode {
+        lassign [dict get $roles $line] role current
         dict set found bias_lines $line [dict merge [dict get $n_cell $name] \
-            [dict create current [dict get $quantities ic_n] role [dict get $roles $line]]]
+            [dict create current [dict get $quantities $current] role $role]]
     }
     set gates [::scuvi::cells::devices bias_lines]
     foreach entry [lsort -integer -index 0 $order] {
@@ -268,9 +275,22 @@ proc ::scuvi::converter::worst_tuning {corner_tables names cell ic_low ic_high v
 }
 
 # True when the N cell with M7 at this length and finger count meets the tuning ratio with
-# its margin at the given corners.
+# its margin at the given corners, and holds the N input bound at the top of the range there.
 proc ::scuvi::converter::tail_tunes {corner_tables names cell model l ic_low ic_high vout vdd wanted fingers} {
+    variable n_bound
     dict set cell M7 [dict create model $model w [::scuvi::tables::unit_width $model] l $l fingers $fingers]
+    foreach name $names {
+        set tables [dict get $corner_tables $name]
+        try {
+            set least [::scuvi::headroom::n_tail_least $tables $cell $ic_high $vdd]
+            set bound [::scuvi::headroom::n_input_bound $tables $cell $least $ic_high $vdd]
+        } trap SCUVI {} {
+            return 0
+        }
+        if {$bound > $n_bound} {
+            return 0
+        }
+    }
     return [expr {[lindex [worst_tuning $corner_tables $names $cell $ic_low $ic_high $vout $vdd] 0] >= $wanted}]
 }
 
@@ -435,21 +455,26 @@ proc ::scuvi::converter::n_start {corner_tables inputs code gm_cell area_least} 
         dict set cell $name [dict filter $triple key model w l fingers]
     }
 
-    # mirror and its copy for the follower
+    # mirror, M5 carrying IC_N and the loop current
     set mirror [dict get $choices mirror]
     set mirror [dict create model [dict get $mirror model] w [::scuvi::tables::unit_width [dict get $mirror model]] \
         l [dict get $mirror l] fingers [dict get $mirror fingers]]
+    set share [dict get $choices loop_share]
     dict set cell M4 $mirror
-    dict set cell M5 $mirror
-    dict set cell M10 [dict merge $mirror [dict create fingers \
-        [expr {max(1, round([dict get $mirror fingers] * [dict get $choices follower_bias_ratio]))}]]]
+    dict set cell M5 [dict merge $mirror [dict create fingers [whole_fingers \
+        [expr {[dict get $mirror fingers] * (1 + $share)}] "vi_cell_n M5" \
+        "IC_N and a loop share of $share from a mirror of [dict get $mirror fingers] fingers"]]]
+
+    # gate line diode of M13, and the sink M14 as a copy of the nl diode at the loop current
+    dict set cell M18 [dict get $choices gate_diode]
+    n_sink $inputs $cell $ic
 
     # M12 on a first tail of the fixed size
     set tail_choice [dict get $choices tail]
     set model [dict get $tail_choice model]
     set unit [::scuvi::tables::unit_width $model]
     dict set cell M7 [dict create model $model w $unit l [lindex [dict get $tail_choice lengths] 0] fingers 8]
-    set shift [n_shift $tables $choices $cell $ic [dict get $triple point vs] $vdd]
+    set shift [n_shift $tables $choices $cell $ic $top $vdd]
     dict set cell M12 [dict get $shift size]
     return [dict create cell $cell triple $triple ic $ic]
 }
@@ -457,6 +482,7 @@ proc ::scuvi::converter::n_start {corner_tables inputs code gm_cell area_least} 
 # The N cell at one code: the start above, then the least tail that gives the tuning ratio
 # with its margin at every corner, then M12 again on the tail chosen.
 proc ::scuvi::converter::n_cell {corner_tables inputs code gm_cell area_least} {
+    variable n_bound
     variable screening
     variable tuning_ratio
     set target [dict get $inputs target]
@@ -495,26 +521,47 @@ proc ::scuvi::converter::n_cell {corner_tables inputs code gm_cell area_least} {
         dict set cell M7 [dict create model $model w $unit l [lindex [dict get $tail_choice lengths] 0] \
             fingers $::scuvi::sizes::finger_limit]
         lassign [worst_tuning $corner_tables $names $cell $i0 $top $vout $vdd] ratio corner
-        ::scuvi::size::refuse "size: gm_tuning: no $model tail of up to $::scuvi::sizes::finger_limit fingers gives the N cell a tuning ratio of [format %.3g $wanted]; with the widest it reaches [format %.3f $ratio] at $corner"
+        ::scuvi::size::refuse "size: gm_tuning: no $model tail of up to $::scuvi::sizes::finger_limit fingers gives the N cell a tuning ratio of [format %.3g $wanted] and holds the N input bound of $n_bound V at the top of the range; with the widest the ratio reaches [format %.3f $ratio] at $corner"
     }
     dict set cell M7 [dict filter $best key model w l fingers]
-    set shift [n_shift $tables $choices $cell $ic [dict get $triple point vs] $vdd]
+    set shift [n_shift $tables $choices $cell $ic $top $vdd]
     dict set cell M12 [dict get $shift size]
     lassign [worst_tuning $corner_tables $names $cell $i0 $top $vout $vdd] ratio corner
     if {$ratio < $wanted} {
         ::scuvi::size::refuse "size: gm_tuning: with M12 sized on the tail chosen, the N cell's tuning ratio falls to [format %.3f $ratio] at $corner, under [format %.3g $wanted]"
     }
     ::scuvi::size::check_cell vi_cell_n $cell
-    set loop [::scuvi::size::loop_drain $tables $cell $ic [dict get $triple point vs] $vdd]
+    set held [::scuvi::size::held_drain $tables $cell $ic $vdd]
     return [dict create cell $cell gm [dict get $triple gm] vs [dict get $triple point vs] \
-        d3 [dict get $loop d3] vsd5 [expr {$vdd - [dict get $loop d3]}] vsd4 [dict get $shift vsd4] \
+        d3 [dict get $held d3] vsd5 [expr {$vdd - [dict get $held d3]}] vsd4 [dict get $shift vsd4] \
         vsg4 [dict get $shift vsg4] vsg12 [dict get $shift vsg12] tuning $ratio tuning_corner $corner ic $ic]
 }
 
-proc ::scuvi::converter::n_shift {tables choices cell ic vs vdd} {
-    set loop [::scuvi::size::loop_drain $tables $cell $ic $vs $vdd]
-    set vsd5 [expr {$vdd - [dict get $loop d3]}]
-    return [::scuvi::size::size_shift $tables [dict get $choices shift] [dict get $cell M4] $ic $vsd5]
+# The sink M14 must copy the nl diode of bias_lines at the loop current, so that M3 keeps
+# IC_N of what M5 delivers.
+proc ::scuvi::converter::n_sink {inputs cell ic} {
+    set diode [dict get $inputs loop bias_lines M9]
+    set sink [dict get $cell M14]
+    foreach key {model w l} {
+        if {[dict get $diode $key] ne [dict get $sink $key]} {
+            error "size: vi_cell_n M14 differs in $key from the nl diode M9 of bias_lines, so it would not copy its current"
+        }
+    }
+    set sense [expr {[dict get $inputs scale sense_share] * $ic}]
+    set carried [expr {$sense * [dict get $sink fingers] / [dict get $diode fingers]}]
+    set wanted [expr {[dict get $inputs vi_cell_n loop_share] * $ic}]
+    if {abs($carried - $wanted) > 1e-6 * $wanted} {
+        ::scuvi::size::refuse "size: vi_cell_n M14 of [dict get $sink fingers] fingers copies [format %.3g [expr {$carried * 1e6}]] uA from the nl diode, not the loop current of [format %.3g [expr {$wanted * 1e6}]] uA"
+    }
+}
+
+proc ::scuvi::converter::n_shift {tables choices cell ic top vdd} {
+    set points {}
+    foreach current [list $ic $top] {
+        set held [::scuvi::size::held_drain $tables $cell $current $vdd]
+        lappend points [list $current [expr {$vdd - [dict get $held d3]}]]
+    }
+    return [::scuvi::size::size_shift $tables [dict get $choices shift] [dict get $cell M4] $points]
 }
 
 # The tables of every corner, as corner name -> flavour -> table, in the order of the corners.

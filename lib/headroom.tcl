@@ -8,7 +8,7 @@ package require scuvi::netlist
 package require scuvi::options
 
 namespace eval ::scuvi::headroom {
-    namespace export cases tail_vds_min p_tail_least p_input_bound p_middle rows binding verdict report main
+    namespace export cases tail_vds_min n_tail_least n_input_bound p_tail_least p_input_bound p_middle rows binding verdict report main
     # row, what it holds, and the cases in which the specification needs it
     variable rows {
         n_input    {N cell input bound, the least vcm: VGS1 + least tail VDS, at most the N limit} {nominal top}
@@ -18,7 +18,7 @@ namespace eval ::scuvi::headroom {
         p_tail     {vdd - VS of the P cell at vcm = vdd/2 over the least tail VSD} {nominal}
         n_sense    {N cell output: vdd - 0.35 V at or above VS + VDSAT of M1 at the signal peak} {nominal top}
         p_sense    {P cell output: 0.15 V at or below VS - VSDAT of M1 at the signal peak} {nominal top}
-        n_m3_drain {N cell M3 drain VGS6 + VGS7 between VS + VDSAT3 and vdd - VSDAT5} {nominal top}
+        n_m3_drain {N cell M3 drain, held by the common gate M13, between VS + VDSAT3 and vdd - VSDAT5} {nominal top}
         p_m3_drain {P cell M3 drain, held at 0.1 V, at or below VS - VSDAT3} {nominal top}
     }
     variable sense_n 0.35
@@ -68,6 +68,28 @@ proc ::scuvi::headroom::p_tail_least {tables tail ic_p vdd} {
         [expr {$vdd - $sense_p}] [expr {3 * $ic_p / [::scuvi::sizes::width $tail]}]]
 }
 
+# The least VDS of the N tail at its largest gate drive, the ceiling that the common gate M13
+# leaves, when it carries 3 IC. Empty when it cannot.
+proc ::scuvi::headroom::n_tail_least {tables cell ic vdd} {
+    set m7 [dict get $cell M7]
+    set held [::scuvi::size::held_drain $tables $cell $ic $vdd]
+    return [tail_vds_min [dict get $tables [dict get $m7 model]] [dict get $m7 l] [dict get $held ceiling] \
+        [expr {3 * $ic / [::scuvi::sizes::width $m7]}]]
+}
+
+# The N input bound, VGS1 + the least tail VDS, with the drains at the N-side bound. Inf when
+# the tail cannot carry 3 IC.
+proc ::scuvi::headroom::n_input_bound {tables cell least ic vdd} {
+    variable sense_n
+    if {$least eq ""} {
+        return Inf
+    }
+    set m1 [dict get $cell M1]
+    set point [::scuvi::tables::saturated [dict get $tables [dict get $m1 model]] [dict get $m1 l] \
+        [expr {$vdd - $sense_n - $least}] $least density [expr {$ic / [::scuvi::sizes::width $m1]}]]
+    return [expr {[dict get $point vgs] + $least}]
+}
+
 # The P input bound, vdd - VSG1 - the least tail VSD, with the drains at the P-side bound.
 # -Inf when the tail cannot carry 3 IC_P.
 proc ::scuvi::headroom::p_input_bound {tables triple least ic_p vdd} {
@@ -106,20 +128,12 @@ proc ::scuvi::headroom::corner_rows {tables cell p_cell case vdd} {
     set l1 [dict get $m1 l]
     set result [dict create]
 
-    # N tail at the largest gate drive that the loop gives
+    # N tail at the largest gate drive that the loop gives, M13 at the edge of saturation
     set m5_point [::scuvi::tables::lookup [dict get $tables [dict get $m5 model]] [dict get $m5 l] \
-        0.3 0 density [expr {$ic / [::scuvi::sizes::width $m5]}]]
+        0.3 0 density [expr {(1 + [::scuvi::size::loop_share $cell]) * $ic / [::scuvi::sizes::width $m5]}]]
     set d3_top [expr {$vdd - [dict get $m5_point vdsat]}]
-    set share [::scuvi::size::follower_share $cell]
-    set m6 [dict get $cell M6]
-    set g7 [expr {$d3_top / 2.0}]
-    for {set k 0} {$k < 30} {incr k} {
-        set follower [::scuvi::tables::saturated [dict get $tables [dict get $m6 model]] [dict get $m6 l] \
-            [expr {$vdd - $g7}] $g7 density [expr {$share * $ic / [::scuvi::sizes::width $m6]}]]
-        set g7 [expr {$d3_top - [dict get $follower vgs]}]
-    }
-    set n_tail [tail_vds_min [dict get $tables [dict get $m7 model]] [dict get $m7 l] $g7 \
-        [expr {3 * $ic / [::scuvi::sizes::width $m7]}]]
+    set held [::scuvi::size::held_drain $tables $cell $ic $vdd]
+    set n_tail [n_tail_least $tables $cell $ic $vdd]
 
     # P tail at the largest gate drive, its gate at the P-side bound
     set p_tail [p_tail_least $tables [dict get $p_cell tail] $ic_p $vdd]
@@ -129,12 +143,9 @@ proc ::scuvi::headroom::corner_rows {tables cell p_cell case vdd} {
     set lp [dict get $p1 l]
 
     # input bounds
+    set n_low [n_input_bound $tables $cell $n_tail $ic $vdd]
     if {$n_tail eq ""} {
-        set n_low Inf
         dict set result n_tail [dict create value none margin -Inf words "the tail cannot carry 3 IC"]
-    } else {
-        set point [::scuvi::tables::saturated $n_table $l1 [expr {$vdd - $sense_n - $n_tail}] $n_tail density [expr {$ic / $w1}]]
-        set n_low [expr {[dict get $point vgs] + $n_tail}]
     }
     set p_high [p_input_bound $tables $p1 $p_tail $ic_p $vdd]
     if {$p_tail eq ""} {
@@ -190,8 +201,7 @@ proc ::scuvi::headroom::corner_rows {tables cell p_cell case vdd} {
     # M3 drains
     set point [::scuvi::size::triple_point $n_table $w1 $l1 $ic [dict get $case n_vcm] [expr {$vdd - $sense_n}]]
     set vs [dict get $point vs]
-    set loop [::scuvi::size::loop_drain $tables $cell $ic $vs $vdd]
-    set d3 [dict get $loop d3]
+    set d3 [dict get $held d3]
     # M3 saturated has the size, current, source and gate of M1, so it has M1's VDSAT; a
     # lookup at its own drain would take a VDS in triode, below the tables when it is short
     set low [expr {$vs + [dict get $point vdsat]}]
@@ -251,7 +261,7 @@ proc ::scuvi::headroom::compute {folder corners sizes inputs} {
     variable rows
     set cell [::scuvi::cells::n_model $sizes]
     ::scuvi::cells::check_sizes vi_cell_n $sizes
-    foreach name {M1 M5 M6 M7} {
+    foreach name {M1 M5 M7 M13 M14 M18} {
         ::scuvi::size::check_unit $name [dict get $cell $name]
     }
     set target [dict get $inputs target]
@@ -332,7 +342,7 @@ proc ::scuvi::headroom::report {computed corners shown} {
     append text "The N cell is taken from the sizes as drawn. Of the P cell the rows take only the triple "
     append text "([dict get $p1 model], [fingers $p1] of [dict get $p1 w] um at L = [dict get $p1 l] um) "
     append text "and the tail ([dict get $tail model], [fingers $tail] of [dict get $tail w] um at L = [dict get $tail l] um), from the sizes that the tool writes for it. "
-    append text "Each tail is worked at the largest gate voltage that its loop can give: the N tail from a drain of M3 at vdd less the VSDAT of M5, less the follower's VGS, "
+    append text "Each tail is worked at the largest gate voltage that its loop can give: the N tail from a gate at the M3 drain that the common gate M13 holds, less the VDSAT of M13, "
     append text "and the P tail from a gate at 0.15 V. Its least VDS is the VDS at which it still carries three times its cell's IC, linear in VDS below 0.1 V. "
     append text "A VDS above 0.9 V, the top of the tables, is taken at 0.9 V, where these devices are saturated.\n\n"
     append text "At the nominal IC the N rows are taken at vcm = [dict get $cases nominal n_vcm] V and the P rows at [dict get $cases nominal p_vcm] V, with the input gate [dict get $cases nominal peak] V beyond vcm, the peak of the THD bench. "

@@ -62,10 +62,11 @@ proc ::scuvi::layout::rows {cell} {
     switch -- $cell {
         vi_cell_n {
             return {
-                compensation {M11}
-                bias_nmos {M7 M6 M8 M9}
-                triple    {M1 M2 M3}
-                mirror    {M5 M10}
+                compensation {M16}
+                tail        {M7 M14}
+                triple      {M1 M2 M3}
+                mirror      {M5}
+                common_gate {M13}
             }
         }
         vi_cell_p {
@@ -97,7 +98,7 @@ proc ::scuvi::layout::rows {cell} {
                 nmos     {M4 M5 M7 M9}
                 nmos_lvt {M6}
                 pmos     {M1 M8}
-                pmos_lvt {M2 M3}
+                pmos_lvt {M2 M3 M10}
             }
         }
         default {error "layout: no floor plan for cell $cell"}

@@ -7,7 +7,7 @@ package require scuvi::options
 package require scuvi::cells
 
 namespace eval ::scuvi::size {
-    namespace export inputs quantity corner_named triple_point diode_point loop_drain \
+    namespace export inputs quantity corner_named triple_point diode_point loop_share held_drain sink_current \
         least_area nearest size_triple size_shift n_cell predicted_gm write main
     variable gm_tolerance 0.03
     variable sections {target bias_point scale offset vi_cell_n vi_cell_p loop fixed plan budget}
@@ -132,28 +132,65 @@ proc ::scuvi::size::check_unit {name size} {
     }
 }
 
-# The share of IC that M10 copies from M4 and M8 repeats from M9 for the follower M6.
-proc ::scuvi::size::follower_share {cell} {
-    return [expr {double([dict get $cell M10 fingers]) / [dict get $cell M4 fingers] \
-        * [dict get $cell M8 fingers] / [dict get $cell M9 fingers]}]
+# The share of IC that the N cell's loop carries. M5 copies (1 + share) IC from M4, and the
+# sink M14 takes the share back out of the drain of M13.
+proc ::scuvi::size::loop_share {cell} {
+    foreach key {w l model} {
+        if {[dict get $cell M5 $key] ne [dict get $cell M4 $key]} {
+            error "size: M5 and M4 differ in $key, so M5 does not copy M4"
+        }
+    }
+    set share [expr {double([dict get $cell M5 fingers]) / [dict get $cell M4 fingers] - 1}]
+    if {$share <= 0} {
+        error "size: M5 of [dict get $cell M5 fingers] fingers over M4 of [dict get $cell M4 fingers] leaves no loop current"
+    }
+    return $share
 }
 
-# The drain of M3 as the tail loop sets it, VGS6 + VGS7, with the tail at 3 IC and the
-# follower at the share of IC that M10 copies and M8 repeats.
-proc ::scuvi::size::loop_drain {tables cell ic vs vdd} {
-    foreach name {M6 M7} {
+# The drain of M3 as the common gate M13 holds it, both M13 and the cgr diode M18 at the loop
+# current: the line sits at vdd less VSG18, and the drain at the line plus VSG13, whose body
+# at vdd sees vdd less the drain. M13 is taken at a VSD of 0.5 V, about what the tail gate
+# leaves it. The tail gate can rise to the drain less VDSAT13.
+proc ::scuvi::size::held_drain {tables cell ic vdd} {
+    foreach name {M13 M18} {
         check_unit $name [dict get $cell $name]
     }
-    set m7 [dict get $cell M7]
-    set tail [::scuvi::tables::saturated [dict get $tables [dict get $m7 model]] [dict get $m7 l] \
-        $vs 0 density [expr {3 * $ic / [::scuvi::sizes::width $m7]}]]
-    set g7 [dict get $tail vgs]
-    set share [follower_share $cell]
-    set m6 [dict get $cell M6]
-    set follower [::scuvi::tables::saturated [dict get $tables [dict get $m6 model]] [dict get $m6 l] \
-        [expr {$vdd - $g7}] $g7 density [expr {$share * $ic / [::scuvi::sizes::width $m6]}]]
-    return [dict create g7 $g7 vgs6 [dict get $follower vgs] d3 [expr {$g7 + [dict get $follower vgs]}] \
-        tail $tail follower $follower follower_current [expr {$share * $ic}]]
+    set loop [expr {[loop_share $cell] * $ic}]
+    set m13 [dict get $cell M13]
+    set m18 [dict get $cell M18]
+    set diode [diode_point [dict get $tables [dict get $m18 model]] [dict get $m18 l] \
+        [expr {$loop / [::scuvi::sizes::width $m18]}]]
+    set line [expr {$vdd - [dict get $diode vgs]}]
+    set table13 [dict get $tables [dict get $m13 model]]
+    set density [expr {$loop / [::scuvi::sizes::width $m13]}]
+    set d3 [expr {$vdd - 0.3}]
+    for {set k 0} {$k < 60} {incr k} {
+        set point [::scuvi::tables::saturated $table13 [dict get $m13 l] 0.5 [expr {$vdd - $d3}] density $density]
+        set next [expr {$line + [dict get $point vgs]}]
+        if {abs($next - $d3) < 1e-6} {
+            return [dict create d3 $next line $line vsg18 [dict get $diode vgs] vsg13 [dict get $point vgs] \
+                vdsat13 [dict get $point vdsat] ceiling [expr {$next - [dict get $point vdsat]}] loop $loop]
+        }
+        set d3 [expr {0.5 * ($d3 + $next)}]
+    }
+    error "size: the drain of M3 under M13 does not settle"
+}
+
+# The current of the sink M14 with its drain at vds. Its gate sits on the nl diode, a copy of
+# M14 at the loop current's density.
+proc ::scuvi::size::sink_current {tables cell ic vds} {
+    set m14 [dict get $cell M14]
+    check_unit M14 $m14
+    set table [dict get $tables [dict get $m14 model]]
+    set width [::scuvi::sizes::width $m14]
+    set loop [expr {[loop_share $cell] * $ic}]
+    set gate [dict get [diode_point $table [dict get $m14 l] [expr {$loop / $width}]] vgs]
+    set low [lindex [dict get $table drains] 0]
+    set density [dict get [::scuvi::tables::lookup $table [dict get $m14 l] [expr {max($vds, $low)}] 0 vgs $gate] id_per_um]
+    if {$vds < $low} {
+        set density [expr {$density * max($vds, 0.0) / $low}]
+    }
+    return [expr {$density * $width}]
 }
 
 # The candidate of least gate area among those whose miss is within the tolerance, the
@@ -254,12 +291,17 @@ proc ::scuvi::size::size_triple {table choice target} {
 }
 
 # The finger count of the diode M12 whose VSG, taken from that of M4, leaves M4 the VSD
-# that the tail loop leaves M5. M12's source sits at M4's drain and its body at vdd.
-proc ::scuvi::size::size_shift {tables choice mirror ic vsd} {
+# that M5 sees, at each point {ic vsd} given, the worst miss counting. M12's source sits at
+# M4's drain and its body at vdd. The first point is the nominal one that the result gives.
+proc ::scuvi::size::size_shift {tables choice mirror points} {
     set finger_limit $::scuvi::sizes::finger_limit
-    set m4 [::scuvi::tables::lookup [dict get $tables [dict get $mirror model]] [dict get $mirror l] \
-        $vsd 0 density [expr {$ic / [::scuvi::sizes::width $mirror]}]]
-    set wanted [expr {[dict get $m4 vgs] - $vsd}]
+    set wanted {}
+    foreach point $points {
+        lassign $point ic vsd
+        set m4 [::scuvi::tables::lookup [dict get $tables [dict get $mirror model]] [dict get $mirror l] \
+            $vsd 0 density [expr {$ic / [::scuvi::sizes::width $mirror]}]]
+        lappend wanted [list $ic $vsd [dict get $m4 vgs] [expr {[dict get $m4 vgs] - $vsd}]]
+    }
     set model [dict get $choice model]
     set unit [::scuvi::tables::unit_width $model]
     set table [dict get $tables $model]
@@ -268,23 +310,30 @@ proc ::scuvi::size::size_shift {tables choice mirror ic vsd} {
     foreach l $lengths {
         for {set fingers 1} {$fingers <= $finger_limit} {incr fingers} {
             if {![allowed $model $unit $l $fingers]} continue
+            set miss 0.0
+            set vsgs {}
             try {
-                set point [diode_point $table $l [expr {$ic / ($fingers * $unit)}] $vsd]
+                foreach entry $wanted {
+                    lassign $entry ic vsd vsg4 vsg12
+                    set point [diode_point $table $l [expr {$ic / ($fingers * $unit)}] $vsd]
+                    lappend vsgs [dict get $point vgs]
+                    set miss [expr {max($miss, abs([dict get $point vgs] - $vsg12))}]
+                }
             } trap {SCUVI RANGE} {} {
                 continue
             }
             lappend candidates [dict create l $l fingers $fingers area [expr {$fingers * $unit * $l}] \
-                vsg [dict get $point vgs] miss [expr {abs([dict get $point vgs] - $wanted)}]]
+                vsg [lindex $vsgs 0] miss $miss]
         }
     }
     # misses within 10 mV count as equal, so the smaller diode wins
     set best [nearest $candidates 0.01]
     if {$best eq ""} {
-        refuse "size: no length and finger count up to $finger_limit of the $model diode is in the tables at IC = [format %.4g [expr {$ic * 1e6}]] uA, [dict get $table corner]"
+        refuse "size: no length and finger count up to $finger_limit of the $model diode is in the tables at IC = [format %.4g [expr {[lindex $points 0 0] * 1e6}]] uA, [dict get $table corner]"
     }
-    set l [dict get $best l]
-    return [dict create size [dict create model $model w $unit l $l fingers [dict get $best fingers]] \
-        vsg4 [dict get $m4 vgs] vsg12 [dict get $best vsg] vsd4 [expr {[dict get $m4 vgs] - [dict get $best vsg]}]]
+    set vsg4 [lindex $wanted 0 2]
+    return [dict create size [dict create model $model w $unit l [dict get $best l] fingers [dict get $best fingers]] \
+        vsg4 $vsg4 vsg12 [dict get $best vsg] vsd4 [expr {$vsg4 - [dict get $best vsg]}] miss [dict get $best miss]]
 }
 
 # The gm of the N cell at one corner, with M1 at IC_N, as the tables give it.
@@ -340,6 +389,7 @@ proc ::scuvi::size::write_bias {path design command} {
             ic_n [dict get $nominal ic_n] ic_p [dict get $nominal ic_p] ic_top [dict get $design ic_top] \
             copy [dict get $design copy] line [dict get $design line] gain [dict get $nominal gain] \
             sense_n [dict get $nominal sense_n] sense_p [dict get $nominal sense_p] loop [dict get $nominal loop] \
+            loop_n [dict get $nominal loop_n] \
             quiescent [dict get $nominal quiescent] startup [dict get $nominal startup] \
             gm_cell [dict get $design gm_cell]] {
         lappend lines [format "%-10s %s" $key [format %.6g $value]]

@@ -34,11 +34,10 @@ proc ::scuvi::tuning::source_current {tables cell vsg vsd} {
     return [expr {$density * $width}]
 }
 
-# The loop's nodes when M3 carries i3: the tail carries it three times at VDS = VS, and
-# the follower puts the M3 drain at VGS6 + VGS7. Empty when the tail cannot carry it.
-proc ::scuvi::tuning::drain_point {tables cell i3 follower vcm vout vdd} {
+# The tail's point when M3 carries i3: the tail carries it three times at VDS = VS. Empty
+# when the tail cannot carry it.
+proc ::scuvi::tuning::drain_point {tables cell i3 vcm vout} {
     set m1 [dict get $cell M1]
-    set m6 [dict get $cell M6]
     set m7 [dict get $cell M7]
     set t1 [dict get $tables [dict get $m1 model]]
     set t7 [dict get $tables [dict get $m7 model]]
@@ -53,46 +52,57 @@ proc ::scuvi::tuning::drain_point {tables cell i3 follower vcm vout vdd} {
     } trap {SCUVI RANGE} {} {
         return {}
     }
-    set g7 [dict get $tail vgs]
-    set vgs6 [dict get [::scuvi::tables::saturated [dict get $tables [dict get $m6 model]] [dict get $m6 l] \
-        [expr {$vdd - $g7}] $g7 density [expr {$follower / [::scuvi::sizes::width $m6]}]] vgs]
-    return [dict create i3 $i3 vs $vs g7 $g7 d3 [expr {$g7 + $vgs6}] gm [expr {[dict get $point gm_id] * $i3}]]
+    return [dict create i3 $i3 vs $vs g7 [dict get $tail vgs] gm [expr {[dict get $point gm_id] * $i3}]]
 }
 
-# The operating point of the tail loop at vin = 0: the current of M3 that M5 delivers at
-# the drain voltage that the loop needs to carry it. The follower carries the share of ic
-# that M10 and M8 copy.
+# The operating point of the tail loop at vin = 0. M13 holds the M3 drain, so M5 delivers a
+# fixed current there, and M3 takes what the sink M14 leaves of it, the sink's drain being
+# the tail gate. Where the tail needs a gate above the ceiling that M13 leaves, the loop is
+# at the end of its range and M3 carries what the tail carries at the ceiling.
 proc ::scuvi::tuning::loop {tables cell ic vcm vout vdd} {
     variable steps
     set vsg [mirror_gate $tables $cell $ic $vdd]
-    set follower [expr {[::scuvi::size::follower_share $cell] * $ic}]
+    set held [::scuvi::size::held_drain $tables $cell $ic $vdd]
+    set d3 [dict get $held d3]
+    set ceiling [dict get $held ceiling]
+    set delivered [source_current $tables $cell $vsg [expr {$vdd - $d3}]]
 
-    # bisect on i3 between nothing and 1.2 ic
-    set low [expr {$ic * 1e-3}]
-    set high [expr {$ic * 1.2}]
-    set best {}
-    for {set k 0} {$k < $steps} {incr k} {
-        set i3 [expr {0.5 * ($low + $high)}]
-        set point [drain_point $tables $cell $i3 $follower $vcm $vout $vdd]
-        if {$point eq ""} {
-            set high $i3
-            continue
+    # M3 current at the sink's drain, settled on the tail gate
+    set i3 [expr {$delivered - [dict get $held loop]}]
+    set point {}
+    for {set k 0} {$k < $steps && $i3 > 0} {incr k} {
+        set point [drain_point $tables $cell $i3 $vcm $vout]
+        if {$point eq "" || [dict get $point g7] > $ceiling} {
+            set point {}
+            break
         }
-        set delivered [source_current $tables $cell $vsg [expr {$vdd - [dict get $point d3]}]]
-        dict set point delivered $delivered
-        set best $point
-        if {$delivered > $i3} {
-            set low $i3
-        } else {
-            set high $i3
+        set next [expr {$delivered - [::scuvi::size::sink_current $tables $cell $ic [dict get $point g7]]}]
+        if {abs($next - $i3) < 1e-4 * $ic} {
+            break
+        }
+        set i3 $next
+    }
+
+    # tail at the ceiling: bisect on i3 for the gate that reaches it
+    if {$point eq ""} {
+        set low 0.0
+        set high [expr {max($i3, 0.0)}]
+        for {set k 0} {$k < $steps} {incr k} {
+            set middle [expr {0.5 * ($low + $high)}]
+            set found [drain_point $tables $cell $middle $vcm $vout]
+            if {$found eq "" || [dict get $found g7] > $ceiling} {
+                set high $middle
+            } else {
+                set low $middle
+                set point $found
+            }
         }
     }
-    if {$best eq ""} {
+    if {$point eq ""} {
         set corner [dict get [dict get $tables [dict get $cell M1 model]] corner]
         ::scuvi::size::refuse "tuning: the tail of vi_cell_n carries no current at IC = [format %.3g [expr {$ic * 1e6}]] uA and vcm = $vcm V, $corner"
     }
-    dict set best vsg5 $vsg
-    return $best
+    return [dict merge $point [dict create d3 $d3 ceiling $ceiling delivered $delivered vsg5 $vsg]]
 }
 
 # gm at the top of the tuning range over gm at its bottom, with the points.

@@ -18,10 +18,10 @@ set unplanned [dict create unplanned_cell [dict create \
     M3 {model pfet_01v8 w 1 l 2 fingers 1}]]
 
 # gate area
-test area-gate "the vi_cell_n of the case file has 66 um2 of gate" -body {
-    # triple 18, M5 16, M6 2, M7 4, M8 and M9 2, M10 4, M11 20
+test area-gate "the vi_cell_n of the case file has 73 um2 of gate" -body {
+    # triple 18, M5 16, M7 4, M13 2, M14 1, M16 32
     scuvi::area::gate $reference vi_cell_n
-} -result 66.0
+} -result 73.0
 
 test area-gate-no-cell "a cell that the sizes lack fails" -body {
     scuvi::area::gate [dict remove $reference vi_cell_p] vi_cell_p
@@ -33,7 +33,7 @@ test area-row-triple "the triple's length, widest finger and tracks as counted b
     set geometry [scuvi::area::geometry [dict get $reference vi_cell_n] {M1 M2 M3}]
     lassign [scuvi::area::channels $reference vi_cell_n [scuvi::layout::rows vi_cell_n]] tracks trunks
     list [format %.2f [lindex $geometry 0]] [format %.2f [lindex $geometry 1]] [dict get $tracks triple] $trunks
-} -result {36.08 1.00 9 12}
+} -result {36.08 1.00 9 13}
 
 test area-row-triple-ring "the placer's ring around the triple is its length less one gap, with its clearances" -body {
     set placement [scuvi::layout::place $reference vi_cell_n]
@@ -47,19 +47,19 @@ test area-row-triple-ring "the placer's ring around the triple is its length les
 } -result {37.78 37.78}
 
 test area-channels-regrouped "rows given per model take their tracks from the topology" -body {
-    # lvt n: vss out1 s out2 d3 and vss inp inn vcm; p: vdd d3 nb and vdd pgate
-    # n: vss vdd g7 s nb and vss d3 g7 nb
-    # trunks: the eight ports and s, d3, nb, g7
+    # lvt n: vss out1 s out2 d3 and vss inp inn vcm y; p: vdd d3 and vdd pgate
+    # n: vss s y and vss y nl; lvt p: vdd y d3 and vdd cgr
+    # trunks: the ten ports and s, d3, y
     scuvi::area::channels $reference vi_cell_n [scuvi::area::rows [dict create unplanned_cell \
         [dict get $reference vi_cell_n]] unplanned_cell]
-} -result {{nfet_01v8_lvt 9 pfet_01v8 5 nfet_01v8 9} 12}
+} -result {{nfet_01v8_lvt 10 pfet_01v8 4 nfet_01v8 6 pfet_01v8_lvt 5} 13}
 
 test area-unplanned "a cell without floor plan or topology gets one row per model, counted by hand" -body {
     # n row: 5 slots of 2.28 um, widest 2 um, 7 tracks; p row: 3 slots of 3.28 um, widest 1 um, 5 tracks
     # W = 11.4 + 4 trunks of 0.6 um = 13.8, H = 6.2 + 4.0 = 10.2, two rows
-    # 13.8 * 10.2 + 2.86 * 10.2 + 3.62125 * 2 * 13.8 + 10.3568 * 2 = 290.5921
+    # 13.8 * 10.2 + 2.86 * 10.2 + 3.692 * 2 * 13.8 + 10.5591 * 2 = 292.9494
     list [scuvi::area::rows $unplanned unplanned_cell] [format %.4f [scuvi::area::predict $unplanned unplanned_cell]]
-} -result {{nfet_01v8 {M1 M2} pfet_01v8 M3} 290.5921}
+} -result {{nfet_01v8 {M1 M2} pfet_01v8 M3} 292.9494}
 
 # largest and smallest, both orders
 test area-widest-both-orders "the widest finger of a row is found in either order" -body {
@@ -73,16 +73,16 @@ test area-longest-both-orders "the longest row sets the width whichever row come
     set forward [scuvi::area::predict $unplanned unplanned_cell {n {M1 M2} p M3}]
     set backward [scuvi::area::predict $unplanned unplanned_cell {p M3 n {M1 M2}}]
     list [format %.4f $forward] [format %.4f $backward]
-} -result {290.5921 290.5921}
+} -result {292.9494 292.9494}
 
 test area-longest-last "a longer row listed last widens the cell" -body {
     set sizes $unplanned
     dict set sizes unplanned_cell M3 fingers 4
     # p row: 6 slots of 3.28 um = 19.68 um, now the longest; W = 22.08
-    # 22.08 * 10.2 + 2.86 * 10.2 + 3.62125 * 2 * 22.08 + 10.3568 * 2 = 435.0160
+    # 22.08 * 10.2 + 2.86 * 10.2 + 3.692 * 2 * 22.08 + 10.5591 * 2 = 438.5449
     list [format %.4f [scuvi::area::predict $sizes unplanned_cell {n {M1 M2} p M3}]] \
         [format %.4f [scuvi::area::predict $sizes unplanned_cell {p M3 n {M1 M2}}]]
-} -result {435.0160 435.0160}
+} -result {438.5449 438.5449}
 
 test area-worst-both-orders "the largest error is found in either order, and by its size" -body {
     list [scuvi::area::worst {1.1 1.0 0.8 1.0}] [scuvi::area::worst {0.8 1.0 1.1 1.0}]
@@ -133,7 +133,7 @@ test area-fit-doubled "the M3-doubled variant of the fault is predicted within 0
 # Magic's area from the sign-off report
 test area-magic "the lvs check's area is read from the report" -body {
     scuvi::area::magic $root vi_cell_n [file join $cases area_report_high_inside.json]
-} -result 1449.0531
+} -result 1735.3597
 
 test area-magic-missing "a missing report fails with its path" -body {
     scuvi::area::magic [file join $root build tests area_no_run] vi_cell_n
@@ -184,7 +184,7 @@ test area-main-fit-no-cell "the fit fails on sizes without vi_cell_n and names t
 } -returnCodes error -output {} -match glob \
     -result "area: */build/tests/area_no_vi_cell_n.sizes holds no cell vi_cell_n, on which the coefficients are fitted"
 
-# predicted over Magic, 1664.9620 um2 predicted for the vi_cell_n of the case sizes; the
+# predicted over Magic, 1993.9283 um2 predicted for the vi_cell_n of the case sizes; the
 # reports put every other drawn cell at its predicted area
 foreach {name ratio within} {
     high_inside 1.149 1
@@ -197,7 +197,7 @@ foreach {name ratio within} {
         test area-main-$name "a ratio of $ratio passes" -body {
             scuvi::area::main $root --sizes $case_sizes --report $file
         } -match glob -output [join [list \
-            "area: vi_cell_n predicted 1665.0 um2, placer 1665.0 um2, Magic *" \
+            "area: vi_cell_n predicted 1993.9 um2, placer 1993.9 um2, Magic *" \
             "area: predicted over Magic $ratio" \
             "area: vi_cell_p predicted *" "area: predicted over Magic 1.000" \
             "area: current_sense_n predicted *" "area: predicted over Magic 1.000" \

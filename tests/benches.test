@@ -92,7 +92,7 @@ proc step_deck {name netlist} {
 
 proc step_overshoot {name netlist} {
     set result [scuvi::ngspice::run [step_deck $name $netlist] [file join $::runs $name] \
-        -figures {ring_ratio 6 overshoot_pct 3} -root $::root]
+        -figures {ring_ratio 8 overshoot_pct 5} -root $::root]
     return [dict get $result figures]
 }
 
@@ -105,22 +105,22 @@ proc read_file {path} {
 
 set lines_netlist [read_file [file join $root cells bias_lines.spice]]
 
-test step-compensated "the tail loop as sized overshoots by under 15 % at tt, 25 C" -body {
+test step-compensated "the tail loop as sized overshoots by under 15 % at tt, 25 C, at codes 1 and 10" -body {
     set found [step_overshoot step_compensated "[read_file [file join $root cells vi_cell_n.spice]]$lines_netlist"]
     list [llength [lmap value [dict get $found overshoot_pct] {expr {$value > 2 && $value < 15 ? 1 : [continue]}}]] \
         [llength [lmap value [dict get $found ring_ratio] {expr {$value < 0.05 ? 1 : [continue]}}]]
-} -result {3 6}
+} -result {5 8}
 
-test step-uncompensated "without M11 the tail loop overshoots by over 15 % at every vcm" -body {
+test step-uncompensated "without M16 the tail loop overshoots by over 15 % at every vcm and code" -body {
     set copy [file join $runs step_uncompensated_netlist vi_cell_n.spice]
     file mkdir [file dirname $copy]
     file copy -force [file join $root cells vi_cell_n.spice] $copy
     exec patch -s $copy [file join $cases step_no_compensation.patch]
     set netlist [read_file $copy]
     set found [step_overshoot step_uncompensated "$netlist$lines_netlist"]
-    list [regexp -line {^XM11 } $netlist] \
+    list [regexp -line {^XM16 } $netlist] \
         [llength [lmap value [dict get $found overshoot_pct] {expr {$value > 15 ? 1 : [continue]}}]]
-} -result {0 3}
+} -result {0 5}
 
 # The step benches of the new loops on the schematic netlists, as sized and with the
 # compensation capacitor removed by a patch to a copy.
@@ -233,14 +233,16 @@ foreach path [lsort [glob -directory [file join $root benches] vi_cell_*.sp curr
     } -result {1 0 1 1 1 1}
 }
 
-# the N cell's own benches drive it from pgate, fed through bias_lines
+# the N cell's own benches drive it from pgate and its loop from cgr and nl, fed through bias_lines
 foreach bench {vi_cell_n_gm vi_cell_n_thd vi_cell_n_step vi_cell_n_tune} {
     test bench-$bench-wiring "the bench $bench wires vi_cell_n and bias_lines as the N cell expects" -body {
         set text [read_file [file join $root benches $bench.sp]]
-        list [regexp -line {^xdut vdd 0 inp inn vcm out1 out2 pgate vi_cell_n$} $text] \
-            [regexp -line {^xlines vdd 0 pgate cgn cgp cgl skg pl nl bias_lines$} $text] \
-            [regexp -line {^ipgate pgate 0 } $text]
-    } -result {1 1 1}
+        list [regexp -line {^xdut vdd 0 inp inn vcm out1 out2 pgate cgr nl vi_cell_n$} $text] \
+            [regexp -line {^xlines vdd 0 pgate cgn cgp cgl skg pl nl cgr bias_lines$} $text] \
+            [regexp -line {^ipgate pgate 0 } $text] \
+            [regexp -line {^icgr cgr 0 \{loop_n\}$} $text] \
+            [regexp -line {^inl vdd nl \{sense_n\}$} $text]
+    } -result {1 1 1 1 1}
 }
 
 cleanupTests

@@ -20,9 +20,9 @@ package require scuvi::ngspice
 set limits [file join $root signoff vi_converter.limits.toml]
 set corners [scuvi::corners::read $limits]
 set cell [scuvi::cells::n_model [scuvi::sizes::read [file join $root design vi_converter.sizes]]]
-set budget_paths {n_bias_diode n_reference n_follower_bias n_follower n_input}
+set budget_paths {n_bias_diode n_reference n_loop n_gate_line n_input}
 
-# cell bench of benches/vi_cell_n_gm.sp at vin = 0
+# cell bench of benches/vi_cell_n_gm.sp at vin = 0, at twice its IC with the lines alike
 set budget_bench {ic 4e-6 vcm 1.2 vout 1.6 vdd 1.8}
 
 # The count at every corner takes about 12 s, so it is worked once here. A failure is kept
@@ -45,7 +45,7 @@ proc budget_operating {} {
     if {![info exists ::budget_operating]} {
         set ::budget_operating_failed [catch {
             dict get [scuvi::ngspice::run [file join $::cases budget_vi_cell_n.sp] [file join $::runs vi_cell_n_tt] \
-                -figures {vdd_ua 1 n_bias_diode_ua 1 n_reference_ua 1 n_follower_bias_ua 1 n_follower_ua 1 n_input_ua 1}] figures
+                -figures {vdd_ua 1 n_bias_diode_ua 1 n_reference_ua 1 n_loop_ua 1 n_gate_line_ua 1 n_input_ua 1}] figures
         } ::budget_operating]
     }
     if {$::budget_operating_failed} {
@@ -114,7 +114,7 @@ test budget-n-cell-bench "the cell bench's vdd pin carries every path but the in
     set count [dict get [budget_counts] tt_025C_1v80]
     set paths [dict get $count paths]
     set sum [expr {[dict get $paths n_bias_diode] + [dict get $paths n_reference] \
-        + [dict get $paths n_follower_bias] + [dict get $paths n_follower]}]
+        + [dict get $paths n_loop] + [dict get $paths n_gate_line]}]
     set diode [dict get [budget_operating] n_bias_diode_ua]
     set ratio [expr {[dict get $paths n_bias_diode] * 1e6 / $diode}]
     puts [format "budget: vi_cell_n at tt_025C_1v80, bias diode counted %6.3f uA, ngspice %6.3f uA (%+.2f %%)" \

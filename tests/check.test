@@ -14,8 +14,12 @@ package require scuvi::sizes
 package require scuvi::size
 package require scuvi::ngspice
 
-# the loop decks and reports take the nominal IC_N of the committed bias file, as main sets it
-set ::scuvi::check::ic [dict get [scuvi::size::bias [file join $root design vi_converter.bias]] ic_n]
+# the loop decks and reports take the nominal currents of the committed bias file, as main sets them
+set bias_path [file join $root design vi_converter.bias]
+set ::scuvi::check::ic [dict get [scuvi::size::bias $bias_path] ic_n]
+# A bias file without the loop currents fails check-loop-bias, and the loop decks then refuse
+# to run, so the error is caught here to let the other tests of the file run.
+catch {scuvi::check::loop_bias $bias_path}
 
 proc corner {name process temp} {
     return [dict create name $name process $process vdd 1.8 temp $temp]
@@ -260,30 +264,40 @@ proc device_lines {netlist} {
     return [lmap line [split $netlist \n] {expr {[string match X* $line] ? [lindex $line 0] : [continue]}}]
 }
 
-test check-loop-netlists "the variant without M11 lacks the XM11 line and nothing else" -body {
-    lassign [dict get $netlists without_m11] bare bare_lines
+test check-loop-netlists "the variant without M16 lacks the XM16 line and nothing else" -body {
+    lassign [dict get $netlists without_m16] bare bare_lines
     list [device_lines $sized] [device_lines $bare] \
-        [expr {[regsub -line {^XM11 .*\n} $sized {}] eq $bare}] [expr {$bare_lines eq $lines_netlist}] \
+        [expr {[regsub -line {^XM16 .*\n} $sized {}] eq $bare}] [expr {$bare_lines eq $lines_netlist}] \
         [regexp -line {^\.subckt bias_lines } $lines_netlist]
-} -result {{XM1 XM2 XM3 XM5 XM6 XM7 XM8 XM9 XM10 XM11} {XM1 XM2 XM3 XM5 XM6 XM7 XM8 XM9 XM10} 1 1 1}
+} -result {{XM1 XM2 XM3 XM5 XM7 XM13 XM14 XM16} {XM1 XM2 XM3 XM5 XM7 XM13 XM14} 1 1 1}
 
-test check-loop-deck "the loop deck moves the gate of M7 to g7m and breaks the loop there" -body {
+test check-loop-deck "the loop deck moves the gate of M7 to y_broken, breaks the loop there and drives pgate, cgr and nl" -body {
     set deck [scuvi::check::loop_deck [lindex $three 1] 0.8 sized [list $sized $lines_netlist] design/vi_converter.sizes]
     set lines [split $deck \n]
-    regexp -line {^XM7 s g7 vss vss (.*)$} $sized -> parameters
+    regexp -line {^XM7 s y vss vss (.*)$} $sized -> parameters
     set inside [lrange $lines [lsearch $lines .subckt*] [lsearch $lines .ends]]
     list [lindex $lines 0] [lindex $lines 2] [lindex $lines 3] \
-        [regexp -all -line {^XM7 } [join $inside \n]] [expr {"XM7 s g7m vss vss $parameters" in $inside}] \
-        [expr {"lbreak g7 g7m 1G" in $inside}] [expr {"cbreak g7m inject 1" in $inside}] \
+        [regexp -all -line {^XM7 } [join $inside \n]] [expr {"XM7 s y_broken vss vss $parameters" in $inside}] \
+        [expr {"lbreak y y_broken 1G" in $inside}] [expr {"cbreak y_broken inject 1" in $inside}] \
         [expr {"vinject inject vss dc 0 ac 1" in $inside}] \
-        [expr {"XM7load s_copy g7 vss vss $parameters" in $inside}] [expr {"ecopy s_copy vss s vss 1" in $inside}] \
-        [regexp -all -line {^XM11 } $deck] [llength [lsearch -all -regexp $inside {\mg7m\M}]] \
-        [expr {".param vcm = 0.8" in $lines}] [expr {"xdut vdd 0 vcm vcm vcm out1 out2 pgate vi_cell_n" in $lines}] \
-        [expr {"xlines vdd 0 pgate cgn cgp cgl skg pl nl bias_lines" in $lines}] \
-        [expr {"let loop_gain = -v(xdut.g7)/v(xdut.g7m)" in $lines}] [lindex $lines end-1]
+        [expr {"XM7load s_copy y vss vss $parameters" in $inside}] [expr {"ecopy s_copy vss s vss 1" in $inside}] \
+        [regexp -all -line {^XM16 vss y } $deck] [llength [lsearch -all -regexp $inside {\my_broken\M}]] \
+        [expr {".param vcm = 0.8" in $lines}] \
+        [expr {"ipgate pgate 0 [format %g $::scuvi::check::ic]" in $lines}] \
+        [expr {"icgr cgr 0 [format %g $::scuvi::check::loop_current]" in $lines}] \
+        [expr {"inl vdd nl [format %g $::scuvi::check::sense_current]" in $lines}] \
+        [expr {"xdut vdd 0 vcm vcm vcm out1 out2 pgate cgr nl vi_cell_n" in $lines}] \
+        [expr {"xlines vdd 0 pgate cgn cgp cgl skg pl nl cgr bias_lines" in $lines}] \
+        [expr {"let loop_gain = -v(xdut.y)/v(xdut.y_broken)" in $lines}] [lindex $lines end-1]
 } -result [list "vi_cell_n tail loop gain at the gate of M7, sf_n40C_1v80, vcm = 0.8 V, as sized" \
     {.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice sf} {.temp -40} \
-    1 1 1 1 1 1 1 1 3 1 1 1 1 .end]
+    1 1 1 1 1 1 1 1 3 1 1 1 1 1 1 1 .end]
+
+test check-loop-deck-bare "the loop deck without M16 keeps the break and the gate load of M7" -body {
+    set deck [scuvi::check::loop_deck [lindex $three 0] 1.2 without_m16 [dict get $netlists without_m16] design/vi_converter.sizes]
+    list [lindex [split $deck \n] 0] [regexp -all -line {^XM16 } $deck] \
+        [regexp -all -line {^lbreak y y_broken 1G$} $deck] [regexp -all -line {^XM7load s_copy y } $deck]
+} -result [list "vi_cell_n tail loop gain at the gate of M7, tt_025C_1v80, vcm = 1.2 V, without M16" 0 1 1]
 
 test check-loop-deck-no-ic "a loop deck without the nominal IC from the bias file fails" -body {
     set saved $::scuvi::check::ic
@@ -292,6 +306,23 @@ test check-loop-deck-no-ic "a loop deck without the nominal IC from the bias fil
     set ::scuvi::check::ic $saved
     list $failed $message
 } -result {1 {check loop: no nominal IC to pull out of pgate; set ::scuvi::check::ic from the bias file}}
+
+test check-loop-deck-no-loop-current "a loop deck without the loop current from the bias file fails" -body {
+    set saved $::scuvi::check::loop_current
+    set ::scuvi::check::loop_current {}
+    set failed [catch {scuvi::check::loop_deck [lindex $three 0] 1.2 sized [list $sized $lines_netlist] design/vi_converter.sizes} message]
+    set ::scuvi::check::loop_current $saved
+    list $failed $message
+} -result {1 {check loop: no loop current to pull out of cgr; set ::scuvi::check::loop_current from the bias file}}
+
+test check-loop-deck-no-sense-current "a loop deck without the sense current from the bias file fails" -body {
+    set saved [list $::scuvi::check::loop_current $::scuvi::check::sense_current]
+    set ::scuvi::check::loop_current 5e-7
+    set ::scuvi::check::sense_current {}
+    set failed [catch {scuvi::check::loop_deck [lindex $three 0] 1.2 sized [list $sized $lines_netlist] design/vi_converter.sizes} message]
+    lassign $saved ::scuvi::check::loop_current ::scuvi::check::sense_current
+    list $failed $message
+} -result {1 {check loop: no sense current to push into nl; set ::scuvi::check::sense_current from the bias file}}
 
 test check-loop-deck-no-m7 "a netlist without an XM7 line fails the deck" -body {
     scuvi::check::loop_deck [lindex $three 0] 1.2 sized [list [regsub -line {^XM7 .*\n} $sized {}] $lines_netlist] design/vi_converter.sizes
@@ -302,13 +333,13 @@ test check-loop-deck-two-m7 "a netlist with two XM7 lines fails the deck" -body 
     scuvi::check::loop_deck [lindex $three 0] 1.2 sized [list [string map [list $line "$line\n$line"] $sized] $lines_netlist] design/vi_converter.sizes
 } -returnCodes error -result "check: the netlist holds 2 XM7 lines, not one"
 
-test check-loop-deck-gate "an XM7 whose gate is not on g7 fails the deck" -body {
-    scuvi::check::loop_deck [lindex $three 0] 1.2 sized [list [string map {"XM7 s g7 " "XM7 s nb "} $sized] $lines_netlist] design/vi_converter.sizes
-} -returnCodes error -result "check: XM7 has its gate on nb, not g7"
+test check-loop-deck-gate "an XM7 whose gate is not on y fails the deck" -body {
+    scuvi::check::loop_deck [lindex $three 0] 1.2 sized [list [string map {"XM7 s y " "XM7 s nb "} $sized] $lines_netlist] design/vi_converter.sizes
+} -returnCodes error -result "check: XM7 has its gate on nb, not y"
 
-test check-loop-no-m11 "a netlist without an XM11 line cannot give the variant without M11" -body {
-    scuvi::check::without [dict get $netlists without_m11] M11
-} -returnCodes error -result "check: the netlist holds 0 XM11 lines, not one"
+test check-loop-no-m16 "a netlist without an XM16 line cannot give the variant without M16" -body {
+    scuvi::check::without [lindex [dict get $netlists without_m16] 0] M16
+} -returnCodes error -result "check: the netlist holds 0 XM16 lines, not one"
 
 test check-loop-garbled-sizes "a garbled sizes file fails the loop check before any run" -body {
     set report [file join $runs garbled n_cell_loop.md]
@@ -318,13 +349,37 @@ test check-loop-garbled-sizes "a garbled sizes file fails the loop check before 
 } -match glob -result {1 {sizes: *sizes_garbled.sizes is not a Tcl dict of cells} 0 0}
 
 test check-loop-sizes-no-m7 "sizes without M7 fail the loop check" -body {
-    scuvi::check::loop_netlists [scuvi::sizes::read [file join $cases sizes_no_m7.sizes]]
+    set no_m7 $sizes
+    dict unset no_m7 vi_cell_n M7
+    scuvi::check::loop_netlists $no_m7
 } -returnCodes error -result "cells: the sizes of vi_cell_n lack device M7"
+
+# loop currents
+test check-loop-bias "the committed bias file gives the loop current and the sense current of the loop decks" -body {
+    scuvi::check::loop_bias $bias_path
+    list $::scuvi::check::loop_current $::scuvi::check::sense_current
+} -result {5e-07 5e-07}
+
+test check-loop-bias-missing "a bias file without loop_n fails the loop check" -setup {
+    set saved [list $::scuvi::check::loop_current $::scuvi::check::sense_current]
+} -body {
+    scuvi::check::loop_bias [file join $cases bias_no_loop.bias]
+} -cleanup {
+    lassign $saved ::scuvi::check::loop_current ::scuvi::check::sense_current
+} -returnCodes error -match glob -result "check loop: *bias_no_loop.bias lacks loop_n"
+
+test check-loop-bias-garbled "a bias file whose loop_n is not a positive current fails the loop check" -setup {
+    set saved [list $::scuvi::check::loop_current $::scuvi::check::sense_current]
+} -body {
+    scuvi::check::loop_bias [file join $cases bias_loop_negative.bias]
+} -cleanup {
+    lassign $saved ::scuvi::check::loop_current ::scuvi::check::sense_current
+} -returnCodes error -match glob -result "check loop: loop_n of *bias_loop_negative.bias is -5e-07, which is not a positive current"
 
 # loop report
 set common_modes {0.8 1.2 1.65}
 
-# Loop results for the three corners with margin = base + corner index + vcm index, and 30 less without M11.
+# Loop results for the three corners with margin = base + corner index + vcm index, and 30 less without M16.
 proc loop_results {base} {
     set results [dict create]
     set corner_index 0
@@ -334,7 +389,7 @@ proc loop_results {base} {
             set margin [expr {$base + $corner_index + $common_mode_index}]
             dict set results sized [dict get $corner name] $common_mode \
                 [dict create dc_gain_db 35.02 unity_mhz 55.53 margin_deg $margin]
-            dict set results without_m11 [dict get $corner name] $common_mode \
+            dict set results without_m16 [dict get $corner name] $common_mode \
                 [dict create dc_gain_db 35.02 unity_mhz 297.5 margin_deg [expr {$margin - 30}]]
             incr common_mode_index
         }
@@ -346,20 +401,21 @@ proc loop_results {base} {
 test check-loop-report "the loop report lists every corner and vcm and names both smallest margins" -body {
     set results [loop_results 60]
     dict set results sized fs_125C_1v80 1.2 margin_deg 58.94
-    dict set results without_m11 sf_n40C_1v80 0.8 margin_deg 20.04
+    dict set results without_m16 sf_n40C_1v80 0.8 margin_deg 20.04
     set text [scuvi::check::loop_report $results $three $common_modes design/vi_converter.sizes]
     set lines [split $text \n]
     list [lindex $lines 0] [llength [lsearch -all $lines {| *_*C_1v80 |*}]] \
         {*}[lsearch -all -inline $lines {| fs_125C_1v80 | * | 1.2 |*}] \
         [expr {"## Method" in $lines}] [expr {"## Results" in $lines}] \
         [regexp {smallest phase margin as sized is 58\.9 degrees at fs_125C_1v80 and vcm = 1\.2 V\.} $text] \
-        [regexp {Without M11 the smallest phase margin is 20\.0 degrees at sf_n40C_1v80 and vcm = 0\.8 V, so M11 raises the smallest margin by 38\.9 degrees\.} $text] \
+        [regexp {Without M16 the smallest phase margin is 20\.0 degrees at sf_n40C_1v80 and vcm = 0\.8 V, so M16 raises the smallest margin by 38\.9 degrees\.} $text] \
+        [regexp {once as sized and once with the XM16 line removed} $text] \
         [regexp {at each of the 3 corners of the specification and at vcm = 0\.8, 1\.2 and 1\.65 V,} $text] \
         [regexp {ran the 18 decks} $text]
 } -result [list \
     "Generated by lib/check.tcl (bin/scuvi check loop) from design/vi_converter.sizes." 9 \
     "| fs_125C_1v80 | NMOS slow, PMOS fast | 125 | 1.2 | 35.0 | 55.5 | 58.9 | 33.0 |" \
-    1 1 1 1 1 1]
+    1 1 1 1 1 1 1]
 
 test check-loop-report-missing "a corner and vcm without a result fails the loop report" -body {
     set results [loop_results 60]
@@ -369,9 +425,9 @@ test check-loop-report-missing "a corner and vcm without a result fails the loop
 
 test check-loop-report-figure "a run without its phase margin fails the loop report" -body {
     set results [loop_results 60]
-    dict unset results without_m11 tt_025C_1v80 0.8 margin_deg
+    dict unset results without_m16 tt_025C_1v80 0.8 margin_deg
     scuvi::check::loop_report $results $three $common_modes design/vi_converter.sizes
-} -returnCodes error -result "check: the without_m11 loop run at tt_025C_1v80, vcm = 0.8 V has no margin_deg"
+} -returnCodes error -result "check: the without_m16 loop run at tt_025C_1v80, vcm = 0.8 V has no margin_deg"
 
 test check-loop-report-garbled "a figure that is not a number fails the loop report" -body {
     set results [loop_results 60]
@@ -387,7 +443,7 @@ test check-loop-report-extra "a result at a vcm the check does not run fails the
 
 test check-loop-report-corner "a result at a corner outside the specification fails the loop report" -body {
     set results [loop_results 60]
-    dict set results without_m11 ff_n40C_1v62 1.2 [dict create dc_gain_db 35 unity_mhz 55 margin_deg 65]
+    dict set results without_m16 ff_n40C_1v62 1.2 [dict create dc_gain_db 35 unity_mhz 55 margin_deg 65]
     scuvi::check::loop_report $results $three $common_modes design/vi_converter.sizes
 } -returnCodes error -result "check: result for ff_n40C_1v62, which is not a corner of the specification"
 
@@ -400,17 +456,17 @@ test check-weakest-last "the smallest margin is found when it comes last" -body 
 } -result {b 1.2 41.5}
 
 test check-weakest-negative "a negative margin is smaller than any positive one" -body {
-    scuvi::check::weakest {without_m11 {a {0.8 {margin_deg 5}} b {0.8 {margin_deg -3.2}}}} without_m11
+    scuvi::check::weakest {without_m16 {a {0.8 {margin_deg 5}} b {0.8 {margin_deg -3.2}}}} without_m16
 } -result {b 0.8 -3.2}
 
 # loop of the cell
-test check-loop-cell "at tt, 25 C and vcm = 1.2 V the margin is over 60 degrees as sized and under 30 without M11" -body {
+test check-loop-cell "at tt, 25 C and vcm = 1.2 V the margin is over 60 degrees as sized and under 30 without M16" -body {
     set results [scuvi::check::loop_runs $root $netlists [lrange $three 0 0] 1.2 [file join $runs loop] design/vi_converter.sizes]
     set sized_margin [dict get $results sized tt_025C_1v80 1.2 margin_deg]
-    set bare_margin [dict get $results without_m11 tt_025C_1v80 1.2 margin_deg]
+    set bare_margin [dict get $results without_m16 tt_025C_1v80 1.2 margin_deg]
     list [expr {$sized_margin > 60}] [expr {$bare_margin > 0 && $bare_margin < 30}] \
         [file exists [file join $runs loop tt_025C_1v80_1v20_sized tt_025C_1v80_1v20_sized.log]] \
-        [file exists [file join $runs loop tt_025C_1v80_1v20_without_m11 .spiceinit]]
+        [file exists [file join $runs loop tt_025C_1v80_1v20_without_m16 .spiceinit]]
 } -result {1 1 1 1}
 
 cleanupTests

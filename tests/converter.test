@@ -195,18 +195,88 @@ test converter-source-linear "below the tables' least VDS the current of M5 fall
         [expr {$at < [scuvi::tuning::source_current $tables $cell $vsg 0.3]}]
 } -result {0.0 0.500000 1}
 
-test converter-loop-holds "at the nominal IC the loop holds M3 within 2 % of the current M4 carries" -body {
-    set point [scuvi::tuning::loop [dict get $corner_tables [dict get $inputs target corner]] [scuvi::cells::n_model $sizes] \
+test converter-loop-holds "at the nominal IC the loop holds M3 within 2 % of the current M4 carries, and M3 takes what the sink leaves of M5's current" -body {
+    set tables [dict get $corner_tables [dict get $inputs target corner]]
+    set cell [scuvi::cells::n_model $sizes]
+    set point [scuvi::tuning::loop $tables $cell \
         [dict get $bias ic_n] [dict get $inputs bias_point common_mode] [dict get $inputs bias_point output] $vdd]
+    set sink [scuvi::size::sink_current $tables $cell [dict get $bias ic_n] [dict get $point g7]]
     list [expr {abs([dict get $point i3] / [dict get $bias ic_n] - 1) < 0.02}] \
-        [expr {abs([dict get $point delivered] / [dict get $point i3] - 1) < 1e-3}]
+        [expr {abs(([dict get $point delivered] - [dict get $point i3]) / $sink - 1) < 1e-3}]
 } -result {1 1}
 
-test converter-loop-starved "at 20 uA and NMOS slow, PMOS fast, -40 C, M5 leaves saturation and M3 gets less than IC" -body {
+test converter-loop-starved "at 20 uA and NMOS slow, PMOS fast, -40 C, a tail of one finger needs a gate over the ceiling that M13 leaves, and M3 gets less than IC" -body {
+    set cell [scuvi::cells::n_model $sizes]
+    set narrow [dict replace $cell M7 [dict replace [dict get $cell M7] fingers 1]]
+    set point [scuvi::tuning::loop [dict get $corner_tables fs_n40C_1v80] $narrow \
+        [dict get $bias ic_top] 1.4 [dict get $inputs bias_point output] $vdd]
+    list [expr {[dict get $point g7] <= [dict get $point ceiling]}] \
+        [expr {[dict get $point ceiling] - [dict get $point g7] < 1e-3}] \
+        [expr {[dict get $point i3] < 0.95 * [dict get $bias ic_top]}]
+} -result {1 1 1}
+
+test converter-loop-top "at 20 uA and NMOS slow, PMOS fast, -40 C, the sized tail stays under the ceiling and M3 carries IC within 5 %" -body {
     set point [scuvi::tuning::loop [dict get $corner_tables fs_n40C_1v80] [scuvi::cells::n_model $sizes] \
         [dict get $bias ic_top] 1.4 [dict get $inputs bias_point output] $vdd]
-    expr {[dict get $point i3] < 0.95 * [dict get $bias ic_top]}
+    list [expr {[dict get $point g7] < [dict get $point ceiling]}] \
+        [expr {abs([dict get $point i3] / [dict get $bias ic_top] - 1) < 0.05}]
+} -result {1 1}
+
+# pieces of the N loop
+proc outcome {script} {
+    set code [catch {uplevel 1 $script} message options]
+    return [list $code [expr {$code ? [dict get $options -errorcode] : ""}] $message]
+}
+
+test converter-loop-share "M5 over M4 gives the loop share, one finger over gives 1/8, equal fingers or another length is refused" -body {
+    set cell [scuvi::cells::n_model $sizes]
+    set m4 [dict get $cell M4]
+    set one [dict replace $cell M5 [dict replace $m4 fingers [expr {[dict get $m4 fingers] + 1}]]]
+    set equal [dict replace $cell M5 $m4]
+    set longer [dict replace $cell M5 [dict replace [dict get $cell M5] l 2]]
+    list [scuvi::size::loop_share $cell] [scuvi::size::loop_share $one] \
+        [lindex [outcome {scuvi::size::loop_share $equal}] 2] [lindex [outcome {scuvi::size::loop_share $longer}] 2]
+} -result {0.25 0.125 {size: M5 of 8 fingers over M4 of 8 leaves no loop current} {size: M5 and M4 differ in l, so M5 does not copy M4}}
+
+test converter-loop-share-garbled "a garbled finger count of M5 stops the loop share" -body {
+    set cell [scuvi::cells::n_model $sizes]
+    set garbled [dict replace $cell M5 [dict replace [dict get $cell M5] fingers 1x0]]
+    lindex [outcome {scuvi::size::loop_share $garbled}] 0
 } -result 1
+
+test converter-held-drain "the held M3 drain falls from 2 to 20 uA, and the ceiling is the drain less VDSAT13" -body {
+    set tables [dict get $corner_tables tt_025C_1v80]
+    set cell [scuvi::cells::n_model $sizes]
+    set low [scuvi::size::held_drain $tables $cell 2e-6 $vdd]
+    set high [scuvi::size::held_drain $tables $cell 20e-6 $vdd]
+    list [expr {[dict get $high d3] < [dict get $low d3]}] \
+        [expr {abs([dict get $low ceiling] - ([dict get $low d3] - [dict get $low vdsat13])) < 1e-12}] \
+        [expr {abs([dict get $low d3] - ($vdd - [dict get $low vsg18] + [dict get $low vsg13])) < 1e-5}] \
+        [expr {abs([dict get $high loop] - 5e-6) < 1e-15}]
+} -result {1 1 1 1}
+
+test converter-sink-current "the sink carries nothing at VDS = 0, half its current at half the tables' lowest VDS, and its loop current within 10 % at 0.5 V" -body {
+    set tables [dict get $corner_tables tt_025C_1v80]
+    set cell [scuvi::cells::n_model $sizes]
+    set low [lindex [dict get $tables [dict get $cell M14 model] drains] 0]
+    set full [scuvi::size::sink_current $tables $cell 2e-6 $low]
+    set half [scuvi::size::sink_current $tables $cell 2e-6 [expr {$low / 2}]]
+    list [scuvi::size::sink_current $tables $cell 2e-6 0.0] [expr {abs($half / $full - 0.5) < 1e-9}] \
+        [expr {abs([scuvi::size::sink_current $tables $cell 2e-6 0.5] / 0.5e-6 - 1) < 0.10}]
+} -result {0.0 1 1}
+
+test converter-sink-copy "M14 must copy the nl diode: another length is an error, two fingers are refused" -body {
+    set cell [dict get $inputs fixed vi_cell_n]
+    set longer [dict replace $cell M14 [dict replace [dict get $cell M14] l 2]]
+    set doubled [dict replace $cell M14 [dict replace [dict get $cell M14] fingers 2]]
+    list [scuvi::converter::n_sink $inputs $cell 2e-6] [lindex [outcome {scuvi::converter::n_sink $inputs $longer 2e-6}] 2] \
+        [lrange [outcome {scuvi::converter::n_sink $inputs $doubled 2e-6}] 0 1]
+} -result {{} {size: vi_cell_n M14 differs in l from the nl diode M9 of bias_lines, so it would not copy its current} {1 {SCUVI REFUSED}}}
+
+test converter-whole-fingers "a whole finger count passes, half a finger is refused" -body {
+    list [scuvi::converter::whole_fingers 10.0 M5 test] [scuvi::converter::whole_fingers 9.9999999 M5 test] \
+        [lrange [outcome {scuvi::converter::whole_fingers 10.5 M5 test}] 0 1]
+} -result {10 10 {1 {SCUVI REFUSED}}}
 
 # the tuning ratio from the tables against the extracted cell
 test converter-tuning-extracted "the tables' tuning ratio lies within 10 % of the extracted cell's at every corner" -body {

@@ -183,63 +183,51 @@ proc p_bound {name} {
     return [dict get [p_side $name] p_bound]
 }
 
-# M5 of the N cell with its drain held at VSD = 0.3 V and its gate swept, from which the
-# control lines take the top of the M3 drain, vdd - VSDAT5, at IC and 2 IC as top_1 and top_2
-proc m5_lines {cell vdd} {
-    return [list "vm5 d5 0 [volts [expr {$vdd - 0.3}]]" "vg5 g5 0 0" \
-        [device x5 [dict get $cell M5] "d5 g5 vdd vdd"]]
-}
-
-proc m5_control {cell vdd ic} {
-    set saturation [vdsat x5 [dict get $cell M5]]
-    set lines [list "save all $saturation" "dc vg5 0 $vdd 0.001"]
-    foreach k {1 2} {
-        lappend lines "meas dc vsdat5_$k find $saturation when i(vm5)=[amps [expr {$k * $ic}]]" \
-            "let top_$k = $vdd - vsdat5_$k"
-    }
-    return $lines
-}
-
-# ngspice's N side at one corner, the tail's gate at the largest drive of the loop: the top
-# of the M3 drain at vdd - VSDAT5 less VGS6 at the follower's share of IC. The input bound
-# is the vcm at which the tail reaches 3 IC, the tail figure its least VDS at 3 IC, and the
-# middle figure VS of the triple at vcm = vdd/2. A second copy works at 2 IC.
+# ngspice's N side at one corner, the tail's gate at the largest drive of the loop: the M3
+# drain that M13 holds, less VDSAT13, with the cgr diode M18 and M13 at the loop current and
+# M13 at a VSD of 0.5 V, as the tool takes it. The input bound is the vcm at which the tail
+# reaches 3 IC, the tail figure its least VDS at 3 IC, and the middle figure VS of the triple
+# at vcm = vdd/2. A second copy works at 2 IC.
 proc n_side {name} {
     once n_side,$name {
         set corner [corner $name]
         set vdd [dict get $corner vdd]
         set cell [scuvi::cells::n_model $::sizes]
         set ic [dict get $::inputs target ic_n]
-        set share [scuvi::size::follower_share $cell]
+        set share [scuvi::size::loop_share $cell]
         set lines [concat [kit_lines "N input bound of the headroom table" $corner] [list \
             "vdd vdd 0 $vdd" \
             "vdrain drain 0 [volts [expr {$vdd - 0.35}]]" \
             "vmiddle middle 0 [volts [expr {$vdd / 2.0}]]" \
-            "vcm cm 0 0"] [m5_lines $cell $vdd]]
+            "vcm cm 0 0"]]
         foreach k {1 2} {
             set current [expr {$k * $ic}]
+            set loop [amps [expr {$share * $current}]]
             lappend lines "" \
-                "vd3_$k d3_$k 0 0" \
-                [device x6_$k [dict get $cell M6] "vdd d3_$k g7_$k 0"] \
-                "ifollow_$k g7_$k 0 [amps [expr {$share * $current}]]" \
+                "iline_$k cgr_$k 0 $loop" \
+                [device x18_$k [dict get $cell M18] "cgr_$k cgr_$k vdd vdd"] \
+                "iheld_$k vdd d3_$k $loop" \
+                [device x13_$k [dict get $cell M13] "h_$k cgr_$k d3_$k vdd"] \
+                "bheld_$k h_$k 0 v=v(d3_$k)-0.5" \
+                "vgate_$k y_$k 0 0" \
                 "vsense_$k s_$k st_$k 0" \
-                [device x7_$k [dict get $cell M7] "st_$k g7_$k 0 0"] \
+                [device x7_$k [dict get $cell M7] "st_$k y_$k 0 0"] \
                 "itail_$k vdd t_$k [amps [expr {3 * $current}]]" \
-                [device xt_$k [dict get $cell M7] "t_$k g7_$k 0 0"] \
+                [device xt_$k [dict get $cell M7] "t_$k y_$k 0 0"] \
                 "imiddle_$k m_$k 0 [amps $current]" \
                 [device xm_$k [dict get $cell M1] "drain middle m_$k 0"]
             foreach index {1 2 3} {
                 lappend lines [device x${index}_$k [dict get $cell M1] "drain cm s_$k 0"]
             }
         }
-        lappend lines "" ".control" {*}[m5_control $cell $vdd $ic]
+        lappend lines "" ".control" "op"
         foreach k {1 2} {
-            lappend lines "echo n_top_$k = \$&top_$k" "alter vd3_$k dc = \$&top_$k"
+            lappend lines "let ceiling_$k = v(d3_$k) - [vdsat x13_$k [dict get $cell M13]]" \
+                "alter vgate_$k dc = \$&ceiling_$k"
         }
         lappend lines "op"
         foreach k {1 2} {
-            lappend lines "let g7_$k = v(g7_$k)" "echo n_g7_$k = \$&g7_$k" \
-                "let tail_$k = v(t_$k)" "echo n_tail_$k = \$&tail_$k" \
+            lappend lines "let tail_$k = v(t_$k)" "echo n_tail_$k = \$&tail_$k" \
                 "let middle_$k = v(m_$k)" "echo n_middle_$k = \$&middle_$k"
         }
         lappend lines "dc vcm 0 $vdd 0.001"
@@ -248,58 +236,59 @@ proc n_side {name} {
                 "echo n_bound_$k = \$&bound_$k"
         }
         lappend lines ".endc" ".end"
-        simulate n_side_$name n_side.sp $lines \
-            {n_top_1 n_top_2 n_g7_1 n_g7_2 n_tail_1 n_tail_2 n_middle_1 n_middle_2 n_bound_1 n_bound_2}
+        simulate n_side_$name n_side.sp $lines {n_tail_1 n_tail_2 n_middle_1 n_middle_2 n_bound_1 n_bound_2}
     }
 }
 
-# ngspice's M3 drain of the N cell at one corner: the d3 at which the follower, at its share
-# of IC, drives the tail, its drain at VS, to 3 IC, with VS set by M3 at vcm = 1.7 V and IC;
-# and the window from VS + VDSAT3 to vdd - VSDAT5. A second copy works at 2 IC.
+# ngspice's N cell loop at one corner, at vcm = 1.7 V with the out nodes at vdd - 0.35 V. M5
+# copies M4 of the pgate line, which carries IC, and the cgr diode M18 and the nl diode M9
+# carry the loop current; the tail gate is the drain of M13 and of the sink M14. The op gives
+# the M3 drain that M13 holds and its window from VS + VDSAT3 to vdd - VSDAT5, each end also
+# with its VDSAT swapped. A second copy works at 2 IC.
 proc n_drain {name} {
     once n_drain,$name {
         set corner [corner $name]
         set vdd [dict get $corner vdd]
         set cell [scuvi::cells::n_model $::sizes]
         set ic [dict get $::inputs target ic_n]
-        set share [scuvi::size::follower_share $cell]
+        set share [scuvi::size::loop_share $cell]
         set vcm [dict get [scuvi::headroom::cases [dict get $::inputs target]] nominal n_vcm]
         set lines [concat [kit_lines "N cell M3 drain of the headroom table" $corner] [list \
             "vdd vdd 0 $vdd" \
             "vdrain drain 0 [volts [expr {$vdd - 0.35}]]" \
-            "vcm cm 0 $vcm" \
-            "vd3 d3 0 0"] [m5_lines $cell $vdd]]
+            "vcm cm 0 $vcm"]]
         foreach k {1 2} {
             set current [expr {$k * $ic}]
+            set loop [amps [expr {$share * $current}]]
             lappend lines "" \
-                [device x3_$k [dict get $cell M3] "drain cm s_$k 0"] \
-                "isink_$k s_$k 0 [amps $current]" \
-                "efollow_$k sd_$k 0 s_$k 0 1" \
-                "vtail_$k sd_$k td_$k 0" \
-                [device x7_$k [dict get $cell M7] "td_$k g7_$k 0 0"] \
-                [device x6_$k [dict get $cell M6] "vdd d3 g7_$k 0"] \
-                "ifollow_$k g7_$k 0 [amps [expr {$share * $current}]]"
+                "ipgate_$k pgate_$k 0 [amps $current]" \
+                [device x4_$k [dict get $cell M4] "shift_$k pgate_$k vdd vdd"] \
+                [device x12_$k [dict get $cell M12] "pgate_$k pgate_$k shift_$k vdd"] \
+                "iline_$k cgr_$k 0 $loop" \
+                [device x18_$k [dict get $cell M18] "cgr_$k cgr_$k vdd vdd"] \
+                "inl_$k vdd nl_$k $loop" \
+                [device x9_$k [dict get $::sizes bias_lines M9] "nl_$k nl_$k 0 0"] \
+                [device x1_$k [dict get $cell M1] "drain cm s_$k 0"] \
+                [device x2_$k [dict get $cell M2] "drain cm s_$k 0"] \
+                [device x3_$k [dict get $cell M3] "d3_$k cm s_$k 0"] \
+                [device x5_$k [dict get $cell M5] "d3_$k pgate_$k vdd vdd"] \
+                [device x7_$k [dict get $cell M7] "s_$k y_$k 0 0"] \
+                [device x13_$k [dict get $cell M13] "y_$k cgr_$k d3_$k vdd"] \
+                [device x14_$k [dict get $cell M14] "y_$k nl_$k 0 0"]
         }
-        lappend lines "" ".control" {*}[m5_control $cell $vdd $ic]
-        foreach k {1 2} {
-            lappend lines "echo n_high_$k = \$&top_$k" \
-                "let high_swapped_$k = $vdd + vsdat5_$k" "echo n_high_swapped_$k = \$&high_swapped_$k"
-        }
-        lappend lines "op"
+        lappend lines "" ".control" "op"
         foreach k {1 2} {
             set vdsat3 [vdsat x3_$k [dict get $cell M3]]
-            lappend lines "let low_$k = v(s_$k) + $vdsat3" "echo n_low_$k = \$&low_$k" \
-                "let low_swapped_$k = v(s_$k) - $vdsat3" "echo n_low_swapped_$k = \$&low_swapped_$k"
-        }
-        lappend lines "dc vd3 0 $vdd 0.001"
-        foreach k {1 2} {
-            set tail [amps [expr {3 * $k * $ic}]]
-            lappend lines "meas dc d3_$k when i(vtail_$k)=$tail" "echo n_d3_$k = \$&d3_$k" \
-                "meas dc g7_$k find v(g7_$k) when i(vtail_$k)=$tail" "echo n_g7_$k = \$&g7_$k"
+            set vsdat5 [vdsat x5_$k [dict get $cell M5]]
+            lappend lines "let d3_$k = v(d3_$k)" "echo n_d3_$k = \$&d3_$k" \
+                "let low_$k = v(s_$k) + $vdsat3" "echo n_low_$k = \$&low_$k" \
+                "let low_swapped_$k = v(s_$k) - $vdsat3" "echo n_low_swapped_$k = \$&low_swapped_$k" \
+                "let high_$k = $vdd - $vsdat5" "echo n_high_$k = \$&high_$k" \
+                "let high_swapped_$k = $vdd + $vsdat5" "echo n_high_swapped_$k = \$&high_swapped_$k"
         }
         lappend lines ".endc" ".end"
-        simulate n_drain_$name n_drain.sp $lines {n_low_1 n_low_2 n_low_swapped_1 n_low_swapped_2 \
-            n_high_1 n_high_2 n_high_swapped_1 n_high_swapped_2 n_d3_1 n_d3_2 n_g7_1 n_g7_2}
+        simulate n_drain_$name n_drain.sp $lines {n_d3_1 n_d3_2 n_low_1 n_low_2 n_low_swapped_1 n_low_swapped_2 \
+            n_high_1 n_high_2 n_high_swapped_1 n_high_swapped_2}
     }
 }
 
@@ -696,7 +685,8 @@ test headroom-p-m3-drain-swapped "ngspice moves the P M3 drain ceiling by more t
 } -result moves
 
 # N M3 drain against ngspice
-# The drain is VGS6 + VGS7, two looked-up figures, so twice the sensing floor's tolerance.
+# The drain is vdd - VSG18 + VSG13, two looked-up figures, so twice the sensing floor's
+# tolerance. The tool takes M13 at a VSD of 0.5 V, where the loop leaves it nearer 0.9 V.
 # Each end of the window is one figure, VS + VDSAT3 or vdd - VSDAT5.
 set n_drain_tolerance 0.03
 set window_tolerance 0.015

@@ -161,18 +161,18 @@ test place-length-at-limit "a length of exactly 0.5 um is drawn" -body {
 
 test place-row-full "a row of 64 fingers, the most one row holds, is placed" -body {
     set sizes $committed
-    dict set sizes vi_cell_n M5 fingers 62
-    dict set sizes vi_cell_n M10 fingers 2
+    dict set sizes vi_cell_n M7 fingers 62
+    dict set sizes vi_cell_n M14 fingers 2
     set counts [finger_counts [scuvi::layout::place $sizes vi_cell_n]]
-    list [dict get $counts M5] [dict get $counts M10]
+    list [dict get $counts M7] [dict get $counts M14]
 } -result {62 2}
 
 test place-row-past "a row of 65 fingers is refused, though each device is under the bound" -body {
     set sizes $committed
-    dict set sizes vi_cell_n M5 fingers 63
-    dict set sizes vi_cell_n M10 fingers 2
+    dict set sizes vi_cell_n M7 fingers 63
+    dict set sizes vi_cell_n M14 fingers 2
     scuvi::layout::place $sizes vi_cell_n
-} -returnCodes error -result "layout: row mirror of vi_cell_n holds 65 fingers, more than the 64 that one row of the floor plan holds"
+} -returnCodes error -result "layout: row tail of vi_cell_n holds 65 fingers, more than the 64 that one row of the floor plan holds"
 
 test place-mixed-models "a row of two models is refused" -body {
     set sizes $committed
@@ -187,7 +187,7 @@ test place-unknown-cell "a cell without a floor plan is refused" -body {
 test place-ports-on-trunks "every port of the cell has a labelled trunk" -body {
     set placement [scuvi::layout::place $committed vi_cell_n]
     lsort [dict keys [dict get $placement trunks]]
-} -match glob -result "*inn*inp*out1*out2*pgate*vcm*vdd*vss*"
+} -match glob -result "*cgr*inn*inp*nl*out1*out2*pgate*vcm*vdd*vss*"
 
 test layout-missing-sizes "a missing sizes file stops the layout" -body {
     scuvi::layout::main $root --sizes [file join $root tests cases sizes_missing] --out [file join $root build tests layout_missing]

@@ -228,6 +228,7 @@ set stand_in {
     set batches {}
     set saved_processes $::scuvi::check::processes
     set saved_ic $::scuvi::check::ic
+    set saved_currents [list $::scuvi::check::loop_current $::scuvi::check::sense_current]
     rename ::scuvi::ngspice::batch ::readers_batch
     proc ::scuvi::ngspice::batch {jobs {processes 2}} {fake_batch $jobs $processes}
 }
@@ -236,6 +237,7 @@ set restore {
     rename ::readers_batch ::scuvi::ngspice::batch
     set ::scuvi::check::processes $saved_processes
     set ::scuvi::check::ic $saved_ic
+    lassign $saved_currents ::scuvi::check::loop_current ::scuvi::check::sense_current
 }
 
 test readers-check-processes-default "check thd and loop run two decks at once unless told" -setup $stand_in -body {

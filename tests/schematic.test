@@ -199,7 +199,7 @@ test schematic-symbol "an instance of the symbol lists its nets in port order" -
     write_text $wrapper $text
     set path [scuvi::schematic::xschem_netlist $wrapper [file join $run symbol] [file join $root xschem]]
     regexp -line -inline {^x1 .*$} [read_text $path]
-} -result {{x1 net_vdd net_vss net_inp net_inn net_vcm net_out1 net_out2 net_pgate vi_cell_n}} -cleanup {
+} -result {{x1 net_vdd net_vss net_inp net_inn net_vcm net_out1 net_out2 net_pgate net_cgr net_nl vi_cell_n}} -cleanup {
     unset -nocomplain -> x1 y1 x2 y2 name
 }
 

@@ -96,12 +96,12 @@ test search-plan-missing "a table that lacks the curve at VDS = 0.3 V stops the 
 
 # tuning::drain_point
 proc drain {tables cell i3} {
-    scuvi::tuning::drain_point $tables $cell $i3 [expr {[scuvi::size::follower_share $cell] * $i3}] 1.4 $::output $::vdd
+    scuvi::tuning::drain_point $tables $cell $i3 1.4 $::output
 }
 
 test search-drain-range "a tail of one finger past the tables at 3 x 50 uA gives no point, at 3 x 2 uA it gives one" -body {
     set narrow [dict replace $cell M7 [dict replace [dict get $cell M7] fingers 1]]
-    list [drain $tables $narrow 5e-5] [dict exists [drain $tables $narrow 2e-6] d3]
+    list [drain $tables $narrow 5e-5] [dict exists [drain $tables $narrow 2e-6] g7]
 } -result {{} 1}
 
 test search-drain-garbled "a garbled row in the tail's table stops the loop" -body {
@@ -132,7 +132,7 @@ test search-worst-order "the least ratio is found in either order of the corners
     list [expr {$forward eq $backward}] [lindex $forward 1] \
         [expr {[lindex $forward 0] == min([lindex $ratios 0], [lindex $ratios 1])}] \
         [expr {[lindex $ratios 0] != [lindex $ratios 1]}]
-} -result {1 fs_n40C_1v80 1 1}
+} -result {1 tt_025C_1v80 1 1}
 
 test search-worst-range "a tail that carries nothing at the top of the range counts as a ratio of 0" -body {
     set narrow [dict replace $cell M7 [dict replace [dict get $cell M7] fingers 1]]
@@ -178,13 +178,13 @@ test search-shift-garbled "a garbled row in the diode's table stops the level-sh
     set broken $tables
     set choice [dict get $inputs vi_cell_n shift]
     dict set broken [dict get $choice model] [garbled [dict get $tables [dict get $choice model]]]
-    lassign [outcome {scuvi::size::size_shift $broken $choice [dict get $cell M4] 2e-6 0.5}] code errorcode message
+    lassign [outcome {scuvi::size::size_shift $broken $choice [dict get $cell M4] {{2e-6 0.5}}}] code errorcode message
     list $code $errorcode [string match "tables: ID falls with VGS at * V (*)" $message]
 } -result {1 NONE 1}
 
 test search-shift-refused "a VSD of M4 past the diode's body grid leaves no candidate and is refused with SCUVI REFUSED" -body {
     set choice [dict get $inputs vi_cell_n shift]
-    refused {scuvi::size::size_shift $tables $choice [dict get $cell M4] 2e-6 1.3}
+    refused {scuvi::size::size_shift $tables $choice [dict get $cell M4] {{2e-6 1.3}}}
 } -result {1 {SCUVI REFUSED}}
 
 # loop_cells

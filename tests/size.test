@@ -223,8 +223,10 @@ proc mirror_deck {} {
         "vo1 out1 0 1.6" \
         "vo2 out2 0 1.6" \
         "ipgate pgate 0 [format %g $::ic]" \
-        "xlines vdd 0 pgate cgn cgp cgl skg pl nl bias_lines" \
-        "xdut vdd 0 vcm vcm vcm out1 out2 pgate vi_cell_n" \
+        "icgr cgr 0 [format %g [dict get $::bias loop_n]]" \
+        "inl vdd nl [format %g [dict get $::bias sense_n]]" \
+        "xlines vdd 0 pgate cgn cgp cgl skg pl nl cgr bias_lines" \
+        "xdut vdd 0 vcm vcm vcm out1 out2 pgate cgr nl vi_cell_n" \
         "" \
         ".control" \
         "save all $id3 $gm1" \
@@ -240,6 +242,13 @@ proc mirror_deck {} {
         "op" \
         "let vs_low = v(xdut.s)" \
         "print vs_low" \
+        "alter vcm dc = 1.2" \
+        "alter ipgate dc = [format %g [dict get $::bias ic_top]]" \
+        "alter icgr dc = [format %g [expr {[dict get $::bias ic_top] / [dict get $::bias ic_n] * [dict get $::bias loop_n]}]]" \
+        "alter inl dc = [format %g [expr {[dict get $::bias ic_top] / [dict get $::bias ic_n] * [dict get $::bias sense_n]}]]" \
+        "op" \
+        "let d3_top = v(xdut.d3)" \
+        "print d3_top" \
         ".endc" \
         ".end"]
     set path [file join $::runs mirror_op.sp]
@@ -250,7 +259,7 @@ proc mirror_deck {} {
 set mirror [dict create]
 if {[catch {
     set result [scuvi::ngspice::run [mirror_deck] [file join $runs mirror_op] \
-        -figures {vsd4 1 vsd5 1 d3 1 id3 1 gm1 1 vs 1 vs_low 1}]
+        -figures {vsd4 1 vsd5 1 d3 1 id3 1 gm1 1 vs 1 vs_low 1 d3_top 1}]
     dict for {name values} [dict get $result figures] {
         dict set mirror $name [lindex $values 0]
     }
@@ -271,6 +280,14 @@ test size-op-vsd "M1 of bias_lines, the pgate diode, has the VSD of M5 within 20
 
 test size-op-drain "the M3 drain in the sizes file's comment is within 20 mV of the simulated one" -body {
     within "v(xdut.d3)" [op_figure d3] [commented {M3 drain ([0-9.]+) V}] 0.020
+} -result 1
+
+test size-op-drain-top "the M3 drain that M13 holds at the top of the IC range is within 20 mV of the simulated one" -body {
+    package require scuvi::cells
+    set tables [scuvi::size::corner_tables [file join $::root build tables] [scuvi::size::corner_named [scuvi::corners::read $::limits] tt_025C_1v80]]
+    set cell [scuvi::cells::n_model [scuvi::sizes::read $::committed]]
+    within "v(xdut.d3) at [dict get $bias ic_top] A" [op_figure d3_top] \
+        [dict get [scuvi::size::held_drain $tables $cell [dict get $bias ic_top] 1.8] d3] 0.020
 } -result 1
 
 test size-op-current "M3 carries the nominal IC_N within 2 %" -body {

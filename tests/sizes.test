@@ -33,7 +33,7 @@ test sizes-read-committed "the committed sizes are read" -body {
 } -result {model nfet_01v8_lvt w 1 l 4 fingers 3}
 
 test sizes-read-one-finger "one finger, the least, is accepted" -body {
-    dict get [scuvi::sizes::read [file join $root design vi_converter.sizes]] vi_cell_n M8 fingers
+    dict get [scuvi::sizes::read [file join $root design vi_converter.sizes]] vi_cell_n M14 fingers
 } -result 1
 
 foreach {name file message} {

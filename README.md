@@ -6,11 +6,11 @@ Five cells are built, each through schematic, layout, DRC, LVS and extraction.
 
 | Cell | Contents |
 |---|---|
-| vi_cell_n | The N-type cell: an nfet_01v8_lvt input triple (M1, M2 and the reference device M3 at vcm) on a common source, a PMOS source M5 that feeds M3 with IC_N from the gate line pgate, and a loop of source follower M6 and tail M7 that holds the current of M3. The gate capacitor M11 at the drain of M3 compensates that loop. |
+| vi_cell_n | The N-type cell: an nfet_01v8_lvt input triple (M1, M2 and the reference device M3 at vcm) on a common source, a PMOS source M5 on the gate line pgate that feeds the drain of M3 with IC_N and the loop current, and a tail loop that holds the current of M3. The drain of M3 enters the common-gate device M13 (gate on cgr), which holds it near vdd - 0.25 V, and the sink M14 (gate on nl) takes the loop current from the drain of M13, the node that drives the tail gate M7. The gate capacitor M16 at that node compensates the loop. |
 | vi_cell_p | The P-type cell: a pfet_01v8_lvt triple with its n-well at vdd and a PMOS tail M7. The drain of M3 is held near 0.09 V by the common-gate device M13, whose gate is the line cgl, and the sink M15 takes IC_P and the loop current from the line skg. The drain of M13, fed by M14 from the line pl, is the tail gate, so the loop holds the current of M3 at IC_P. M16 at the tail gate compensates that loop. |
 | current_sense_n | The sensing input of an N cell output: a flipped voltage follower whose common-gate device M2 (gate on cgn) holds the input node near vdd - 0.25 V, with the PMOS shunt M1 and its copy M4, which sources current into a selector. M5 compensates its loop. |
 | current_sense_p | The sensing input of a P cell output: the same in NMOS, with its node near 0.12 V (gate on cgp) and two sinking copies, M4 and M5. |
-| bias_lines | The diodes of the seven gate lines, which the bias reference will drive (pgate from the DAC, the others at the sense and loop currents). The pgate diode is M1 in series with the low-threshold diode M2, so that M1 sits at the VSD that the N loop leaves M5. The skg diode M7 is cascoded by M6 as M15 is by M13. |
+| bias_lines | The diodes of the eight gate lines, which the bias reference will drive (pgate from the DAC, the others at the sense and loop currents). The pgate diode is M1 in series with the low-threshold diode M2, which sets the VSD of M1 between the VSDs that the N loop leaves M5 at the nominal code and at code 10. The skg diode M7 is cascoded by M6 as M15 is by M13. The cgr diode M10 carries the N cell's loop current at a W/L of 0.5 against 8 for M13. |
 
 The netlists (cells/), the xschem schematics and symbols (xschem/) and the Magic layouts are generated from design/vi_converter.sizes by the Tcl packages in lib/, so a change of one size changes every view. The layouts are drawn with the kit's own device and guard-ring generators. Each group of devices is a row of unit fingers with a dummy at each end, inside its own guard ring (a p+ ring for NMOS, an n+ ring in the n-well for PMOS), and the pins are labelled on metal 2 in the top cell. Each input triple is a common-centroid row, and each mirror and its copies are interdigitated in one row. With an odd finger count the row is symmetric apart from its middle fingers, so a device's centroid may lie up to a fifth of a finger pitch from the row's centre in the P triple.
 
@@ -35,7 +35,7 @@ Every command that reads the sizes refuses a cell that is neither drawn nor one 
 | `make` | Sweeps the gm/ID tables, sizes the converter from them into build/views/, and builds the netlist and schematic into build/views/ and the layout into build/layout/ from the committed sizes. |
 | `make test` | Runs the sign-off run `signoff run signoff/vi_converter.toml` on what `make` built, then the gm and area predictions of the N cell against that run (`bin/scuvi predict`, `bin/scuvi area`) and the tcltest suite (tests/all.tcl). |
 
-`CORES` sets the number of ngspice runs at once for the tables (2 unless given), and `bin/scuvi check --processes N` that of the characterisation runs below (also 2 unless given). `make commit-views` rewrites the committed sizes, netlist and schematic after a change of inputs or generators. `make headroom` writes the headroom report, and `make prediction-report` writes the report "Predicted and extracted gm of the N cell" (doc/reports/n_cell_gm_prediction.md) from the last sign-off run. Two characterisation runs of the N cell on its schematic netlist write reports under doc/reports. `make thd-corners` runs its THD at the eleven corners, clean and with M3 doubled (report "THD of the N cell with the reference device doubled"). `make loop-corners` runs the gain and phase margin of its tail loop at the eleven corners and three common modes, with and without the compensation capacitor M11 (report "Tail loop of the N cell"). `make tables-bench` sweeps all 44 tables into an empty folder and prints the number of runs and the time.
+`CORES` sets the number of ngspice runs at once for the tables (2 unless given), and `bin/scuvi check --processes N` that of the characterisation runs below (also 2 unless given). `make commit-views` rewrites the committed sizes, netlist and schematic after a change of inputs or generators. `make headroom` writes the headroom report, and `make prediction-report` writes the report "Predicted and extracted gm of the N cell" (doc/reports/n_cell_gm_prediction.md) from the last sign-off run. Two characterisation runs of the N cell on its schematic netlist write reports under doc/reports. `make thd-corners` runs its THD at the eleven corners, clean and with M3 doubled (report "THD of the N cell with the reference device doubled"). `make loop-corners` runs the gain and phase margin of its tail loop at the eleven corners and three common modes, with and without the compensation capacitor M16 (report "Tail loop of the N cell"). `make tables-bench` sweeps all 44 tables into an empty folder and prints the number of runs and the time.
 
 ## Sign-off
 
@@ -73,4 +73,4 @@ The figures below come from runs of .ci/run on clean clones with an empty HOME, 
 | 3ee383b | 8 | 579 s | 99 s | 199 s |
 | 5609eda | 8 | 1553 s | 169 s | 592 s |
 
-Since 3ee383b the sign-off run covers five cells (DRC, LVS and extraction of vi_cell_n, vi_cell_p, current_sense_n, current_sense_p and bias_lines) and ten benches at the eleven corners. Before it, it covered vi_cell_n and its four benches. The rest of each run is the table sweep, the sizing, the build of the views and the layouts, and the tcltest suite.
+Since 3ee383b the sign-off run covers five cells (DRC, LVS and extraction of vi_cell_n, vi_cell_p, current_sense_n, current_sense_p and bias_lines) and ten benches at the eleven corners, and eleven benches since the landing of the N cell's common-gate loop, which added vi_cell_p_tune. Before 3ee383b it covered vi_cell_n and its four benches. The rest of each run is the table sweep, the sizing, the build of the views and the layouts, and the tcltest suite.

@@ -6,7 +6,7 @@ Each row below is a voltage bound of the converter's headroom table, worked from
 
 ## Method
 
-The N cell is taken from the sizes as drawn. Of the P cell the rows take only the triple (pfet_01v8_lvt, 5 fingers of 2 um at L = 4 um) and the tail (pfet_01v8, 11 fingers of 2 um at L = 0.5 um), from the sizes that the tool writes for it. Each tail is worked at the largest gate voltage that its loop can give: the N tail from a drain of M3 at vdd less the VSDAT of M5, less the follower's VGS, and the P tail from a gate at 0.15 V. Its least VDS is the VDS at which it still carries three times its cell's IC, linear in VDS below 0.1 V. A VDS above 0.9 V, the top of the tables, is taken at 0.9 V, where these devices are saturated.
+The N cell is taken from the sizes as drawn. Of the P cell the rows take only the triple (pfet_01v8_lvt, 5 fingers of 2 um at L = 4 um) and the tail (pfet_01v8, 11 fingers of 2 um at L = 0.5 um), from the sizes that the tool writes for it. Each tail is worked at the largest gate voltage that its loop can give: the N tail from a gate at the M3 drain that the common gate M13 holds, less the VDSAT of M13, and the P tail from a gate at 0.15 V. Its least VDS is the VDS at which it still carries three times its cell's IC, linear in VDS below 0.1 V. A VDS above 0.9 V, the top of the tables, is taken at 0.9 V, where these devices are saturated.
 
 At the nominal IC the N rows are taken at vcm = 1.7 V and the P rows at 0.1 V, with the input gate 0.1 V beyond vcm, the peak of the THD bench. At the top of the tuning range they are taken at the gm_tuning row's 1.4 V and 0.4 V with no signal. The input bounds are held to those common modes, the lowest and highest at which a single cell carries the signal in a row of the specification. The crossover and the tails at mid-supply are required at the nominal IC only, because at the top of the tuning range the two cells cannot both be on at mid-supply.
 
@@ -14,72 +14,60 @@ At the nominal IC the N rows are taken at vcm = 1.7 V and the P rows at 0.1 V, w
 
 | Row | Bound | Least margin (mV) | Binding corner | Required | Result |
 |---|---|---|---|---|---|
-| n_input | N cell input bound, the least vcm: VGS1 + least tail VDS, at most the N limit | 751 | NMOS slow, PMOS fast, -40 C | yes | pass |
+| n_input | N cell input bound, the least vcm: VGS1 + least tail VDS, at most the N limit | 752 | NMOS slow, PMOS fast, -40 C | yes | pass |
 | p_input | P cell input bound, the largest vcm: vdd - VSG1 - least tail VSD, at least the P limit | 501 | NMOS fast, PMOS slow, -40 C | yes | pass |
 | crossover | overlap of the two input bounds, at least 0.1 V | 207 | NMOS and PMOS slow, -40 C | yes | pass |
-| n_tail | VS of the N cell at vcm = vdd/2 over the least tail VDS | 209 | NMOS slow, PMOS fast, -40 C | yes | pass |
+| n_tail | VS of the N cell at vcm = vdd/2 over the least tail VDS | 210 | NMOS slow, PMOS fast, -40 C | yes | pass |
 | p_tail | vdd - VS of the P cell at vcm = vdd/2 over the least tail VSD | 0 | NMOS fast, PMOS slow, -40 C | yes | pass |
 | n_sense | N cell output: vdd - 0.35 V at or above VS + VDSAT of M1 at the signal peak | 165 | NMOS fast, PMOS slow, 125 C | yes | pass |
 | p_sense | P cell output: 0.15 V at or below VS - VSDAT of M1 at the signal peak | 224 | NMOS slow, PMOS fast, 125 C | yes | pass |
-| n_m3_drain | N cell M3 drain VGS6 + VGS7 between VS + VDSAT3 and vdd - VSDAT5 | -135 | NMOS fast, PMOS slow, 125 C | yes | fail |
+| n_m3_drain | N cell M3 drain, held by the common gate M13, between VS + VDSAT3 and vdd - VSDAT5 | 132 | NMOS fast, PMOS slow, -40 C | yes | pass |
 | p_m3_drain | P cell M3 drain, held at 0.1 V, at or below VS - VSDAT3 | 353 | NMOS slow, PMOS fast, 125 C | yes | pass |
 
 Margins in mV at each corner:
 
 | Corner | Process | Temperature (C) | n_input | p_input | crossover | n_tail | p_tail | n_sense | p_sense | n_m3_drain | p_m3_drain |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | typical | 25 | 810 | 721 | 431 | 259 | 181 | 266 | 519 | 198 | 645 |
-| tt_n40C_1v80 | typical | -40 | 784 | 629 | 313 | 237 | 105 | 316 | 625 | 321 | 751 |
-| tt_125C_1v80 | typical | 125 | 845 | 866 | 611 | 287 | 300 | 193 | 359 | -22 | 486 |
-| ss_n40C_1v80 | NMOS and PMOS slow | -40 | 757 | 550 | 207 | 214 | 40 | 336 | 703 | 269 | 828 |
-| ss_125C_1v80 | NMOS and PMOS slow | 125 | 816 | 786 | 502 | 263 | 233 | 212 | 436 | 50 | 563 |
-| ff_n40C_1v80 | NMOS and PMOS fast | -40 | 810 | 706 | 416 | 260 | 170 | 296 | 547 | 286 | 674 |
-| ff_125C_1v80 | NMOS and PMOS fast | 125 | 873 | 944 | 717 | 311 | 366 | 173 | 280 | -95 | 408 |
-| sf_n40C_1v80 | NMOS fast, PMOS slow | -40 | 815 | 501 | 216 | 264 | 0 | 288 | 755 | 245 | 879 |
-| sf_125C_1v80 | NMOS fast, PMOS slow | 125 | 877 | 739 | 515 | 314 | 193 | 165 | 487 | -135 | 613 |
-| fs_n40C_1v80 | NMOS slow, PMOS fast | -40 | 751 | 757 | 408 | 209 | 214 | 344 | 490 | 237 | 618 |
-| fs_125C_1v80 | NMOS slow, PMOS fast | 125 | 813 | 994 | 707 | 260 | 408 | 220 | 224 | 90 | 353 |
+| tt_025C_1v80 | typical | 25 | 807 | 721 | 428 | 257 | 181 | 266 | 519 | 176 | 645 |
+| tt_n40C_1v80 | typical | -40 | 783 | 629 | 312 | 236 | 105 | 316 | 625 | 154 | 751 |
+| tt_125C_1v80 | typical | 125 | 840 | 866 | 605 | 283 | 300 | 193 | 359 | 198 | 486 |
+| ss_n40C_1v80 | NMOS and PMOS slow | -40 | 757 | 550 | 207 | 214 | 40 | 336 | 703 | 137 | 828 |
+| ss_125C_1v80 | NMOS and PMOS slow | 125 | 811 | 786 | 497 | 259 | 233 | 212 | 436 | 179 | 563 |
+| ff_n40C_1v80 | NMOS and PMOS fast | -40 | 809 | 706 | 415 | 259 | 170 | 296 | 547 | 173 | 674 |
+| ff_125C_1v80 | NMOS and PMOS fast | 125 | 868 | 944 | 712 | 307 | 366 | 173 | 280 | 217 | 408 |
+| sf_n40C_1v80 | NMOS fast, PMOS slow | -40 | 814 | 501 | 214 | 263 | 0 | 288 | 755 | 132 | 879 |
+| sf_125C_1v80 | NMOS fast, PMOS slow | 125 | 872 | 739 | 510 | 310 | 193 | 165 | 487 | 174 | 613 |
+| fs_n40C_1v80 | NMOS slow, PMOS fast | -40 | 752 | 757 | 409 | 210 | 214 | 344 | 490 | 180 | 618 |
+| fs_125C_1v80 | NMOS slow, PMOS fast | 125 | 808 | 994 | 702 | 256 | 408 | 220 | 224 | 225 | 353 |
 
 ## Top of the tuning range, IC_N = 20 uA
 
 | Row | Bound | Least margin (mV) | Binding corner | Required | Result |
 |---|---|---|---|---|---|
-| n_input | N cell input bound, the least vcm: VGS1 + least tail VDS, at most the N limit | none | typical, -40 C | yes | fail |
+| n_input | N cell input bound, the least vcm: VGS1 + least tail VDS, at most the N limit | 117 | NMOS slow, PMOS fast, 125 C | yes | pass |
 | p_input | P cell input bound, the largest vcm: vdd - VSG1 - least tail VSD, at least the P limit | 63 | NMOS fast, PMOS slow, -40 C | yes | pass |
-| crossover | overlap of the two input bounds, at least 0.1 V | none | typical, -40 C | no | fail, not required |
+| crossover | overlap of the two input bounds, at least 0.1 V | -712 | NMOS and PMOS slow, 125 C | no | fail, not required |
 | n_tail | VS of the N cell at vcm = vdd/2 over the least tail VDS | none | typical, 25 C | no | fail, not required |
 | p_tail | vdd - VS of the P cell at vcm = vdd/2 over the least tail VSD | none | typical, 25 C | no | fail, not required |
 | n_sense | N cell output: vdd - 0.35 V at or above VS + VDSAT of M1 at the signal peak | 533 | NMOS fast, PMOS slow, 125 C | yes | pass |
 | p_sense | P cell output: 0.15 V at or below VS - VSDAT of M1 at the signal peak | 588 | NMOS slow, PMOS fast, 125 C | yes | pass |
-| n_m3_drain | N cell M3 drain VGS6 + VGS7 between VS + VDSAT3 and vdd - VSDAT5 | -118 | NMOS slow, PMOS fast, -40 C | yes | fail |
+| n_m3_drain | N cell M3 drain, held by the common gate M13, between VS + VDSAT3 and vdd - VSDAT5 | 207 | NMOS fast, PMOS slow, -40 C | yes | pass |
 | p_m3_drain | P cell M3 drain, held at 0.1 V, at or below VS - VSDAT3 | 638 | NMOS slow, PMOS fast, 125 C | yes | pass |
 
 Margins in mV at each corner:
 
 | Corner | Process | Temperature (C) | n_input | p_input | crossover | n_tail | p_tail | n_sense | p_sense | n_m3_drain | p_m3_drain |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | typical | 25 | 297 | 211 | -592 | none | none | 641 | 882 | 14 | 932 |
-| tt_n40C_1v80 | typical | -40 | none | 185 | none | none | none | 692 | 989 | -34 | 1039 |
-| tt_125C_1v80 | typical | 125 | 323 | 272 | -505 | none | none | 560 | 723 | 75 | 773 |
-| ss_n40C_1v80 | NMOS and PMOS slow | -40 | none | 108 | none | none | none | 713 | 1067 | -92 | 1117 |
-| ss_125C_1v80 | NMOS and PMOS slow | 125 | 126 | 193 | -780 | none | none | 580 | 802 | 13 | 852 |
-| ff_n40C_1v80 | NMOS and PMOS fast | -40 | 422 | 255 | -423 | -66 | none | 671 | 911 | 23 | 961 |
-| ff_125C_1v80 | NMOS and PMOS fast | 125 | 392 | 344 | -364 | none | none | 540 | 645 | 135 | 695 |
-| sf_n40C_1v80 | NMOS fast, PMOS slow | -40 | 446 | 63 | -592 | -46 | none | 664 | 1117 | 50 | 1167 |
-| sf_125C_1v80 | NMOS fast, PMOS slow | 125 | 390 | 155 | -556 | none | none | 533 | 853 | 160 | 903 |
-| fs_n40C_1v80 | NMOS slow, PMOS fast | -40 | none | 290 | none | none | none | 719 | 855 | -118 | 905 |
-| fs_125C_1v80 | NMOS slow, PMOS fast | 125 | -979 | 378 | -1701 | none | none | 587 | 588 | -11 | 638 |
+| tt_025C_1v80 | typical | 25 | 375 | 211 | -514 | none | none | 641 | 882 | 281 | 932 |
+| tt_n40C_1v80 | typical | -40 | 437 | 185 | -478 | none | none | 692 | 989 | 240 | 1039 |
+| tt_125C_1v80 | typical | 125 | 251 | 272 | -577 | none | none | 560 | 723 | 329 | 773 |
+| ss_n40C_1v80 | NMOS and PMOS slow | -40 | 398 | 108 | -594 | none | none | 713 | 1067 | 215 | 1117 |
+| ss_125C_1v80 | NMOS and PMOS slow | 125 | 194 | 193 | -712 | none | none | 580 | 802 | 305 | 852 |
+| ff_n40C_1v80 | NMOS and PMOS fast | -40 | 474 | 255 | -371 | -22 | none | 671 | 911 | 268 | 961 |
+| ff_125C_1v80 | NMOS and PMOS fast | 125 | 302 | 344 | -453 | none | none | 540 | 645 | 319 | 695 |
+| sf_n40C_1v80 | NMOS fast, PMOS slow | -40 | 477 | 63 | -561 | -20 | none | 664 | 1117 | 207 | 1167 |
+| sf_125C_1v80 | NMOS fast, PMOS slow | 125 | 326 | 155 | -619 | none | none | 533 | 853 | 296 | 903 |
+| fs_n40C_1v80 | NMOS slow, PMOS fast | -40 | 392 | 290 | -418 | none | none | 719 | 855 | 285 | 905 |
+| fs_125C_1v80 | NMOS slow, PMOS fast | 125 | 117 | 378 | -605 | none | none | 587 | 588 | 348 | 638 |
 
-Required rows that fail:
-
-- n_input, top of the tuning range, at tt_n40C_1v80 (typical, -40 C): the tail cannot carry 3 IC
-- n_input, top of the tuning range, at ss_n40C_1v80 (NMOS and PMOS slow, -40 C): the tail cannot carry 3 IC
-- n_input, top of the tuning range, at fs_n40C_1v80 (NMOS slow, PMOS fast, -40 C): the tail cannot carry 3 IC
-- n_input, top of the tuning range, at fs_125C_1v80 (NMOS slow, PMOS fast, 125 C): -979 mV
-- n_m3_drain, nominal IC, at tt_125C_1v80 (typical, 125 C): -22 mV
-- n_m3_drain, nominal IC, at ff_125C_1v80 (NMOS and PMOS fast, 125 C): -95 mV
-- n_m3_drain, nominal IC, at sf_125C_1v80 (NMOS fast, PMOS slow, 125 C): -135 mV
-- n_m3_drain, top of the tuning range, at tt_n40C_1v80 (typical, -40 C): -34 mV
-- n_m3_drain, top of the tuning range, at ss_n40C_1v80 (NMOS and PMOS slow, -40 C): -92 mV
-- n_m3_drain, top of the tuning range, at fs_n40C_1v80 (NMOS slow, PMOS fast, -40 C): -118 mV
-- n_m3_drain, top of the tuning range, at fs_125C_1v80 (NMOS slow, PMOS fast, 125 C): -11 mV
+Every required row holds at every corner in both cases.

@@ -6,14 +6,14 @@ The predicted gm is that of M1 at IC_N as the gm/ID tables give it at each corne
 
 | Corner | Process | Temperature (C) | Predicted gm (uS) | Extracted gm (uS) | Predicted over extracted | Within 15 % |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80 | typical | 25 | 24.02 | 24.28 | 0.989 | yes |
-| tt_n40C_1v80 | typical | -40 | 28.21 | 28.32 | 0.996 | yes |
-| tt_125C_1v80 | typical | 125 | 20.25 | 20.63 | 0.982 | yes |
-| ss_n40C_1v80 | NMOS and PMOS slow | -40 | 27.48 | 27.50 | 0.999 | yes |
-| ss_125C_1v80 | NMOS and PMOS slow | 125 | 19.73 | 20.06 | 0.984 | yes |
-| ff_n40C_1v80 | NMOS and PMOS fast | -40 | 28.89 | 29.11 | 0.993 | yes |
-| ff_125C_1v80 | NMOS and PMOS fast | 125 | 20.75 | 21.19 | 0.979 | yes |
-| sf_n40C_1v80 | NMOS fast, PMOS slow | -40 | 28.30 | 28.73 | 0.985 | yes |
-| sf_125C_1v80 | NMOS fast, PMOS slow | 125 | 20.34 | 20.89 | 0.974 | yes |
-| fs_n40C_1v80 | NMOS slow, PMOS fast | -40 | 28.09 | 27.89 | 1.007 | yes |
-| fs_125C_1v80 | NMOS slow, PMOS fast | 125 | 20.15 | 20.37 | 0.989 | yes |
+| tt_025C_1v80 | typical | 25 | 24.02 | 23.83 | 1.008 | yes |
+| tt_n40C_1v80 | typical | -40 | 28.21 | 27.87 | 1.012 | yes |
+| tt_125C_1v80 | typical | 125 | 20.25 | 20.18 | 1.003 | yes |
+| ss_n40C_1v80 | NMOS and PMOS slow | -40 | 27.48 | 27.17 | 1.012 | yes |
+| ss_125C_1v80 | NMOS and PMOS slow | 125 | 19.73 | 19.68 | 1.003 | yes |
+| ff_n40C_1v80 | NMOS and PMOS fast | -40 | 28.89 | 28.55 | 1.012 | yes |
+| ff_125C_1v80 | NMOS and PMOS fast | 125 | 20.75 | 20.67 | 1.004 | yes |
+| sf_n40C_1v80 | NMOS fast, PMOS slow | -40 | 28.30 | 28.01 | 1.011 | yes |
+| sf_125C_1v80 | NMOS fast, PMOS slow | 125 | 20.34 | 20.32 | 1.001 | yes |
+| fs_n40C_1v80 | NMOS slow, PMOS fast | -40 | 28.09 | 27.74 | 1.012 | yes |
+| fs_125C_1v80 | NMOS slow, PMOS fast | 125 | 20.15 | 20.06 | 1.005 | yes |

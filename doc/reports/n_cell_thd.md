@@ -6,22 +6,22 @@ The fault reference_doubled gives M3 of vi_cell_n twice its fingers. The loop st
 
 ## Method
 
-The command `bin/scuvi check thd` wrote the cell's THD bench (benches/vi_cell_n_thd.sp) at vcm = 1.5 V around the schematic netlist of vi_cell_n from design/vi_converter.sizes, once as sized and once with the finger count of M3 doubled, at each of the 11 corners of the specification, and ran the 22 decks in ngspice. The input is a 0.4 Vpp differential sine at 10 kHz, out1 and out2 are held at 1.6 V by ideal sources, and an ideal source pulls IC = 2 uA out of the gate line pgate, whose diode is M1 and M2 of bias_lines, the nominal IC_N of the sizing. THD is computed from the difference of the two output currents over ten periods after two settling periods, at 256 steps a period, from harmonics 2 to 10.
+The command `bin/scuvi check thd` wrote the cell's THD bench (benches/vi_cell_n_thd.sp) at vcm = 1.5 V around the schematic netlist of vi_cell_n from design/vi_converter.sizes, once as sized and once with the finger count of M3 doubled, at each of the 11 corners of the specification, and ran the 22 decks in ngspice. The input is a 0.4 Vpp differential sine at 10 kHz, out1 and out2 are held at 1.6 V by ideal sources, and an ideal source pulls IC = 2 uA out of the gate line pgate, whose diode is M1 and M2 of bias_lines, the nominal IC_N of the sizing. Two more set the loop's lines cgr and nl at the bench's 0.5 uA. THD is computed from the difference of the two output currents over ten periods after two settling periods, at 256 steps a period, from harmonics 2 to 10.
 
 ## Results
 
 | Corner | Process | Temperature (C) | THD as sized (%) | THD with M3 doubled (%) | Doubled over 1 % |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | typical | 25 | 0.032 | 1.066 | yes |
-| tt_n40C_1v80 | typical | -40 | 0.296 | 1.830 | yes |
-| tt_125C_1v80 | typical | 125 | 0.257 | 0.559 | no |
-| ss_n40C_1v80 | NMOS and PMOS slow | -40 | 0.209 | 1.661 | yes |
-| ss_125C_1v80 | NMOS and PMOS slow | 125 | 0.285 | 0.471 | no |
-| ff_n40C_1v80 | NMOS and PMOS fast | -40 | 0.387 | 1.993 | yes |
-| ff_125C_1v80 | NMOS and PMOS fast | 125 | 0.233 | 0.613 | no |
-| sf_n40C_1v80 | NMOS fast, PMOS slow | -40 | 0.299 | 1.780 | yes |
-| sf_125C_1v80 | NMOS fast, PMOS slow | 125 | 0.277 | 0.434 | no |
-| fs_n40C_1v80 | NMOS slow, PMOS fast | -40 | 0.290 | 1.878 | yes |
-| fs_125C_1v80 | NMOS slow, PMOS fast | 125 | 0.258 | 0.590 | no |
+| tt_025C_1v80 | typical | 25 | 0.045 | 1.190 | yes |
+| tt_n40C_1v80 | typical | -40 | 0.354 | 1.967 | yes |
+| tt_125C_1v80 | typical | 125 | 0.219 | 0.696 | no |
+| ss_n40C_1v80 | NMOS and PMOS slow | -40 | 0.256 | 1.774 | yes |
+| ss_125C_1v80 | NMOS and PMOS slow | 125 | 0.258 | 0.580 | no |
+| ff_n40C_1v80 | NMOS and PMOS fast | -40 | 0.458 | 2.155 | yes |
+| ff_125C_1v80 | NMOS and PMOS fast | 125 | 0.176 | 0.811 | no |
+| sf_n40C_1v80 | NMOS fast, PMOS slow | -40 | 0.370 | 1.952 | yes |
+| sf_125C_1v80 | NMOS fast, PMOS slow | 125 | 0.212 | 0.692 | no |
+| fs_n40C_1v80 | NMOS slow, PMOS fast | -40 | 0.335 | 1.976 | yes |
+| fs_125C_1v80 | NMOS slow, PMOS fast | 125 | 0.227 | 0.697 | no |
 
-The doubled M3 is over 1 % at 6 of the 11 corners (tt_025C_1v80, tt_n40C_1v80, ss_n40C_1v80, ff_n40C_1v80, sf_n40C_1v80, fs_n40C_1v80) and at or under it at tt_125C_1v80, ss_125C_1v80, ff_125C_1v80, sf_125C_1v80, fs_125C_1v80. The smallest doubled THD is 0.434 % at sf_125C_1v80, and the largest THD as sized is 0.387 % at ff_n40C_1v80.
+The doubled M3 is over 1 % at 6 of the 11 corners (tt_025C_1v80, tt_n40C_1v80, ss_n40C_1v80, ff_n40C_1v80, sf_n40C_1v80, fs_n40C_1v80) and at or under it at tt_125C_1v80, ss_125C_1v80, ff_125C_1v80, sf_125C_1v80, fs_125C_1v80. The smallest doubled THD is 0.580 % at ss_125C_1v80, and the largest THD as sized is 0.458 % at ff_n40C_1v80.

@@ -10,16 +10,16 @@ Every nominal code up to the full scale was tried, and for each every copy scale
 
 | Code | Copy | Line | Predicted area (um2) | Outcome |
 |---|---|---|---|---|
-| 1 | 0.5 | 1 |  | supply current: 57.31 uA, past 50 uA, in card view at 125 C and res low (R 0.676 of nominal at 25 C), spread of NMOS fast, PMOS slow, 125 C (code 1, copy 0.5, line 1) |
-| 1 | 0.5 | 0.5 |  | supply current: 54.15 uA, past 50 uA, in card view at 125 C and res low (R 0.676 of nominal at 25 C), spread of NMOS fast, PMOS slow, 125 C (code 1, copy 0.5, line 0.5) |
-| 1 | 0.5 | 0.25 |  | supply current: 52.56 uA, past 50 uA, in card view at 125 C and res low (R 0.676 of nominal at 25 C), spread of NMOS fast, PMOS slow, 125 C (code 1, copy 0.5, line 0.25) |
-| 1 | 0.25 | 1 |  | supply current: 51.66 uA, past 50 uA, in card view at 125 C and res low (R 0.676 of nominal at 25 C), spread of NMOS fast, PMOS slow, 125 C (code 1, copy 0.25, line 1) |
-| 1 | 0.25 | 0.5 | 13901 | meets every binding bound, worst supply case 48.50 uA; offset 107.75 mV, over the stretch row's 10 mV with the copies |
-| 1 | 0.25 | 0.25 | 13901 | meets every binding bound, worst supply case 46.92 uA; offset 107.75 mV, over the stretch row's 10 mV with the copies |
-| 1 | 0.125 | 1 | 14877 | meets every binding bound, worst supply case 48.84 uA; offset 116.29 mV, over the stretch row's 10 mV with the copies |
-| 1 | 0.125 | 0.5 | 14877 | meets every binding bound, worst supply case 45.68 uA; offset 116.29 mV, over the stretch row's 10 mV with the copies |
-| 1 | 0.125 | 0.25 | 14877 | meets every binding bound, worst supply case 44.10 uA; offset 116.29 mV, over the stretch row's 10 mV with the copies |
-| 2 | - | - |  | supply current: code 2 draws 85.89 uA at its cheapest scales, past 50 uA, in card view at 125 C and res low (R 0.676 of nominal at 25 C), spread of NMOS fast, PMOS slow, 125 C |
+| 1 | 0.5 | 1 |  | supply current: 56.58 uA, past 50 uA, in card view at 125 C and res low (R 0.676 of nominal at 25 C), spread of NMOS and PMOS fast, 125 C (code 1, copy 0.5, line 1) |
+| 1 | 0.5 | 0.5 |  | supply current: 53.44 uA, past 50 uA, in card view at 125 C and res low (R 0.676 of nominal at 25 C), spread of NMOS and PMOS fast, 125 C (code 1, copy 0.5, line 0.5) |
+| 1 | 0.5 | 0.25 |  | supply current: 51.87 uA, past 50 uA, in card view at 125 C and res low (R 0.676 of nominal at 25 C), spread of NMOS and PMOS fast, 125 C (code 1, copy 0.5, line 0.25) |
+| 1 | 0.25 | 1 |  | supply current: 50.97 uA, past 50 uA, in card view at 125 C and res low (R 0.676 of nominal at 25 C), spread of NMOS and PMOS fast, 125 C (code 1, copy 0.25, line 1) |
+| 1 | 0.25 | 0.5 | 15091 | meets every binding bound, worst supply case 47.83 uA; offset 107.75 mV, over the stretch row's 10 mV with the copies |
+| 1 | 0.25 | 0.25 | 15091 | meets every binding bound, worst supply case 46.26 uA; offset 107.75 mV, over the stretch row's 10 mV with the copies |
+| 1 | 0.125 | 1 | 16075 | meets every binding bound, worst supply case 48.17 uA; offset 116.29 mV, over the stretch row's 10 mV with the copies |
+| 1 | 0.125 | 0.5 | 16075 | meets every binding bound, worst supply case 45.03 uA; offset 116.29 mV, over the stretch row's 10 mV with the copies |
+| 1 | 0.125 | 0.25 | 16075 | meets every binding bound, worst supply case 43.46 uA; offset 116.29 mV, over the stretch row's 10 mV with the copies |
+| 2 | - | - |  | supply current: code 2 draws 83.67 uA at its cheapest scales, past 50 uA, in card view at 125 C and res low (R 0.676 of nominal at 25 C), spread of NMOS fast, PMOS slow, 125 C |
 
 The chosen design is code 1, copy 0.25, line 0.25. A larger code raises every current with the scale. A smaller copy scale saves supply current but raises the output stage's gain, which is held to 16.
 
@@ -32,13 +32,11 @@ vi_cell_n, the gate line diode of its mirror and the triple and tail of vi_cell_
 | vi_cell_n | M1 | nfet_01v8_lvt | 1 | 4.0 | 3 |  |  |
 | vi_cell_n | M2 | nfet_01v8_lvt | 1 | 4.0 | 3 |  |  |
 | vi_cell_n | M3 | nfet_01v8_lvt | 1 | 4.0 | 3 |  |  |
-| vi_cell_n | M5 | pfet_01v8 | 2 | 1 | 8 |  |  |
-| vi_cell_n | M6 | nfet_01v8 | 1 | 1 | 2 |  |  |
-| vi_cell_n | M7 | nfet_01v8 | 1 | 0.5 | 22 |  |  |
-| vi_cell_n | M8 | nfet_01v8 | 1 | 1 | 1 |  |  |
-| vi_cell_n | M9 | nfet_01v8 | 1 | 1 | 1 |  |  |
-| vi_cell_n | M10 | pfet_01v8 | 2 | 1 | 2 |  |  |
-| vi_cell_n | M11 | nfet_01v8 | 2 | 2 | 16 |  |  |
+| vi_cell_n | M5 | pfet_01v8 | 2 | 1 | 10 |  |  |
+| vi_cell_n | M7 | nfet_01v8 | 1 | 0.5 | 4 |  |  |
+| vi_cell_n | M13 | pfet_01v8_lvt | 2 | 0.5 | 2 |  |  |
+| vi_cell_n | M14 | nfet_01v8 | 1 | 1 | 1 |  |  |
+| vi_cell_n | M16 | nfet_01v8_lvt | 2 | 2 | 12 |  |  |
 | vi_cell_p | M1 | pfet_01v8_lvt | 2 | 4.0 | 5 |  |  |
 | vi_cell_p | M2 | pfet_01v8_lvt | 2 | 4.0 | 5 |  |  |
 | vi_cell_p | M3 | pfet_01v8_lvt | 2 | 4.0 | 5 |  |  |
@@ -57,8 +55,8 @@ vi_cell_n, the gate line diode of its mirror and the triple and tail of vi_cell_
 | current_sense_p | M3 | pfet_01v8 | 2 | 1 | 1 | 0.75 | bias source on pl |
 | current_sense_p | M4 | nfet_01v8 | 2 | 4 | 2 | 0.938 | copy to node X of the selector |
 | current_sense_p | M5 | nfet_01v8 | 2 | 4 | 2 | 0.938 | copy to the selector output |
-| bias_lines | M1 | pfet_01v8 | 2 | 1 | 8 | 2 | pgate diode, as M5 of vi_cell_n |
-| bias_lines | M2 | pfet_01v8_lvt | 2 | 0.5 | 4 | 2 | pgate level shift |
+| bias_lines | M1 | pfet_01v8 | 2 | 1 | 8 | 2 | pgate diode, as M4 of vi_cell_n |
+| bias_lines | M2 | pfet_01v8_lvt | 2 | 2.0 | 8 | 2 | pgate level shift |
 | bias_lines | M3 | pfet_01v8_lvt | 0.42 | 1 | 1 | 0.5 | cgn diode |
 | bias_lines | M4 | nfet_01v8 | 0.5 | 1 | 1 | 0.75 | cgp diode |
 | bias_lines | M5 | nfet_01v8 | 1 | 1 | 1 | 0.75 | cgl diode |
@@ -66,6 +64,7 @@ vi_cell_n, the gate line diode of its mirror and the triple and tail of vi_cell_
 | bias_lines | M7 | nfet_01v8 | 1 | 2 | 3 | 0.75 | skg diode, as M15 |
 | bias_lines | M8 | pfet_01v8 | 2 | 1 | 1 | 0.75 | pl diode, as M14 |
 | bias_lines | M9 | nfet_01v8 | 1 | 1 | 1 | 0.5 | nl diode, as M3 of current_sense_n |
+| bias_lines | M10 | pfet_01v8_lvt | 2 | 4 | 1 | 0.5 | cgr diode, gate line of the common gate M13 of vi_cell_n |
 | max_selector | M1 | pfet_01v8 | 2 | 0.5 | 1 | 2.5 | hand-over source |
 | max_selector | M2 | nfet_01v8 | 1 | 0.5 | 1 | 9.38 | excess diode |
 | max_selector | M3 | nfet_01v8 | 1 | 0.5 | 1 | 9.38 | excess copy |
@@ -85,25 +84,11 @@ vi_cell_n, the gate line diode of its mirror and the triple and tail of vi_cell_
 | bias_reference | M8 | nfet_01v8 | 1 | 0.5 | 1 | 8 | DAC unit, weight 4, sinks from the pgate diode |
 | bias_reference | M9 | nfet_01v8 | 1 | 0.5 | 1 | 16 | DAC unit, weight 8, sinks from the pgate diode |
 
-The N triple gives 24 uS at IC_N and vcm = 1.2 V from the tables, and the P triple 26.2 uS at IC_P. Each triple's gate area is at least the Pelgrom bound's 6.62 um2 (N) and 26.4 um2 (P) per device. The N tail M7 is the least that gives a gm tuning ratio (gm at 2 uA over gm at 20 uA, vcm = 1.4 V, from the tables) of at least 2.62 at every corner: the least is 2.646 at fs_n40C_1v80. The P tail holds the P input bound with 63 mV to spare at sf_n40C_1v80.
+The N triple gives 24 uS at IC_N and vcm = 1.2 V from the tables, and the P triple 26.2 uS at IC_P. Each triple's gate area is at least the Pelgrom bound's 6.62 um2 (N) and 26.4 um2 (P) per device. The N tail M7 is the least that gives a gm tuning ratio (gm at 2 uA over gm at 20 uA, vcm = 1.4 V, from the tables) of at least 2.62 at every corner: the least is 3.001 at fs_125C_1v80. The P tail holds the P input bound with 63 mV to spare at sf_n40C_1v80.
 
 ## Headroom
 
-Every row of the headroom table (report "Headroom of the converter") was worked on these sizes at every corner. The rows below fail. The N cell's M3 drain window at the nominal code is not a bound of the search, because the tail that the gm tuning ratio, a binding row, asks for lowers the M3 drain at vcm = 1.7 V.
-
-| Case | Row | Corner | Margin (mV) |
-|---|---|---|---|
-| top | n_input | tt_n40C_1v80 | none |
-| top | n_input | ss_n40C_1v80 | none |
-| top | n_input | fs_n40C_1v80 | none |
-| top | n_input | fs_125C_1v80 | -979 |
-| nominal | n_m3_drain | tt_125C_1v80 | -22 |
-| nominal | n_m3_drain | ff_125C_1v80 | -95 |
-| nominal | n_m3_drain | sf_125C_1v80 | -135 |
-| top | n_m3_drain | tt_n40C_1v80 | -34 |
-| top | n_m3_drain | ss_n40C_1v80 | -92 |
-| top | n_m3_drain | fs_n40C_1v80 | -118 |
-| top | n_m3_drain | fs_125C_1v80 | -11 |
+Every row of the headroom table (report "Headroom of the converter") was worked on these sizes at every corner. Every required row holds in both cases.
 
 ## Supply current
 
@@ -112,10 +97,10 @@ The N cell's paths are counted from the tables at every corner. Its spread over 
 | Cell | Path | What it is | Current at typical (uA) |
 |---|---|---|---|
 | vi_cell_n | n_bias_diode | the pgate diode of bias_lines, M1 and M2, fed by the DAC | 2.00 |
-| vi_cell_n | n_reference | M5 into M3 | 2.00 |
-| vi_cell_n | n_follower_bias | M10 into the diode M9 | 0.51 |
-| vi_cell_n | n_follower | M6 through M8, which copies M9 | 0.51 |
-| vi_cell_n | n_input | M1 and M2 from out1 and out2 | 4.10 |
+| vi_cell_n | n_reference | M5 into M3 | 1.95 |
+| vi_cell_n | n_loop | M5 through the common gate M13 into the sink M14 | 0.51 |
+| vi_cell_n | n_gate_line | the cgr diode of bias_lines, M10, at the loop current | 0.50 |
+| vi_cell_n | n_input | M1 and M2 from out1 and out2 | 3.92 |
 | vi_cell_p | p_input | tail, M1 and M2, the P-side sensing inputs' shunts | 6.00 |
 | vi_cell_p | p_reference | tail, M3, sink M15 | 3.00 |
 | vi_cell_p | p_loop | loop source M14, common gate M13, sink M15 | 0.75 |
@@ -130,28 +115,28 @@ The N cell's paths are counted from the tables at every corner. Its spread over 
 | bias_reference | startup | start-up | 0.05 |
 | bias_lines | sense_lines | diodes of cgn, nl and cgp | 1.75 |
 | bias_lines | loop_lines | diodes of cgl, skg and pl | 2.25 |
-| total | | | 31.17 |
+| total | | | 30.92 |
 
 | Case | Multiplier | Total (uA) | Margin (uA) |
 |---|---|---|---|
-| ngspice, typical, 25 C | 1.000 | 31.17 | 18.83 |
-| ngspice, typical, -40 C | 0.994 | 30.97 | 19.03 |
-| ngspice, typical, 125 C | 1.008 | 31.43 | 18.57 |
-| ngspice, NMOS and PMOS slow, -40 C | 0.992 | 30.93 | 19.07 |
-| ngspice, NMOS and PMOS slow, 125 C | 1.007 | 31.38 | 18.62 |
-| ngspice, NMOS and PMOS fast, -40 C | 0.995 | 31.02 | 18.98 |
-| ngspice, NMOS and PMOS fast, 125 C | 1.010 | 31.48 | 18.52 |
-| ngspice, NMOS fast, PMOS slow, -40 C | 1.003 | 31.27 | 18.73 |
-| ngspice, NMOS fast, PMOS slow, 125 C | 1.017 | 31.71 | 18.29 |
-| ngspice, NMOS slow, PMOS fast, -40 C | 0.984 | 30.67 | 19.33 |
-| ngspice, NMOS slow, PMOS fast, 125 C | 1.000 | 31.16 | 18.84 |
-| ngspice, res low (R 0.850 of nominal), spread of NMOS fast, PMOS slow, 125 C | 1.197 | 37.30 | 12.70 |
-| card view at -40 C (R 1.172 of 25 C), spread of NMOS fast, PMOS slow, -40 C | 0.856 | 26.69 | 23.31 |
-| card view at -40 C and res low (R 0.988 of nominal at 25 C), spread of NMOS fast, PMOS slow, -40 C | 1.016 | 31.66 | 18.34 |
-| card view at 125 C (R 0.780 of 25 C), spread of NMOS fast, PMOS slow, 125 C | 1.304 | 40.65 | 9.35 |
-| card view at 125 C and res low (R 0.676 of nominal at 25 C), spread of NMOS fast, PMOS slow, 125 C | 1.505 | 46.92 | 3.08 |
+| ngspice, typical, 25 C | 1.000 | 30.92 | 19.08 |
+| ngspice, typical, -40 C | 0.994 | 30.74 | 19.26 |
+| ngspice, typical, 125 C | 1.009 | 31.21 | 18.79 |
+| ngspice, NMOS and PMOS slow, -40 C | 0.992 | 30.68 | 19.32 |
+| ngspice, NMOS and PMOS slow, 125 C | 1.005 | 31.08 | 18.92 |
+| ngspice, NMOS and PMOS fast, -40 C | 0.996 | 30.80 | 19.20 |
+| ngspice, NMOS and PMOS fast, 125 C | 1.011 | 31.26 | 18.74 |
+| ngspice, NMOS fast, PMOS slow, -40 C | 0.992 | 30.67 | 19.33 |
+| ngspice, NMOS fast, PMOS slow, 125 C | 1.004 | 31.04 | 18.96 |
+| ngspice, NMOS slow, PMOS fast, -40 C | 0.997 | 30.83 | 19.17 |
+| ngspice, NMOS slow, PMOS fast, 125 C | 1.011 | 31.25 | 18.75 |
+| ngspice, res low (R 0.850 of nominal), spread of NMOS and PMOS fast, 125 C | 1.189 | 36.78 | 13.22 |
+| card view at -40 C (R 1.172 of 25 C), spread of NMOS slow, PMOS fast, -40 C | 0.851 | 26.31 | 23.69 |
+| card view at -40 C and res low (R 0.988 of nominal at 25 C), spread of NMOS slow, PMOS fast, -40 C | 1.009 | 31.21 | 18.79 |
+| card view at 125 C (R 0.780 of 25 C), spread of NMOS and PMOS fast, 125 C | 1.296 | 40.08 | 9.92 |
+| card view at 125 C and res low (R 0.676 of nominal at 25 C), spread of NMOS and PMOS fast, 125 C | 1.496 | 46.26 | 3.74 |
 
-The binding case is card view at 125 C and res low (R 0.676 of nominal at 25 C), spread of NMOS fast, PMOS slow, 125 C, 46.92 uA against the limit of 50 uA.
+The binding case is card view at 125 C and res low (R 0.676 of nominal at 25 C), spread of NMOS and PMOS fast, 125 C, 46.26 uA against the limit of 50 uA.
 
 ## Offset
 
@@ -161,17 +146,17 @@ The input pair of each cell and every copy pair, added in quadrature, give 107.7
 
 | Cell | Predicted area (um2) |
 |---|---|
-| vi_cell_n | 2493 |
-| vi_cell_p | 4248 |
-| bias_lines | 1288 |
-| current_sense_n | 2566 |
-| current_sense_p | 2028 |
-| max_selector | 216 |
-| output_stage | 448 |
-| bias_reference | 613 |
-| total | 13901 |
+| vi_cell_n | 2932 |
+| vi_cell_p | 4284 |
+| bias_lines | 1955 |
+| current_sense_n | 2589 |
+| current_sense_p | 2046 |
+| max_selector | 218 |
+| output_stage | 451 |
+| bias_reference | 617 |
+| total | 15091 |
 
-The prediction is the placer's own estimate for vi_cell_n, and one row per model for the cells without a floor plan. Magic's area of vi_cell_n in the sign-off run in build/signoff is 2489.9 um2 against 2493.5 um2 predicted, a ratio of 1.001 (the specification asks for 15 %). That run must be of these sizes, which `bin/scuvi area` checks after every sign-off run in `make test`.
+The prediction is the placer's own estimate for vi_cell_n, and one row per model for the cells without a floor plan. Magic's area of vi_cell_n in the sign-off run in build/signoff is 2928.2 um2 against 2932.4 um2 predicted, a ratio of 1.001 (the specification asks for 15 %). That run must be of these sizes, which `bin/scuvi area` checks after every sign-off run in `make test`.
 
 ## DAC
 
@@ -183,18 +168,18 @@ The N cell runs at vcm = 1.5 V on its schematic netlist and the P triple at vcm 
 
 | Corner | N clean (%) | N, M3 doubled (%) | P clean (%) | P, M3 doubled (%) |
 |---|---|---|---|---|
-| tt_025C_1v80 | 0.032 | 1.066 | 0.394 | 0.961 |
-| tt_n40C_1v80 | 0.296 | 1.830 | 0.532 | 1.264 |
-| tt_125C_1v80 | 0.257 | 0.559 | 0.255 | 0.666 |
-| ss_n40C_1v80 | 0.209 | 1.661 | 0.437 | 1.259 |
-| ss_125C_1v80 | 0.285 | 0.471 | 0.220 | 0.663 |
-| ff_n40C_1v80 | 0.387 | 1.993 | 0.581 | 1.208 |
-| ff_125C_1v80 | 0.233 | 0.613 | 0.276 | 0.650 |
-| sf_n40C_1v80 | 0.299 | 1.780 | 0.379 | 1.296 |
-| sf_125C_1v80 | 0.277 | 0.434 | 0.205 | 0.694 |
-| fs_n40C_1v80 | 0.290 | 1.878 | 0.577 | 1.091 |
-| fs_125C_1v80 | 0.258 | 0.590 | 0.273 | 0.595 |
+| tt_025C_1v80 | 0.045 | 1.190 | 0.394 | 0.961 |
+| tt_n40C_1v80 | 0.354 | 1.967 | 0.532 | 1.264 |
+| tt_125C_1v80 | 0.219 | 0.696 | 0.255 | 0.666 |
+| ss_n40C_1v80 | 0.256 | 1.774 | 0.437 | 1.259 |
+| ss_125C_1v80 | 0.258 | 0.580 | 0.220 | 0.663 |
+| ff_n40C_1v80 | 0.458 | 2.155 | 0.581 | 1.208 |
+| ff_125C_1v80 | 0.176 | 0.811 | 0.276 | 0.650 |
+| sf_n40C_1v80 | 0.370 | 1.952 | 0.379 | 1.296 |
+| sf_125C_1v80 | 0.212 | 0.692 | 0.205 | 0.694 |
+| fs_n40C_1v80 | 0.335 | 1.976 | 0.577 | 1.091 |
+| fs_125C_1v80 | 0.227 | 0.697 | 0.273 | 0.595 |
 
 ## Cost
 
-The search over the tables took 65.6 s and ran no ngspice. The confirmation ran 44 ngspice runs: the N cell's THD sweep over the 11 corners, clean and doubled, in 72.6 s, and the P triple's in 61.9 s. One corner sweep of a cell bench (11 runs) took 36.3 s in this run, so the sizing cost 5.5 corner sweeps. The whole command took 200.5 s.
+The search over the tables took 44.5 s and ran no ngspice. The confirmation ran 44 ngspice runs: the N cell's THD sweep over the 11 corners, clean and doubled, in 70.1 s, and the P triple's in 70.1 s. One corner sweep of a cell bench (11 runs) took 35.1 s in this run, so the sizing cost 5.3 corner sweeps. The whole command took 185.1 s.
