@@ -14,11 +14,15 @@ inl vdd nl {sense_n}
 icgr cgr 0 {loop_n}
 xlines vdd 0 pgate cgn cgp cgl skg pl nl cgr bias_lines
 xcell vdd 0 inp inn vcm out1 out2 pgate cgr nl vi_cell_n
-xsense1 vdd 0 out1 cgn nl copy1 current_sense_n
-xsense2 vdd 0 out2 cgn nl copy2 current_sense_n
-* the copies into the selector held at mid-supply
+xsense1 vdd 0 out1 cgn nl copy1 h11 h12 current_sense_n
+xsense2 vdd 0 out2 cgn nl copy2 h21 h22 current_sense_n
+* the copies into the selector held at mid-supply, the hand-over copies at node X of a selector
 vc1 copy1 0 0.9
 vc2 copy2 0 0.9
+vh11 h11 0 0.6
+vh12 h12 0 0.6
+vh21 h21 0 0.6
+vh22 h22 0 0.6
 
 .control
 foreach common_mode 0.8 1.2 1.65

@@ -22,8 +22,8 @@ ipl pl 0 {loop}
 xlines vdd 0 pgate cgn cgp cgl skg pl nl cgr bias_lines
 xn vdd 0 inp inn vcm n1 n2 pgate cgr nl vi_cell_n
 xp vdd 0 inp inn vcm p1 p2 cgl skg pl vi_cell_p
-xsn1 vdd 0 n1 cgn nl cn1 current_sense_n
-xsn2 vdd 0 n2 cgn nl cn2 current_sense_n
+xsn1 vdd 0 n1 cgn nl cn1 h11 h12 current_sense_n
+xsn2 vdd 0 n2 cgn nl cn2 h21 h22 current_sense_n
 xsp1 vdd 0 p1 cgp pl cp11 cp12 current_sense_p
 xsp2 vdd 0 p2 cgp pl cp21 cp22 current_sense_p
 * the copies into the selectors held at mid-supply
@@ -33,14 +33,24 @@ vcp11 cp11 0 0.9
 vcp12 cp12 0 0.9
 vcp21 cp21 0 0.9
 vcp22 cp22 0 0.9
+vh11 h11 0 0.9
+vh12 h12 0 0.9
+vh21 h21 0 0.9
+vh22 h22 0 0.9
 
 .control
-* vcm swept at the two peaks of the THD bench's 0.4 Vpp and at zero input
-dc vcm 0.1 1.7 0.02 vin -0.2 0.2 0.2
+* vcm swept from 0.1 V to 0.1 V under the supply, at the two peaks of the THD bench's 0.4 Vpp
+* and at zero input
+op
+let vcm_top = v(vdd) - 0.1
+dc vcm 0.1 $&vcm_top 0.02 vin -0.2 0.2 0.2
 let n_node_v = min(vecmin(v(n1)), vecmin(v(n2)))
+* the N-side nodes against their floor of vdd - 0.35 V
+let n_node_margin = n_node_v - (vecmax(v(vdd)) - 0.35)
 let p_node_v = max(vecmax(v(p1)), vecmax(v(p2)))
 let p_drain_v = vecmax(v(xp.d3))
 print n_node_v
+print n_node_margin
 print p_node_v
 print p_drain_v
 .endc

@@ -34,12 +34,21 @@ foreach common_mode 0.15 0.45 0.75
   let ring_signal = i(vc11) + i(vc21)
   source $ROOT/benches/ring.ctl
   print overshoot_pct
+  * the same step seen at the second copies, each behind its own amplifier
+  tran 0.1n 1u 0 0.1n
+  let ring_signal = i(vc12) + i(vc22)
+  source $ROOT/benches/ring.ctl
+  print overshoot_pct
 
   * 10 mV vin step
   alter @iskg[pwl] = [ 0 0.75u 1u 0.75u ]
   alter @vin[pwl] = [ 0 0 100n 0 101n 10m ]
   tran 0.1n 1u 0 0.1n
   let ring_signal = i(vc11)
+  source $ROOT/benches/ring.ctl
+  print overshoot_pct
+  tran 0.1n 1u 0 0.1n
+  let ring_signal = i(vc12)
   source $ROOT/benches/ring.ctl
   print overshoot_pct
 end

@@ -3,7 +3,7 @@ Design review
 
 This table follows each finding of the document "Design review of the converter plan" by the identifier given there, with its severity, the change made to the plan and what covers it. The failing cases of R1 to R12 quote that document's figures, which this project has not rerun except where a coverage entry names a run. The figures in the coverage entries and in the second table come from this project's runs, each named where it is given.
 
-Coverage refers to the build order of the scuvi architecture (section "Build order"). Step 1 is the N-type cell, step 2 the sizing engine, step 3 the P cell, current sensing, selectors, output stage and bias reference with their benches, step 4 the whole converter with its specification rows and faults, step 5 the ramp integrator and step 6 the views. Step 1 has landed, and step 2 has landed in two parts: the gm/ID tables, the headroom table, the resistor's temperature model and the N cell sized from the tables, and then the least-area sizing of the whole converter with its supply budget, cell scale, Pelgrom bound and area predictor (report "Sizing of the converter"). Of step 3, the P cell, both flavours of the sensing input and the cell bias_lines, which holds the diodes of the gate lines in place of the bias reference, have landed through layout and sign-off. The N cell has since been rebuilt on the common-gate loop of the revised plan (architecture, section "N-type cell"), which the review of the flatness revision read. The figures below marked as from the sign-off run of this landing are from ``signoff run signoff/vi_converter.toml`` on the extracted cells at the eleven corners.
+Coverage refers to the build order of the scuvi architecture (section "Build order"). Step 1 is the N-type cell, step 2 the sizing engine, step 3 the P cell, current sensing, selectors, output stage and bias reference with their benches, step 4 the whole converter with its specification rows and faults, step 5 the ramp integrator and step 6 the views. Step 1 has landed, and step 2 has landed in two parts: the gm/ID tables, the headroom table, the resistor's temperature model and the N cell sized from the tables, and then the least-area sizing of the whole converter with its supply budget, cell scale, Pelgrom bound and area predictor (report "Sizing of the converter"). Of step 3, the P cell, both flavours of the sensing input and the cell bias_lines, which holds the diodes of the gate lines in place of the bias reference, have landed through layout and sign-off. The N cell has since been rebuilt on the common-gate loop of the revised plan (architecture, section "N-type cell"), which the review of the flatness revision read, and both sensing inputs have been rebuilt with VDS-matched copies and the hand-over copies of findings F1 and F2. The figures below marked as from the sign-off run of this landing are from ``signoff run signoff/vi_converter.toml`` on the extracted cells at the eleven corners.
 
 Findings of the first review
 ----------------------------
@@ -26,7 +26,7 @@ Findings of the first review
      - The first current budget left out several branches. Counted in full, the converter draws about 56 uA at IC = 4 uA and 66 uA with the resistor low, against a limit of 50 uA.
      - high
      - Selector copies run at a quarter scale or less and the output stage restores the gain. The tool adds up every branch of the netlist it writes, at each corner and at res low, and holds the typical total to 42.4 uA.
-     - Covered by the tool's budget. ``bin/scuvi size`` counts every path from vdd to vss (lib/budget.tcl): the N cell's paths from the tables at every corner, the paths of the cells not drawn yet from the plan in design/spec.tcl. tests/budget.test compares the count for the N cell with ngspice's operating point at tt within 1 % on every path (0.15 % at worst for the common-gate loop). The chosen design draws 30.92 uA at typical and 46.26 uA in its worst case (card view at 125 C with res low), against 50 uA. The row supply_current comes in step 4, and the res-low crossing in simulation before the corners are closed.
+     - Covered by the tool's budget. ``bin/scuvi size`` counts every path from vdd to vss (lib/budget.tcl): the N cell's paths from the tables at every corner, the paths of the cells not drawn yet from the plan in design/spec.tcl. tests/budget.test compares the count for the N cell with ngspice's operating point at tt within 1 % on every path (0.15 % at worst for the common-gate loop). The chosen design draws 31.80 uA at typical and 47.57 uA in its worst case (card view at 125 C with res low, NMOS and PMOS fast), against 50 uA. The row supply_current comes in step 4, and the res-low crossing in simulation before the corners are closed.
    * - R3
      - A P cell built as the mirror image of the N loop sets the drain of M3p at vdd less two VSGs, which move between 0.66 and 1.04 V over the corners while the drain has under 0.1 V of room at vcm = 0.1 V. At tt 27 C each input device then draws twice its current at vcm = 0.1 V (gm ratio 1.61). With the PMOS fast at 125 C the cell draws over 140 uA, and with standard PMOS the loop does not close at -40 C.
      - high
@@ -36,7 +36,7 @@ Findings of the first review
      - With the P-side sensing node allowed up to 0.4 V, the P cell's gm at vcm = 0.1 V (PMOS fast, 125 C) falls from 38 uS to 19.5 uS, a gm ratio of 2.15. With the P well tied to S the source sits at 0.30 V and the ratio is 1.27 even with the node at 0.1 V.
      - high
      - P-side sensing nodes stay at or below 0.15 V and N-side nodes at or above vdd - 0.35 V. The P triple's well is tied to vdd, which keeps the P cell's gm flat up to a node voltage of 0.2 V.
-     - Covered for the sensing inputs. current_sense_n and current_sense_p are flipped voltage followers whose common-gate devices take their gates from the lines cgn and cgp of bias_lines. The bench current_sense_nodes drives two inputs of each flavour from the cells at vin = -0.2, 0 and 0.2 V, sweeps vcm from 0.1 to 1.7 V at every corner, and gates rows for both bounds. In the sign-off run of this landing the N-side nodes stay at or above 1.517 V (margin 67 mV, NMOS and PMOS slow, 125 C) and the P-side nodes at or below 0.1385 V (margin 11.5 mV, NMOS slow, PMOS fast, 125 C). Step 4 judges the row gm_ratio.
+     - Covered for the sensing inputs. current_sense_n and current_sense_p are flipped voltage followers whose common-gate devices take their gates from the lines cgn and cgp of bias_lines. The bench current_sense_nodes drives two inputs of each flavour from the cells at vin = -0.2, 0 and 0.2 V, sweeps vcm from 0.1 to 1.7 V at every corner, and gates rows for both bounds. In the sign-off run of the rebuilt sensing inputs, with vcm swept from 0.1 to 1.7 V, the N-side nodes stay 65.7 mV or more above their bound (NMOS and PMOS slow, 125 C) and the P-side nodes at or below 0.1383 V (margin 11.7 mV, NMOS slow, PMOS fast, 125 C). Step 4 judges the row gm_ratio.
    * - R5
      - Planting selector_as_min by exchanging a selector's inputs changes nothing, because MAX is symmetric. gm_ratio would not move, the fault could never fail, and its patch comment would be false.
      - high
@@ -99,8 +99,8 @@ These cases were raised in the issue "Cases from a second review of the plan".
      - Not built yet. The P cell has landed, and the selector comes later in step 3. The case stands on the pending list under scuvi:cell:max_selector.
    * - 2
      - An oscillating loop can pass every binding row, because gm_cm and gm_tune are DC or small-signal measurements and the time step of the THD transient is too coarse to show ringing. For the N cell the case held. With the tail loop as first drawn, without M11, the phase margin of the loop on the schematic netlist is 17.2 to 25.2 degrees over the eleven corners and three common modes, and a 10 % step of IC overshoots by 28 to 34 % at tt, 27 C (test step-uncompensated). The rows of the first landing did not show it.
-     - The N tail loop, rebuilt on the common gate M13, is compensated by the gate capacitor M16 (nfet_01v8_lvt, 12 fingers of 2/2 um) at the tail gate, the drain of M13. In the run of ``bin/scuvi check loop`` of this landing the phase margin on the schematic netlist is 70.6 to 73.2 degrees over the eleven corners and three common modes with M16, and -51.6 to -63.2 degrees without it, where the loop oscillates (report "Tail loop of the N cell"). The first drawing of the cell compensated its follower loop by M11 (nfet_01v8, 16 fingers of 2/2 um) at d3. The P cell's tail loop is compensated by M16 (pfet_01v8_lvt, 8 fingers of 2/2 um) at the tail gate, and the N-side sensing input by M5 (pfet_01v8_lvt, 12 fingers of 2/4 um) at the gate of its shunt. The P-side input needs none, because the gate of its shunt is large. Each loop has a step bench that gates an overshoot row (at most 15 %) and a ring row (peak-to-peak of at most 5 % of the settled change over the last fifth of 1 us) on the extracted cells at the eleven corners: vi_cell_n_step and vi_cell_p_step step IC by 10 % and then vcm and the input, and vi_cell_n_step steps IC at code 10 as well, while current_sense_n_step and current_sense_p_step drive the inputs from their cells and step IC and then vin. The test step-uncompensated removes M16 from a copy of the N cell's netlist by a patch and shows the overshoot over 15 % at every common mode and code. The whole converter gets a transient with small vcm and vin steps at codes 1, 2 and 10.
-     - Fixed for the four loops built. In the sign-off run of this landing the overshoot is at most 6.5 % for the N cell at both codes, 1.4 to 12.3 % for the P cell, at most 1.3e-4 % for the N-side inputs and at most 13.6 % for the P-side inputs, and no ring ratio exceeds 4.1e-6. With M16 of 8 fingers, the size chosen from the schematic netlist, the extracted N cell overshot by up to 14.1 %, so M16 was widened to 12 (design/spec.tcl, loop section). The tests step-p-uncompensated and step-sense-n-uncompensated remove M16 and M5 from copies of the schematic netlists by patches. Without M16 the P cell's step overshoots by 520 to 804 % at tt, -40 C, where the loop oscillates, against 5.9 to 8.6 % as sized, and without M5 the N-side input overshoots by 17.2 to 17.4 % after the vin step at tt, 25 C, against none as sized. The converter transient is not built yet and comes with the converter in step 4. It stands on the pending list under scuvi:cell:vi_converter.
+     - The N tail loop, rebuilt on the common gate M13, is compensated by the gate capacitor M16 (nfet_01v8_lvt, 12 fingers of 2/2 um) at the tail gate, the drain of M13. In the run of ``bin/scuvi check loop`` of this landing the phase margin on the schematic netlist is 70.6 to 73.2 degrees over the eleven corners and three common modes with M16, and -51.6 to -63.2 degrees without it, where the loop oscillates (report "Tail loop of the N cell"). The first drawing of the cell compensated its follower loop by M11 (nfet_01v8, 16 fingers of 2/2 um) at d3. The P cell's tail loop is compensated by M16 (pfet_01v8_lvt, 8 fingers of 2/2 um) at the tail gate, and the N-side sensing input by M5 (pfet_01v8_lvt, 12 fingers of 2/4 um) at the gate of its shunt. The P-side input, whose copies are held by regulated cascodes, is compensated by M18 (nfet_01v8_lvt, 12 fingers of 6/2 um, about 1 pF) at the gate of its shunt and by M19 and M20 (4 fingers each) at the cascode gates. Each loop has a step bench that gates an overshoot row (at most 15 %) and a ring row (peak-to-peak of at most 5 % of the settled change over the last fifth of 1 us) on the extracted cells at the eleven corners: vi_cell_n_step and vi_cell_p_step step IC by 10 % and then vcm and the input, and vi_cell_n_step steps IC at code 10 as well, while current_sense_n_step and current_sense_p_step drive the inputs from their cells and step IC and then vin, and the P-side bench reads each of the two copies behind its own amplifier. The test step-uncompensated removes M16 from a copy of the N cell's netlist by a patch and shows the overshoot over 15 % at every common mode and code. The whole converter gets a transient with small vcm and vin steps at codes 1, 2 and 10.
+     - Fixed for the four loops built. In the sign-off run of the rebuilt sensing inputs the overshoot is at most 6.5 % for the N cell at both codes, 1.4 to 12.0 % for the P cell, at most 0.24 % for the N-side inputs and at most 7.9 % for the P-side inputs (NMOS slow, PMOS fast, -40 C), and no ring ratio exceeds 3.0e-3. The P-side input with its copy amplifiers and without M18 to M20 overshot by 3.1 to 32.4 % in an earlier sign-off run of the same landing, 72 of its 132 steps over 15 % (design/spec.tcl, loop section). With M16 of 8 fingers, the size chosen from the schematic netlist, the extracted N cell overshot by up to 14.1 %, so M16 was widened to 12 (design/spec.tcl, loop section). The tests step-p-uncompensated and step-sense-n-uncompensated remove M16 and M5 from copies of the schematic netlists by patches. Without M16 the P cell's step overshoots by 520 to 804 % at tt, -40 C, where the loop oscillates, against 5.9 to 8.6 % as sized, and without M5 the N-side input as first drawn overshot by 17.2 to 17.4 % after the vin step at tt, 25 C, against none as sized. The rebuilt N-side input, whose shunt and copies of 2 by 4 um fingers load the shunt gate, reads 0.00 % without M5 at tt, 25 C on the schematic netlist and 7.3 to 12.7 % with M5 removed from the extracted netlists at the eleven corners, against at most 0.24 % with it; M5 stays for that margin, and the test stands as the listed miss scuvi:miss:sense_n_bare_gate. The test step-sense-p-uncompensated removes M18 to M20 by a patch, and the P-side input then overshoots by 30.7 to 43.1 % at tt, -40 C, against 0.0 % as sized on the schematic netlist. The converter transient is not built yet and comes with the converter in step 4. It stands on the pending list under scuvi:cell:vi_converter.
    * - 3
      - No bench powers the converter up, so a start-up circuit that fails would pass every row.
      - The rule for bias_reference is a vdd ramp from 0 to 1.8 V, fast and slow, from discharged nodes at every corner, after which IC_N must settle.
@@ -124,7 +124,7 @@ These are the findings B1 to B5 of the same document, section "Review of the rev
      - The typical allowance of 42.4 uA left out the resistor's temperature gap. ngspice holds res_xhigh_po flat, while the card makes R 1.172 times its 25 C value at -40 C, so a reference flat in the card view reads about 17 % high at -40 C in simulation, beyond 50 uA with the res-low crossing and the corner spread.
      - high
      - The reference is made flat in ngspice. The budget holds every corner, the res-low crossing and the card view at both temperatures at or below 50 uA, which brings the typical allowance near 35 uA, and the tool names the case that binds.
-     - Covered by the tool's budget. Every corner in ngspice (flat reference), res low (x 1.176), the card view at -40 C (x 0.853) and 125 C (x 1.282) and the card view with res low are held at or below 50 uA, each with the widest corner spread of the N cell's count (-0.8 % to +1.1 %). A reference flat in ngspice binds at 125 C in the card view, the reverse of the finding's direction. The binding case of the chosen design is the card view at 125 C with res low, 46.26 uA, so the typical total of 30.92 uA leaves 3.74 uA.
+     - Covered by the tool's budget. Every corner in ngspice (flat reference), res low (x 1.176), the card view at -40 C (x 0.853) and 125 C (x 1.282) and the card view with res low are held at or below 50 uA, each with the widest corner spread of the N cell's count (-0.8 % to +1.1 %). A reference flat in ngspice binds at 125 C in the card view, the reverse of the finding's direction. The binding case of the chosen design is the card view at 125 C with res low, 47.57 uA, which leaves 2.43 uA under the limit at a typical total of 31.80 uA.
    * - B2
      - At IC = 20 uA the M3 drain of the N cell must sit at VGS6 + VGS7, M5 leaves saturation and M3 gets only part of IC. With every width of the first cell halved the tuning ratio fell to 1.11, and the first cell at full scale reached 2.48 at NMOS slow, -40 C.
      - high
@@ -144,7 +144,7 @@ These are the findings B1 to B5 of the same document, section "Review of the rev
      - The offset cost of the output gain was stated wrongly. A copy error delta refers to the input as about delta times 120 mV whatever the gain, and what binds is the half-scale input pair, whose 3 sigma was 23 to 27 mV against the 10 mV row.
      - medium
      - The triples' gate area comes from the Pelgrom bound, and every copy pair adds delta IC_P / gm in quadrature.
-     - Covered in part. lib/offset.tcl reads the kit's mismatch coefficients (A_VT of a pair 7.7 mV um for nfet_01v8_lvt and 15.4 mV um for pfet_01v8_lvt, no beta mismatch in the kit as ngspice runs it), and a 30-sample Monte Carlo agrees within 25 % (tests/offset.test). At 7 mV the P pair needs 44 um2 a device, not 22, and no length of the tables gives that at the cell's gm, so the pairs take 9 mV (N 12 um2, P 40 um2 a device). The copy pairs of the cells not drawn yet are sized for current and VDSAT only and add about 130 mV, so the offset row stands open on the pending list. The offset bench comes with step 4.
+     - Covered in part. lib/offset.tcl reads the kit's mismatch coefficients (A_VT of a pair 7.7 mV um for nfet_01v8_lvt and 15.4 mV um for pfet_01v8_lvt, no beta mismatch in the kit as ngspice runs it), and a 30-sample Monte Carlo agrees within 25 % (tests/offset.test). At 7 mV the P pair needs 44 um2 a device, not 22, and no length of the tables gives that at the cell's gm, so the pairs take 9 mV (N 12 um2, P 40 um2 a device). With the copy pairs of the sensing inputs and of the cells not drawn yet, which are sized for current, VDSAT and copy gain only, the count gives 103.5 mV on each side (report "Sizing of the converter", section Offset), so the offset row stands open on the pending list. The offset bench comes with step 4.
 
 
 Findings of the review of the flatness revision
@@ -165,12 +165,12 @@ These are the findings F1 and F2 of the same document, section "Review of the fl
      - A hand-over constant that stays when the N cell is off sets a floor of copy (IC_P - IC_N + sense_p) = 0.4375 uA at the N input of each selector. At vcm = 0.3 V and 0.4 Vpp the trough of the P output current falls up to 46 nA under that floor at copy scale, and the selector clips it, which adds 0.4 to 1.4 % THD against the row's 1 %.
      - high
      - The constant is taken from the N cell's own standing current, so that it falls when the N cell turns off. The tool holds the P trough at the THD peak above the selector floor with margin at every corner.
-     - Not built yet. The hand-over current comes with the rebuilt sensing inputs, and the selectors after them. It stands on the pending list under scuvi:cell:max_selector.
+     - Covered for the sensing inputs. current_sense_n gives each selector a hand-over copy from its own shunt: M7 and M8, one finger each against the shunt's 16, cascoded by M9 and M10 on cgn, so the two N-side inputs together add copy (IC_P + sense_p - IC_N - sense_n), 0.3125 uA, to the N-side input of each selector, and it falls with the N cell's current. ``bin/scuvi size`` sizes the hand-over copies from the currents that they balance, refuses a design whose P trough at the THD peak falls within 20 % of the selector floor at any corner, and reports the margin (report "Sizing of the converter", section Hand-over: least margin 78 % at NMOS fast, PMOS slow, -40 C, floor 0.188 uA). tests/converter.test compares the tool's trough with ngspice (0.887 against 1.022 uA on the case's deck) and fails a garbled and a short trough. The bench current_sense_handover sweeps vcm on the extracted cells at the eleven corners and prints the hand-over current, 0.308 to 0.315 uA, and both standing inputs of a selector, 0.922 to 0.943 uA on the N side and 0.927 to 0.962 uA on the P side. The gating row current_sense_standing_gap holds their difference within 5 % (0.30 to 2.30 %, largest at NMOS slow, PMOS fast, 125 C). The selectors, and the hand-over as the gm ratio sees it, come later in step 3, under scuvi:cell:max_selector.
    * - F2
      - A cascode on the common-gate line does not VDS-match the P-side copy. The shunt sits 8.6 % below saturation at 125 C, so the incremental copy gain falls from 0.976 to 0.882 of the ratio between -40 C and 125 C, and the P path moves about 10 % against the N path over temperature.
      - medium
      - The P-side copies take a regulated cascode with a loop gain of at least 10, or a shunt saturated at its node. The incremental copy gain is gated within 2 % of the ratio at 125 C.
-     - Not built yet. The landed P-side copies stand as drawn. The copy-gain bench comes with the rebuilt sensing inputs.
+     - Covered. The design study benches/study/copy_options.sp compared the options at the eleven corners and codes 1 and 10 (design/spec.tcl, loop section): the bare P-side copy read +4.5 to +88.9 % off its ratio, a cascode on cgp -10.0 to +3.3 %, a weak-inversion shunt -4.0 to +1.9 %, a node raised to 0.19 to 0.69 V -2.2 to +1.6 % (which breaks the 0.15 V bound of R4), and a regulated cascode for each copy -2.0 to +1.6 %. Each P-side copy now has a regulated cascode whose PMOS amplifier compares its drain with the shunt's, and each N-side copy a cascode on cgn with the shunt and copy at L = 4 um. The bench current_sense_copy_gain raises each input current by 5 % at codes 1 and 10 on the extracted cells at the eleven corners, and the gating rows hold the incremental copy gain within 2 % of the finger ratio: 0.57 to 0.89 % on the P side and 0.84 to 1.15 % on the N side in the sign-off run (0.40 to 0.60 % for the hand-over copies, printed and not gated). The tests copy-gain-p-no-cascode and copy-gain-n-no-cascode short the cascode by a patch at tt, 25 C; the first fails the 2 % as it should, and the second does not (1.42 %), so a bare N-side copy at L = 4 um is not told by the row at that corner (scuvi:miss:copy_n_bare). The schematic netlists write a shunt of 8 or 16 fingers as one device with nf, on which the models give a current per finger that depends on nf, and there the hand-over copies read up to 5.0 % off at NMOS fast, PMOS slow, -40 C. The extracted netlists write one device a finger.
 
 The same review found the N cell's common-gate loop sound at vcm = 1.7 V and at code 10 by reading. The runs of this landing on the sizes of design/vi_converter.sizes show the following.
 
@@ -179,4 +179,4 @@ The same review found the N cell's common-gate loop sound at vcm = 1.7 V and at 
 - The review had M5 at a VSD of 0.3 V. The tool's figures put M5 at 0.254 V at the nominal code, tt, 25 C, and the held drain 0.2 V lower at code 10, so M5 sees about 0.47 V there. The shift diode of the pgate line can match M4 to M5 at only one of the two codes, and the tool splits the miss. In ngspice M4 sits 120 mV above M5 at the nominal code and 135 mV below it at code 10, and M3 carries IC_N within 1.4 %. The case stands on the pending list under scuvi:miss:mirror_vsd.
 - The phase margin of the loop is worked at the nominal IC only (report "Tail loop of the N cell"). At code 10 the loop is shown by the step bench alone, which steps IC from 20 to 22 uA on the extracted cell.
 - No start-up transient of the N cell was run. The review's finding that the loop has no dead state at start-up is not checked by a run here, and the start-up bench comes with bias_reference.
-- The sizing counts the converter at 30.92 uA at typical and 46.26 uA in its binding case, the card view at 125 C with res low (report "Sizing of the converter"), under the review's estimate of 47.7 to 49.9 uA.
+- The sizing counts the converter at 31.80 uA at typical and 47.57 uA in its binding case, the card view at 125 C with res low (report "Sizing of the converter"), just under the review's estimate of 47.7 to 49.9 uA. The rebuilt sensing inputs added the four copy amplifiers of the P side (0.75 uA at typical) and the hand-over copies, which replace the selectors' constant.

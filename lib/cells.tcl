@@ -32,7 +32,7 @@ proc ::scuvi::cells::ports {cell} {
     switch -- $cell {
         vi_cell_n       {return {vdd vss inp inn vcm out1 out2 pgate cgr nl}}
         vi_cell_p       {return {vdd vss inp inn vcm out1 out2 cgl skg pl}}
-        current_sense_n {return {vdd vss in cgn nl copy}}
+        current_sense_n {return {vdd vss in cgn nl copy ho1 ho2}}
         current_sense_p {return {vdd vss in cgp pl copy1 copy2}}
         bias_lines      {return {vdd vss pgate cgn cgp cgl skg pl nl cgr}}
         default {error "cells: no topology for cell $cell"}
@@ -69,20 +69,40 @@ proc ::scuvi::cells::devices {cell} {
         }
         current_sense_n {
             return {
-                M1 {in   y    vdd  vdd}
-                M2 {y    cgn  in   vdd}
-                M3 {y    nl   vss  vss}
-                M4 {copy y    vdd  vdd}
-                M5 {vdd  y    vdd  vdd}
+                M1  {in   y    vdd  vdd}
+                M2  {y    cgn  in   vdd}
+                M3  {y    nl   vss  vss}
+                M4  {a    y    vdd  vdd}
+                M5  {vdd  y    vdd  vdd}
+                M6  {copy cgn  a    vdd}
+                M7  {h1   y    vdd  vdd}
+                M8  {h2   y    vdd  vdd}
+                M9  {ho1  cgn  h1   vdd}
+                M10 {ho2  cgn  h2   vdd}
             }
         }
         current_sense_p {
             return {
-                M1 {in    y    vss  vss}
-                M2 {y     cgp  in   vss}
-                M3 {y     pl   vdd  vdd}
-                M4 {copy1 y    vss  vss}
-                M5 {copy2 y    vss  vss}
+                M1  {in    y    vss  vss}
+                M2  {y     cgp  in   vss}
+                M3  {y     pl   vdd  vdd}
+                M4  {a1    y    vss  vss}
+                M5  {a2    y    vss  vss}
+                M6  {copy1 g1   a1   vss}
+                M7  {copy2 g2   a2   vss}
+                M8  {t1    pl   vdd  vdd}
+                M9  {g1    a1   t1   vdd}
+                M10 {b1    in   t1   vdd}
+                M11 {g1    b1   vss  vss}
+                M12 {b1    b1   vss  vss}
+                M13 {t2    pl   vdd  vdd}
+                M14 {g2    a2   t2   vdd}
+                M15 {b2    in   t2   vdd}
+                M16 {g2    b2   vss  vss}
+                M17 {b2    b2   vss  vss}
+                M18 {vss   y    vss  vss}
+                M19 {vss   g1   vss  vss}
+                M20 {vss   g2   vss  vss}
             }
         }
         bias_lines {

@@ -18,6 +18,10 @@ namespace eval ::scuvi::converter {
     variable tuning_ratio 2.5
     variable p_bound 0.4
     variable n_bound 1.4
+    # the common mode and the signal peak of the THD bench where the P cell's trough meets the
+    # hand-over floor
+    variable trough_vcm 0.3
+    variable trough_peak 0.1
     # copy pairs of the plan whose relative error refers to the input
     variable copies {
         current_sense_n {M1 M4} current_sense_p {M1 M4} current_sense_p {M1 M5}
@@ -143,16 +147,17 @@ proc ::scuvi::converter::whole_fingers {ratio where why} {
 
 # The devices of the P cell's loop, the sensing inputs and the bias lines, from the units of
 # the loop section. A device with `copy NAME` takes the fingers of NAME over the copy scale,
-# one with `line NET` those of the diode of bias_lines that sets NET, scaled by the two
-# currents, so given counts come first, then lines, then copies (lsort keeps the order of
-# equal ranks). Each carries its current at the nominal code, its role and, from the tables
+# one with `line NET` those of the diode of bias_lines that sets NET, and one with `from NAME`
+# those of NAME of its own cell, each scaled by the two currents, so given counts come first,
+# then lines, then copies, then devices scaled from another (lsort keeps the order of equal
+# ranks). Each carries its current at the nominal code, its role and, from the tables
 # at the sizing corner, its gm/ID and VDSAT.
 proc ::scuvi::converter::loop_cells {tables inputs quantities n_cell} {
     set units [dict get $inputs loop]
     set order {}
     dict for {cell devices} $units {
         dict for {name unit} $devices {
-            set rank [expr {[dict exists $unit copy] ? 2 : [dict exists $unit line] ? 1 : 0}]
+            set rank [expr {[dict exists $unit from] ? 3 : [dict exists $unit copy] ? 2 : [dict exists $unit line] ? 1 : 0}]
             lappend order [list $rank $cell $name]
         }
     }
@@ -206,8 +211,24 @@ proc ::scuvi::converter::loop_cells {tables inputs quantities n_cell} {
             }
             set fingers [whole_fingers [expr {[dict get $line fingers] * $current / [dict get $line current]}] $where \
                 "[format %.3g [expr {$current * 1e6}]] uA from the $net diode of [dict get $line fingers] fingers at [format %.3g [expr {[dict get $line current] * 1e6}]] uA"]
+        } elseif {[dict exists $unit from]} {
+            set other [dict get $unit from]
+            if {![dict exists $found $cell $other current]} {
+                error "size: loop $where: $cell has no device $other with a current to scale from"
+            }
+            if {$current eq ""} {
+                error "size: loop $where scales from $other but gives no current"
+            }
+            set source [dict get $found $cell $other]
+            foreach key {model w l} {
+                if {[dict get $source $key] ne [dict get $unit $key]} {
+                    error "size: loop $where: $key [dict get $unit $key] differs from the [dict get $source $key] of $other, so it would not copy its current"
+                }
+            }
+            set fingers [whole_fingers [expr {[dict get $source fingers] * $current / [dict get $source current]}] $where \
+                "[format %.3g [expr {$current * 1e6}]] uA from $other of [dict get $source fingers] fingers at [format %.3g [expr {[dict get $source current] * 1e6}]] uA"]
         } else {
-            error "size: loop $where gives no fingers, copy or line"
+            error "size: loop $where gives no fingers, copy, line or from"
         }
         # a unit that no finger count takes is a fault of the inputs, a count past the bins an outcome of the scales
         set fault [::scuvi::sizes::check_device [dict create model [dict get $unit model] w [dict get $unit w] l [dict get $unit l] fingers 1]]
@@ -232,6 +253,71 @@ proc ::scuvi::converter::loop_cells {tables inputs quantities n_cell} {
         dict set found $cell $name $entry
     }
     return $found
+}
+
+# The P cell's output current at the peak of the THD bench's 0.4 Vpp at vcm = 0.3 V, where the
+# N cell is off, against the floor that the N-side input of a selector sets there: the copy M4
+# and the hand-over copies M7 of both N-side inputs, whose shunts then carry only their sensing
+# bias. The trough is IC_P (1 - 0.1 V / Vdc_P)^2, with Vdc_P = 2 / (gm/ID) of the P triple from
+# the tables at that vcm with its node at 0.15 V. Returns corner -> {margin trough floor}, the
+# margin being the P-side input over the floor less one, currents in A.
+proc ::scuvi::converter::trough_margins {corner_tables inputs p_triple loop quantities} {
+    variable trough_vcm
+    variable trough_peak
+    set vdd [dict get $inputs target vdd]
+    foreach {cell names} {current_sense_n {M1 M4 M7} current_sense_p {M1 M4}} {
+        foreach name $names {
+            if {![dict exists $loop $cell $name fingers]} {
+                error "size: hand-over floor: the sizes give no $cell $name"
+            }
+        }
+    }
+    set n [dict get $loop current_sense_n]
+    set p [dict get $loop current_sense_p]
+    set floor [expr {[dict get $quantities sense_n] * ([dict get $n M4 fingers] + 2.0 * [dict get $n M7 fingers]) \
+        / [dict get $n M1 fingers]}]
+    set p_ratio [expr {double([dict get $p M4 fingers]) / [dict get $p M1 fingers]}]
+    set ic_p [dict get $quantities ic_p]
+    set found [dict create]
+    dict for {name tables} $corner_tables {
+        set table [dict get $tables [dict get $p_triple model]]
+        set point [::scuvi::size::triple_point $table [::scuvi::sizes::width $p_triple] [dict get $p_triple l] \
+            $ic_p [expr {$vdd - $trough_vcm}] [expr {$vdd - $::scuvi::headroom::sense_p}]]
+        set vdc [expr {2.0 / [dict get $point gm_id]}]
+        set swing [expr {max(0.0, 1.0 - $trough_peak / $vdc)}]
+        set trough [expr {$ic_p * $swing * $swing}]
+        set margin [expr {$p_ratio * ($trough + [dict get $quantities sense_p]) / $floor - 1.0}]
+        dict set found $name [list $margin $trough $floor]
+    }
+    return $found
+}
+
+# The corner of least margin of trough_margins, as {margin corner trough floor}.
+proc ::scuvi::converter::least_trough {margins} {
+    set least {}
+    dict for {name values} $margins {
+        lassign $values margin trough floor
+        if {![::scuvi::sizes::finite $margin]} {
+            error "size: hand-over floor: the margin at $name is $margin, not a number"
+        }
+        if {$least eq "" || $margin < [lindex $least 0]} {
+            set least [list $margin $name $trough $floor]
+        }
+    }
+    if {$least eq ""} {
+        error "size: hand-over floor: no corner to judge"
+    }
+    return $least
+}
+
+# Empty when the least margin reaches the one asked for, else the words of the refusal.
+proc ::scuvi::converter::trough_short {least needed} {
+    lassign $least margin corner trough floor
+    if {$margin >= $needed} {
+        return ""
+    }
+    return [format "hand-over floor: the P cell's trough at the THD peak gives its selector input %.1f %% over the floor of %.3g uA at %s, short of %.0f %%" \
+        [expr {100 * $margin}] [expr {$floor * 1e6}] $corner [expr {100 * $needed}]]
 }
 
 # The least finger count from 1 to the bound for which the command, given the count last,
@@ -753,6 +839,18 @@ proc ::scuvi::converter::size {folder corners inputs limits} {
                     refuse $code $copy $line -Inf "code $code, copy $copy, line $line: $message"
                     continue
                 }
+                try {
+                    set trough [least_trough [trough_margins $corner_tables $inputs [dict get $p cell M1] $loop $nominal]]
+                } trap SCUVI {message} {
+                    refuse $code $copy $line -Inf "code $code, copy $copy, line $line: hand-over floor: $message"
+                    continue
+                }
+                set short [trough_short $trough [dict get $scale trough_margin]]
+                if {$short ne ""} {
+                    refuse $code $copy $line [expr {[lindex $trough 0] - [dict get $scale trough_margin]}] \
+                        "$short (code $code, copy $copy, line $line)"
+                    continue
+                }
                 if {[dict get $nominal gain] > [dict get $scale gain_limit]} {
                     refuse $code $copy $line [expr {1 - [dict get $nominal gain] / [dict get $scale gain_limit]}] \
                         [format "output gain: the output stage would multiply by %.3g, more than %g (code %d, copy %g)" \
@@ -787,7 +885,7 @@ proc ::scuvi::converter::size {folder corners inputs limits} {
                             && [dict get $case total] < $worse)} {
                     set best [dict create code $code copy $copy line $line gm_cell $gm_cell ic_n $ic \
                         n $n p $p plan $plan loop $loop sizes $sizes count $count offset $offset area $area \
-                        nominal $nominal high $high]
+                        nominal $nominal high $high trough $trough]
                 }
             }
         }
@@ -885,7 +983,7 @@ proc ::scuvi::converter::report {design inputs corners confirm searched seconds 
     append text "## Choice\n\n"
     append text "Every nominal code up to the full scale was tried, and for each every copy scale of [join [dict get $inputs scale copies] {, }] "
     append text "and every gate-line scale of [join [dict get $inputs scale lines] {, }]. A design is kept when it meets the supply limit in every case, "
-    append text "the Pelgrom bound on each input pair, the gm tuning ratio with the N tail's margin and the P input bound at every corner. "
+    append text "the Pelgrom bound on each input pair, the gm tuning ratio with the N tail's margin, the P input bound and the hand-over floor at every corner. "
     append text "The offset of the copy pairs is worked and printed, and does not decide, because the offset row is a stretch row. "
     append text "Of those kept, the one of least predicted area is chosen. [dict get $design tried] designs were worked in full.\n\n"
     append text "| Code | Copy | Line | Predicted area (um2) | Outcome |\n|---|---|---|---|---|\n"
@@ -936,6 +1034,16 @@ proc ::scuvi::converter::report {design inputs corners confirm searched seconds 
     append text "The N cell's paths are counted from the tables at every corner. Its spread over the corners stands for that of the other paths. "
     append text "The other paths follow from the expressions of the budget section of design/spec.tcl at the nominal code.\n\n"
     append text [::scuvi::budget::table $count]
+    append text "\n## Hand-over\n\n"
+    set nominal_n [dict get $design loop current_sense_n]
+    append text [format "Each N-side input gives each selector a hand-over copy of %d of its shunt's %d fingers, so the two inputs together add copy (IC_P + sense_p - IC_N - sense_n), %.3g uA, to the N-side input of each selector, the difference of the standing copies at the nominal code. " \
+        [dict get $nominal_n M7 fingers] [dict get $nominal_n M1 fingers] \
+        [expr {1e6 * [dict get $nominal copy] * ([dict get $nominal ic_p] + [dict get $nominal sense_p] - [dict get $nominal ic_n] - [dict get $nominal sense_n])}]]
+    lassign [dict get $design trough] margin corner trough_current floor
+    append text [format "It follows the N-side shunts' current, so when the N cell is off the N-side input of a selector falls to a floor of %.3g uA. " [expr {$floor * 1e6}]]
+    append text [format "At vcm = %g V and the THD bench's peak of %g V the P cell's output falls to IC_P (1 - %g V / Vdc_P)^2, and its selector input, with its sensing bias, stays %.0f %% over that floor at %s, the least over the corners (trough %.3g uA), against the %.0f %% that the search asks.\n" \
+        $::scuvi::converter::trough_vcm $::scuvi::converter::trough_peak $::scuvi::converter::trough_peak \
+        [expr {100 * $margin}] $corner [expr {$trough_current * 1e6}] [expr {100 * [dict get $inputs scale trough_margin]}]]
     append text "\n## Offset\n\n"
     append text [format "The input pair of each cell and every copy pair, added in quadrature, give %.2f mV at 3 sigma on the N side and %.2f mV on the P side, against %g mV.\n\n" \
         [expr {[lindex $offset 2] * 1e3}] [expr {[lindex $offset 3] * 1e3}] [expr {[dict get $design offset_limit] * 1e3}]]

@@ -81,16 +81,19 @@ proc ::scuvi::layout::rows {cell} {
         current_sense_n {
             return {
                 bias         {M3}
-                common_gate  {M2}
-                mirror       {M1 M4}
+                common_gate  {M2 M6 M9 M10}
+                mirror       {M1 M4 M7 M8}
                 compensation {M5}
             }
         }
         current_sense_p {
             return {
-                mirror      {M1 M4 M5}
-                common_gate {M2}
-                bias        {M3}
+                compensation {M18 M19 M20}
+                mirror       {M1 M4 M5}
+                common_gate  {M2 M6 M7}
+                load         {M11 M12 M16 M17}
+                pair         {M9 M10 M14 M15}
+                sources      {M3 M8 M13}
             }
         }
         bias_lines {

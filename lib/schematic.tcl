@@ -8,7 +8,7 @@ namespace eval ::scuvi::schematic {
     variable version {xschem version=3.4.7 file_version=1.2}
     variable directions {
         vdd inout vss inout inp in inn in vcm in out1 out out2 out in inout
-        copy out copy1 out copy2 out pgate inout cgn inout cgp inout cgl inout skg inout pl inout nl inout cgr inout
+        copy out copy1 out copy2 out ho1 out ho2 out pgate inout cgn inout cgp inout cgl inout skg inout pl inout nl inout cgr inout
     }
     variable column_pitch 360
     variable row_pitch 260

@@ -2,6 +2,7 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 package require scuvi::ngspice
 package require scuvi::check
+package require scuvi::size
 package require scuvi::cells
 
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -155,6 +156,7 @@ proc largest_each {values per} {
 
 set cold [dict create name tt_n40C_1v80 process tt vdd 1.8 temp -40]
 set typical [dict create name tt_025C_1v80 process tt vdd 1.8 temp 25]
+set hot [dict create name tt_125C_1v80 process tt vdd 1.8 temp 125]
 set lines_path [file join $root cells bias_lines.spice]
 
 test step-p-compensated "the P cell's tail loop as sized overshoots by under 15 % at tt, -40 C at every vcm" -body {
@@ -180,6 +182,114 @@ test step-sense-n-uncompensated "without M5 the N-side input overshoots by over 
         [list [file join $root cells vi_cell_n.spice] $copy $lines_path] 6]
     list [regexp -line {^XM5 } [read_file $copy]] [llength [lmap value [largest_each $found 2] {expr {$value > 15 ? 1 : [continue]}}]]
 } -result {0 3}
+
+# The P-side bench prints 12 figures: at each of three vcm the IC step seen at the first and the
+# second copies, then the vin step seen at the same two.
+test step-sense-p-compensated "the P-side input as sized overshoots by under 15 % after every step at tt, -40 C" -body {
+    set found [loop_step step_sense_p_compensated current_sense_p_step $cold \
+        [list [file join $root cells vi_cell_p.spice] [file join $root cells current_sense_p.spice] $lines_path] 12]
+    list [llength $found] [llength [lmap value $found {expr {$value < 15 ? 1 : [continue]}}]]
+} -result {12 12}
+
+test step-sense-p-uncompensated "without M18, M19 and M20 the P-side input overshoots by over 15 % at tt, -40 C at every vcm" -body {
+    set copy [patched current_sense_p sense_p_no_compensation.patch]
+    set found [loop_step step_sense_p_uncompensated current_sense_p_step $cold \
+        [list [file join $root cells vi_cell_p.spice] $copy $lines_path] 12]
+    list [regexp -line {^XM1[89] |^XM20 } [read_file $copy]] \
+        [llength [lmap value [largest_each $found 4] {expr {$value > 15 ? 1 : [continue]}}]]
+} -result {0 3}
+
+# The copy-gain bench on the schematic netlists, as sized and with a copy's cascode shorted by
+# a patch to a copy of the netlist. The schematic netlists write a shunt of 8 or 16 fingers as
+# one device with nf, which moves the copy by up to 2 % at fs and sf (design/spec.tcl), so the
+# cases run at tt.
+proc copy_gain {name corner sense_n sense_p} {
+    set netlists [list $sense_n $sense_p $::lines_path]
+    set netlist ""
+    foreach path $netlists {
+        append netlist [read_file $path]
+    }
+    set path [file join $::runs $name $name.sp]
+    scuvi::netlist::write $path [scuvi::check::around [file join $::root benches current_sense_copy_gain.sp] \
+        $name "tests/benches.test from benches/current_sense_copy_gain.sp" $corner $netlist]
+    set result [scuvi::ngspice::run $path [file join $::runs $name] \
+        -figures {n_copy_error_pct 1 n_handover_error_pct 1 p_copy_error_pct 1} -root $::root]
+    return [dict get $result figures]
+}
+
+set sense_n_path [file join $root cells current_sense_n.spice]
+set sense_p_path [file join $root cells current_sense_p.spice]
+
+test copy-gain-sized "as sized, every copy's incremental gain lies within 2 % of its finger ratio at tt, 25 and 125 C" -body {
+    set found {}
+    foreach corner [list $typical $hot] {
+        set figures [copy_gain copy_gain_sized_[dict get $corner name] $corner $sense_n_path $sense_p_path]
+        lappend found [expr {[dict get $figures n_copy_error_pct] < 2}] [expr {[dict get $figures n_handover_error_pct] < 2}] \
+            [expr {[dict get $figures p_copy_error_pct] < 2}]
+    }
+    set found
+} -result {1 1 1 1 1 1}
+
+test copy-gain-p-no-cascode "with the first P-side copy's regulated cascode shorted, its gain is over 2 % off at tt, 25 C" -body {
+    set copy [patched current_sense_p sense_p_no_cascode.patch]
+    set figures [copy_gain copy_gain_p_short $typical $sense_n_path $copy]
+    list [regexp -line {^XM6 } [read_file $copy]] [expr {[dict get $figures p_copy_error_pct] > 2}] \
+        [expr {[dict get $figures n_copy_error_pct] < 2}]
+} -result {0 1 1}
+
+test copy-gain-n-no-cascode "with the N-side copy's cascode shorted, its gain is over 2 % off at tt, 25 C" -body {
+    set copy [patched current_sense_n sense_n_no_cascode.patch]
+    set figures [copy_gain copy_gain_n_short $typical $copy $sense_p_path]
+    list [regexp -line {^XM6 } [read_file $copy]] [expr {[dict get $figures n_copy_error_pct] > 2}] \
+        [expr {[dict get $figures p_copy_error_pct] < 2}]
+} -result {0 1 1}
+
+# the finger ratios that the bench divides by are those of the committed sizes
+test copy-gain-ratios "the copy-gain bench divides by the committed finger ratios" -body {
+    set text [read_file [file join $root benches current_sense_copy_gain.sp]]
+    set committed_sizes [scuvi::sizes::read [file join $root design vi_converter.sizes]]
+    set copy_fingers [dict create]
+    foreach {key cell name} {n1 current_sense_n M1 n4 current_sense_n M4 n7 current_sense_n M7
+            p1 current_sense_p M1 p4 current_sense_p M4 p5 current_sense_p M5} {
+        dict set copy_fingers $key [dict get $committed_sizes $cell $name fingers]
+    }
+    set n_copy [expr {double([dict get $copy_fingers n4]) / [dict get $copy_fingers n1]}]
+    set n_hand [expr {double([dict get $copy_fingers n7]) / [dict get $copy_fingers n1]}]
+    set p_copy [expr {double([dict get $copy_fingers p4]) / [dict get $copy_fingers p1]}]
+    list [regexp -line "^let n_err_1 = .*/op1\\.dn/$n_copy - 1\\)\$" $text] \
+        [regexp -line "^let h_err_1 = .*/op1\\.dn/$n_hand - 1\\)\$" $text] \
+        [regexp -line "^let p1_err_1 = .*/op1\\.dp/$p_copy - 1\\)\$" $text] \
+        [expr {[dict get $copy_fingers p5] == [dict get $copy_fingers p4]}]
+} -cleanup {
+    unset -nocomplain copy_fingers committed_sizes n_copy n_hand p_copy
+} -result {1 1 1 1}
+
+# The hand-over bench on the schematic netlists at tt: the hand-over current against the tool's
+# copy (IC_P + sense_p - IC_N - sense_n), and the floor that the N-side input sets at vcm = 0.3 V
+# against the tool's count from the finger ratios, each within 5 %.
+test handover-tool "the hand-over current and the N-side floor agree with the tool within 5 % at tt, 25 C" -body {
+    set netlist ""
+    foreach cell {vi_cell_n vi_cell_p current_sense_n current_sense_p bias_lines} {
+        append netlist [read_file [file join $root cells $cell.spice]]
+    }
+    set path [file join $runs handover handover.sp]
+    scuvi::netlist::write $path [scuvi::check::around [file join $root benches current_sense_handover.sp] \
+        handover "tests/benches.test from benches/current_sense_handover.sp" $typical $netlist]
+    set figures [dict get [scuvi::ngspice::run $path [file join $runs handover] \
+        -figures {handover_ua 1 n_input_ua 1 p_input_ua 1 standing_gap_pct 1 floor_margin_ua 1} -root $root] figures]
+    set sizes [scuvi::sizes::read [file join $root design vi_converter.sizes]]
+    set bias [scuvi::size::bias [file join $root design vi_converter.bias]]
+    set expected [expr {1e6 * [dict get $bias copy] * ([dict get $bias ic_p] + [dict get $bias sense_p] \
+        - [dict get $bias ic_n] - [dict get $bias sense_n])}]
+    set n [dict get $sizes current_sense_n]
+    set floor [expr {1e6 * [dict get $bias sense_n] * ([dict get $n M4 fingers] + 2.0 * [dict get $n M7 fingers]) \
+        / [dict get $n M1 fingers]}]
+    set bench_floor [expr {[dict get $figures p_input_ua] - [dict get $figures floor_margin_ua]}]
+    list [near [dict get $figures handover_ua] $expected [expr {0.05 * $expected}]] \
+        [format %.4f $floor] [near $bench_floor $floor [expr {0.05 * $floor}]]
+} -cleanup {
+    unset -nocomplain sizes bias expected n floor bench_floor
+} -result {1 0.1875 1}
 
 # The P cell bench works the M3 current out of the vss pin, less the loop current that M14
 # copies from pl. On the schematic netlists at tt that must agree with the drain current of

@@ -12,6 +12,9 @@ package require scuvi::converter
 package require scuvi::size
 package require scuvi::sizes
 package require scuvi::corners
+package require scuvi::check
+package require scuvi::netlist
+package require scuvi::ngspice
 
 set limits [file join $root signoff vi_converter.limits.toml]
 set corners [scuvi::corners::read $limits]
@@ -110,6 +113,13 @@ test converter-plan-refused "a plan current that no device carries within its VD
     scuvi::converter::plan_device $table nfet_01v8 1e-3 0.02 {test M1}
 } -returnCodes error -match glob -result {size: test M1: no nfet_01v8 of the tables' lengths and up to 64 fingers carries 1e+03 uA with VDSAT at most 0.02 V, tt_025C_1v80}
 
+proc read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 # the P cell's loop, the sensing inputs and the bias lines
 proc loop_quantities {copy {ic_p 3e-6}} {
     set quantities [scuvi::converter::quantities $::inputs 1 $copy 0.25 [dict get $::bias gm_cell]]
@@ -141,23 +151,106 @@ test converter-loop-copy-scale "each shunt has its copy's fingers over the copy 
     set eighth [loop_sizes $inputs [loop_quantities 0.125]]
     list [dict get $quarter current_sense_n M1 fingers] [dict get $quarter current_sense_p M1 fingers] \
         [dict get $eighth current_sense_n M1 fingers] [dict get $eighth current_sense_p M1 fingers]
-} -result {4 8 8 16}
+} -result {16 8 32 16}
 
 test converter-loop-copy-whole "a copy scale that asks for a part of a finger is refused" -body {
     loop_sizes $inputs [loop_quantities 0.3]
-} -returnCodes error -match glob -result {size: loop current_sense_n M1: the copy M4 of 1 fingers at a copy scale of 0.3 asks for 3.33 fingers, not a whole number}
+} -returnCodes error -match glob -result {size: loop current_sense_n M1: the copy M4 of 4 fingers at a copy scale of 0.3 asks for 13.3 fingers, not a whole number}
 
 test converter-loop-copy-past "shunts of 50 fingers, the kit's widest bins at 2 um, are taken, one of 51 is refused" -body {
     set wide $inputs
     foreach {cell copies} {current_sense_n M4 current_sense_p {M4 M5}} {
         foreach copy $copies {
-            dict set wide loop $cell $copy fingers 5
+            dict set wide loop $cell $copy fingers 4
         }
     }
-    set taken [loop_sizes $wide [loop_quantities 0.1]]
+    set taken [loop_sizes $wide [loop_quantities 0.08]]
     list [dict get $taken current_sense_n M1 fingers] [dict get $taken current_sense_p M1 fingers] \
-        [catch {loop_sizes $wide [loop_quantities [expr {5.0 / 51}]]} message] $message
-} -result {50 50 1 {size: loop current_sense_n M1 has a total width of 102 um (51 fingers of 2 um), past the 100 um that the kit's bins of pfet_01v8 cover at l = 1 um, the nearest allowed is 50 fingers}}
+        [catch {loop_sizes $wide [loop_quantities [expr {4.0 / 51}]]} message] $message
+} -result {50 50 1 {size: loop current_sense_n M1 has a total width of 102 um (51 fingers of 2 um), past the 100 um that the kit's bins of pfet_01v8 cover at l = 4 um, the nearest allowed is 50 fingers}}
+
+# the hand-over copies take M4's fingers times their current over M4's
+test converter-loop-from "each hand-over copy takes a quarter of the N-side copy's fingers at IC_P = 1.5 IC_N, and the P-side amplifiers' tails a quarter of the pl diode" -body {
+    set found [loop_sizes $inputs [loop_quantities [dict get $bias copy]]]
+    list [dict get $found current_sense_n M4 fingers] [dict get $found current_sense_n M7 fingers] \
+        [dict get $found current_sense_n M8 fingers] [dict get $found bias_lines M8 fingers] \
+        [dict get $found current_sense_p M8 fingers] [dict get $found current_sense_p M3 fingers]
+} -result {4 1 1 4 1 4}
+
+test converter-loop-from-whole "a hand-over current that is no whole number of M4's fingers is refused" -body {
+    set changed $inputs
+    dict set changed target ic_p_ratio 1.6
+    set quantities [scuvi::converter::quantities $changed 1 [dict get $bias copy] [dict get $bias line] \
+        [expr {[dict get $inputs target gm] / 2}]]
+    loop_sizes $changed $quantities
+} -returnCodes error -match glob -result {size: loop current_sense_n M7: 0.188 uA from M4 of 4 fingers at 0.625 uA asks for 1.2 fingers, not a whole number}
+
+test converter-loop-from-missing "a device scaled from one that its cell does not have is refused" -body {
+    set changed $inputs
+    dict set changed loop current_sense_n M7 from M40
+    loop_sizes $changed [loop_quantities [dict get $bias copy]]
+} -returnCodes error -result {size: loop current_sense_n M7: current_sense_n has no device M40 with a current to scale from}
+
+test converter-loop-from-size "a device scaled from another of a different length is refused" -body {
+    set changed $inputs
+    dict set changed loop current_sense_n M7 l 2
+    loop_sizes $changed [loop_quantities [dict get $bias copy]]
+} -returnCodes error -result {size: loop current_sense_n M7: l 2 differs from the 4 of M4, so it would not copy its current}
+
+# the hand-over floor: the P cell's trough at the THD peak against the N-side input's floor
+proc trough_case {copy} {
+    set quantities [loop_quantities $copy]
+    set loop [loop_sizes $::inputs $quantities]
+    scuvi::converter::trough_margins $::corner_tables $::inputs [dict get $::sizes vi_cell_p M1] $loop $quantities
+}
+
+test converter-trough-committed "the committed sizes hold the P trough at least 20 % over the floor of 0.1875 uA at every corner" -body {
+    set least [scuvi::converter::least_trough [trough_case [dict get $bias copy]]]
+    lassign $least margin corner trough floor
+    list [expr {$margin >= 0.2}] [format %.4f [expr {$floor * 1e6}]] [llength [dict keys [trough_case [dict get $bias copy]]]]
+} -result {1 0.1875 11}
+
+# a second simulation at tt: the schematic P cell at vcm = 0.3 V and the THD peak, its outputs
+# held at the P-side sensing node, against the tables' trough. The square law of the tables
+# read 0.887 uA against ngspice's 1.022 uA when this case was written, 13 % low, on the side
+# that understates the margin; the case holds it within 20 % and under ngspice.
+test converter-trough-ngspice "the trough at tt lies within 20 % under ngspice's P cell at vcm = 0.3 V and vin = 0.2 V" -body {
+    lassign [dict get [trough_case [dict get $bias copy]] tt_025C_1v80] margin trough floor
+    set netlist "[read_text [file join $root cells vi_cell_p.spice]][read_text [file join $root cells bias_lines.spice]]"
+    set corner [dict create name tt_025C_1v80 process tt vdd 1.8 temp 25]
+    set path [file join $runs p_trough p_trough.sp]
+    scuvi::netlist::write $path [scuvi::check::around [file join $root tests cases p_trough.sp] tt \
+        "tests/converter.test from tests/cases/p_trough.sp" $corner $netlist]
+    set figures [dict get [scuvi::ngspice::run $path [file join $runs p_trough] -figures {trough_ua 1 peak_ua 1}] figures]
+    set p_trough_ua [dict get $figures trough_ua]
+    list [expr {abs($trough * 1e6 / $p_trough_ua - 1) < 0.20}] [expr {$trough * 1e6 < $p_trough_ua}] \
+        [expr {[dict get $figures peak_ua] > 3 * $p_trough_ua}]
+} -cleanup {
+    unset -nocomplain p_trough_ua
+} -result {1 1 1}
+
+test converter-trough-least "the least margin is found in both orders of two corners" -body {
+    set a [dict create one {0.5 1e-6 2e-7} two {0.3 1e-6 2e-7}]
+    set b [dict create two {0.3 1e-6 2e-7} one {0.5 1e-6 2e-7}]
+    list [lrange [scuvi::converter::least_trough $a] 0 1] [lrange [scuvi::converter::least_trough $b] 0 1]
+} -result {{0.3 two} {0.3 two}}
+
+test converter-trough-garbled "a margin that is not a number, or no corner at all, fails" -body {
+    list [catch {scuvi::converter::least_trough [dict create one {NaN 1e-6 2e-7}]} message] $message \
+        [catch {scuvi::converter::least_trough {}} message] $message
+} -result {1 {size: hand-over floor: the margin at one is NaN, not a number} 1 {size: hand-over floor: no corner to judge}}
+
+test converter-trough-short "a margin just under the one asked for is refused, one just over it is taken" -body {
+    list [scuvi::converter::trough_short {0.2001 tt 1e-6 1.875e-7} 0.2] \
+        [scuvi::converter::trough_short {0.1999 tt 1e-6 1.875e-7} 0.2]
+} -result {{} {hand-over floor: the P cell's trough at the THD peak gives its selector input 20.0 % over the floor of 0.188 uA at tt, short of 20 %}}
+
+test converter-trough-no-handover "sizes without the hand-over copy M7 fail" -body {
+    set quantities [loop_quantities [dict get $bias copy]]
+    set loop [loop_sizes $inputs $quantities]
+    dict unset loop current_sense_n M7
+    scuvi::converter::trough_margins $corner_tables $inputs [dict get $sizes vi_cell_p M1] $loop $quantities
+} -returnCodes error -result {size: hand-over floor: the sizes give no current_sense_n M7}
 
 test converter-loop-sink "M15 takes the skg diode's fingers times IC_P and the loop current over the loop current" -body {
     set found [loop_sizes $inputs [loop_quantities [dict get $bias copy]]]
@@ -182,7 +275,7 @@ test converter-loop-no-fingers "a unit with no fingers, copy or line is refused"
     set changed $inputs
     dict set changed loop vi_cell_p M16 [dict remove [dict get $inputs loop vi_cell_p M16] fingers]
     loop_sizes $changed [loop_quantities [dict get $bias copy]]
-} -returnCodes error -result {size: loop vi_cell_p M16 gives no fingers, copy or line}
+} -returnCodes error -result {size: loop vi_cell_p M16 gives no fingers, copy, line or from}
 
 # the loop's operating point from the tables
 test converter-source-linear "below the tables' least VDS the current of M5 falls linearly to zero" -body {
@@ -310,6 +403,13 @@ set line_currents {pgate ic_n cgn sense_n nl sense_n cgp sense_p cgl loop skg lo
 proc bench_current {text value} {
     if {[regexp {^pwl\(0 (\S+)} $value -> first]} {
         set value $first
+    }
+    # a source at a multiple of a bench's code, {name*code}, reads at code 1, where the bench starts
+    if {[regexp {^\{(\w+)\*code\}$} $value -> name]} {
+        if {![regexp -line {^\.param code = 1$} $text]} {
+            error "a source at {$name*code} in a bench that does not start at code 1"
+        }
+        set value "{$name}"
     }
     if {[regexp {^\{(\w+)\}$} $value -> name]} {
         if {![regexp -line "^\\.param $name = (\\S+)u\$" $text -> number]} {

@@ -8,8 +8,8 @@ Five cells are built, each through schematic, layout, DRC, LVS and extraction.
 |---|---|
 | vi_cell_n | The N-type cell: an nfet_01v8_lvt input triple (M1, M2 and the reference device M3 at vcm) on a common source, a PMOS source M5 on the gate line pgate that feeds the drain of M3 with IC_N and the loop current, and a tail loop that holds the current of M3. The drain of M3 enters the common-gate device M13 (gate on cgr), which holds it near vdd - 0.25 V, and the sink M14 (gate on nl) takes the loop current from the drain of M13, the node that drives the tail gate M7. The gate capacitor M16 at that node compensates the loop. |
 | vi_cell_p | The P-type cell: a pfet_01v8_lvt triple with its n-well at vdd and a PMOS tail M7. The drain of M3 is held near 0.09 V by the common-gate device M13, whose gate is the line cgl, and the sink M15 takes IC_P and the loop current from the line skg. The drain of M13, fed by M14 from the line pl, is the tail gate, so the loop holds the current of M3 at IC_P. M16 at the tail gate compensates that loop. |
-| current_sense_n | The sensing input of an N cell output: a flipped voltage follower whose common-gate device M2 (gate on cgn) holds the input node near vdd - 0.25 V, with the PMOS shunt M1 and its copy M4, which sources current into a selector. M5 compensates its loop. |
-| current_sense_p | The sensing input of a P cell output: the same in NMOS, with its node near 0.12 V (gate on cgp) and two sinking copies, M4 and M5. |
+| current_sense_n | The sensing input of an N cell output: a flipped voltage follower whose common-gate device M2 (gate on cgn) holds the input node near vdd - 0.25 V, with the PMOS shunt M1 (16 fingers of 2 by 4 um) and its copy M4 (4 fingers), which sources current into a selector. The copy's drain is held at the shunt's by the cascode M6 on cgn, so that the copy keeps its finger ratio. M7 and M8, one finger each of the shunt's size and cascoded by M9 and M10, are the hand-over copies: each gives one selector a current that follows the N-side shunts' standing current, so that it falls when the N cell turns off. M5 compensates the loop. |
+| current_sense_p | The sensing input of a P cell output: the same in NMOS, with its node near 0.12 V (gate on cgp) and two sinking copies, M4 and M5. Each copy's drain is held at the shunt's node by a regulated cascode (M6 and M7, nfet_01v8_lvt), whose gate is driven by its own PMOS amplifier (M8 to M12 and M13 to M17) from the difference of the two drains. The gate capacitors M18 at the shunt gate and M19 and M20 at the cascode gates compensate the input's loop and the two amplifiers. |
 | bias_lines | The diodes of the eight gate lines, which the bias reference will drive (pgate from the DAC, the others at the sense and loop currents). The pgate diode is M1 in series with the low-threshold diode M2, which sets the VSD of M1 between the VSDs that the N loop leaves M5 at the nominal code and at code 10. The skg diode M7 is cascoded by M6 as M15 is by M13. The cgr diode M10 carries the N cell's loop current at a W/L of 0.5 against 8 for M13. |
 
 The netlists (cells/), the xschem schematics and symbols (xschem/) and the Magic layouts are generated from design/vi_converter.sizes by the Tcl packages in lib/, so a change of one size changes every view. The layouts are drawn with the kit's own device and guard-ring generators. Each group of devices is a row of unit fingers with a dummy at each end, inside its own guard ring (a p+ ring for NMOS, an n+ ring in the n-well for PMOS), and the pins are labelled on metal 2 in the top cell. Each input triple is a common-centroid row, and each mirror and its copies are interdigitated in one row. With an odd finger count the row is symmetric apart from its middle fingers, so a device's centroid may lie up to a fifth of a finger pitch from the row's centre in the P triple.
@@ -74,4 +74,4 @@ The figures below come from runs of .ci/run on clean clones with an empty HOME, 
 | 5609eda | 8 | 1553 s | 169 s | 592 s |
 | 5df7f74 | 8 | 1000 s | 143 s | 339 s |
 
-Since 3ee383b the sign-off run covers five cells (DRC, LVS and extraction of vi_cell_n, vi_cell_p, current_sense_n, current_sense_p and bias_lines) and ten benches at the eleven corners, and eleven benches since the landing of the N cell's common-gate loop, which added vi_cell_p_tune. Before 3ee383b it covered vi_cell_n and its four benches. The rest of each run is the table sweep, the sizing, the build of the views and the layouts, and the tcltest suite.
+Since 3ee383b the sign-off run covers five cells (DRC, LVS and extraction of vi_cell_n, vi_cell_p, current_sense_n, current_sense_p and bias_lines) and ten benches at the eleven corners, eleven benches since the landing of the N cell's common-gate loop, which added vi_cell_p_tune, and thirteen since the rebuilt sensing inputs added current_sense_copy_gain and current_sense_handover. Before 3ee383b it covered vi_cell_n and its four benches. The rest of each run is the table sweep, the sizing, the build of the views and the layouts, and the tcltest suite.

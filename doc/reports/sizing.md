@@ -6,20 +6,20 @@ The converter is sized for gm = 50 uS at vdd = 1.8 V with IC from 2 to 20 uA. Th
 
 ## Choice
 
-Every nominal code up to the full scale was tried, and for each every copy scale of 0.5, 0.25, 0.125 and every gate-line scale of 1, 0.5, 0.25. A design is kept when it meets the supply limit in every case, the Pelgrom bound on each input pair, the gm tuning ratio with the N tail's margin and the P input bound at every corner. The offset of the copy pairs is worked and printed, and does not decide, because the offset row is a stretch row. Of those kept, the one of least predicted area is chosen. 9 designs were worked in full.
+Every nominal code up to the full scale was tried, and for each every copy scale of 0.5, 0.25, 0.125 and every gate-line scale of 1, 0.5, 0.25. A design is kept when it meets the supply limit in every case, the Pelgrom bound on each input pair, the gm tuning ratio with the N tail's margin, the P input bound and the hand-over floor at every corner. The offset of the copy pairs is worked and printed, and does not decide, because the offset row is a stretch row. Of those kept, the one of least predicted area is chosen. 9 designs were worked in full.
 
 | Code | Copy | Line | Predicted area (um2) | Outcome |
 |---|---|---|---|---|
-| 1 | 0.5 | 1 |  | supply current: 56.58 uA, past 50 uA, in card view at 125 C and res low (R 0.676 of nominal at 25 C), spread of NMOS and PMOS fast, 125 C (code 1, copy 0.5, line 1) |
-| 1 | 0.5 | 0.5 |  | supply current: 53.44 uA, past 50 uA, in card view at 125 C and res low (R 0.676 of nominal at 25 C), spread of NMOS and PMOS fast, 125 C (code 1, copy 0.5, line 0.5) |
-| 1 | 0.5 | 0.25 |  | supply current: 51.87 uA, past 50 uA, in card view at 125 C and res low (R 0.676 of nominal at 25 C), spread of NMOS and PMOS fast, 125 C (code 1, copy 0.5, line 0.25) |
-| 1 | 0.25 | 1 |  | supply current: 50.97 uA, past 50 uA, in card view at 125 C and res low (R 0.676 of nominal at 25 C), spread of NMOS and PMOS fast, 125 C (code 1, copy 0.25, line 1) |
-| 1 | 0.25 | 0.5 | 15091 | meets every binding bound, worst supply case 47.83 uA; offset 107.75 mV, over the stretch row's 10 mV with the copies |
-| 1 | 0.25 | 0.25 | 15091 | meets every binding bound, worst supply case 46.26 uA; offset 107.75 mV, over the stretch row's 10 mV with the copies |
-| 1 | 0.125 | 1 | 16075 | meets every binding bound, worst supply case 48.17 uA; offset 116.29 mV, over the stretch row's 10 mV with the copies |
-| 1 | 0.125 | 0.5 | 16075 | meets every binding bound, worst supply case 45.03 uA; offset 116.29 mV, over the stretch row's 10 mV with the copies |
-| 1 | 0.125 | 0.25 | 16075 | meets every binding bound, worst supply case 43.46 uA; offset 116.29 mV, over the stretch row's 10 mV with the copies |
-| 2 | - | - |  | supply current: code 2 draws 83.67 uA at its cheapest scales, past 50 uA, in card view at 125 C and res low (R 0.676 of nominal at 25 C), spread of NMOS fast, PMOS slow, 125 C |
+| 1 | 0.5 | 1 |  | supply current: 58.08 uA, past 50 uA, in card view at 125 C and res low (R 0.676 of nominal at 25 C), spread of NMOS and PMOS fast, 125 C (code 1, copy 0.5, line 1) |
+| 1 | 0.5 | 0.5 |  | supply current: 54.94 uA, past 50 uA, in card view at 125 C and res low (R 0.676 of nominal at 25 C), spread of NMOS and PMOS fast, 125 C (code 1, copy 0.5, line 0.5) |
+| 1 | 0.5 | 0.25 |  | supply current: 53.37 uA, past 50 uA, in card view at 125 C and res low (R 0.676 of nominal at 25 C), spread of NMOS and PMOS fast, 125 C (code 1, copy 0.5, line 0.25) |
+| 1 | 0.25 | 1 |  | supply current: 52.28 uA, past 50 uA, in card view at 125 C and res low (R 0.676 of nominal at 25 C), spread of NMOS and PMOS fast, 125 C (code 1, copy 0.25, line 1) |
+| 1 | 0.25 | 0.5 | 21018 | meets every binding bound, worst supply case 49.14 uA; offset 103.51 mV, over the stretch row's 10 mV with the copies |
+| 1 | 0.25 | 0.25 | 21018 | meets every binding bound, worst supply case 47.57 uA; offset 103.51 mV, over the stretch row's 10 mV with the copies |
+| 1 | 0.125 | 1 | 26809 | meets every binding bound, worst supply case 49.38 uA; offset 111.35 mV, over the stretch row's 10 mV with the copies |
+| 1 | 0.125 | 0.5 | 26809 | meets every binding bound, worst supply case 46.24 uA; offset 111.35 mV, over the stretch row's 10 mV with the copies |
+| 1 | 0.125 | 0.25 | 26809 | meets every binding bound, worst supply case 44.67 uA; offset 111.35 mV, over the stretch row's 10 mV with the copies |
+| 2 | - | - |  | supply current: code 2 draws 86.09 uA at its cheapest scales, past 50 uA, in card view at 125 C and res low (R 0.676 of nominal at 25 C), spread of NMOS fast, PMOS slow, 125 C |
 
 The chosen design is code 1, copy 0.25, line 0.25. A larger code raises every current with the scale. A smaller copy scale saves supply current but raises the output stage's gain, which is held to 16.
 
@@ -42,19 +42,39 @@ vi_cell_n, the gate line diode of its mirror and the triple and tail of vi_cell_
 | vi_cell_p | M3 | pfet_01v8_lvt | 2 | 4.0 | 5 |  |  |
 | vi_cell_p | M7 | pfet_01v8 | 2 | 0.5 | 11 |  |  |
 | vi_cell_p | M13 | nfet_01v8_lvt | 1 | 1 | 1 | 0.75 | loop common gate, gate on cgl |
-| vi_cell_p | M14 | pfet_01v8 | 2 | 1 | 1 | 0.75 | loop source on pl |
+| vi_cell_p | M14 | pfet_01v8 | 2 | 1 | 4 | 0.75 | loop source on pl |
 | vi_cell_p | M15 | nfet_01v8 | 1 | 2 | 15 | 3.75 | sink of IC_P and the loop current on skg |
 | vi_cell_p | M16 | pfet_01v8_lvt | 2 | 2 | 8 |  | compensation of the tail gate |
-| current_sense_n | M1 | pfet_01v8 | 2 | 1 | 4 | 2.5 | shunt |
+| current_sense_n | M1 | pfet_01v8 | 2 | 4 | 16 | 2.5 | shunt |
 | current_sense_n | M2 | pfet_01v8_lvt | 2 | 0.5 | 2 | 0.5 | common gate, gate on cgn |
 | current_sense_n | M3 | nfet_01v8 | 1 | 1 | 1 | 0.5 | bias sink on nl |
-| current_sense_n | M4 | pfet_01v8 | 2 | 1 | 1 | 0.625 | copy to the selector |
+| current_sense_n | M4 | pfet_01v8 | 2 | 4 | 4 | 0.625 | copy to the selector |
 | current_sense_n | M5 | pfet_01v8_lvt | 2 | 4 | 12 |  | compensation of the shunt gate |
+| current_sense_n | M6 | pfet_01v8_lvt | 2 | 0.5 | 2 | 0.625 | cascode of the copy, gate on cgn |
+| current_sense_n | M7 | pfet_01v8 | 2 | 4 | 1 | 0.156 | hand-over copy to selector A |
+| current_sense_n | M8 | pfet_01v8 | 2 | 4 | 1 | 0.156 | hand-over copy to selector B |
+| current_sense_n | M9 | pfet_01v8_lvt | 2 | 0.5 | 1 | 0.156 | cascode of M7, gate on cgn |
+| current_sense_n | M10 | pfet_01v8_lvt | 2 | 0.5 | 1 | 0.156 | cascode of M8, gate on cgn |
 | current_sense_p | M1 | nfet_01v8 | 2 | 4 | 8 | 3.75 | shunt |
 | current_sense_p | M2 | nfet_01v8_lvt | 1 | 1 | 1 | 0.75 | common gate, gate on cgp |
-| current_sense_p | M3 | pfet_01v8 | 2 | 1 | 1 | 0.75 | bias source on pl |
+| current_sense_p | M3 | pfet_01v8 | 2 | 1 | 4 | 0.75 | bias source on pl |
 | current_sense_p | M4 | nfet_01v8 | 2 | 4 | 2 | 0.938 | copy to node X of the selector |
 | current_sense_p | M5 | nfet_01v8 | 2 | 4 | 2 | 0.938 | copy to the selector output |
+| current_sense_p | M6 | nfet_01v8_lvt | 2 | 1 | 4 | 0.938 | regulated cascode of M4 |
+| current_sense_p | M7 | nfet_01v8_lvt | 2 | 1 | 4 | 0.938 | regulated cascode of M5 |
+| current_sense_p | M8 | pfet_01v8 | 2 | 1 | 1 | 0.188 | tail of the amplifier of M6, on pl |
+| current_sense_p | M9 | pfet_01v8 | 2 | 2 | 2 | 0.0938 | amplifier input at the drain of M4 |
+| current_sense_p | M10 | pfet_01v8 | 2 | 2 | 2 | 0.0938 | amplifier input at the shunt's drain |
+| current_sense_p | M11 | nfet_01v8_lvt | 1 | 4 | 1 | 0.0938 | amplifier load, output to the gate of M6 |
+| current_sense_p | M12 | nfet_01v8_lvt | 1 | 4 | 1 | 0.0938 | amplifier load diode |
+| current_sense_p | M13 | pfet_01v8 | 2 | 1 | 1 | 0.188 | tail of the amplifier of M7, on pl |
+| current_sense_p | M14 | pfet_01v8 | 2 | 2 | 2 | 0.0938 | amplifier input at the drain of M5 |
+| current_sense_p | M15 | pfet_01v8 | 2 | 2 | 2 | 0.0938 | amplifier input at the shunt's drain |
+| current_sense_p | M16 | nfet_01v8_lvt | 1 | 4 | 1 | 0.0938 | amplifier load, output to the gate of M7 |
+| current_sense_p | M17 | nfet_01v8_lvt | 1 | 4 | 1 | 0.0938 | amplifier load diode |
+| current_sense_p | M18 | nfet_01v8_lvt | 6 | 2 | 12 |  | compensation of the shunt gate |
+| current_sense_p | M19 | nfet_01v8_lvt | 6 | 2 | 4 |  | compensation of the gate of M6 |
+| current_sense_p | M20 | nfet_01v8_lvt | 6 | 2 | 4 |  | compensation of the gate of M7 |
 | bias_lines | M1 | pfet_01v8 | 2 | 1 | 8 | 2 | pgate diode, as M4 of vi_cell_n |
 | bias_lines | M2 | pfet_01v8_lvt | 2 | 2.0 | 8 | 2 | pgate level shift |
 | bias_lines | M3 | pfet_01v8_lvt | 0.42 | 1 | 1 | 0.5 | cgn diode |
@@ -62,10 +82,9 @@ vi_cell_n, the gate line diode of its mirror and the triple and tail of vi_cell_
 | bias_lines | M5 | nfet_01v8 | 1 | 1 | 1 | 0.75 | cgl diode |
 | bias_lines | M6 | nfet_01v8_lvt | 1 | 1 | 1 | 0.75 | skg cascode, as M13 |
 | bias_lines | M7 | nfet_01v8 | 1 | 2 | 3 | 0.75 | skg diode, as M15 |
-| bias_lines | M8 | pfet_01v8 | 2 | 1 | 1 | 0.75 | pl diode, as M14 |
+| bias_lines | M8 | pfet_01v8 | 2 | 1 | 4 | 0.75 | pl diode, as M14 |
 | bias_lines | M9 | nfet_01v8 | 1 | 1 | 1 | 0.5 | nl diode, as M3 of current_sense_n |
 | bias_lines | M10 | pfet_01v8_lvt | 2 | 4 | 1 | 0.5 | cgr diode, gate line of the common gate M13 of vi_cell_n |
-| max_selector | M1 | pfet_01v8 | 2 | 0.5 | 1 | 2.5 | hand-over source |
 | max_selector | M2 | nfet_01v8 | 1 | 0.5 | 1 | 9.38 | excess diode |
 | max_selector | M3 | nfet_01v8 | 1 | 0.5 | 1 | 9.38 | excess copy |
 | output_stage | M1 | pfet_01v8 | 2 | 0.5 | 2 | 9.38 | diode of selector A |
@@ -106,8 +125,9 @@ The N cell's paths are counted from the tables at every corner. Its spread over 
 | vi_cell_p | p_loop | loop source M14, common gate M13, sink M15 | 0.75 |
 | current_sense_n | n_bias | two N-side inputs, shunt M1 through M2 to bias sink M3 | 1.00 |
 | current_sense_n | n_copies | two N-side copies into the selectors | 1.25 |
+| current_sense_n | hand_over | hand-over copies M7 and M8 of both N-side inputs into the selectors | 0.63 |
 | current_sense_p | p_bias | two P-side inputs, bias source M3 through M2 to shunt M1 | 1.50 |
-| max_selector | hand_over | hand-over sources of both selectors | 0.50 |
+| current_sense_p | p_amplifiers | tails M8 and M13 of the four copy amplifiers, a quarter of the pl line each | 0.75 |
 | output_stage | selector_a | diode M1 into selector A's output | 0.94 |
 | output_stage | selector_b | copy M2 into selector B's output | 0.94 |
 | output_stage | quiescent | class AB diodes and the output pair | 1.12 |
@@ -115,32 +135,36 @@ The N cell's paths are counted from the tables at every corner. Its spread over 
 | bias_reference | startup | start-up | 0.05 |
 | bias_lines | sense_lines | diodes of cgn, nl and cgp | 1.75 |
 | bias_lines | loop_lines | diodes of cgl, skg and pl | 2.25 |
-| total | | | 30.92 |
+| total | | | 31.80 |
 
 | Case | Multiplier | Total (uA) | Margin (uA) |
 |---|---|---|---|
-| ngspice, typical, 25 C | 1.000 | 30.92 | 19.08 |
-| ngspice, typical, -40 C | 0.994 | 30.74 | 19.26 |
-| ngspice, typical, 125 C | 1.009 | 31.21 | 18.79 |
-| ngspice, NMOS and PMOS slow, -40 C | 0.992 | 30.68 | 19.32 |
-| ngspice, NMOS and PMOS slow, 125 C | 1.005 | 31.08 | 18.92 |
-| ngspice, NMOS and PMOS fast, -40 C | 0.996 | 30.80 | 19.20 |
-| ngspice, NMOS and PMOS fast, 125 C | 1.011 | 31.26 | 18.74 |
-| ngspice, NMOS fast, PMOS slow, -40 C | 0.992 | 30.67 | 19.33 |
-| ngspice, NMOS fast, PMOS slow, 125 C | 1.004 | 31.04 | 18.96 |
-| ngspice, NMOS slow, PMOS fast, -40 C | 0.997 | 30.83 | 19.17 |
-| ngspice, NMOS slow, PMOS fast, 125 C | 1.011 | 31.25 | 18.75 |
-| ngspice, res low (R 0.850 of nominal), spread of NMOS and PMOS fast, 125 C | 1.189 | 36.78 | 13.22 |
-| card view at -40 C (R 1.172 of 25 C), spread of NMOS slow, PMOS fast, -40 C | 0.851 | 26.31 | 23.69 |
-| card view at -40 C and res low (R 0.988 of nominal at 25 C), spread of NMOS slow, PMOS fast, -40 C | 1.009 | 31.21 | 18.79 |
-| card view at 125 C (R 0.780 of 25 C), spread of NMOS and PMOS fast, 125 C | 1.296 | 40.08 | 9.92 |
-| card view at 125 C and res low (R 0.676 of nominal at 25 C), spread of NMOS and PMOS fast, 125 C | 1.496 | 46.26 | 3.74 |
+| ngspice, typical, 25 C | 1.000 | 31.80 | 18.20 |
+| ngspice, typical, -40 C | 0.994 | 31.61 | 18.39 |
+| ngspice, typical, 125 C | 1.009 | 32.09 | 17.91 |
+| ngspice, NMOS and PMOS slow, -40 C | 0.992 | 31.55 | 18.45 |
+| ngspice, NMOS and PMOS slow, 125 C | 1.005 | 31.96 | 18.04 |
+| ngspice, NMOS and PMOS fast, -40 C | 0.996 | 31.68 | 18.32 |
+| ngspice, NMOS and PMOS fast, 125 C | 1.011 | 32.15 | 17.85 |
+| ngspice, NMOS fast, PMOS slow, -40 C | 0.992 | 31.54 | 18.46 |
+| ngspice, NMOS fast, PMOS slow, 125 C | 1.004 | 31.92 | 18.08 |
+| ngspice, NMOS slow, PMOS fast, -40 C | 0.997 | 31.71 | 18.29 |
+| ngspice, NMOS slow, PMOS fast, 125 C | 1.011 | 32.14 | 17.86 |
+| ngspice, res low (R 0.850 of nominal), spread of NMOS and PMOS fast, 125 C | 1.189 | 37.82 | 12.18 |
+| card view at -40 C (R 1.172 of 25 C), spread of NMOS slow, PMOS fast, -40 C | 0.851 | 27.05 | 22.95 |
+| card view at -40 C and res low (R 0.988 of nominal at 25 C), spread of NMOS slow, PMOS fast, -40 C | 1.009 | 32.10 | 17.90 |
+| card view at 125 C (R 0.780 of 25 C), spread of NMOS and PMOS fast, 125 C | 1.296 | 41.21 | 8.79 |
+| card view at 125 C and res low (R 0.676 of nominal at 25 C), spread of NMOS and PMOS fast, 125 C | 1.496 | 47.57 | 2.43 |
 
-The binding case is card view at 125 C and res low (R 0.676 of nominal at 25 C), spread of NMOS and PMOS fast, 125 C, 46.26 uA against the limit of 50 uA.
+The binding case is card view at 125 C and res low (R 0.676 of nominal at 25 C), spread of NMOS and PMOS fast, 125 C, 47.57 uA against the limit of 50 uA.
+
+## Hand-over
+
+Each N-side input gives each selector a hand-over copy of 1 of its shunt's 16 fingers, so the two inputs together add copy (IC_P + sense_p - IC_N - sense_n), 0.313 uA, to the N-side input of each selector, the difference of the standing copies at the nominal code. It follows the N-side shunts' current, so when the N cell is off the N-side input of a selector falls to a floor of 0.188 uA. At vcm = 0.3 V and the THD bench's peak of 0.1 V the P cell's output falls to IC_P (1 - 0.1 V / Vdc_P)^2, and its selector input, with its sensing bias, stays 78 % over that floor at sf_n40C_1v80, the least over the corners (trough 0.583 uA), against the 20 % that the search asks.
 
 ## Offset
 
-The input pair of each cell and every copy pair, added in quadrature, give 107.71 mV at 3 sigma on the N side and 107.75 mV on the P side, against 10 mV.
+The input pair of each cell and every copy pair, added in quadrature, give 103.47 mV at 3 sigma on the N side and 103.51 mV on the P side, against 10 mV.
 
 ## Area
 
@@ -149,12 +173,12 @@ The input pair of each cell and every copy pair, added in quadrature, give 107.7
 | vi_cell_n | 2932 |
 | vi_cell_p | 4284 |
 | bias_lines | 1955 |
-| current_sense_n | 2589 |
-| current_sense_p | 2046 |
-| max_selector | 218 |
+| current_sense_n | 5029 |
+| current_sense_p | 5645 |
+| max_selector | 105 |
 | output_stage | 451 |
 | bias_reference | 617 |
-| total | 15091 |
+| total | 21018 |
 
 The prediction is the placer's own estimate for vi_cell_n, and one row per model for the cells without a floor plan. Magic's area of vi_cell_n in the sign-off run in build/signoff is 2928.2 um2 against 2932.4 um2 predicted, a ratio of 1.001 (the specification asks for 15 %). That run must be of these sizes, which `bin/scuvi area` checks after every sign-off run in `make test`.
 
@@ -182,4 +206,4 @@ The N cell runs at vcm = 1.5 V on its schematic netlist and the P triple at vcm 
 
 ## Cost
 
-The search over the tables took 44.5 s and ran no ngspice. The confirmation ran 44 ngspice runs: the N cell's THD sweep over the 11 corners, clean and doubled, in 70.1 s, and the P triple's in 70.1 s. One corner sweep of a cell bench (11 runs) took 35.1 s in this run, so the sizing cost 5.3 corner sweeps. The whole command took 185.1 s.
+The search over the tables took 45.9 s and ran no ngspice. The confirmation ran 44 ngspice runs: the N cell's THD sweep over the 11 corners, clean and doubled, in 53.5 s, and the P triple's in 49.6 s. One corner sweep of a cell bench (11 runs) took 26.7 s in this run, so the sizing cost 5.6 corner sweeps. The whole command took 149.5 s.
