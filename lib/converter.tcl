@@ -203,14 +203,7 @@ proc ::scuvi::converter::loop_cells {tables inputs quantities n_cell} {
             if {$diode eq ""} {
                 error "size: loop $where: bias_lines has no [dict get $unit model] diode on $net"
             }
-            set line [dict get $found bias_lines $diode]
-            foreach key {w l} {
-                if {[dict get $line $key] != [dict get $unit $key]} {
-                    error "size: loop $where: $key = [dict get $unit $key] um differs from the $net diode's [dict get $line $key] um, so it would not copy its current"
-                }
-            }
-            set fingers [whole_fingers [expr {[dict get $line fingers] * $current / [dict get $line current]}] $where \
-                "[format %.3g [expr {$current * 1e6}]] uA from the $net diode of [dict get $line fingers] fingers at [format %.3g [expr {[dict get $line current] * 1e6}]] uA"]
+            set fingers [scaled_fingers $where $unit $current [dict get $found bias_lines $diode] "the $net diode"]
         } elseif {[dict exists $unit from]} {
             set other [dict get $unit from]
             if {![dict exists $found $cell $other current]} {
@@ -219,14 +212,7 @@ proc ::scuvi::converter::loop_cells {tables inputs quantities n_cell} {
             if {$current eq ""} {
                 error "size: loop $where scales from $other but gives no current"
             }
-            set source [dict get $found $cell $other]
-            foreach key {model w l} {
-                if {[dict get $source $key] ne [dict get $unit $key]} {
-                    error "size: loop $where: $key [dict get $unit $key] differs from the [dict get $source $key] of $other, so it would not copy its current"
-                }
-            }
-            set fingers [whole_fingers [expr {[dict get $source fingers] * $current / [dict get $source current]}] $where \
-                "[format %.3g [expr {$current * 1e6}]] uA from $other of [dict get $source fingers] fingers at [format %.3g [expr {[dict get $source current] * 1e6}]] uA"]
+            set fingers [scaled_fingers $where $unit $current [dict get $found $cell $other] $other]
         } else {
             error "size: loop $where gives no fingers, copy, line or from"
         }
@@ -253,6 +239,14 @@ proc ::scuvi::converter::loop_cells {tables inputs quantities n_cell} {
         dict set found $cell $name $entry
     }
     return $found
+}
+
+# The whole finger count at which a device of the reference's unit carries current, the
+# reference carrying its own current on its fingers.
+proc ::scuvi::converter::scaled_fingers {where unit current reference label} {
+    ::scuvi::size::same_unit "loop $where" $unit $reference $label
+    return [whole_fingers [expr {[dict get $reference fingers] * $current / [dict get $reference current]}] $where \
+        "[format %.3g [expr {$current * 1e6}]] uA from $label of [dict get $reference fingers] fingers at [format %.3g [expr {[dict get $reference current] * 1e6}]] uA"]
 }
 
 # The P cell's output current at the peak of the THD bench's 0.4 Vpp at vcm = 0.3 V, where the
@@ -628,11 +622,7 @@ proc ::scuvi::converter::n_cell {corner_tables inputs code gm_cell area_least} {
 proc ::scuvi::converter::n_sink {inputs cell ic} {
     set diode [dict get $inputs loop bias_lines M9]
     set sink [dict get $cell M14]
-    foreach key {model w l} {
-        if {[dict get $diode $key] ne [dict get $sink $key]} {
-            error "size: vi_cell_n M14 differs in $key from the nl diode M9 of bias_lines, so it would not copy its current"
-        }
-    }
+    ::scuvi::size::same_unit "vi_cell_n M14" $sink $diode "the nl diode M9 of bias_lines"
     set sense [expr {[dict get $inputs scale sense_share] * $ic}]
     set carried [expr {$sense * [dict get $sink fingers] / [dict get $diode fingers]}]
     set wanted [expr {[dict get $inputs vi_cell_n loop_share] * $ic}]

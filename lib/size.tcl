@@ -7,7 +7,7 @@ package require scuvi::options
 package require scuvi::cells
 
 namespace eval ::scuvi::size {
-    namespace export inputs quantity corner_named triple_point diode_point loop_share held_drain sink_current \
+    namespace export inputs quantity corner_named triple_point diode_point same_unit loop_share held_drain sink_current \
         least_area nearest size_triple size_shift n_cell predicted_gm write main
     variable gm_tolerance 0.03
     variable sections {target bias_point scale offset vi_cell_n vi_cell_p loop fixed plan budget}
@@ -132,14 +132,24 @@ proc ::scuvi::size::check_unit {name size} {
     }
 }
 
+# Fails with `what` and the key that differs unless device has the model, W and L of
+# reference, as a mirror's copy must to carry its finger ratio of the reference's current.
+# W and L compare as numbers.
+proc ::scuvi::size::same_unit {what device reference label} {
+    foreach key {model w l} {
+        set given [dict get $device $key]
+        set wanted [dict get $reference $key]
+        if {$key eq "model" ? $given ne $wanted : $given != $wanted} {
+            set unit [expr {$key eq "model" ? "" : " um"}]
+            error "size: $what: $key = $given$unit differs from the $wanted$unit of $label, so it would not copy its current"
+        }
+    }
+}
+
 # The share of IC that the N cell's loop carries. M5 copies (1 + share) IC from M4, and the
 # sink M14 takes the share back out of the drain of M13.
 proc ::scuvi::size::loop_share {cell} {
-    foreach key {w l model} {
-        if {[dict get $cell M5 $key] ne [dict get $cell M4 $key]} {
-            error "size: M5 and M4 differ in $key, so M5 does not copy M4"
-        }
-    }
+    same_unit "vi_cell_n M5" [dict get $cell M5] [dict get $cell M4] M4
     set share [expr {double([dict get $cell M5 fingers]) / [dict get $cell M4 fingers] - 1}]
     if {$share <= 0} {
         error "size: M5 of [dict get $cell M5 fingers] fingers over M4 of [dict get $cell M4 fingers] leaves no loop current"

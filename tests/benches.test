@@ -125,7 +125,9 @@ test step-uncompensated "without M16 the tail loop overshoots by over 15 % at ev
 
 # The step benches of the new loops on the schematic netlists, as sized and with the
 # compensation capacitor removed by a patch to a copy.
-proc loop_step {name bench corner netlists count} {
+# A bench of benches/ around the given netlists at one corner, run as `name` under the test
+# runs; returns its figures, each given with the count of values it must print.
+proc bench_figures {name bench corner netlists figures} {
     set netlist ""
     foreach path $netlists {
         append netlist [read_file $path]
@@ -133,8 +135,11 @@ proc loop_step {name bench corner netlists count} {
     set path [file join $::runs $name $name.sp]
     scuvi::netlist::write $path [scuvi::check::around [file join $::root benches $bench.sp] \
         $name "tests/benches.test from benches/$bench.sp" $corner $netlist]
-    set result [scuvi::ngspice::run $path [file join $::runs $name] -figures [list overshoot_pct $count] -root $::root]
-    return [dict get $result figures overshoot_pct]
+    return [dict get [scuvi::ngspice::run $path [file join $::runs $name] -figures $figures -root $::root] figures]
+}
+
+proc loop_step {name bench corner netlists count} {
+    return [dict get [bench_figures $name $bench $corner $netlists [list overshoot_pct $count]] overshoot_pct]
 }
 
 proc patched {cell patch} {
@@ -204,17 +209,8 @@ test step-sense-p-uncompensated "without M18, M19 and M20 the P-side input overs
 # one device with nf, which moves the copy by up to 2 % at fs and sf (design/spec.tcl), so the
 # cases run at tt.
 proc copy_gain {name corner sense_n sense_p} {
-    set netlists [list $sense_n $sense_p $::lines_path]
-    set netlist ""
-    foreach path $netlists {
-        append netlist [read_file $path]
-    }
-    set path [file join $::runs $name $name.sp]
-    scuvi::netlist::write $path [scuvi::check::around [file join $::root benches current_sense_copy_gain.sp] \
-        $name "tests/benches.test from benches/current_sense_copy_gain.sp" $corner $netlist]
-    set result [scuvi::ngspice::run $path [file join $::runs $name] \
-        -figures {n_copy_error_pct 1 n_handover_error_pct 1 p_copy_error_pct 1} -root $::root]
-    return [dict get $result figures]
+    return [bench_figures $name current_sense_copy_gain $corner [list $sense_n $sense_p $::lines_path] \
+        {n_copy_error_pct 1 n_handover_error_pct 1 p_copy_error_pct 1}]
 }
 
 set sense_n_path [file join $root cells current_sense_n.spice]
@@ -264,19 +260,15 @@ test copy-gain-ratios "the copy-gain bench divides by the committed finger ratio
     unset -nocomplain copy_fingers committed_sizes n_copy n_hand p_copy
 } -result {1 1 1 1}
 
-# The hand-over bench on the schematic netlists at tt: the hand-over current against the tool's
-# copy (IC_P + sense_p - IC_N - sense_n), and the floor that the N-side input sets at vcm = 0.3 V
-# against the tool's count from the finger ratios, each within 5 %.
-test handover-tool "the hand-over current and the N-side floor agree with the tool within 5 % at tt, 25 C" -body {
-    set netlist ""
-    foreach cell {vi_cell_n vi_cell_p current_sense_n current_sense_p bias_lines} {
-        append netlist [read_file [file join $root cells $cell.spice]]
-    }
-    set path [file join $runs handover handover.sp]
-    scuvi::netlist::write $path [scuvi::check::around [file join $root benches current_sense_handover.sp] \
-        handover "tests/benches.test from benches/current_sense_handover.sp" $typical $netlist]
-    set figures [dict get [scuvi::ngspice::run $path [file join $runs handover] \
-        -figures {handover_ua 1 n_input_ua 1 p_input_ua 1 standing_gap_pct 1 floor_margin_ua 1} -root $root] figures]
+# The hand-over bench on the schematic netlists at tt: the hand-over current against the
+# sizing's copy (IC_P + sense_p - IC_N - sense_n), and the floor that the N-side input sets at
+# vcm = 0.3 V against the count from the committed finger ratios, each within 5 %. The count is
+# written out here, a second working of the floor that converter-trough-committed holds the
+# tool's own to.
+test handover-tool "the hand-over current and the N-side floor agree with the sizing within 5 % at tt, 25 C" -body {
+    set figures [bench_figures handover current_sense_handover $typical \
+        [lmap cell {vi_cell_n vi_cell_p current_sense_n current_sense_p bias_lines} {file join $root cells $cell.spice}] \
+        {handover_ua 1 n_input_ua 1 p_input_ua 1 standing_gap_pct 1 floor_margin_ua 1}]
     set sizes [scuvi::sizes::read [file join $root design vi_converter.sizes]]
     set bias [scuvi::size::bias [file join $root design vi_converter.bias]]
     set expected [expr {1e6 * [dict get $bias copy] * ([dict get $bias ic_p] + [dict get $bias sense_p] \
@@ -288,7 +280,7 @@ test handover-tool "the hand-over current and the N-side floor agree with the to
     list [near [dict get $figures handover_ua] $expected [expr {0.05 * $expected}]] \
         [format %.4f $floor] [near $bench_floor $floor [expr {0.05 * $floor}]]
 } -cleanup {
-    unset -nocomplain sizes bias expected n floor bench_floor
+    unset -nocomplain sizes bias expected n floor bench_floor cell
 } -result {1 0.1875 1}
 
 # The P cell bench works the M3 current out of the vss pin, less the loop current that M14

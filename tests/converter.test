@@ -195,7 +195,7 @@ test converter-loop-from-size "a device scaled from another of a different lengt
     set changed $inputs
     dict set changed loop current_sense_n M7 l 2
     loop_sizes $changed [loop_quantities [dict get $bias copy]]
-} -returnCodes error -result {size: loop current_sense_n M7: l 2 differs from the 4 of M4, so it would not copy its current}
+} -returnCodes error -result {size: loop current_sense_n M7: l = 2 um differs from the 4 um of M4, so it would not copy its current}
 
 # the hand-over floor: the P cell's trough at the THD peak against the N-side input's floor
 proc trough_case {copy} {
@@ -269,7 +269,7 @@ test converter-loop-line-size "a device whose unit differs from its line's diode
     set changed $inputs
     dict set changed loop vi_cell_p M14 l 2
     loop_sizes $changed [loop_quantities [dict get $bias copy]]
-} -returnCodes error -result {size: loop vi_cell_p M14: l = 2 um differs from the pl diode's 1 um, so it would not copy its current}
+} -returnCodes error -result {size: loop vi_cell_p M14: l = 2 um differs from the 1 um of the pl diode, so it would not copy its current}
 
 test converter-loop-no-fingers "a unit with no fingers, copy or line is refused" -body {
     set changed $inputs
@@ -329,7 +329,7 @@ test converter-loop-share "M5 over M4 gives the loop share, one finger over give
     set longer [dict replace $cell M5 [dict replace [dict get $cell M5] l 2]]
     list [scuvi::size::loop_share $cell] [scuvi::size::loop_share $one] \
         [lindex [outcome {scuvi::size::loop_share $equal}] 2] [lindex [outcome {scuvi::size::loop_share $longer}] 2]
-} -result {0.25 0.125 {size: M5 of 8 fingers over M4 of 8 leaves no loop current} {size: M5 and M4 differ in l, so M5 does not copy M4}}
+} -result {0.25 0.125 {size: M5 of 8 fingers over M4 of 8 leaves no loop current} {size: vi_cell_n M5: l = 2 um differs from the 1 um of M4, so it would not copy its current}}
 
 test converter-loop-share-garbled "a garbled finger count of M5 stops the loop share" -body {
     set cell [scuvi::cells::n_model $sizes]
@@ -364,7 +364,7 @@ test converter-sink-copy "M14 must copy the nl diode: another length is an error
     set doubled [dict replace $cell M14 [dict replace [dict get $cell M14] fingers 2]]
     list [scuvi::converter::n_sink $inputs $cell 2e-6] [lindex [outcome {scuvi::converter::n_sink $inputs $longer 2e-6}] 2] \
         [lrange [outcome {scuvi::converter::n_sink $inputs $doubled 2e-6}] 0 1]
-} -result {{} {size: vi_cell_n M14 differs in l from the nl diode M9 of bias_lines, so it would not copy its current} {1 {SCUVI REFUSED}}}
+} -result {{} {size: vi_cell_n M14: l = 2 um differs from the 1 um of the nl diode M9 of bias_lines, so it would not copy its current} {1 {SCUVI REFUSED}}}
 
 test converter-whole-fingers "a whole finger count passes, half a finger is refused" -body {
     list [scuvi::converter::whole_fingers 10.0 M5 test] [scuvi::converter::whole_fingers 9.9999999 M5 test] \
