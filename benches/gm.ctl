@@ -1,15 +1,20 @@
 *ng_script
-* The caller names the vcm sweep in gm_sweep ("start stop step"), drives inp - inn from the source vin
-* and holds out1 and out2 with vo1 and vo2. gm is the change of i(vo2) - i(vo1), the current that M1
-* draws from out1 less the current that M2 draws from out2, per volt of inp - inn.
+* gm sweep over vcm
 
-alter vin dc = -10m
+if $?gm_vin = 0
+  set gm_vin = 10m
+end
+if $?gm_output = 0
+  set gm_output = "i(vo2) - i(vo1)"
+end
+
+alter vin dc = -$gm_vin
 dc vcm $gm_sweep
-let gm_current = i(vo2) - i(vo1)
+let gm_current = $gm_output
 set gm_low_plot = $curplot
-alter vin dc = 10m
+alter vin dc = $gm_vin
 dc vcm $gm_sweep
-let gm_us = 1e6*(i(vo2) - i(vo1) - {$gm_low_plot}.gm_current)/20m
+let gm_us = 1e6*($gm_output - {$gm_low_plot}.gm_current)/(2*$gm_vin)
 
 if vecmin(gm_us) <= 0
   echo "Error: gm is zero or negative in the vcm sweep"

@@ -1,7 +1,7 @@
 P input triple THD at 0.4 Vpp differential and 10 kHz, ideal drain nodes and tail loop
 * The tool runs this bench on the triple that it has just sized, before the loop devices, so only
 * the input triple is simulated, and the tool writes the
-* lines of XM1, XM2 and XM3 (drains out1, out2 and d3, gates inp, inn and vcm, source s, bodies at vdd).
+* lines of XM1, XM2 and XM3 (drains out1, out2 and d3, gates inp, inn and vcm, source s, bodies as the topology of vi_cell_p puts them).
 * The drain nodes are ideal. vo1 and vo2 hold out1 and out2 at 0.15 V, the highest level the P-side
 * sensing inputs may hold, and vd3 holds d3 at 0.1 V and carries the M3 current.
 * The tail loop is ideal too. A current source from vdd into s is set by an integrator of the M3 current

@@ -18,6 +18,8 @@ xlines vdd 0 pgate cgn cgp cgl skg pl nl cgr bias_lines
 xdut vdd 0 inp inn vcm out1 out2 pgate cgr nl vi_cell_n
 
 .control
+* gm: the change of i(vo2) - i(vo1), the current that M1 draws from out1 less that of M2,
+* per volt of inp - inn between -10 and +10 mV
 set gm_sweep = "0.7 1.7 0.05"
 source $ROOT/benches/gm.ctl
 .endc

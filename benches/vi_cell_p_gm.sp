@@ -36,6 +36,8 @@ end
 let i3_deviation_pct = 100*vecmax(i3_deviation)
 print i3_deviation_pct
 
+* gm: the change of i(vo2) - i(vo1), the current that M1 draws from out1 less that of M2,
+* per volt of inp - inn between -10 and +10 mV
 set gm_sweep = "0.1 0.8 0.05"
 source $ROOT/benches/gm.ctl
 .endc

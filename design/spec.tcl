@@ -16,6 +16,16 @@ bias_point {
     output 1.6
 }
 
+# The N path carries the common modes above mid-supply and the P path those below, so each
+# triple is sized at the middle of its half: the N triple for the cell's gm, the P triple for
+# the N path's gm within the tolerance. The report predicts both paths at the points.
+paths {
+    n_common_mode 1.3
+    p_common_mode 0.5
+    tolerance 0.02
+    points {0.1 0.5 0.9 1.3 1.7}
+}
+
 # The DAC gives IC_N = code x I0 with I0 the low end of the IC range, so the nominal code sets
 # the cell scale: IC_N over gm x vdc_n / 2, the IC_N at which one cell alone gives the target
 # gm. The output stage restores the gain. The tool tries every code up to that full scale and
@@ -86,6 +96,10 @@ vi_cell_p {
 # current overshot by at most 11.6 % (P cell, M16 of 8 fingers), 6.5 % (N side, shunt of 4
 # fingers, M5 of 12) and 11.8 % (P side, shunt of 8 fingers, with plain copies and no capacitor).
 # Without M16 the P cell oscillated at -40 C, and without M5 the N side overshot by 47 to 54 %.
+# With the P triple's well on its common source the source node is slower, and the P cell's step
+# bench (vi_cell_p_step) on the schematic netlist at NMOS slow, PMOS fast, -40 C overshot by
+# 20.2 % with M16 of 8 fingers, 17.4 % with 12, 15.2 % with 16 and 11.5 % with 24, so M16
+# takes 24.
 #
 # Every copy sits at its shunt's drain. The design study benches/study/copy_options.sp, run by
 # benches/study/copy_options.sh at the eleven corners and codes 1 and 10 with an ideal input
@@ -127,7 +141,7 @@ loop {
         M13 {role {loop common gate, gate on cgl} model nfet_01v8_lvt w 1 l 1 fingers 1 current loop}
         M14 {role {loop source on pl} model pfet_01v8 w 2 l 1 current loop line pl}
         M15 {role {sink of IC_P and the loop current on skg} model nfet_01v8 w 1 l 2 current {ic_p + loop} line skg}
-        M16 {role {compensation of the tail gate} model pfet_01v8_lvt w 2 l 2 fingers 8}
+        M16 {role {compensation of the tail gate} model pfet_01v8_lvt w 2 l 2 fingers 24}
     }
     current_sense_n {
         M1 {role {shunt} model pfet_01v8 w 2 l 4 copy M4 current {ic_n + sense_n}}

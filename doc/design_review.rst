@@ -3,7 +3,7 @@ Design review
 
 This table follows each finding of the document "Design review of the converter plan" by the identifier given there, with its severity, the change made to the plan and what covers it. The failing cases of R1 to R12 quote that document's figures, which this project has not rerun except where a coverage entry names a run. The figures in the coverage entries and in the second table come from this project's runs, each named where it is given.
 
-Coverage refers to the build order of the scuvi architecture (section "Build order"). Step 1 is the N-type cell, step 2 the sizing engine, step 3 the P cell, current sensing, selectors, output stage and bias reference with their benches, step 4 the whole converter with its specification rows and faults, step 5 the ramp integrator and step 6 the views. Step 1 has landed, and step 2 has landed in two parts: the gm/ID tables, the headroom table, the resistor's temperature model and the N cell sized from the tables, and then the least-area sizing of the whole converter with its supply budget, cell scale, Pelgrom bound and area predictor (report "Sizing of the converter"). Of step 3, the P cell, both flavours of the sensing input and the cell bias_lines, which holds the diodes of the gate lines in place of the bias reference, have landed through layout and sign-off. The N cell has since been rebuilt on the common-gate loop of the revised plan (architecture, section "N-type cell"), which the review of the flatness revision read, and both sensing inputs have been rebuilt with VDS-matched copies and the hand-over copies of findings F1 and F2. The figures below marked as from the sign-off run of this landing are from ``signoff run signoff/vi_converter.toml`` on the extracted cells at the eleven corners.
+Coverage refers to the build order of the scuvi architecture (section "Build order"). Step 1 is the N-type cell, step 2 the sizing engine, step 3 the P cell, current sensing, selectors, output stage and bias reference with their benches, step 4 the whole converter with its specification rows and faults, step 5 the ramp integrator and step 6 the views. Step 1 has landed, and step 2 has landed in two parts: the gm/ID tables, the headroom table, the resistor's temperature model and the N cell sized from the tables, and then the least-area sizing of the whole converter with its supply budget, cell scale, Pelgrom bound and area predictor (report "Sizing of the converter"). Of step 3, the P cell, both flavours of the sensing input and the cell bias_lines, which holds the diodes of the gate lines in place of the bias reference, have landed through layout and sign-off. The N cell has since been rebuilt on the common-gate loop of the revised plan (architecture, section "N-type cell"), which the review of the flatness revision read, and both sensing inputs have been rebuilt with VDS-matched copies and the hand-over copies of findings F1 and F2. The P triple's well now sits on its common source, the two triples are sized to the same path gm, and the study bench gm_flatness judges the drawn cells behind behavioural selectors. The figures below marked as from the sign-off run of this landing are from ``signoff run signoff/vi_converter.toml`` on the extracted cells at the eleven corners.
 
 Findings of the first review
 ----------------------------
@@ -36,7 +36,7 @@ Findings of the first review
      - With the P-side sensing node allowed up to 0.4 V, the P cell's gm at vcm = 0.1 V (PMOS fast, 125 C) falls from 38 uS to 19.5 uS, a gm ratio of 2.15. With the P well tied to S the source sits at 0.30 V and the ratio is 1.27 even with the node at 0.1 V.
      - high
      - P-side sensing nodes stay at or below 0.15 V and N-side nodes at or above vdd - 0.35 V. The P triple's well is tied to vdd, which keeps the P cell's gm flat up to a node voltage of 0.2 V.
-     - Covered for the sensing inputs. current_sense_n and current_sense_p are flipped voltage followers whose common-gate devices take their gates from the lines cgn and cgp of bias_lines. The bench current_sense_nodes drives two inputs of each flavour from the cells at vin = -0.2, 0 and 0.2 V, sweeps vcm from 0.1 to 1.7 V at every corner, and gates rows for both bounds. In the sign-off run of the rebuilt sensing inputs, with vcm swept from 0.1 to 1.7 V, the N-side nodes stay 65.7 mV or more above their bound (NMOS and PMOS slow, 125 C) and the P-side nodes at or below 0.1383 V (margin 11.7 mV, NMOS slow, PMOS fast, 125 C). Step 4 judges the row gm_ratio.
+     - Covered for the sensing inputs. The P triple's well has since moved to its common source (architecture, section "Flatness of gm over the common mode", rule 5), which lowers its source. The tool's headroom table then holds the P sensing ceiling at vcm = 0.1 V by 12 mV at NMOS slow, PMOS fast, 125 C (224 mV with the well at vdd), and the study gm_flatness in the sign-off run of the flatness landing gives its least gm there, 36.66 uS at vcm = 0.1 V against 39.79 uS at its largest (ratio 1.085). current_sense_n and current_sense_p are flipped voltage followers whose common-gate devices take their gates from the lines cgn and cgp of bias_lines. The bench current_sense_nodes drives two inputs of each flavour from the cells at vin = -0.2, 0 and 0.2 V, sweeps vcm from 0.1 to 1.7 V at every corner, and gates rows for both bounds. In the sign-off run of the rebuilt sensing inputs, with vcm swept from 0.1 to 1.7 V, the N-side nodes stay 65.7 mV or more above their bound (NMOS and PMOS slow, 125 C) and the P-side nodes at or below 0.1383 V (margin 11.7 mV, NMOS slow, PMOS fast, 125 C). Step 4 judges the row gm_ratio.
    * - R5
      - Planting selector_as_min by exchanging a selector's inputs changes nothing, because MAX is symmetric. gm_ratio would not move, the fault could never fail, and its patch comment would be false.
      - high
@@ -179,4 +179,6 @@ The same review found the N cell's common-gate loop sound at vcm = 1.7 V and at 
 - The review had M5 at a VSD of 0.3 V. The tool's figures put M5 at 0.254 V at the nominal code, tt, 25 C, and the held drain 0.2 V lower at code 10, so M5 sees about 0.47 V there. The shift diode of the pgate line can match M4 to M5 at only one of the two codes, and the tool splits the miss. In ngspice M4 sits 120 mV above M5 at the nominal code and 135 mV below it at code 10, and M3 carries IC_N within 1.4 %. The case stands on the pending list under scuvi:miss:mirror_vsd.
 - The phase margin of the loop is worked at the nominal IC only (report "Tail loop of the N cell"). At code 10 the loop is shown by the step bench alone, which steps IC from 20 to 22 uA on the extracted cell.
 - No start-up transient of the N cell was run. The review's finding that the loop has no dead state at start-up is not checked by a run here, and the start-up bench comes with bias_reference.
+- The study bench gm_flatness holds both extracted cells, their four sensing inputs and bias_lines behind behavioural selectors and an output stage of gain 8, and sweeps vcm from 0.1 to 1.7 V in 10 mV steps (sign-off run of the flatness landing). Its gm ratio is 1.007 to 1.117 over the eleven corners, worst at NMOS slow, PMOS fast, -40 C (49.76 uS at vcm = 1.15 V against 55.57 uS at 1.70 V), under the project row's 1.15. On the schematic netlists the same assembly gave 1.165 to 1.270 with the P well at vdd and 1.007 to 1.103 with it at the common source, so the well is tied to the source. The plan's study with ideal stand-ins (architecture, section "Flatness of gm over the common mode", rule 5) had 1.012 to 1.117 with the well at the source. The P triple is now sized to the N path's gm within 2 % at vcm = 0.5 V, and the tables predict both paths at tt within 1.5 % of the study (``bin/scuvi predict``). The THD of the study at 0.4 Vpp is 0.19 to 0.49 % at vcm = 0.3 V, where the hand-over floor could clip the P trough (F1), and 0.03 to 0.35 % at vcm = 1.5 V. At vcm = 0.9 V, where both cells are on, it reads 1.91 % at NMOS and PMOS slow, 125 C and 1.50 % at NMOS fast, PMOS slow, 125 C. There each selector takes the peak of one cell against the trough of the other, and the hand-over copies, which take (In1 + In2) / 16 from the N-side shunts, carry the even-order part of the N cell's current and raise its trough. With the hand-over copies replaced by ideal sources at their standing current the schematic assembly read 1.06 % at NMOS and PMOS slow, 125 C, against 2.53 %, so the hand-over accounts for most of it and the two cells' different curvature (Vdc near 0.16 V for N and 0.24 V for P) for the rest. The case stands on the pending list under scuvi:miss:gm_flatness_thd_middle, and the specification row thd at vcm = 0.9 V will meet it on the whole converter.
+- With the well at the common source the P cell's tail loop overshot by 20.2 % on the schematic netlist at NMOS slow, PMOS fast, -40 C with M16 of 8 fingers, and by 21.7 % on the extracted cell. M16 now takes 24 fingers, and the extracted cell reads at most 12.87 % in the sign-off run.
 - The sizing counts the converter at 31.80 uA at typical and 47.57 uA in its binding case, the card view at 125 C with res low (report "Sizing of the converter"), just under the review's estimate of 47.7 to 49.9 uA. The rebuilt sensing inputs added the four copy amplifiers of the P side (0.75 uA at typical) and the hand-over copies, which replace the selectors' constant.

@@ -74,12 +74,10 @@ proc ::scuvi::area::channels {sizes cell rows} {
     ::scuvi::cells::check_sizes $cell $sizes
 
     # every channel a net enters; a port or a net of two channels gets a trunk
-    set cell_sizes [dict get $sizes $cell]
     set tracks {}
     set entered {}
     dict for {row members} $rows {
-        set model [dict get $cell_sizes [lindex $members 0] model]
-        set rail [expr {[string index $model 0] eq "n" ? "vss" : "vdd"}]
+        set rail [::scuvi::layout::rail $devices $cell $row $members]
         set bottom [list $rail]
         set top [list $rail]
         foreach name $members {

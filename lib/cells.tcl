@@ -1,7 +1,7 @@
 package provide scuvi::cells 0.1
 
 namespace eval ::scuvi::cells {
-    namespace export drawn planned known ports devices check_sizes
+    namespace export drawn planned known ports devices check_sizes p_well
     # cells with a topology, in the order of the sizes file
     variable drawn {vi_cell_n vi_cell_p current_sense_n current_sense_p bias_lines}
     # cells sized but not yet drawn, in the order of the sizes file
@@ -57,9 +57,9 @@ proc ::scuvi::cells::devices {cell} {
         }
         vi_cell_p {
             return {
-                M1  {out1 inp  s    vdd}
-                M2  {out2 inn  s    vdd}
-                M3  {d3   vcm  s    vdd}
+                M1  {out1 inp  s    s}
+                M2  {out2 inn  s    s}
+                M3  {d3   vcm  s    s}
                 M7  {s    y    vdd  vdd}
                 M13 {y    cgl  d3   vss}
                 M14 {y    pl   vdd  vdd}
@@ -154,4 +154,14 @@ proc ::scuvi::cells::n_model {sizes} {
         dict set cell $name [dict get $sizes bias_lines $line]
     }
     return $cell
+}
+
+# Where the well of the P triple sits, as the topology of vi_cell_p has it: source when the body
+# of M1 is its source, vdd when it is vdd.
+proc ::scuvi::cells::p_well {} {
+    lassign [dict get [devices vi_cell_p] M1] drain gate source body
+    switch -- $body \
+        $source {return source} \
+        vdd {return vdd} \
+        default {error "cells: the P triple's body is on $body, neither its source nor vdd"}
 }

@@ -275,7 +275,7 @@ proc ::scuvi::converter::trough_margins {corner_tables inputs p_triple loop quan
     set found [dict create]
     dict for {name tables} $corner_tables {
         set table [dict get $tables [dict get $p_triple model]]
-        set point [::scuvi::size::triple_point $table [::scuvi::sizes::width $p_triple] [dict get $p_triple l] \
+        set point [::scuvi::size::p_triple_point $table [::scuvi::sizes::width $p_triple] [dict get $p_triple l] \
             $ic_p [expr {$vdd - $trough_vcm}] [expr {$vdd - $::scuvi::headroom::sense_p}]]
         set vdc [expr {2.0 / [dict get $point gm_id]}]
         set swing [expr {max(0.0, 1.0 - $trough_peak / $vdc)}]
@@ -452,13 +452,15 @@ proc ::scuvi::converter::p_tail {corner_tables choice triple currents vdd} {
     return [dict filter $best key model w l fingers]
 }
 
-# The P cell at one code: the triple for the cell's gm at IC_P, worked down from vdd, and the
-# least tail that holds the P input bound. The triple is the least area within the gm
-# tolerance that meets the Pelgrom floor and keeps the cell on with its tail's room at
-# mid-supply at every corner. A long triple has a higher threshold, so where the floor and the
-# room at mid-supply conflict the room wins, because the offset row is a stretch row, and the
-# triple is the largest that keeps it; the pair's offset is then printed over its share.
-proc ::scuvi::converter::p_cell {corner_tables inputs code gm_cell area_least} {
+# The P cell at one code: the triple whose gm at IC_P, at the P path's common mode with its
+# body as the topology puts it, matches the N path's gm_path within the paths' tolerance,
+# and the least tail that holds the P input bound. Both paths take copies of the same scale,
+# so equal cell gm gives equal path gm. The triple is the least area within that tolerance
+# that meets the Pelgrom floor and keeps the cell on with its tail's room at mid-supply at
+# every corner. A long triple has a higher threshold, so where the floor and the room at
+# mid-supply conflict the room wins, because the offset row is a stretch row, and the triple
+# is the largest that keeps it; the pair's offset is then printed over its share.
+proc ::scuvi::converter::p_cell {corner_tables inputs code gm_path area_least} {
     set target [dict get $inputs target]
     set vdd [dict get $target vdd]
     lassign [range $target] i0 top
@@ -466,11 +468,13 @@ proc ::scuvi::converter::p_cell {corner_tables inputs code gm_cell area_least} {
     set ic_p [expr {$code * $i0 * $ratio}]
     set choices [dict get $inputs vi_cell_p]
     set tables [dict get $corner_tables [dict get $target corner]]
-    set tolerance [dict get $inputs vi_cell_n gm_tolerance]
+    set paths [dict get $inputs paths]
+    set tolerance [dict get $paths tolerance]
+    set gm_cell $gm_path
 
     set choice [dict get $choices triple]
-    set triple_target [dict create gm $gm_cell ic_n $ic_p \
-        common_mode [dict get $inputs bias_point common_mode] output [dict get $inputs bias_point output]]
+    set triple_target [dict create gm $gm_path ic_n $ic_p body [::scuvi::size::p_body] \
+        common_mode [expr {$vdd - [dict get $paths p_common_mode]}] output [dict get $inputs bias_point output]]
     # tried over the floor from the least area up, then under it from the largest down
     set above {}
     set below {}
@@ -506,7 +510,7 @@ proc ::scuvi::converter::p_cell {corner_tables inputs code gm_cell area_least} {
             middle $middle middle_corner $corner area_met [expr {[dict get $candidate area] >= $area_least - 1e-9}]]
     }
     if {[llength $order] == 0} {
-        ::scuvi::size::refuse "size: no length and finger count of the [dict get $choice model] triple gives gm = [format %.4g [expr {$gm_cell * 1e6}]] uS within [format %g [expr {$tolerance * 100}]] % at IC_P = [format %.4g [expr {$ic_p * 1e6}]] uA"
+        ::scuvi::size::refuse "size: no length and finger count of the [dict get $choice model] triple gives the N path's gm = [format %.4g [expr {$gm_cell * 1e6}]] uS within [format %g [expr {$tolerance * 100}]] % at IC_P = [format %.4g [expr {$ic_p * 1e6}]] uA and vcm = [dict get $paths p_common_mode] V"
     }
     set nearest [lindex [lsort -real -decreasing -index 0 $tried] 0]
     ::scuvi::size::refuse "size: headroom: no P triple within the gm tolerance keeps the P cell's tail room at mid-supply; nearest: [lindex $nearest 1]"
@@ -528,7 +532,7 @@ proc ::scuvi::converter::n_start {corner_tables inputs code gm_cell area_least} 
     set choice [dict merge [dict get $choices triple] [dict create \
         gm_tolerance [dict get $choices gm_tolerance] area_least $area_least]]
     set triple_target [dict create gm $gm_cell ic_n $ic \
-        common_mode [dict get $bias common_mode] output $vout]
+        common_mode [dict get $inputs paths n_common_mode] output $vout]
     set triple [::scuvi::size::size_triple [dict get $tables [dict get $choice model]] $choice $triple_target]
     set cell [dict get $inputs fixed vi_cell_n]
     foreach name {M1 M2 M3} {
@@ -799,7 +803,7 @@ proc ::scuvi::converter::size {folder corners inputs limits} {
         }
 
         try {
-            set p [p_cell $corner_tables $inputs $code $gm_cell $area_p]
+            set p [p_cell $corner_tables $inputs $code [dict get $start triple gm] $area_p]
         } trap SCUVI {message} {
             refuse $code - - -Inf "code $code: $message"
             continue
@@ -998,8 +1002,9 @@ proc ::scuvi::converter::report {design inputs corners confirm searched seconds 
     dict for {cell devices} [dict get $design plan] {
         append text [size_rows $cell [dict get $design sizes $cell] $devices]
     }
-    append text "\nThe N triple gives [apply $microamperes [dict get $n gm]] uS at IC_N and vcm = [dict get $inputs bias_point common_mode] V from the tables, "
-    append text "and the P triple [apply $microamperes [dict get $p gm]] uS at IC_P. "
+    append text "\nThe N triple gives [apply $microamperes [dict get $n gm]] uS at IC_N and vcm = [dict get $inputs paths n_common_mode] V from the tables, "
+    append text "and the P triple [apply $microamperes [dict get $p gm]] uS at IC_P and vcm = [dict get $inputs paths p_common_mode] V with its well on [expr {[::scuvi::cells::p_well] eq "source" ? "its common source" : "vdd"}], "
+    append text "within [format %g [expr {100 * [dict get $inputs paths tolerance]}]] % of the N triple, so that the two paths, which take copies of the same scale, give the same gm. "
     append text "Each triple's gate area is at least the Pelgrom bound's [format %.3g [dict get $design area_least n]] um2 (N) and [format %.3g [dict get $design area_least p]] um2 (P) per device. "
     append text "The N tail M7 is the least that gives a gm tuning ratio (gm at [apply $microamperes [dict get $nominal i0]] uA over gm at [apply $microamperes [dict get $design ic_top]] uA, vcm = 1.4 V, from the tables) of at least [format %.3g [expr {2.5 * [dict get $inputs vi_cell_n tuning_margin]}]] at every corner: "
     append text "the least is [format %.3f [dict get $n tuning]] at [dict get $n tuning_corner]. "
@@ -1034,6 +1039,9 @@ proc ::scuvi::converter::report {design inputs corners confirm searched seconds 
     append text [format "At vcm = %g V and the THD bench's peak of %g V the P cell's output falls to IC_P (1 - %g V / Vdc_P)^2, and its selector input, with its sensing bias, stays %.0f %% over that floor at %s, the least over the corners (trough %.3g uA), against the %.0f %% that the search asks.\n" \
         $::scuvi::converter::trough_vcm $::scuvi::converter::trough_peak $::scuvi::converter::trough_peak \
         [expr {100 * $margin}] $corner [expr {$trough_current * 1e6}] [expr {100 * [dict get $inputs scale trough_margin]}]]
+    if {[dict exists $design flatness]} {
+        append text [dict get $design flatness]
+    }
     append text "\n## Offset\n\n"
     append text [format "The input pair of each cell and every copy pair, added in quadrature, give %.2f mV at 3 sigma on the N side and %.2f mV on the P side, against %g mV.\n\n" \
         [expr {[lindex $offset 2] * 1e3}] [expr {[lindex $offset 3] * 1e3}] [expr {[dict get $design offset_limit] * 1e3}]]

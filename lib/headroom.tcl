@@ -98,7 +98,7 @@ proc ::scuvi::headroom::p_input_bound {tables triple least ic_p vdd} {
         return -Inf
     }
     set point [::scuvi::tables::saturated [dict get $tables [dict get $triple model]] [dict get $triple l] \
-        [expr {$vdd - $sense_p - $least}] $least density [expr {$ic_p / [::scuvi::sizes::width $triple]}]]
+        [expr {$vdd - $sense_p - $least}] [::scuvi::size::p_vsb $least] density [expr {$ic_p / [::scuvi::sizes::width $triple]}]]
     return [expr {$vdd - [dict get $point vgs] - $least}]
 }
 
@@ -106,7 +106,7 @@ proc ::scuvi::headroom::p_input_bound {tables triple least ic_p vdd} {
 # {off message} when the cell is off there.
 proc ::scuvi::headroom::p_middle {tables triple ic_p vdd} {
     variable sense_p
-    return [attempt {::scuvi::size::triple_point [dict get $tables [dict get $triple model]] \
+    return [attempt {::scuvi::size::p_triple_point [dict get $tables [dict get $triple model]] \
         [::scuvi::sizes::width $triple] [dict get $triple l] $ic_p [expr {$vdd / 2.0}] [expr {$vdd - $sense_p}]}]
 }
 
@@ -190,10 +190,10 @@ proc ::scuvi::headroom::corner_rows {tables cell p_cell case vdd} {
         words "node floor [format %.3f $vd] V, vcm [dict get $case n_vcm] V"]
 
     set vd [expr {$vdd - $sense_p}]
-    set point [::scuvi::size::triple_point $p_table $wp $lp $ic_p [expr {$vdd - [dict get $case p_vcm]}] $vd]
+    set point [::scuvi::size::p_triple_point $p_table $wp $lp $ic_p [expr {$vdd - [dict get $case p_vcm]}] $vd]
     set vs [dict get $point vs]
     set gate [expr {$vdd - [dict get $case p_vcm] + $peak - $vs}]
-    set peak_point [::scuvi::tables::saturated $p_table $lp [expr {$vd - $vs}] $vs vgs $gate]
+    set peak_point [::scuvi::tables::saturated $p_table $lp [expr {$vd - $vs}] [::scuvi::size::p_vsb $vs] vgs $gate]
     set ceiling [expr {$vdd - $vs - [dict get $peak_point vdsat]}]
     dict set result p_sense [dict create value $ceiling margin [expr {$ceiling - $sense_p}] \
         words "node ceiling $sense_p V, vcm [dict get $case p_vcm] V"]
@@ -211,7 +211,7 @@ proc ::scuvi::headroom::corner_rows {tables cell p_cell case vdd} {
     dict set result n_m3_drain [dict create value $d3 margin [expr {min($below, $above)}] \
         words "[format %.3f $low] to [format %.3f $high] V, [expr {$below < $above ? {M3 side} : {M5 side}}]"]
 
-    set point [::scuvi::size::triple_point $p_table $wp $lp $ic_p [expr {$vdd - [dict get $case p_vcm]}] [expr {$vdd - $held_p}]]
+    set point [::scuvi::size::p_triple_point $p_table $wp $lp $ic_p [expr {$vdd - [dict get $case p_vcm]}] [expr {$vdd - $held_p}]]
     set vs [dict get $point vs]
     set ceiling [expr {$vdd - $vs - [dict get $point vdsat]}]
     dict set result p_m3_drain [dict create value $ceiling margin [expr {$ceiling - $held_p}] \

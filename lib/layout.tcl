@@ -116,6 +116,21 @@ proc ::scuvi::layout::kind {model} {
     return [string index $model 0]
 }
 
+# The body net that the devices of a row share, which its ring, tap and dummies take.
+# devices gives each device as name -> {drain gate source body}.
+proc ::scuvi::layout::rail {devices cell row members} {
+    set rail {}
+    foreach name $members {
+        set body [lindex [dict get $devices $name] 3]
+        if {$rail eq ""} {
+            set rail $body
+        } elseif {$body ne $rail} {
+            error "layout: row $row of $cell mixes bodies $rail and $body"
+        }
+    }
+    return $rail
+}
+
 # Places every finger, ring, track and trunk of a cell. Returns a dict with
 # devices (finger list), rings, tracks, stubs, vias, trunks, pins and bbox.
 proc ::scuvi::layout::place {sizes cell} {
@@ -157,7 +172,7 @@ proc ::scuvi::layout::place {sizes cell} {
             error "layout: row $row of $cell holds $row_total fingers, more than the\
                 $::scuvi::sizes::finger_limit that one row of the floor plan holds"
         }
-        set rail [expr {[kind $model] eq "n" ? "vss" : "vdd"}]
+        set rail [rail $devices $cell $row $members]
         set slots [concat dummy [order $counts] dummy]
 
         # finger positions along the row

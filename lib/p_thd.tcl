@@ -5,6 +5,7 @@ package require scuvi::ngspice
 package require scuvi::options
 package require scuvi::corners
 package require scuvi::check
+package require scuvi::cells
 
 namespace eval ::scuvi::p_thd {
     namespace export main run triple doubled instances deck job execute report
@@ -14,20 +15,22 @@ namespace eval ::scuvi::p_thd {
     variable figures {thd_pct i3_ua i3_deviation_pct}
     variable cell vi_cell_p
     variable models {pfet_01v8 pfet_01v8_lvt}
-    variable nets {
-        M1 {out1 inp s vdd}
-        M2 {out2 inn s vdd}
-        M3 {d3 vcm s vdd}
-    }
     # the bench's loop must hold M3 this close to IC_P, in percent, for the THD to be the triple's
     variable loop_tolerance_pct 1.0
+}
+
+# The connections of M1, M2 and M3 as the topology of vi_cell_p gives them.
+proc ::scuvi::p_thd::nets {} {
+    variable cell
+    set devices [::scuvi::cells::devices $cell]
+    return [dict create M1 [dict get $devices M1] M2 [dict get $devices M2] M3 [dict get $devices M3]]
 }
 
 # The sizes of M1, M2 and M3 of vi_cell_p, as device -> {model w l fingers}.
 proc ::scuvi::p_thd::triple {sizes} {
     variable cell
     variable models
-    variable nets
+    set nets [nets]
     if {![dict exists $sizes $cell]} {
         error "p_thd: the sizes hold no cell $cell"
     }
@@ -60,7 +63,7 @@ proc ::scuvi::p_thd::doubled {triple} {
 # The instance lines of the triple, written as lib/netlist.tcl writes them.
 proc ::scuvi::p_thd::instances {triple} {
     variable cell
-    variable nets
+    set nets [nets]
     set lines {}
     dict for {device connections} $nets {
         set size [dict get $triple $device]
@@ -243,7 +246,7 @@ proc ::scuvi::p_thd::report {results corners triple ic_p shown} {
     append text "The bench benches/p_triple_thd.sp was written around M1, M2 and M3 of vi_cell_p from $shown "
     append text "([describe_triple $triple]), once as sized and once with M3 at [dict get $doubled_triple M3 fingers] fingers, "
     append text "at each of the $count corners of the specification, and the [expr {2 * $count}] decks were run in ngspice. "
-    append text "The wells of the triple are tied to vdd. "
+    append text "The wells of the triple are tied to [expr {[::scuvi::cells::p_well] eq "source" ? "their common source" : "vdd"}], as in vi_cell_p. "
     append text "Ideal sources hold the drains of M1 and M2 at 0.15 V, the highest level that the P-side sensing inputs may hold, and the drain of M3 at 0.1 V. "
     append text "An ideal loop sets a current source from vdd into the common source through a behavioural integrator of the M3 current error, so that M3 carries IC_P = $current uA. "
     append text "The input is a 0.4 Vpp differential sine at 10 kHz about vcm = $common_mode V. "

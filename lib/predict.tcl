@@ -135,6 +135,27 @@ proc ::scuvi::predict::main {root args} {
             [report $compared $corners $common_mode $shown [::scuvi::netlist::relative $root [dict get $options --run]]]
     }
 
+    # each path at the middle of its span against the study at the typical corner
+    package require scuvi::flatness
+    set typical [::scuvi::size::corner_named $corners [dict get $inputs target corner]]
+    set paths [dict get $inputs paths]
+    set by_vcm [dict create]
+    set tables [::scuvi::size::corner_tables [dict get $options --tables] $typical]
+    foreach vcm [list [dict get $paths n_common_mode] [dict get $paths p_common_mode]] {
+        dict set by_vcm $vcm [::scuvi::flatness::paths $tables $sizes [::scuvi::size::bias [dict get $options --bias]] \
+            $vcm [dict get $inputs target vdd]]
+    }
+    set figures [dict get [::scuvi::flatness::study [dict get $options --run] [list $typical]] [dict get $typical name]]
+    set flat_misses {}
+    foreach row [::scuvi::flatness::compare $by_vcm $figures [dict get $paths n_common_mode] [dict get $paths p_common_mode]] {
+        lassign $row path vcm value measured ratio within
+        puts [format "predict: %s path at vcm = %g V, %s, predicted %6.2f uS, study %6.2f uS, ratio %.3f%s" $path $vcm \
+            [dict get $typical name] [expr {$value * 1e6}] [expr {$measured * 1e6}] $ratio [expr {$within ? "" : ", outside 5 %"}]]
+        if {!$within} {
+            lappend flat_misses "the $path path at vcm = $vcm V is predicted outside 5 % of the study"
+        }
+    }
+
     # misses stand on signoff/pending, and a listed corner that agrees must leave it
     set rows [listed [dict get $options --pending]]
     set problems {}
@@ -152,6 +173,7 @@ proc ::scuvi::predict::main {root args} {
             lappend problems "$key names no corner of the specification"
         }
     }
+    set problems [concat $problems $flat_misses]
     if {[llength $problems]} {
         error [join $problems "; "]
     }

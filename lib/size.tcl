@@ -10,7 +10,7 @@ namespace eval ::scuvi::size {
     namespace export inputs quantity corner_named triple_point diode_point same_unit loop_share held_drain sink_current \
         least_area nearest size_triple size_shift n_cell predicted_gm write main
     variable gm_tolerance 0.03
-    variable sections {target bias_point scale offset vi_cell_n vi_cell_p loop fixed plan budget}
+    variable sections {target bias_point paths scale offset vi_cell_n vi_cell_p loop fixed plan budget}
 }
 
 # A number with an optional SI prefix, such as 50u or 2e-6.
@@ -67,6 +67,18 @@ proc ::scuvi::size::inputs {path} {
         }
         positive "bias_point $key" [dict get $body bias_point $key]
     }
+    foreach key {n_common_mode p_common_mode tolerance} {
+        if {![dict exists $body paths $key]} {
+            error "size: $path, paths lacks $key"
+        }
+        positive "paths $key" [dict get $body paths $key]
+    }
+    if {![dict exists $body paths points] || [llength [dict get $body paths points]] == 0} {
+        error "size: $path, paths lacks the common modes of its points"
+    }
+    foreach point [dict get $body paths points] {
+        positive "paths point" $point
+    }
     return $body
 }
 
@@ -81,18 +93,20 @@ proc ::scuvi::size::corner_named {corners name} {
 
 # Operating point of an input device of a triple that carries `current` with its gate at
 # vcm and its drain at vd, found by iterating on its source voltage. For a PMOS triple,
-# vcm and vd are measured down from vdd, and VSB is the distance of the source from vdd.
-proc ::scuvi::size::triple_point {table w l current vcm vd {by density} {value {}}} {
-    if {$value eq ""} {
-        set value [expr {$current / $w}]
+# vcm and vd are measured down from vdd. VSB is the distance of the source from the rail
+# when the body is on the rail, and 0 when it is on the source.
+proc ::scuvi::size::triple_point {table w l current vcm vd {body rail}} {
+    if {$body ni {rail source}} {
+        error "size: the triple's body is on $body, not on the rail or the source"
     }
+    set value [expr {$current / $w}]
     set vs 0.0
     for {set k 0} {$k < 80} {incr k} {
         set vds [expr {$vd - $vs}]
         if {$vds < [lindex [dict get $table drains] 0]} {
             ::scuvi::tables::out_of_range "size: the input device has VDS = [format %.3f $vds] V at vcm = $vcm V, below the tables"
         }
-        set point [::scuvi::tables::saturated $table $l $vds $vs $by $value]
+        set point [::scuvi::tables::saturated $table $l $vds [expr {$body eq "rail" ? $vs : 0.0}] density $value]
         set next [expr {$vcm - [dict get $point vgs]}]
         if {$next < 0 && $vs == 0} {
             return -code error -errorcode {SCUVI OFF} \
@@ -107,6 +121,21 @@ proc ::scuvi::size::triple_point {table w l current vcm vd {by density} {value {
         set vs [expr {0.5 * ($vs + $next)}]
     }
     error "size: the source of the input device does not settle at vcm = $vcm V"
+}
+
+# triple_point for the P triple, with its body where the topology of vi_cell_p puts it.
+proc ::scuvi::size::p_triple_point {table w l current vcm vd} {
+    return [triple_point $table $w $l $current $vcm $vd [p_body]]
+}
+
+# The body of the P triple as triple_point names it.
+proc ::scuvi::size::p_body {} {
+    return [expr {[::scuvi::cells::p_well] eq "source" ? "source" : "rail"}]
+}
+
+# The VSB of a P triple device whose source sits vs under vdd.
+proc ::scuvi::size::p_vsb {vs} {
+    return [expr {[p_body] eq "source" ? 0.0 : $vs}]
 }
 
 # A diode-connected device, VDS = VGS, at a current density.
@@ -267,7 +296,8 @@ proc ::scuvi::size::triple_candidates {table choice target} {
             set w [expr {$fingers * $unit}]
             if {$w * $l < $area_least - 1e-9} continue
             try {
-                set point [triple_point $table $w $l $ic [dict get $target common_mode] [dict get $target output]]
+                set point [triple_point $table $w $l $ic [dict get $target common_mode] [dict get $target output] \
+                    [expr {[dict exists $target body] ? [dict get $target body] : "rail"}]]
             } trap {SCUVI RANGE} {} - trap {SCUVI OFF} {} {
                 continue
             }
@@ -479,6 +509,19 @@ proc ::scuvi::size::main {root args} {
     if {[file exists [file join $root build signoff vi_converter report.json]]} {
         dict set design magic [::scuvi::area::magic $root vi_cell_n]
     }
+
+    # paths over the common mode, beside the last sign-off run's study when it has one
+    package require scuvi::flatness
+    set run [file join $root build signoff vi_converter]
+    set figures {}
+    if {[file isdirectory [file join $run spec $::scuvi::flatness::bench]]} {
+        set figures [::scuvi::flatness::study $run $corners]
+    }
+    set points [dict get $inputs paths points]
+    set predicted [::scuvi::flatness::predict [::scuvi::converter::corner_tables [dict get $options --tables] $corners] \
+        [::scuvi::sizes::read [dict get $options --out]] [bias [dict get $options --bias]] $points [dict get $inputs target vdd]]
+    dict set design flatness [::scuvi::flatness::section $predicted $points [dict get $inputs target corner] $figures \
+        [::scuvi::netlist::relative $root $run]]
     set confirm {}
     if {[dict get $options --confirm] eq "yes"} {
         set confirm [::scuvi::converter::confirm $root [dict get $options --out] $design [dict get $options --runs]]

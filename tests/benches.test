@@ -67,6 +67,18 @@ test gm-crossing "gm that turns negative within the sweep fails the run" -body {
     figures ngspice_gm_standin crossing {gm_us 21 gm_ratio 1} -params {slope -0.8}
 } -returnCodes error -match glob -result "*exited with status 1, *gm is zero or negative*"
 
+test gm-output-step "gm from the named output at +-5 mV reads the five-millivolt chord" -body {
+    set found [figures ngspice_gm_output_standin output {gm_us 5 gm_ratio 1}]
+    set gm [dict get $found gm_us]
+    set chord [expr {1 + 25e-6 / (3 * 0.05 ** 2)}]
+    list [near [lindex $gm 0] [expr {48 * 1.01 * $chord}] 0.005] [near [lindex $gm end] [expr {48 * 1.17 * $chord}] 0.005] \
+        [near [dict get $found gm_ratio] [expr {1.17 / 1.01}] 1e-4]
+} -result {1 1 1}
+
+test gm-output-negative "a negative gm on the named output fails the run" -body {
+    figures ngspice_gm_output_standin output_negative {gm_us 5 gm_ratio 1} -params {gain -48u}
+} -returnCodes error -match glob -result "*exited with status 1, *gm is zero or negative*"
+
 # step response
 test ring-decaying "a decaying ring passes with a small ratio and its overshoot" -body {
     set found [figures ngspice_ring_standin decaying {ring_ratio 1 overshoot_pct 1}]

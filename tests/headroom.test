@@ -295,7 +295,7 @@ proc n_drain {name} {
 # ngspice's P sensing node and M3 drain at one corner, at vcm = 0.1 V: the sensing node's
 # ceiling VS - VSDAT1 with the drains at 0.15 V and M1's gate at the peak, 0 V, and M3's
 # VS - VSDAT3 with its drain held at 0.1 V. A second copy works at 2 IC_P, and each figure
-# is also given with VSDAT added, the sense swapped.
+# is also given with VSDAT added, the sense swapped. The wells sit where vi_cell_p puts them.
 proc p_nodes {name} {
     once p_nodes,$name {
         set corner [corner $name]
@@ -304,6 +304,7 @@ proc p_nodes {name} {
         set target [dict get $::inputs target]
         set ic_p [expr {[dict get $target ic_n] * [dict get $target ic_p_ratio]}]
         set case [dict get [scuvi::headroom::cases $target] nominal]
+        set on_source [expr {[scuvi::cells::p_well] eq "source"}]
         set lines [concat [kit_lines "P sensing node and M3 drain of the headroom table" $corner] [list \
             "vdd vdd 0 $vdd" \
             "vcm cm 0 [dict get $case p_vcm]" \
@@ -313,11 +314,11 @@ proc p_nodes {name} {
         foreach k {1 2} {
             set current [amps [expr {$k * $ic_p}]]
             lappend lines "" \
-                [device x3_$k $triple "sense cm s_$k vdd"] \
+                [device x3_$k $triple "sense cm s_$k [expr {$on_source ? "s_$k" : "vdd"}]"] \
                 "isource_$k vdd s_$k $current" \
                 "efollow_$k source_$k 0 s_$k 0 1" \
-                [device x1_$k $triple "sense gate source_$k vdd"] \
-                [device xh_$k $triple "held cm h_$k vdd"] \
+                [device x1_$k $triple "sense gate source_$k [expr {$on_source ? "source_$k" : "vdd"}]"] \
+                [device xh_$k $triple "held cm h_$k [expr {$on_source ? "h_$k" : "vdd"}]"] \
                 "iheld_$k vdd h_$k $current"
         }
         lappend lines "" ".control" "op"

@@ -99,11 +99,39 @@ proc centroid_offset {slots} {
     return $worst
 }
 
-test place-p-triple "the P triple is one row of its three devices between two dummies, centred within a fifth of a pitch, in an n+ ring at vdd" -body {
+test place-p-triple "the P triple is one row of its three devices between two dummies, centred within a fifth of a pitch, in an n+ ring at s" -body {
     lassign [row_slots vi_cell_p triple] slots ring
     list [lindex $slots 0] [lindex $slots end] [lsort -unique [lrange $slots 1 end-1]] \
         [expr {[centroid_offset $slots] <= 0.2 + 1e-9}] [dict get $ring kind] [dict get $ring rail]
-} -result {dummy dummy {M1 M2 M3} 1 p vdd}
+} -result {dummy dummy {M1 M2 M3} 1 p s}
+
+# each ring's stub is the only one that starts at the ring's bottom edge
+test place-p-triple-well "the P triple's ring, tap stub and dummies are on s, the other rows of vi_cell_p on their body" -body {
+    set p_placement [scuvi::layout::place $committed vi_cell_p]
+    set p_rails {}
+    foreach p_ring [dict get $p_placement rings] {
+        set p_nets [lmap p_stub [lsearch -all -inline -exact -real -index 1 [dict get $p_placement stubs] [dict get $p_ring y0]] {
+            lindex $p_stub 3
+        }]
+        lappend p_rails [dict get $p_ring row] [dict get $p_ring rail] $p_nets
+    }
+    set p_triple_y [dict get [lsearch -inline -index 1 [dict get $p_placement fingers] M1] cy]
+    set p_dummies [lmap p_finger [dict get $p_placement fingers] {
+        expr {[dict get $p_finger name] eq "dummy" && [dict get $p_finger cy] == $p_triple_y
+            ? [dict get $p_finger nets] : [continue]}
+    }]
+    list $p_rails $p_dummies
+} -cleanup {
+    unset -nocomplain p_placement p_rails p_ring p_nets p_stub p_triple_y p_dummies p_finger
+} -result {{sink vss vss common_gate vss vss triple s s compensation vdd vdd tail vdd vdd} {{s s s} {s s s}}}
+
+test place-mixed-bodies "a row whose devices have different bodies is refused" -body {
+    set p_topology [scuvi::cells::devices vi_cell_p]
+    dict set p_topology M2 {out2 inn s vdd}
+    scuvi::layout::rail $p_topology vi_cell_p triple {M1 M2 M3}
+} -cleanup {
+    unset -nocomplain p_topology
+} -returnCodes error -result {layout: row triple of vi_cell_p mixes bodies s and vdd}
 
 test place-sense-mirrors "each sensing input's copies sit between the fingers of its shunt, in a ring of their own" -body {
     set found {}

@@ -13,8 +13,9 @@ set runs [file join $root build tests predict]
 file delete -force $runs
 set corners [scuvi::corners::read [file join $cases predict_corners.toml]]
 
-# A stand-in for the sign-off run folder, with one gm log per corner as the gm bench prints it.
-proc run_folder {name logs} {
+# A stand-in for the sign-off run folder, with one gm log per corner as the gm bench prints it
+# and the study's log at tt, its paths near the tables' 48.0 and 47.5 uS.
+proc run_folder {name logs {study "gm_us = 47.5 at vcm 0.5 V\ngm_us = 47.3 at vcm 1.3 V\ngm_ratio = 1.01\n"}} {
     set folder [file join $::runs $name]
     dict for {corner text} $logs {
         set path [file join $folder spec vi_cell_n_gm $corner run.log]
@@ -23,6 +24,11 @@ proc run_folder {name logs} {
         puts -nonewline $channel $text
         close $channel
     }
+    set path [file join $folder spec gm_flatness tt_025C_1v80 run.log]
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $study
+    close $channel
     return $folder
 }
 
@@ -136,5 +142,16 @@ test predict-main-stale "a listed corner that agrees fails the command" -body {
     set run [run_folder close [dict merge $good [dict create ss_n40C_1v80 "gm_us = 27.5 at vcm 1.2 V\n"]]]
     predict_command $run [pending_file stale "scuvi:miss:prediction_gm_ss_n40C_1v80   far\n"]
 } -returnCodes error -match glob -result "ss_n40C_1v80 agrees, so scuvi:miss:prediction_gm_ss_n40C_1v80 must leave signoff/pending"
+
+test predict-main-study-far "a path 10 % off the study at tt fails the command" -body {
+    set run [run_folder study_far $good "gm_us = 43.0 at vcm 0.5 V\ngm_us = 47.3 at vcm 1.3 V\ngm_ratio = 1.1\n"]
+    predict_command $run [pending_file study_far ""]
+} -returnCodes error -match glob -result "*the p path at vcm = 0.5 V is predicted outside 5 % of the study"
+
+test predict-main-study-missing "a run without the study fails the command" -body {
+    set run [run_folder study_missing $good]
+    file delete -force [file join $run spec gm_flatness]
+    predict_command $run [pending_file study_missing ""]
+} -returnCodes error -match glob -result "flatness: the sign-off run has no gm_flatness log at tt_025C_1v80 *"
 
 cleanupTests

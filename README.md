@@ -7,14 +7,16 @@ Five cells are built, each through schematic, layout, DRC, LVS and extraction.
 | Cell | Contents |
 |---|---|
 | vi_cell_n | The N-type cell: an nfet_01v8_lvt input triple (M1, M2 and the reference device M3 at vcm) on a common source, a PMOS source M5 on the gate line pgate that feeds the drain of M3 with IC_N and the loop current, and a tail loop that holds the current of M3. The drain of M3 enters the common-gate device M13 (gate on cgr), which holds it near vdd - 0.25 V, and the sink M14 (gate on nl) takes the loop current from the drain of M13, the node that drives the tail gate M7. The gate capacitor M16 at that node compensates the loop. |
-| vi_cell_p | The P-type cell: a pfet_01v8_lvt triple with its n-well at vdd and a PMOS tail M7. The drain of M3 is held near 0.09 V by the common-gate device M13, whose gate is the line cgl, and the sink M15 takes IC_P and the loop current from the line skg. The drain of M13, fed by M14 from the line pl, is the tail gate, so the loop holds the current of M3 at IC_P. M16 at the tail gate compensates that loop. |
+| vi_cell_p | The P-type cell: a pfet_01v8_lvt triple in an n-well of its own, tied to its common source s, and a PMOS tail M7. The drain of M3 is held near 0.09 V by the common-gate device M13, whose gate is the line cgl, and the sink M15 takes IC_P and the loop current from the line skg. The drain of M13, fed by M14 from the line pl, is the tail gate, so the loop holds the current of M3 at IC_P. M16 at the tail gate compensates that loop. |
 | current_sense_n | The sensing input of an N cell output: a flipped voltage follower whose common-gate device M2 (gate on cgn) holds the input node near vdd - 0.25 V, with the PMOS shunt M1 (16 fingers of 2 by 4 um) and its copy M4 (4 fingers), which sources current into a selector. The copy's drain is held at the shunt's by the cascode M6 on cgn, so that the copy keeps its finger ratio. M7 and M8, one finger each of the shunt's size and cascoded by M9 and M10, are the hand-over copies: each gives one selector a current that follows the N-side shunts' standing current, so that it falls when the N cell turns off. M5 compensates the loop. |
 | current_sense_p | The sensing input of a P cell output: the same in NMOS, with its node near 0.12 V (gate on cgp) and two sinking copies, M4 and M5. Each copy's drain is held at the shunt's node by a regulated cascode (M6 and M7, nfet_01v8_lvt), whose gate is driven by its own PMOS amplifier (M8 to M12 and M13 to M17) from the difference of the two drains. The gate capacitors M18 at the shunt gate and M19 and M20 at the cascode gates compensate the input's loop and the two amplifiers. |
 | bias_lines | The diodes of the eight gate lines, which the bias reference will drive (pgate from the DAC, the others at the sense and loop currents). The pgate diode is M1 in series with the low-threshold diode M2, which sets the VSD of M1 between the VSDs that the N loop leaves M5 at the nominal code and at code 10. The skg diode M7 is cascoded by M6 as M15 is by M13. The cgr diode M10 carries the N cell's loop current at a W/L of 0.5 against 8 for M13. |
 
-The netlists (cells/), the xschem schematics and symbols (xschem/) and the Magic layouts are generated from design/vi_converter.sizes by the Tcl packages in lib/, so a change of one size changes every view. The layouts are drawn with the kit's own device and guard-ring generators. Each group of devices is a row of unit fingers with a dummy at each end, inside its own guard ring (a p+ ring for NMOS, an n+ ring in the n-well for PMOS), and the pins are labelled on metal 2 in the top cell. Each input triple is a common-centroid row, and each mirror and its copies are interdigitated in one row. With an odd finger count the row is symmetric apart from its middle fingers, so a device's centroid may lie up to a fifth of a finger pitch from the row's centre in the P triple.
+The netlists (cells/), the xschem schematics and symbols (xschem/) and the Magic layouts are generated from design/vi_converter.sizes by the Tcl packages in lib/, so a change of one size changes every view. The layouts are drawn with the kit's own device and guard-ring generators. Each group of devices is a row of unit fingers with a dummy at each end, inside its own guard ring (a p+ ring for NMOS, an n+ ring in the n-well for PMOS), and the pins are labelled on metal 2 in the top cell. The ring and the dummies of a row are tied to the body of its devices, which is s for the P triple and vss or vdd for every other row, and the placer refuses a row whose devices have different bodies. Each input triple is a common-centroid row, and each mirror and its copies are interdigitated in one row. With an odd finger count the row is symmetric apart from its middle fingers, so a device's centroid may lie up to a fifth of a finger pitch from the row's centre in the P triple.
 
 The benches feed the gate lines through bias_lines from ideal current sources at the currents of design/vi_converter.bias, in place of the bias reference, which is not built yet. The extracted cell bias_lines is simulated with them.
+
+The bench gm_flatness is a design study and not a signed-off block. It holds both cells, the four sensing inputs and bias_lines, with the two maximum-current selectors and the output stage (gain 8) as behavioural sources, sweeps vcm from 0.1 to 1.7 V in 10 mV steps, and takes gm from inp - inn = -5 and +5 mV. It fails when gm is zero or negative anywhere, and prints the gm ratio (project row gm_flatness, at most 1.15), the gm at vcm = 0.9 V, the largest supply current at zero input, and the THD at 0.4 Vpp and 10 kHz at vcm = 0.3, 0.9 and 1.5 V.
 
 ## Sizing engine
 
@@ -22,11 +24,11 @@ Every command that reads design/vi_converter.sizes checks each device against th
 
 The sizes are written by the tool from gm/ID tables that it sweeps from the kit itself. `bin/scuvi tables` writes one ngspice deck per device flavour (nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt) and corner of the specification, 44 decks in all, each sweeping VGS from 0 to 1.8 V in 10 mV steps on 80 devices at L = 0.5, 1, 2 and 4 um, VDS = 0.1, 0.3, 0.9 and 1.8 V and VSB = 0, 0.3, 0.6, 0.9 and 1.2 V. Each device is one finger of the layout's unit width (1 um for NMOS, 2 um for PMOS). The tables are stored under build/tables with the SHA-256 of the kit files they were swept from, and a table is swept again when the kit or the sweep changes, or when its body is short or cannot be read. The lookup gives the current density, VGS, VDSAT, gds/ID, gmb/gm and Cgg/W at a given gm/ID, current density or VGS.
 
-`bin/scuvi size --gm 50u --vdd 1.8 --ic 2u:20u` (the main job, run by `make`) sizes the whole converter for least area from the tables and the inputs in design/spec.tcl, and writes design/vi_converter.sizes (every device of the five cells above, max_selector, output_stage and bias_reference), design/vi_converter.bias (the DAC's unit, the nominal code, the currents and the scales) and the report "Sizing of the converter" (doc/reports/sizing.md). It tries every nominal code up to the full scale, every copy scale and every gate-line scale, and keeps the least predicted area that meets the supply limit in every case (each corner, res low, and the resistor's card view at -40 C and 125 C, alone and with res low), the Pelgrom bound on each input pair, the gm tuning ratio from 2 to 20 uA at every corner with a 5 % margin, the P input bound and every headroom row at the nominal code. The supply current is counted path by path: the N cell's paths from the tables at every corner, the others from the expressions in design/spec.tcl. The P cell's loop, the sensing inputs and the bias lines take the unit devices of the section loop of design/spec.tcl, chosen from ngspice runs at the eleven corners, and each mirror the finger count that its current and the copy scale ask. Cells that are not drawn yet are sized from the plan for current and VDSAT. ngspice runs only to confirm the chosen point, the THD of the N cell and of the P triple with ideal drain nodes and loop at every corner, clean and with M3 doubled (44 runs). A specification that no sizing meets stops the command with the constraint and case that came nearest. The search passes over a candidate only for a point outside the tables, a cell that is off at its common mode or a bound that the candidate misses. Any other error, such as a garbled table row or a missing key, stops the command with its own message. `bin/scuvi area` prints the predicted area of every drawn cell beside Magic's area from the last sign-off run, and fails when the sizes lack one of them.
+`bin/scuvi size --gm 50u --vdd 1.8 --ic 2u:20u` (the main job, run by `make`) sizes the whole converter for least area from the tables and the inputs in design/spec.tcl, and writes design/vi_converter.sizes (every device of the five cells above, max_selector, output_stage and bias_reference), design/vi_converter.bias (the DAC's unit, the nominal code, the currents and the scales) and the report "Sizing of the converter" (doc/reports/sizing.md). It tries every nominal code up to the full scale, every copy scale and every gate-line scale, and keeps the least predicted area that meets the supply limit in every case (each corner, res low, and the resistor's card view at -40 C and 125 C, alone and with res low), the Pelgrom bound on each input pair, the gm tuning ratio from 2 to 20 uA at every corner with a 5 % margin, the P input bound and every headroom row at the nominal code. The N triple is sized for the cell's gm at vcm = 1.3 V and the P triple, with its well on its common source, for the N path's gm within 2 % at vcm = 0.5 V, the middles of the two halves of the common-mode range that the paths carry, so that both paths give the same gm behind copies of the same scale. The report gives both paths' gm from the tables at vcm = 0.1, 0.5, 0.9, 1.3 and 1.7 V at tt and at the corner of the worst ratio, beside the study bench gm_flatness of the last sign-off run when build/signoff holds one. The supply current is counted path by path: the N cell's paths from the tables at every corner, the others from the expressions in design/spec.tcl. The P cell's loop, the sensing inputs and the bias lines take the unit devices of the section loop of design/spec.tcl, chosen from ngspice runs at the eleven corners, and each mirror the finger count that its current and the copy scale ask. Cells that are not drawn yet are sized from the plan for current and VDSAT. ngspice runs only to confirm the chosen point, the THD of the N cell and of the P triple with ideal drain nodes and loop at every corner, clean and with M3 doubled (44 runs). A specification that no sizing meets stops the command with the constraint and case that came nearest. The search passes over a candidate only for a point outside the tables, a cell that is off at its common mode or a bound that the candidate misses. Any other error, such as a garbled table row or a missing key, stops the command with its own message. `bin/scuvi area` prints the predicted area of every drawn cell beside Magic's area from the last sign-off run, and fails when the sizes lack one of them.
 
 Every command that reads the sizes refuses a cell that is neither drawn nor one of the planned cells max_selector, output_stage and bias_reference, and an option given an empty value.
 
-`bin/scuvi headroom` works every row of the converter's headroom table at the eleven corners, at the nominal IC_N and at IC_N = 20 uA, and writes the report "Headroom of the converter" (doc/reports/headroom.md). `bin/scuvi predict` prints the gm of the N cell that the tables predict beside the gm of the extracted cell from the last sign-off run. lib/resistor.tcl gives the temperature ratio of res_xhigh_po from the kit's card, which ngspice does not apply.
+`bin/scuvi headroom` works every row of the converter's headroom table at the eleven corners, at the nominal IC_N and at IC_N = 20 uA, and writes the report "Headroom of the converter" (doc/reports/headroom.md). `bin/scuvi predict` prints the gm of the N cell that the tables predict beside the gm of the extracted cell from the last sign-off run, and each path's gm at the middle of its span beside the study bench gm_flatness at tt, and fails when a path is more than 5 % off the study. lib/resistor.tcl gives the temperature ratio of res_xhigh_po from the kit's card, which ngspice does not apply.
 
 ## Commands
 
@@ -76,4 +78,4 @@ The figures below come from runs of .ci/run on clean clones with an empty HOME, 
 | 73aca6a | 8 | 1665 s | 183 s | 772 s |
 | 4e0bfe7 | 8 | 1409 s | 137 s | 665 s |
 
-Since 3ee383b the sign-off run covers five cells (DRC, LVS and extraction of vi_cell_n, vi_cell_p, current_sense_n, current_sense_p and bias_lines) and ten benches at the eleven corners, eleven benches since the landing of the N cell's common-gate loop, which added vi_cell_p_tune, and thirteen since the rebuilt sensing inputs added current_sense_copy_gain and current_sense_handover. Before 3ee383b it covered vi_cell_n and its four benches. The rest of each run is the table sweep, the sizing, the build of the views and the layouts, and the tcltest suite.
+Since 3ee383b the sign-off run covers five cells (DRC, LVS and extraction of vi_cell_n, vi_cell_p, current_sense_n, current_sense_p and bias_lines) and ten benches at the eleven corners, eleven benches since the landing of the N cell's common-gate loop, which added vi_cell_p_tune, thirteen since the rebuilt sensing inputs added current_sense_copy_gain and current_sense_handover, and fourteen since the study gm_flatness. Before 3ee383b it covered vi_cell_n and its four benches. The rest of each run is the table sweep, the sizing, the build of the views and the layouts, and the tcltest suite.

@@ -6,7 +6,7 @@ Each row below is a voltage bound of the converter's headroom table, worked from
 
 ## Method
 
-The N cell is taken from the sizes as drawn. Of the P cell the rows take only the triple (pfet_01v8_lvt, 5 fingers of 2 um at L = 4 um) and the tail (pfet_01v8, 11 fingers of 2 um at L = 0.5 um), from the sizes that the tool writes for it. Each tail is worked at the largest gate voltage that its loop can give: the N tail from a gate at the M3 drain that the common gate M13 holds, less the VDSAT of M13, and the P tail from a gate at 0.15 V. Its least VDS is the VDS at which it still carries three times its cell's IC, linear in VDS below 0.1 V. A VDS above 0.9 V, the top of the tables, is taken at 0.9 V, where these devices are saturated.
+The N cell is taken from the sizes as drawn. Of the P cell the rows take only the triple (pfet_01v8_lvt, 5 fingers of 2 um at L = 4 um) and the tail (pfet_01v8, 9 fingers of 2 um at L = 0.5 um), from the sizes that the tool writes for it. Each tail is worked at the largest gate voltage that its loop can give: the N tail from a gate at the M3 drain that the common gate M13 holds, less the VDSAT of M13, and the P tail from a gate at 0.15 V. Its least VDS is the VDS at which it still carries three times its cell's IC, linear in VDS below 0.1 V. A VDS above 0.9 V, the top of the tables, is taken at 0.9 V, where these devices are saturated.
 
 At the nominal IC the N rows are taken at vcm = 1.7 V and the P rows at 0.1 V, with the input gate 0.1 V beyond vcm, the peak of the THD bench. At the top of the tuning range they are taken at the gm_tuning row's 1.4 V and 0.4 V with no signal. The input bounds are held to those common modes, the lowest and highest at which a single cell carries the signal in a row of the specification. The crossover and the tails at mid-supply are required at the nominal IC only, because at the top of the tuning range the two cells cannot both be on at mid-supply.
 
@@ -18,56 +18,56 @@ At the nominal IC the N rows are taken at vcm = 1.7 V and the P rows at 0.1 V, w
 | p_input | P cell input bound, the largest vcm: vdd - VSG1 - least tail VSD, at least the P limit | 501 | NMOS fast, PMOS slow, -40 C | yes | pass |
 | crossover | overlap of the two input bounds, at least 0.1 V | 207 | NMOS and PMOS slow, -40 C | yes | pass |
 | n_tail | VS of the N cell at vcm = vdd/2 over the least tail VDS | 210 | NMOS slow, PMOS fast, -40 C | yes | pass |
-| p_tail | vdd - VS of the P cell at vcm = vdd/2 over the least tail VSD | 0 | NMOS fast, PMOS slow, -40 C | yes | pass |
+| p_tail | vdd - VS of the P cell at vcm = vdd/2 over the least tail VSD | 1 | NMOS fast, PMOS slow, -40 C | yes | pass |
 | n_sense | N cell output: vdd - 0.35 V at or above VS + VDSAT of M1 at the signal peak | 165 | NMOS fast, PMOS slow, 125 C | yes | pass |
-| p_sense | P cell output: 0.15 V at or below VS - VSDAT of M1 at the signal peak | 224 | NMOS slow, PMOS fast, 125 C | yes | pass |
+| p_sense | P cell output: 0.15 V at or below VS - VSDAT of M1 at the signal peak | 12 | NMOS slow, PMOS fast, 125 C | yes | pass |
 | n_m3_drain | N cell M3 drain, held by the common gate M13, between VS + VDSAT3 and vdd - VSDAT5 | 132 | NMOS fast, PMOS slow, -40 C | yes | pass |
-| p_m3_drain | P cell M3 drain, held at 0.1 V, at or below VS - VSDAT3 | 353 | NMOS slow, PMOS fast, 125 C | yes | pass |
+| p_m3_drain | P cell M3 drain, held at 0.1 V, at or below VS - VSDAT3 | 133 | NMOS slow, PMOS fast, 125 C | yes | pass |
 
 Margins in mV at each corner:
 
 | Corner | Process | Temperature (C) | n_input | p_input | crossover | n_tail | p_tail | n_sense | p_sense | n_m3_drain | p_m3_drain |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | typical | 25 | 807 | 721 | 428 | 257 | 181 | 266 | 519 | 176 | 645 |
-| tt_n40C_1v80 | typical | -40 | 783 | 629 | 312 | 236 | 105 | 316 | 625 | 154 | 751 |
-| tt_125C_1v80 | typical | 125 | 840 | 866 | 605 | 283 | 300 | 193 | 359 | 198 | 486 |
-| ss_n40C_1v80 | NMOS and PMOS slow | -40 | 757 | 550 | 207 | 214 | 40 | 336 | 703 | 137 | 828 |
-| ss_125C_1v80 | NMOS and PMOS slow | 125 | 811 | 786 | 497 | 259 | 233 | 212 | 436 | 179 | 563 |
-| ff_n40C_1v80 | NMOS and PMOS fast | -40 | 809 | 706 | 415 | 259 | 170 | 296 | 547 | 173 | 674 |
-| ff_125C_1v80 | NMOS and PMOS fast | 125 | 868 | 944 | 712 | 307 | 366 | 173 | 280 | 217 | 408 |
-| sf_n40C_1v80 | NMOS fast, PMOS slow | -40 | 814 | 501 | 214 | 263 | 0 | 288 | 755 | 132 | 879 |
-| sf_125C_1v80 | NMOS fast, PMOS slow | 125 | 872 | 739 | 510 | 310 | 193 | 165 | 487 | 174 | 613 |
-| fs_n40C_1v80 | NMOS slow, PMOS fast | -40 | 752 | 757 | 409 | 210 | 214 | 344 | 490 | 180 | 618 |
-| fs_125C_1v80 | NMOS slow, PMOS fast | 125 | 808 | 994 | 702 | 256 | 408 | 220 | 224 | 225 | 353 |
+| tt_025C_1v80 | typical | 25 | 807 | 721 | 428 | 257 | 220 | 266 | 351 | 176 | 471 |
+| tt_n40C_1v80 | typical | -40 | 783 | 629 | 312 | 236 | 128 | 316 | 475 | 154 | 595 |
+| tt_125C_1v80 | typical | 125 | 840 | 866 | 605 | 283 | 365 | 193 | 162 | 198 | 283 |
+| ss_n40C_1v80 | NMOS and PMOS slow | -40 | 757 | 550 | 207 | 214 | 50 | 336 | 564 | 137 | 682 |
+| ss_125C_1v80 | NMOS and PMOS slow | 125 | 811 | 786 | 497 | 259 | 285 | 212 | 251 | 179 | 371 |
+| ff_n40C_1v80 | NMOS and PMOS fast | -40 | 809 | 706 | 415 | 259 | 206 | 296 | 388 | 173 | 507 |
+| ff_125C_1v80 | NMOS and PMOS fast | 125 | 868 | 944 | 712 | 307 | 443 | 173 | 74 | 217 | 195 |
+| sf_n40C_1v80 | NMOS fast, PMOS slow | -40 | 814 | 501 | 215 | 263 | 1 | 288 | 621 | 132 | 739 |
+| sf_125C_1v80 | NMOS fast, PMOS slow | 125 | 872 | 739 | 510 | 310 | 238 | 165 | 308 | 174 | 428 |
+| fs_n40C_1v80 | NMOS slow, PMOS fast | -40 | 752 | 757 | 409 | 210 | 256 | 344 | 326 | 180 | 446 |
+| fs_125C_1v80 | NMOS slow, PMOS fast | 125 | 808 | 994 | 702 | 256 | 493 | 220 | 12 | 225 | 133 |
 
 ## Top of the tuning range, IC_N = 20 uA
 
 | Row | Bound | Least margin (mV) | Binding corner | Required | Result |
 |---|---|---|---|---|---|
 | n_input | N cell input bound, the least vcm: VGS1 + least tail VDS, at most the N limit | 117 | NMOS slow, PMOS fast, 125 C | yes | pass |
-| p_input | P cell input bound, the largest vcm: vdd - VSG1 - least tail VSD, at least the P limit | 63 | NMOS fast, PMOS slow, -40 C | yes | pass |
-| crossover | overlap of the two input bounds, at least 0.1 V | -712 | NMOS and PMOS slow, 125 C | no | fail, not required |
+| p_input | P cell input bound, the largest vcm: vdd - VSG1 - least tail VSD, at least the P limit | 59 | NMOS fast, PMOS slow, -40 C | yes | pass |
+| crossover | overlap of the two input bounds, at least 0.1 V | -716 | NMOS and PMOS slow, 125 C | no | fail, not required |
 | n_tail | VS of the N cell at vcm = vdd/2 over the least tail VDS | none | typical, 25 C | no | fail, not required |
 | p_tail | vdd - VS of the P cell at vcm = vdd/2 over the least tail VSD | none | typical, 25 C | no | fail, not required |
 | n_sense | N cell output: vdd - 0.35 V at or above VS + VDSAT of M1 at the signal peak | 533 | NMOS fast, PMOS slow, 125 C | yes | pass |
-| p_sense | P cell output: 0.15 V at or below VS - VSDAT of M1 at the signal peak | 588 | NMOS slow, PMOS fast, 125 C | yes | pass |
+| p_sense | P cell output: 0.15 V at or below VS - VSDAT of M1 at the signal peak | 526 | NMOS slow, PMOS fast, 125 C | yes | pass |
 | n_m3_drain | N cell M3 drain, held by the common gate M13, between VS + VDSAT3 and vdd - VSDAT5 | 207 | NMOS fast, PMOS slow, -40 C | yes | pass |
-| p_m3_drain | P cell M3 drain, held at 0.1 V, at or below VS - VSDAT3 | 638 | NMOS slow, PMOS fast, 125 C | yes | pass |
+| p_m3_drain | P cell M3 drain, held at 0.1 V, at or below VS - VSDAT3 | 576 | NMOS slow, PMOS fast, 125 C | yes | pass |
 
 Margins in mV at each corner:
 
 | Corner | Process | Temperature (C) | n_input | p_input | crossover | n_tail | p_tail | n_sense | p_sense | n_m3_drain | p_m3_drain |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | typical | 25 | 375 | 211 | -514 | none | none | 641 | 882 | 281 | 932 |
-| tt_n40C_1v80 | typical | -40 | 437 | 185 | -478 | none | none | 692 | 989 | 240 | 1039 |
-| tt_125C_1v80 | typical | 125 | 251 | 272 | -577 | none | none | 560 | 723 | 329 | 773 |
-| ss_n40C_1v80 | NMOS and PMOS slow | -40 | 398 | 108 | -594 | none | none | 713 | 1067 | 215 | 1117 |
-| ss_125C_1v80 | NMOS and PMOS slow | 125 | 194 | 193 | -712 | none | none | 580 | 802 | 305 | 852 |
-| ff_n40C_1v80 | NMOS and PMOS fast | -40 | 474 | 255 | -371 | -22 | none | 671 | 911 | 268 | 961 |
-| ff_125C_1v80 | NMOS and PMOS fast | 125 | 302 | 344 | -453 | none | none | 540 | 645 | 319 | 695 |
-| sf_n40C_1v80 | NMOS fast, PMOS slow | -40 | 477 | 63 | -561 | -20 | none | 664 | 1117 | 207 | 1167 |
-| sf_125C_1v80 | NMOS fast, PMOS slow | 125 | 326 | 155 | -619 | none | none | 533 | 853 | 296 | 903 |
-| fs_n40C_1v80 | NMOS slow, PMOS fast | -40 | 392 | 290 | -418 | none | none | 719 | 855 | 285 | 905 |
-| fs_125C_1v80 | NMOS slow, PMOS fast | 125 | 117 | 378 | -605 | none | none | 587 | 588 | 348 | 638 |
+| tt_025C_1v80 | typical | 25 | 375 | 207 | -519 | none | none | 641 | 844 | 281 | 894 |
+| tt_n40C_1v80 | typical | -40 | 437 | 180 | -483 | none | none | 692 | 955 | 240 | 1005 |
+| tt_125C_1v80 | typical | 125 | 251 | 268 | -581 | none | none | 560 | 675 | 329 | 725 |
+| ss_n40C_1v80 | NMOS and PMOS slow | -40 | 398 | 103 | -598 | none | none | 713 | 1042 | 215 | 1092 |
+| ss_125C_1v80 | NMOS and PMOS slow | 125 | 194 | 190 | -716 | none | none | 580 | 764 | 305 | 814 |
+| ff_n40C_1v80 | NMOS and PMOS fast | -40 | 474 | 249 | -377 | -22 | none | 671 | 869 | 268 | 919 |
+| ff_125C_1v80 | NMOS and PMOS fast | 125 | 302 | 340 | -458 | none | none | 540 | 586 | 319 | 636 |
+| sf_n40C_1v80 | NMOS fast, PMOS slow | -40 | 477 | 59 | -564 | -20 | none | 664 | 1099 | 207 | 1149 |
+| sf_125C_1v80 | NMOS fast, PMOS slow | 125 | 326 | 152 | -622 | none | none | 533 | 820 | 296 | 870 |
+| fs_n40C_1v80 | NMOS slow, PMOS fast | -40 | 392 | 284 | -424 | none | none | 719 | 809 | 285 | 859 |
+| fs_125C_1v80 | NMOS slow, PMOS fast | 125 | 117 | 373 | -610 | none | none | 587 | 526 | 348 | 576 |
 
 Every required row holds at every corner in both cases.

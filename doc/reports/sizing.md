@@ -14,11 +14,11 @@ Every nominal code up to the full scale was tried, and for each every copy scale
 | 1 | 0.5 | 0.5 |  | supply current: 54.94 uA, past 50 uA, in card view at 125 C and res low (R 0.676 of nominal at 25 C), spread of NMOS and PMOS fast, 125 C (code 1, copy 0.5, line 0.5) |
 | 1 | 0.5 | 0.25 |  | supply current: 53.37 uA, past 50 uA, in card view at 125 C and res low (R 0.676 of nominal at 25 C), spread of NMOS and PMOS fast, 125 C (code 1, copy 0.5, line 0.25) |
 | 1 | 0.25 | 1 |  | supply current: 52.28 uA, past 50 uA, in card view at 125 C and res low (R 0.676 of nominal at 25 C), spread of NMOS and PMOS fast, 125 C (code 1, copy 0.25, line 1) |
-| 1 | 0.25 | 0.5 | 21018 | meets every binding bound, worst supply case 49.14 uA; offset 103.51 mV, over the stretch row's 10 mV with the copies |
-| 1 | 0.25 | 0.25 | 21018 | meets every binding bound, worst supply case 47.57 uA; offset 103.51 mV, over the stretch row's 10 mV with the copies |
-| 1 | 0.125 | 1 | 26809 | meets every binding bound, worst supply case 49.38 uA; offset 111.35 mV, over the stretch row's 10 mV with the copies |
-| 1 | 0.125 | 0.5 | 26809 | meets every binding bound, worst supply case 46.24 uA; offset 111.35 mV, over the stretch row's 10 mV with the copies |
-| 1 | 0.125 | 0.25 | 26809 | meets every binding bound, worst supply case 44.67 uA; offset 111.35 mV, over the stretch row's 10 mV with the copies |
+| 1 | 0.25 | 0.5 | 20958 | meets every binding bound, worst supply case 49.14 uA; offset 103.51 mV, over the stretch row's 10 mV with the copies |
+| 1 | 0.25 | 0.25 | 20958 | meets every binding bound, worst supply case 47.57 uA; offset 103.51 mV, over the stretch row's 10 mV with the copies |
+| 1 | 0.125 | 1 | 26749 | meets every binding bound, worst supply case 49.38 uA; offset 111.35 mV, over the stretch row's 10 mV with the copies |
+| 1 | 0.125 | 0.5 | 26749 | meets every binding bound, worst supply case 46.24 uA; offset 111.35 mV, over the stretch row's 10 mV with the copies |
+| 1 | 0.125 | 0.25 | 26749 | meets every binding bound, worst supply case 44.67 uA; offset 111.35 mV, over the stretch row's 10 mV with the copies |
 | 2 | - | - |  | supply current: code 2 draws 86.09 uA at its cheapest scales, past 50 uA, in card view at 125 C and res low (R 0.676 of nominal at 25 C), spread of NMOS fast, PMOS slow, 125 C |
 
 The chosen design is code 1, copy 0.25, line 0.25. A larger code raises every current with the scale. A smaller copy scale saves supply current but raises the output stage's gain, which is held to 16.
@@ -40,11 +40,11 @@ vi_cell_n, the gate line diode of its mirror and the triple and tail of vi_cell_
 | vi_cell_p | M1 | pfet_01v8_lvt | 2 | 4.0 | 5 |  |  |
 | vi_cell_p | M2 | pfet_01v8_lvt | 2 | 4.0 | 5 |  |  |
 | vi_cell_p | M3 | pfet_01v8_lvt | 2 | 4.0 | 5 |  |  |
-| vi_cell_p | M7 | pfet_01v8 | 2 | 0.5 | 11 |  |  |
+| vi_cell_p | M7 | pfet_01v8 | 2 | 0.5 | 9 |  |  |
 | vi_cell_p | M13 | nfet_01v8_lvt | 1 | 1 | 1 | 0.75 | loop common gate, gate on cgl |
 | vi_cell_p | M14 | pfet_01v8 | 2 | 1 | 4 | 0.75 | loop source on pl |
 | vi_cell_p | M15 | nfet_01v8 | 1 | 2 | 15 | 3.75 | sink of IC_P and the loop current on skg |
-| vi_cell_p | M16 | pfet_01v8_lvt | 2 | 2 | 8 |  | compensation of the tail gate |
+| vi_cell_p | M16 | pfet_01v8_lvt | 2 | 2 | 24 |  | compensation of the tail gate |
 | current_sense_n | M1 | pfet_01v8 | 2 | 4 | 16 | 2.5 | shunt |
 | current_sense_n | M2 | pfet_01v8_lvt | 2 | 0.5 | 2 | 0.5 | common gate, gate on cgn |
 | current_sense_n | M3 | nfet_01v8 | 1 | 1 | 1 | 0.5 | bias sink on nl |
@@ -103,7 +103,7 @@ vi_cell_n, the gate line diode of its mirror and the triple and tail of vi_cell_
 | bias_reference | M8 | nfet_01v8 | 1 | 0.5 | 1 | 8 | DAC unit, weight 4, sinks from the pgate diode |
 | bias_reference | M9 | nfet_01v8 | 1 | 0.5 | 1 | 16 | DAC unit, weight 8, sinks from the pgate diode |
 
-The N triple gives 24 uS at IC_N and vcm = 1.2 V from the tables, and the P triple 26.2 uS at IC_P. Each triple's gate area is at least the Pelgrom bound's 6.62 um2 (N) and 26.4 um2 (P) per device. The N tail M7 is the least that gives a gm tuning ratio (gm at 2 uA over gm at 20 uA, vcm = 1.4 V, from the tables) of at least 2.62 at every corner: the least is 3.001 at fs_125C_1v80. The P tail holds the P input bound with 63 mV to spare at sf_n40C_1v80.
+The N triple gives 24 uS at IC_N and vcm = 1.3 V from the tables, and the P triple 23.7 uS at IC_P and vcm = 0.5 V with its well on its common source, within 2 % of the N triple, so that the two paths, which take copies of the same scale, give the same gm. Each triple's gate area is at least the Pelgrom bound's 6.62 um2 (N) and 26.4 um2 (P) per device. The N tail M7 is the least that gives a gm tuning ratio (gm at 2 uA over gm at 20 uA, vcm = 1.4 V, from the tables) of at least 2.62 at every corner: the least is 3.001 at fs_125C_1v80. The P tail holds the P input bound with 59 mV to spare at sf_n40C_1v80.
 
 ## Headroom
 
@@ -160,7 +160,38 @@ The binding case is card view at 125 C and res low (R 0.676 of nominal at 25 C),
 
 ## Hand-over
 
-Each N-side input gives each selector a hand-over copy of 1 of its shunt's 16 fingers, so the two inputs together add copy (IC_P + sense_p - IC_N - sense_n), 0.313 uA, to the N-side input of each selector, the difference of the standing copies at the nominal code. It follows the N-side shunts' current, so when the N cell is off the N-side input of a selector falls to a floor of 0.188 uA. At vcm = 0.3 V and the THD bench's peak of 0.1 V the P cell's output falls to IC_P (1 - 0.1 V / Vdc_P)^2, and its selector input, with its sensing bias, stays 78 % over that floor at sf_n40C_1v80, the least over the corners (trough 0.583 uA), against the 20 % that the search asks.
+Each N-side input gives each selector a hand-over copy of 1 of its shunt's 16 fingers, so the two inputs together add copy (IC_P + sense_p - IC_N - sense_n), 0.313 uA, to the N-side input of each selector, the difference of the standing copies at the nominal code. It follows the N-side shunts' current, so when the N cell is off the N-side input of a selector falls to a floor of 0.188 uA. At vcm = 0.3 V and the THD bench's peak of 0.1 V the P cell's output falls to IC_P (1 - 0.1 V / Vdc_P)^2, and its selector input, with its sensing bias, stays 100 % over that floor at sf_n40C_1v80, the least over the corners (trough 0.754 uA), against the 20 % that the search asks.
+
+## Paths over the common mode
+
+Each path's gm is the cell's gm at its IC from the tables, with its body as drawn, times its copy ratio and the output stage's gain. A path is off where its tail cannot carry three times its IC at the common source that the triple sets. The table gives both paths at the typical corner and at fs_n40C_1v80, where the study's ratio is worst (1.117). The study column is the gm of the study bench gm_flatness on the extracted cells, behind behavioural selectors and output stage, in the sign-off run build/signoff/vi_converter.
+
+| Corner | vcm (V) | N path (uS) | P path (uS) | Study (uS) |
+|---|---|---|---|---|
+| tt_025C_1v80 | 0.1 | off | 46.78 | 47.41 |
+| tt_025C_1v80 | 0.5 | off | 47.48 | 47.48 |
+| tt_025C_1v80 | 0.9 | 47.70 | 47.48 | 47.48 |
+| tt_025C_1v80 | 1.3 | 48.00 | off | 47.31 |
+| tt_025C_1v80 | 1.7 | 48.10 | off | 47.51 |
+| fs_n40C_1v80 | 0.1 | off | 49.38 | 49.89 |
+| fs_n40C_1v80 | 0.5 | off | 50.10 | 49.98 |
+| fs_n40C_1v80 | 0.9 | 55.63 | 50.10 | 49.98 |
+| fs_n40C_1v80 | 1.3 | 56.28 | off | 55.12 |
+| fs_n40C_1v80 | 1.7 | 56.56 | off | 55.57 |
+
+| Corner | Predicted ratio | Study ratio |
+|---|---|---|
+| tt_025C_1v80 | 1.028 | 1.007 |
+| tt_n40C_1v80 | 1.033 | 1.023 |
+| tt_125C_1v80 | 1.042 | 1.024 |
+| ss_n40C_1v80 | 1.060 | 1.075 |
+| ss_125C_1v80 | 1.064 | 1.082 |
+| ff_n40C_1v80 | 1.116 | 1.092 |
+| ff_125C_1v80 | 1.118 | 1.053 |
+| sf_n40C_1v80 | 1.069 | 1.086 |
+| sf_125C_1v80 | 1.064 | 1.080 |
+| fs_n40C_1v80 | 1.146 | 1.117 |
+| fs_125C_1v80 | 1.148 | 1.085 |
 
 ## Offset
 
@@ -171,14 +202,14 @@ The input pair of each cell and every copy pair, added in quadrature, give 103.4
 | Cell | Predicted area (um2) |
 |---|---|
 | vi_cell_n | 2932 |
-| vi_cell_p | 4284 |
+| vi_cell_p | 4224 |
 | bias_lines | 1955 |
 | current_sense_n | 5029 |
 | current_sense_p | 5645 |
 | max_selector | 105 |
 | output_stage | 451 |
 | bias_reference | 617 |
-| total | 21018 |
+| total | 20958 |
 
 The prediction is the placer's own estimate for vi_cell_n, and one row per model for the cells without a floor plan. Magic's area of vi_cell_n in the sign-off run in build/signoff is 2928.2 um2 against 2932.4 um2 predicted, a ratio of 1.001 (the specification asks for 15 %). That run must be of these sizes, which `bin/scuvi area` checks after every sign-off run in `make test`.
 
@@ -192,18 +223,18 @@ The N cell runs at vcm = 1.5 V on its schematic netlist and the P triple at vcm 
 
 | Corner | N clean (%) | N, M3 doubled (%) | P clean (%) | P, M3 doubled (%) |
 |---|---|---|---|---|
-| tt_025C_1v80 | 0.045 | 1.190 | 0.394 | 0.961 |
-| tt_n40C_1v80 | 0.354 | 1.967 | 0.532 | 1.264 |
-| tt_125C_1v80 | 0.219 | 0.696 | 0.255 | 0.666 |
-| ss_n40C_1v80 | 0.256 | 1.774 | 0.437 | 1.259 |
-| ss_125C_1v80 | 0.258 | 0.580 | 0.220 | 0.663 |
-| ff_n40C_1v80 | 0.458 | 2.155 | 0.581 | 1.208 |
-| ff_125C_1v80 | 0.176 | 0.811 | 0.276 | 0.650 |
-| sf_n40C_1v80 | 0.370 | 1.952 | 0.379 | 1.296 |
-| sf_125C_1v80 | 0.212 | 0.692 | 0.205 | 0.694 |
-| fs_n40C_1v80 | 0.335 | 1.976 | 0.577 | 1.091 |
-| fs_125C_1v80 | 0.227 | 0.697 | 0.273 | 0.595 |
+| tt_025C_1v80 | 0.045 | 1.190 | 0.375 | 0.690 |
+| tt_n40C_1v80 | 0.354 | 1.967 | 0.498 | 0.898 |
+| tt_125C_1v80 | 0.219 | 0.696 | 0.238 | 0.452 |
+| ss_n40C_1v80 | 0.256 | 1.774 | 0.462 | 0.961 |
+| ss_125C_1v80 | 0.258 | 0.580 | 0.227 | 0.484 |
+| ff_n40C_1v80 | 0.458 | 2.155 | 0.504 | 0.818 |
+| ff_125C_1v80 | 0.176 | 0.811 | 0.235 | 0.407 |
+| sf_n40C_1v80 | 0.370 | 1.952 | 0.437 | 1.037 |
+| sf_125C_1v80 | 0.212 | 0.692 | 0.222 | 0.526 |
+| fs_n40C_1v80 | 0.335 | 1.976 | 0.488 | 0.731 |
+| fs_125C_1v80 | 0.227 | 0.697 | 0.218 | 0.344 |
 
 ## Cost
 
-The search over the tables took 45.9 s and ran no ngspice. The confirmation ran 44 ngspice runs: the N cell's THD sweep over the 11 corners, clean and doubled, in 53.5 s, and the P triple's in 49.6 s. One corner sweep of a cell bench (11 runs) took 26.7 s in this run, so the sizing cost 5.6 corner sweeps. The whole command took 149.5 s.
+The search over the tables took 41.0 s and ran no ngspice. The confirmation ran 44 ngspice runs: the N cell's THD sweep over the 11 corners, clean and doubled, in 48.0 s, and the P triple's in 41.9 s. One corner sweep of a cell bench (11 runs) took 24.0 s in this run, so the sizing cost 5.5 corner sweeps. The whole command took 132.0 s.
