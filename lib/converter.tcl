@@ -9,6 +9,7 @@ package require scuvi::budget
 package require scuvi::area
 package require scuvi::offset
 package require scuvi::resistor
+package require scuvi::flatness
 
 namespace eval ::scuvi::converter {
     namespace export full_scale codes quantities plan_device size_plan n_start n_cell p_cell size
@@ -906,6 +907,8 @@ proc ::scuvi::converter::size {folder corners inputs limits} {
     }
     dict set best headroom $headroom
     dict set best headroom_failures $printed
+    dict set best paths [::scuvi::flatness::predict $corner_tables [dict get $best sizes] [dict get $best nominal] \
+        [dict get $inputs paths points] $vdd]
     dict set best tried $tried
     dict set best outcomes $outcomes
     dict set best area_least [dict create n $area_n p $area_p]

@@ -122,16 +122,14 @@ proc ::scuvi::flatness::study {run corners} {
         set text [read $channel]
         close $channel
         set gm [dict create]
+        foreach pair [::scuvi::ngspice::gm_lines $text "flatness: the $bench log at $name"] {
+            lassign $pair vcm value
+            dict set gm [format %.3f $vcm] [expr {$value * 1e-6}]
+        }
+        set printed [::scuvi::ngspice::figures $text]
         set ratios {}
-        foreach line [split $text \n] {
-            if {[regexp {^gm_us = (\S+) at vcm (\S+) V$} $line -> value vcm]} {
-                if {![::scuvi::ngspice::is_number $value] || ![::scuvi::ngspice::is_number $vcm]} {
-                    error "flatness: the $bench log at $name has the line \"$line\", which is not a number at a vcm"
-                }
-                dict set gm [format %.3f $vcm] [expr {$value * 1e-6}]
-            } elseif {[regexp {^gm_ratio\s*=\s*(\S+)$} $line -> value]} {
-                lappend ratios $value
-            }
+        if {[dict exists $printed gm_ratio]} {
+            set ratios [dict get $printed gm_ratio]
         }
         if {[dict size $gm] == 0} {
             error "flatness: the $bench log at $name holds no gm"
@@ -233,24 +231,23 @@ proc ::scuvi::flatness::section {predicted points typical figures run} {
 proc ::scuvi::flatness::supply_count {tables sizes inputs bias cells} {
     package require scuvi::budget
     package require scuvi::converter
-    set target [dict get $inputs target]
-    set point [dict get $inputs bias_point]
-    set count [::scuvi::budget::n_cell_paths $tables [::scuvi::cells::n_model $sizes] [dict get $bias ic_n] \
-        [dict get $point common_mode] [dict get $point output] [dict get $target vdd]]
+    set counted [concat vi_cell_n [lmap path [dict get $inputs budget] {lindex $path 0}]]
+    foreach cell $cells {
+        if {$cell ni $counted} {
+            error "flatness: the budget counts no path of $cell"
+        }
+    }
     set total 0.0
     if {"vi_cell_n" in $cells} {
-        set total [dict get $count total]
+        set point [dict get $inputs bias_point]
+        set total [dict get [::scuvi::budget::n_cell_paths $tables [::scuvi::cells::n_model $sizes] [dict get $bias ic_n] \
+            [dict get $point common_mode] [dict get $point output] [dict get $inputs target vdd]] total]
     }
     set quantities [::scuvi::converter::quantities $inputs [dict get $bias code] [dict get $bias copy] \
         [dict get $bias line] [dict get $bias gm_cell]]
     foreach path [::scuvi::budget::evaluate [dict get $inputs budget] $quantities] {
         if {[dict get $path cell] in $cells} {
             set total [expr {$total + [dict get $path current]}]
-        }
-    }
-    foreach cell $cells {
-        if {$cell ne "vi_cell_n" && [lsearch -exact [lmap path [dict get $inputs budget] {lindex $path 0}] $cell] < 0} {
-            error "flatness: the budget counts no path of $cell"
         }
     }
     return $total

@@ -2,7 +2,7 @@ package provide scuvi::ngspice 0.1
 package require scuvi::options
 
 namespace eval ::scuvi::ngspice {
-    namespace export run batch verify figures rows is_number
+    namespace export run batch verify figures gm_lines rows is_number
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable spiceinit "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
     variable number {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}
@@ -225,6 +225,21 @@ proc ::scuvi::ngspice::figures {output} {
     foreach line [split $output \n] {
         if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S*)} $line -> name value]} {
             dict lappend found $name $value
+        }
+    }
+    return $found
+}
+
+# The lines `gm_us = VALUE at vcm VCM V` that benches/gm.ctl echoes, as a list of {vcm value}
+# in V and uS. A gm line whose value or vcm is not a plain number fails, naming where.
+proc ::scuvi::ngspice::gm_lines {output where} {
+    set found {}
+    foreach line [split $output \n] {
+        if {[regexp {^gm_us = (\S+) at vcm (\S+) V$} $line -> value vcm]} {
+            if {![is_number $value] || ![is_number $vcm]} {
+                error "$where has the line \"$line\", which is not a number at a vcm"
+            }
+            lappend found [list $vcm $value]
         }
     }
     return $found

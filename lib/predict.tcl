@@ -27,9 +27,9 @@ proc ::scuvi::predict::extracted {run corners common_mode} {
         set text [read $channel]
         close $channel
         set values {}
-        foreach line [split $text \n] {
-            if {[regexp {^gm_us = (\S+) at vcm (\S+) V$} $line -> value vcm]
-                    && abs($vcm - $common_mode) < 1e-6} {
+        foreach pair [::scuvi::ngspice::gm_lines $text "predict: the gm log at $name"] {
+            lassign $pair vcm value
+            if {abs($vcm - $common_mode) < 1e-6} {
                 lappend values $value
             }
         }

@@ -511,17 +511,13 @@ proc ::scuvi::size::main {root args} {
     }
 
     # paths over the common mode, beside the last sign-off run's study when it has one
-    package require scuvi::flatness
     set run [file join $root build signoff vi_converter]
     set figures {}
     if {[file isdirectory [file join $run spec $::scuvi::flatness::bench]]} {
         set figures [::scuvi::flatness::study $run $corners]
     }
-    set points [dict get $inputs paths points]
-    set predicted [::scuvi::flatness::predict [::scuvi::converter::corner_tables [dict get $options --tables] $corners] \
-        [::scuvi::sizes::read [dict get $options --out]] [bias [dict get $options --bias]] $points [dict get $inputs target vdd]]
-    dict set design flatness [::scuvi::flatness::section $predicted $points [dict get $inputs target corner] $figures \
-        [::scuvi::netlist::relative $root $run]]
+    dict set design flatness [::scuvi::flatness::section [dict get $design paths] [dict get $inputs paths points] \
+        [dict get $inputs target corner] $figures [::scuvi::netlist::relative $root $run]]
     set confirm {}
     if {[dict get $options --confirm] eq "yes"} {
         set confirm [::scuvi::converter::confirm $root [dict get $options --out] $design [dict get $options --runs]]

@@ -101,4 +101,13 @@ test ngspice-numbers "only plain decimal numbers are numbers" -body {
     lmap value {0.5 -1e-3 +2.5E+02 .5 nan inf -Inf 0x10 { 1} 1.2.3 {}} {scuvi::ngspice::is_number $value}
 } -result {1 1 1 1 0 0 0 0 0 0 0}
 
+# gm lines of benches/gm.ctl
+test ngspice-gm-lines "gm lines come as vcm and value in their order, other lines left out" -body {
+    scuvi::ngspice::gm_lines "gm_us = 47.5 at vcm 0.1 V\ngm_ratio = 1.01\ngm_us = 46.9 at vcm 0.11 V\n" here
+} -result {{0.1 47.5} {0.11 46.9}}
+
+test ngspice-gm-lines-garbled "a gm line at a vcm that is not a number fails" -body {
+    scuvi::ngspice::gm_lines "gm_us = 47.5 at vcm nan V\n" "the log"
+} -returnCodes error -result {the log has the line "gm_us = 47.5 at vcm nan V", which is not a number at a vcm}
+
 cleanupTests

@@ -67,7 +67,7 @@ test predict-extracted-absent "a log without the vcm fails" -body {
 test predict-extracted-garbled "a garbled gm fails" -body {
     scuvi::predict::extracted [run_folder garbled [dict merge $good \
         [dict create tt_025C_1v80 "gm_us = 5.0.1 at vcm 1.2 V\n"]]] $corners 1.2
-} -returnCodes error -result "predict: the gm log at tt_025C_1v80 gives gm = 5.0.1 uS at vcm = 1.2 V"
+} -returnCodes error -result "predict: the gm log at tt_025C_1v80 has the line \"gm_us = 5.0.1 at vcm 1.2 V\", which is not a number at a vcm"
 
 test predict-extracted-negative "a negative gm fails" -body {
     scuvi::predict::extracted [run_folder negative [dict merge $good \
