@@ -65,7 +65,7 @@ The kit is sky130A under $PDK_ROOT. Every tool named in the specification is ser
 
 `make tables-bench` swept the 44 tables from an empty folder in 46.8 s with `CORES=8` on this machine (8 cores), and in 106.6 s with `CORES=2` held to 2 cores by `taskset -c 0,1`, 44 ngspice runs each time. Both runs were made on the working tree of the landing that added the tables.
 
-The figures below come from runs of .ci/run on clean clones with an empty HOME, on this machine (8 cores). The first two ran commits e45fb3a (all 8 cores) and 598bded (held to 2 cores with `taskset -c 0,1`, the core count of the CI estimate), before the sizing of the whole converter; each passed with 538 tests passed, 0 failed and 2 listed misses. The third ran commit 2afa298, with the sizing of the whole converter, held to 2 cores; it passed with 748 tests passed, 0 failed and 3 listed misses, and its `bin/scuvi size` took 86.4 s, of which 20.2 s searched the tables and 66.1 s ran the 44 confirmation runs. The fourth ran commit 3ee383b, which added the P cell, the sensing inputs and bias_lines, on all 8 cores; it passed with 772 tests passed, 0 failed and 3 listed misses. The fifth ran commit 5609eda, which changed no cell or bench, on all 8 cores; it passed with 880 tests passed, 0 failed and 4 listed misses. The machine was slower on the day of that run: `bin/scuvi size --confirm no` took 65.4 s on the commit before it and 64.3 s on it, where the landing of the sizing had measured 20 to 24 s for the same search. `bin/scuvi tables` now loads each table whose header is current to check its body, which took 27.0 s for the 44 tables in a `make commit-views` of 5609eda's working tree. The sixth ran commit 5df7f74, which gave the N cell its common-gate loop and added vi_cell_p_tune, on all 8 cores; it passed with 901 tests passed, 0 failed and 6 listed misses. The seventh ran commit 73aca6a, which rebuilt both sensing inputs and added current_sense_copy_gain and current_sense_handover, on all 8 cores; it passed with 918 tests passed, 0 failed and 8 listed misses. The eighth ran commit 4e0bfe7, which changed only the code of the tool's copy checks and of the bench tests, on all 8 cores, with the same counts. The ninth ran commit c3acbcb, which tied the P triple's well to its common source, matched the two paths and added the study gm_flatness, on all 8 cores; it passed with 941 tests passed, 0 failed and 8 listed misses. Every run ended the sign-off run with SIGNOFF OPEN. CI sweeps the tables with the default `CORES=2`.
+The figures below come from runs of .ci/run on clean clones with an empty HOME, on this machine (8 cores). The first two ran commits e45fb3a (all 8 cores) and 598bded (held to 2 cores with `taskset -c 0,1`, the core count of the CI estimate), before the sizing of the whole converter; each passed with 538 tests passed, 0 failed and 2 listed misses. The third ran commit 2afa298, with the sizing of the whole converter, held to 2 cores; it passed with 748 tests passed, 0 failed and 3 listed misses, and its `bin/scuvi size` took 86.4 s, of which 20.2 s searched the tables and 66.1 s ran the 44 confirmation runs. The fourth ran commit 3ee383b, which added the P cell, the sensing inputs and bias_lines, on all 8 cores; it passed with 772 tests passed, 0 failed and 3 listed misses. The fifth ran commit 5609eda, which changed no cell or bench, on all 8 cores; it passed with 880 tests passed, 0 failed and 4 listed misses. The machine was slower on the day of that run: `bin/scuvi size --confirm no` took 65.4 s on the commit before it and 64.3 s on it, where the landing of the sizing had measured 20 to 24 s for the same search. `bin/scuvi tables` now loads each table whose header is current to check its body, which took 27.0 s for the 44 tables in a `make commit-views` of 5609eda's working tree. The sixth ran commit 5df7f74, which gave the N cell its common-gate loop and added vi_cell_p_tune, on all 8 cores; it passed with 901 tests passed, 0 failed and 6 listed misses. The seventh ran commit 73aca6a, which rebuilt both sensing inputs and added current_sense_copy_gain and current_sense_handover, on all 8 cores; it passed with 918 tests passed, 0 failed and 8 listed misses. The eighth ran commit 4e0bfe7, which changed only the code of the tool's copy checks and of the bench tests, on all 8 cores, with the same counts. The ninth ran commit c3acbcb, which tied the P triple's well to its common source, matched the two paths and added the study gm_flatness, on all 8 cores; it passed with 941 tests passed, 0 failed and 8 listed misses. The tenth ran commit b345da4, which shared the reader of the gm lines and moved the paths' prediction into the sizing search, on all 8 cores; it passed with 943 tests passed, 0 failed and 8 listed misses. Every run ended the sign-off run with SIGNOFF OPEN. CI sweeps the tables with the default `CORES=2`.
 
 | Commit | Cores | .ci/run | Table sweep | Sign-off run in `make test` |
 |---|---|---|---|---|
@@ -78,5 +78,6 @@ The figures below come from runs of .ci/run on clean clones with an empty HOME, 
 | 73aca6a | 8 | 1665 s | 183 s | 772 s |
 | 4e0bfe7 | 8 | 1409 s | 137 s | 665 s |
 | c3acbcb | 8 | 1866 s | 120 s | 1122 s |
+| b345da4 | 8 | 1932 s | 134 s | 1164 s |
 
 Since 3ee383b the sign-off run covers five cells (DRC, LVS and extraction of vi_cell_n, vi_cell_p, current_sense_n, current_sense_p and bias_lines) and ten benches at the eleven corners, eleven benches since the landing of the N cell's common-gate loop, which added vi_cell_p_tune, thirteen since the rebuilt sensing inputs added current_sense_copy_gain and current_sense_handover, and fourteen since the study gm_flatness. Before 3ee383b it covered vi_cell_n and its four benches. The rest of each run is the table sweep, the sizing, the build of the views and the layouts, and the tcltest suite.
