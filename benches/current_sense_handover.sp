@@ -12,7 +12,9 @@ standing currents at the inputs of the selectors against common mode
 .param loop = 0.75u
 
 vdd vdd 0 {vdd}
-vcm vcm 0 0.9
+vcm vcm_dc 0 0.9
+* zero outside benches/sweep.ctl, whose staircase it adds to vcm
+vsweep vcm vcm_dc 0
 vin vin 0 0
 einp inp vcm vin 0 0.5
 einn inn vcm vin 0 -0.5
@@ -45,7 +47,10 @@ vcp22 cp22 0 1.2
 .control
 op
 let vcm_top = v(vdd) - 0.1
-dc vcm 0.1 $&vcm_top 0.05
+alter vcm dc = 0
+set sweep_source = vsweep
+set sweep_range = "0.1 $&vcm_top 0.05"
+source $ROOT/benches/sweep.ctl
 * currents in uA: hand-over of each selector, N-side input with it, P-side input
 let handover_a = 1e6*(i(vha1) + i(vha2))
 let handover_b = 1e6*(i(vhb1) + i(vhb2))
@@ -54,20 +59,26 @@ let n_input_b = 1e6*i(vcn2) + handover_b
 let p_input_a = -1e6*i(vcp21)
 let p_input_b = -1e6*i(vcp11)
 print v(vcm) handover_a n_input_a p_input_a handover_b n_input_b p_input_b
-* at vcm = 0.9 V, where both cells are on: the hand-over current and the gap between the
-* two inputs of each selector, in per cent of the P-side input
-meas dc handover_ua find handover_a at=0.9
-meas dc n_input_ua find n_input_a at=0.9
-meas dc p_input_ua find p_input_a at=0.9
+* at vcm = 0.9 V (level 16), where both cells are on: the hand-over current and the gap between
+* the two inputs of each selector, in per cent of the P-side input
+let handover_ua = handover_a[16]
+print handover_ua
+let n_input_ua = n_input_a[16]
+print n_input_ua
+let p_input_ua = p_input_a[16]
+print p_input_ua
 let gap_a = 100*(n_input_a - p_input_a)/p_input_a
 let gap_b = 100*(n_input_b - p_input_b)/p_input_b
-meas dc gap_a_pct find gap_a at=0.9
-meas dc gap_b_pct find gap_b at=0.9
+let gap_a_pct = gap_a[16]
+print gap_a_pct
+let gap_b_pct = gap_b[16]
+print gap_b_pct
 let standing_gap_pct = max(abs(gap_a_pct), abs(gap_b_pct))
 print standing_gap_pct
-* at vcm = 0.3 V, where the N cell is off: the floor that the N-side input sets, under the
-* P-side input by this margin in uA
+* at vcm = 0.3 V (level 4), where the N cell is off: the floor that the N-side input sets,
+* under the P-side input by this margin in uA
 let margin = p_input_a - n_input_a
-meas dc floor_margin_ua find margin at=0.3
+let floor_margin_ua = margin[4]
+print floor_margin_ua
 .endc
 .end

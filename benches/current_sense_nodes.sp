@@ -7,7 +7,9 @@ sensing nodes of both cells against common mode
 .param loop = 0.75u
 
 vdd vdd 0 {vdd}
-vcm vcm 0 0.9
+vcm vcm_dc 0 0.9
+* zero outside benches/sweep.ctl, whose staircase it adds to vcm
+vsweep vcm vcm_dc 0
 vin vin 0 0
 einp inp vcm vin 0 0.5
 einn inn vcm vin 0 -0.5
@@ -43,12 +45,24 @@ vh22 h22 0 0.9
 * and at zero input
 op
 let vcm_top = v(vdd) - 0.1
-dc vcm 0.1 $&vcm_top 0.02 vin -0.2 0.2 0.2
-let n_node_v = min(vecmin(v(n1)), vecmin(v(n2)))
+* extremes over the three sweeps, kept in the plot of this operating point
+set nodes_plot = $curplot
+let n_node_v = vdd
+let p_node_v = 0
+let p_drain_v = 0
+alter vcm dc = 0
+set sweep_source = vsweep
+set sweep_range = "0.1 $&vcm_top 0.02"
+foreach input -0.2 0 0.2
+  alter vin dc = $input
+  source $ROOT/benches/sweep.ctl
+  let {$nodes_plot}.n_node_v = min({$nodes_plot}.n_node_v, min(vecmin(v(n1)), vecmin(v(n2))))
+  let {$nodes_plot}.p_node_v = max({$nodes_plot}.p_node_v, max(vecmax(v(p1)), vecmax(v(p2))))
+  let {$nodes_plot}.p_drain_v = max({$nodes_plot}.p_drain_v, vecmax(v(xp.d3)))
+end
+setplot $nodes_plot
 * the N-side nodes against their floor of vdd - 0.35 V
 let n_node_margin = n_node_v - (vecmax(v(vdd)) - 0.35)
-let p_node_v = max(vecmax(v(p1)), vecmax(v(p2)))
-let p_drain_v = vecmax(v(xp.d3))
 print n_node_v
 print n_node_margin
 print p_node_v

@@ -31,11 +31,12 @@ foreach common_mode 0.15 0.45 0.75
   alter @iskg[pwl] = [ 0 0.75u 100n 0.75u 101n 0.825u ]
   alter @vin[pwl] = [ 0 0 1u 0 ]
   tran 0.1n 1u 0 0.1n
+  set step_plot = $curplot
   let ring_signal = i(vc11) + i(vc21)
   source $ROOT/benches/ring.ctl
   print overshoot_pct
   * the same step seen at the second copies, each behind its own amplifier
-  tran 0.1n 1u 0 0.1n
+  setplot $step_plot
   let ring_signal = i(vc12) + i(vc22)
   source $ROOT/benches/ring.ctl
   print overshoot_pct
@@ -44,10 +45,11 @@ foreach common_mode 0.15 0.45 0.75
   alter @iskg[pwl] = [ 0 0.75u 1u 0.75u ]
   alter @vin[pwl] = [ 0 0 100n 0 101n 10m ]
   tran 0.1n 1u 0 0.1n
+  set step_plot = $curplot
   let ring_signal = i(vc11)
   source $ROOT/benches/ring.ctl
   print overshoot_pct
-  tran 0.1n 1u 0 0.1n
+  setplot $step_plot
   let ring_signal = i(vc12)
   source $ROOT/benches/ring.ctl
   print overshoot_pct

@@ -1,5 +1,5 @@
 *ng_script
-* gm sweep over vcm
+* gm sweep over vcm, stepped by vsweep in series with vcm
 
 if $?gm_vin = 0
   set gm_vin = 10m
@@ -8,12 +8,14 @@ if $?gm_output = 0
   set gm_output = "i(vo2) - i(vo1)"
 end
 
+set sweep_source = vsweep
+set sweep_range = "$gm_sweep"
 alter vin dc = -$gm_vin
-dc vcm $gm_sweep
+source benches/sweep.ctl
 let gm_current = $gm_output
 set gm_low_plot = $curplot
 alter vin dc = $gm_vin
-dc vcm $gm_sweep
+source benches/sweep.ctl
 let gm_us = 1e6*($gm_output - {$gm_low_plot}.gm_current)/(2*$gm_vin)
 
 if vecmin(gm_us) <= 0

@@ -12,8 +12,10 @@ gm of the drawn cells behind ideal selectors over the common mode
 .param gain = 8
 
 vdd vdd 0 {vdd}
-vcm vcm 0 {vcm}
-vin vin 0 dc 0 sin(0 0.2 10k)
+vcm vcm_dc 0 {vcm}
+* zero outside benches/sweep.ctl, whose staircase it adds to vcm
+vsweep vcm vcm_dc 0
+vin vin 0 0
 einp inp vcm vin 0 0.5
 einn inn vcm vin 0 -0.5
 
@@ -61,24 +63,30 @@ vout out 0 0.9
 
 .control
 * supply current at zero input over vcm
-let vcm_top = 1.7
-dc vcm 0.1 $&vcm_top 0.01
+alter vcm dc = 0
+set sweep_source = vsweep
+set sweep_range = "0.1 1.7 0.01"
+source $ROOT/benches/sweep.ctl
 let idd = -1e6*i(vdd)
 let idd_ua = vecmax(idd)
 print idd_ua
-meas dc idd_mid_ua find idd at=0.9
+* vcm = 0.9 V is level 80
+let idd_mid_ua = idd[80]
+print idd_mid_ua
 
 * gm: the change of the current out of the pin per volt of inp - inn between -5 and +5 mV
 set gm_sweep = "0.1 1.7 0.01"
 set gm_vin = 5m
 set gm_output = "i(vout)"
 source $ROOT/benches/gm.ctl
-meas dc gm_mid_us find gm_us at=0.9
+let gm_mid_us = gm_us[80]
+print gm_mid_us
 
 * THD at 0.4 Vpp, 10 kHz, at three common modes: low where the P path carries the signal,
 * middle where the selectors hand over and high where the N path carries it
 set thd_frequency = 10k
 alter vin dc = 0
+alter @vin[sin] = [ 0 0.2 10k ]
 alter vcm dc = 0.3
 tran 0.390625u 1.2m 0.2m 0.390625u
 let thd_signal = i(vout)

@@ -4,7 +4,9 @@ vi_cell_n gm against common mode
 .param sense_n = 0.5u
 
 vdd vdd 0 {vdd}
-vcm vcm 0 1.2
+vcm vcm_dc 0 1.2
+* zero outside benches/sweep.ctl, whose staircase it adds to vcm
+vsweep vcm vcm_dc 0
 vin vin 0 0
 einp inp vcm vin 0 0.5
 einn inn vcm vin 0 -0.5
@@ -21,6 +23,7 @@ xdut vdd 0 inp inn vcm out1 out2 pgate cgr nl vi_cell_n
 * gm: the change of i(vo2) - i(vo1), the current that M1 draws from out1 less that of M2,
 * per volt of inp - inn between -10 and +10 mV
 set gm_sweep = "0.7 1.7 0.05"
+alter vcm dc = 0
 source $ROOT/benches/gm.ctl
 .endc
 .end

@@ -7,7 +7,9 @@ vi_cell_p gm and M3 current against common mode
 
 vdd vdd 0 {vdd}
 vss vss 0 0
-vcm vcm 0 0.1
+vcm vcm_dc 0 0.1
+* zero outside benches/sweep.ctl, whose staircase it adds to vcm
+vsweep vcm vcm_dc 0
 vin vin 0 0
 einp inp vcm vin 0 0.5
 einn inn vcm vin 0 -0.5
@@ -23,7 +25,10 @@ xdut vdd vss inp inn vcm out1 out2 cgl skg pl vi_cell_p
 
 .control
 * M3 current at vin = 0: the vss pin carries M15, which sinks M3 and the loop current of M14
-dc vcm 0.1 0.8 0.05
+alter vcm dc = 0
+set sweep_source = vsweep
+set sweep_range = "0.1 0.8 0.05"
+source $ROOT/benches/sweep.ctl
 let i3 = i(vss) - loop
 let i3_deviation = abs(i3/ic_p - 1)
 let i3_k = 0

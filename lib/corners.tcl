@@ -1,7 +1,7 @@
 package provide scuvi::corners 0.1
 
 namespace eval ::scuvi::corners {
-    namespace export entries read effect models
+    namespace export entries read effect
     # In this kit sf makes the NMOS faster and the PMOS slower than typical, and fs the reverse.
     variable effects {
         tt "typical"
@@ -90,9 +90,3 @@ proc ::scuvi::corners::describe {corner} {
     return "[effect [dict get $corner process]], [dict get $corner temp] C"
 }
 
-# The model and temperature lines of one corner.
-proc ::scuvi::corners::models {corner} {
-    return [list \
-        ".lib \$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice [dict get $corner process]" \
-        ".temp [dict get $corner temp]"]
-}

@@ -104,7 +104,9 @@ proc ::scuvi::ngspice::prepare {deck folder args} {
     dict for {data rows} [dict get $options -data] {
         file delete [file join $folder $data]
     }
-    foreach {file content} [list $path $text [file join $folder .spiceinit] $spiceinit] {
+    # a script that the deck sources names other scripts by their path in the project
+    set init "$spiceinit[format {setcs sourcepath = ( $sourcepath '%s' )} [dict get $options -root]]\n"
+    foreach {file content} [list $path $text [file join $folder .spiceinit] $init] {
         set channel [open $file w]
         puts -nonewline $channel $content
         close $channel

@@ -66,10 +66,14 @@ test check-deck "the THD deck carries the corner's models and temperature ahead 
     set deck [scuvi::check::thd_deck [file join $root benches vi_cell_n_thd.sp] [lindex $three 1] doubled \
         ".subckt vi_cell_n vdd vss inp inn vcm out1 out2 ibias\n.ends\n" design/vi_converter.sizes]
     set lines [split $deck \n]
+    set models [scuvi::tables::models [lindex $three 1]]
+    set after [expr {2 + [llength $models]}]
     list [string match "*, sf_n40C_1v80, M3 doubled" [lindex $lines 0]] \
-        [lindex $lines 2] [lindex $lines 3] [lindex $lines 4] \
+        [expr {[lrange $lines 2 [expr {$after - 1}]] eq $models}] [lindex $models 0] [lindex $models end] \
+        [lindex $lines $after] \
         [regexp -line {^xdut .* vi_cell_n$} $deck] [lindex $lines end-1]
-} -result {1 {.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice sf} {.temp -40} {.subckt vi_cell_n vdd vss inp inn vcm out1 out2 ibias} 1 .end}
+} -result [list 1 1 "* the section sf of [scuvi::tables::library]" {.temp -40} \
+    {.subckt vi_cell_n vdd vss inp inn vcm out1 out2 ibias} 1 .end]
 
 # picking
 test check-largest-first "the largest clean THD is found when it comes first" -body {
@@ -276,7 +280,9 @@ test check-loop-deck "the loop deck moves the gate of M7 to y_broken, breaks the
     set lines [split $deck \n]
     regexp -line {^XM7 s y vss vss (.*)$} $sized -> parameters
     set inside [lrange $lines [lsearch $lines .subckt*] [lsearch $lines .ends]]
-    list [lindex $lines 0] [lindex $lines 2] [lindex $lines 3] \
+    set models [scuvi::tables::models [lindex $three 1]]
+    list [lindex $lines 0] [expr {[lrange $lines 2 [expr {1 + [llength $models]}]] eq $models}] \
+        [lindex $models 0] [lindex $models end] \
         [regexp -all -line {^XM7 } [join $inside \n]] [expr {"XM7 s y_broken vss vss $parameters" in $inside}] \
         [expr {"lbreak y y_broken 1G" in $inside}] [expr {"cbreak y_broken inject 1" in $inside}] \
         [expr {"vinject inject vss dc 0 ac 1" in $inside}] \
@@ -290,7 +296,7 @@ test check-loop-deck "the loop deck moves the gate of M7 to y_broken, breaks the
         [expr {"xlines vdd 0 pgate cgn cgp cgl skg pl nl cgr bias_lines" in $lines}] \
         [expr {"let loop_gain = -v(xdut.y)/v(xdut.y_broken)" in $lines}] [lindex $lines end-1]
 } -result [list "vi_cell_n tail loop gain at the gate of M7, sf_n40C_1v80, vcm = 0.8 V, as sized" \
-    {.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice sf} {.temp -40} \
+    1 "* the section sf of [scuvi::tables::library]" {.temp -40} \
     1 1 1 1 1 1 1 1 3 1 1 1 1 1 1 1 .end]
 
 test check-loop-deck-bare "the loop deck without M16 keeps the break and the gate load of M7" -body {

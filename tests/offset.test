@@ -8,6 +8,7 @@ if {[file join $root lib] ni $::auto_path} {
 package require scuvi::offset
 package require scuvi::ngspice
 package require scuvi::corners
+package require scuvi::tables
 
 set cases [file join $root tests cases]
 set run [file join $root build offset]
@@ -223,7 +224,7 @@ test offset-monte-carlo "30 fixed-seed pairs at tt 25 C fall within 35 % of the 
     set deck [file join $run deck offset_pairs.sp]
     file mkdir [file dirname $deck]
     set channel [open $deck w]
-    puts $channel [join [concat [lrange $lines 0 0] [scuvi::corners::models $corner] [lrange $lines 1 end]] \n]
+    puts $channel [join [concat [lrange $lines 0 0] [scuvi::tables::models $corner] [lrange $lines 1 end]] \n]
     close $channel
 
     set params [dict create ic 4u]

@@ -93,18 +93,21 @@ proc gm_id_curve {table l vds vsb} {
 test tables-deck-nmos "an NMOS deck carries the corner's models and temperature and sweeps upwards" -body {
     set lines [deck_lines nfet_01v8 [corner sf_n40C_1v80]]
     set devices [lsearch -all -inline -regexp $lines {^x\d+ }]
-    list [lindex $lines 0] [lindex [lindex $lines 2] 0] \
-        [expr {[lindex [lindex $lines 2] 1] eq [scuvi::tables::library]}] [lindex [lindex $lines 2] 2] \
+    set section [scuvi::tables::section_lines [scuvi::tables::library] sf]
+    list [lindex $lines 0] [lindex $lines 2] \
+        [expr {[lrange $lines 3 [expr {2 + [llength $section]}]] eq $section}] \
+        [llength [lsearch -all -regexp $lines {(?i)^\s*\.lib}]] \
         [lsearch -inline $lines .temp*] [llength $devices] \
         [lsort -unique [lmap device $devices {lindex $device 5}]] \
         [lsort -real -unique [lmap device $devices {string range [lindex $device 7] 2 end}]] \
         [lsearch -inline $lines {dc vg *}] [sources $lines vd] [sources $lines vb]
-} -result {{gm/ID sweep of sky130_fd_pr__nfet_01v8, sf_n40C_1v80} .lib 1 sf {.temp -40} 80\
-    sky130_fd_pr__nfet_01v8 {0.5 1 2 4} {dc vg 0 1.8 0.01} {0.1 0.3 0.9 1.8} {-1.2 -0.9 -0.6 -0.3 0}}
+} -result [list {gm/ID sweep of sky130_fd_pr__nfet_01v8, sf_n40C_1v80} \
+    "* the section sf of [scuvi::tables::library]" 1 0 {.temp -40} 80 \
+    sky130_fd_pr__nfet_01v8 {0.5 1 2 4} {dc vg 0 1.8 0.01} {0.1 0.3 0.9 1.8} {-1.2 -0.9 -0.6 -0.3 0}]
 
 test tables-deck-pmos "a PMOS deck runs the gate sweep and the drains negative and the bulks positive" -body {
     set lines [deck_lines pfet_01v8_lvt [corner tt_025C_1v80]]
-    list [lindex $lines 0] [lindex [lindex $lines 2] end] [lsearch -inline $lines .temp*] \
+    list [lindex $lines 0] [lindex [lindex $lines 2] 3] [lsearch -inline $lines .temp*] \
         [llength [lsearch -all -regexp $lines {^x\d+ d\d+ g 0 b\d+ sky130_fd_pr__pfet_01v8_lvt }]] \
         [lsearch -inline $lines {dc vg *}] [sources $lines vd] [sources $lines vb]
 } -result {{gm/ID sweep of sky130_fd_pr__pfet_01v8_lvt, tt_025C_1v80} tt {.temp 25} 80\
@@ -152,6 +155,35 @@ test tables-kit-files "the tt section reaches the kit file and more than 10 file
         [expr {[llength [lsort -unique $files]] == [llength $files]}] \
         [lmap file $files {if {[file isfile $file]} continue; set file}]
 } -result {1 1 1 {}}
+
+test tables-kit-section-only "the tt section stops at its own .endl line, not at that of tt_mm" -body {
+    set files [scuvi::tables::kit_files [scuvi::tables::library] tt]
+    list [llength [lsearch -all $files */parameters_fet_tt.spice]] \
+        [lsearch -all -inline $files */parameters_fet_sf.spice] [lsearch -all -inline $files */corners/ff.spice]
+} -result {1 {} {}}
+
+test tables-section-lines "a section's lines carry every include of the section, each an absolute path on disk" -body {
+    set library [scuvi::tables::library]
+    set lines [scuvi::tables::section_lines $library ss]
+    set includes [lsearch -all -inline -regexp $lines {^\.include }]
+    list [llength $includes] [lsearch -inline $includes *parameters_fet_ss.spice] \
+        [lmap line $includes {if {[file readable [lindex $line 1]]} continue; set line}] \
+        [lsearch -all -inline -regexp $lines {(?i)^\s*\.(lib|endl)}]
+} -result [list 13 ".include [file join [file dirname [scuvi::tables::library]] continuous parameters_fet_ss.spice]" {} {}]
+
+proc kit_case {name text} {
+    return [write_text [file join $::runs kit $name.lib.spice] $text]
+}
+
+test tables-section-unended "a section without its .endl line fails" -body {
+    scuvi::tables::section_lines [kit_case unended ".lib tt\n.param a=1\n.endl tt_mm\n"] tt
+} -returnCodes error -match glob -result "tables: section tt of *unended.lib.spice has no .endl line"
+
+test tables-section-garbled "an include line that is not read and a nested .lib line fail" -body {
+    list [catch {scuvi::tables::section_lines [kit_case garbled ".lib tt\n.include a.spice b.spice\n.endl tt\n"] tt} one] $one \
+        [catch {scuvi::tables::section_lines [kit_case nested ".lib tt\n.lib other.spice ff\n.endl tt\n"] tt} two] $two
+} -match glob -result {1 {tables: section tt of *garbled.lib.spice has an include line that is not read: .include a.spice b.spice}\
+    1 {tables: section tt of *nested.lib.spice holds a .lib line, which is not expanded: .lib other.spice ff}}
 
 test tables-kit-section "a section the kit lacks fails" -body {
     scuvi::tables::kit_files [scuvi::tables::library] xx
