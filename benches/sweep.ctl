@@ -2,9 +2,9 @@
 * dc sweep as a staircase in a transient
 
 * Under ngbehavior=hsa ngspice solves every point of a dc sweep from the starting junction
-* voltages, and the cells' loops then need gmin stepping at each point. Each level is held for
-* 100 us after a 25 us ramp instead, under Gear integration, which damps the fast modes that the
-* trapezoidal rule would carry over the long steps.
+* voltages, and the cells' loops then need gmin stepping at each point. Each level here lasts
+* 200 us instead, a 25 us ramp and the settling after it, under Gear integration, because the
+* trapezoidal rule leaves the capacitor currents ringing from one long step to the next.
 
 * compose removes the vector when it cannot read the range, and an if whose condition names a
 * missing vector takes the else branch, so the range is good only when both tests say so
@@ -28,30 +28,37 @@ if sweep_count < 2
   echo "Error: sweep_range $sweep_range holds fewer than two levels"
   quit 1
 end
-let sweep_hold = 100u
+let sweep_hold = 200u
 let sweep_ramp = 25u
 
-* pwl pairs: the first level from t = 0, then at the end of each hold a ramp to the next level
-let sweep_pwl = vector(4*sweep_count)
+* pwl pairs: the first level from t = 0, with a corner 0.5 ns ahead of the first sample, then
+* at the end of each hold a ramp to the next level
+let sweep_pwl = vector(4*sweep_count + 2)
 let sweep_pwl[1] = sweep_start
+let sweep_pwl[2] = sweep_hold - 0.5n
+let sweep_pwl[3] = sweep_start
 let sweep_k = 0
 while sweep_k < sweep_count - 1
-  let sweep_pwl[2 + 4*sweep_k] = (sweep_k + 1)*sweep_hold
-  let sweep_pwl[3 + 4*sweep_k] = sweep_start + sweep_k*sweep_step
-  let sweep_pwl[4 + 4*sweep_k] = (sweep_k + 1)*sweep_hold + sweep_ramp
-  let sweep_pwl[5 + 4*sweep_k] = sweep_start + (sweep_k + 1)*sweep_step
+  let sweep_pwl[4 + 4*sweep_k] = (sweep_k + 1)*sweep_hold
+  let sweep_pwl[5 + 4*sweep_k] = sweep_start + sweep_k*sweep_step
+  let sweep_pwl[6 + 4*sweep_k] = (sweep_k + 1)*sweep_hold + sweep_ramp
+  let sweep_pwl[7 + 4*sweep_k] = sweep_start + (sweep_k + 1)*sweep_step
   let sweep_k = sweep_k + 1
 end
-let sweep_pwl[4*sweep_count - 2] = sweep_count*sweep_hold
-let sweep_pwl[4*sweep_count - 1] = sweep_start + (sweep_count - 1)*sweep_step
+let sweep_pwl[4*sweep_count] = sweep_count*sweep_hold
+let sweep_pwl[4*sweep_count + 1] = sweep_start + (sweep_count - 1)*sweep_step
 
 * the operating point takes the dc value, so it starts at the first level
 alter $sweep_source dc = $&sweep_start
 alter @{$sweep_source}[pwl] = sweep_pwl
 let sweep_end = sweep_count*sweep_hold
-option method=gear
-tran $&sweep_hold $&sweep_end $&sweep_hold $&sweep_hold
-option method=trap
+* one sample 1 ns ahead of each ramp, where the run keeps the corner after it on the first level
+let sweep_first = sweep_hold - 1n
+* the option command leaves the integration method as it is, and the variable of the same name
+* reaches the circuit at the next analysis
+set method = gear
+tran $&sweep_hold $&sweep_end $&sweep_first $&sweep_hold
+set method = trap
 linearize
 
 alter $sweep_source dc = 0

@@ -119,21 +119,21 @@ proc read_file {path} {
 set lines_netlist [read_file [file join $root cells bias_lines.spice]]
 
 # dc sweep as a staircase (benches/sweep.ctl)
-set sweep_figures {sweep_levels 1 sweep_first 1 sweep_last 1 sweep_ohm_error 1 sweep_rise 1}
+set sweep_figures {staircase_levels 1 staircase_first 1 staircase_last 1 staircase_ohm_error 1 staircase_rise 1}
 
 # the resistor case with its range line swapped for another, written under the test's run folder
 proc sweep_range_deck {name range} {
-    set text [string map [list {"0.1 1.73 0.02"} "\"$range\""] [read_file [file join $::cases sweep_resistor.sp]]]
+    set text [string map [list {"0.1 1.73 0.02"} "\"$range\""] [read_file [file join $::cases sweep_rc.sp]]]
     set path [file join $::runs sweep_$name sweep_$name.sp]
     scuvi::netlist::write $path $text
     return $path
 }
 
 test sweep-levels "a staircase from 0.1 to 1.73 V by 0.02 V holds 82 levels from 0.1 to 1.72 V, as dc does, each on Ohm's law" -body {
-    set found [figures sweep_resistor levels $sweep_figures]
-    list [dict get $found sweep_levels] [near [dict get $found sweep_first] 0.1 1e-9] \
-        [near [dict get $found sweep_last] 1.72 1e-9] [expr {[dict get $found sweep_ohm_error] < 1e-12}] \
-        [near [dict get $found sweep_rise] 0.02 1e-9]
+    set found [figures sweep_rc levels $sweep_figures]
+    list [dict get $found staircase_levels] [near [dict get $found staircase_first] 0.1 1e-9] \
+        [near [dict get $found staircase_last] 1.72 1e-9] [expr {[dict get $found staircase_ohm_error] < 1e-12}] \
+        [near [dict get $found staircase_rise] 0.02 1e-9]
 } -result {8.200000e+01 1 1 1 1}
 
 foreach {name range} {one_level "0.7 0.7 0.05" falling "1.7 0.7 -0.25" zero_step "0.7 1.7 0" \
@@ -147,8 +147,9 @@ foreach {name range} {one_level "0.7 0.7 0.05" falling "1.7 0.7 -0.25" zero_step
 }
 
 # The staircase against ngspice's own dc sweep, once: the gm of the N cell's schematic at tt,
-# both ways in one run, within 0.1 % at every vcm.
-test sweep-gm-against-dc "the N cell's gm from the staircase is that of a dc sweep within 0.1 % at tt, 25 C" -body {
+# both ways in one run, within 0.001 % at every vcm. A staircase under the trapezoidal rule was
+# 0.005 % off.
+test sweep-gm-against-dc "the N cell's gm from the staircase is that of a dc sweep within 0.001 % at tt, 25 C" -body {
     set corner [dict create name tt_025C_1v80 process tt vdd 1.8 temp 25]
     set deck [scuvi::check::around [file join $root benches vi_cell_n_gm.sp] against_dc \
         "tests/benches.test from benches/vi_cell_n_gm.sp" $corner \
@@ -173,7 +174,7 @@ test sweep-gm-against-dc "the N cell's gm from the staircase is that of a dc swe
     set found [dict get [scuvi::ngspice::run $path [file join $runs against_dc] \
         -figures {gm_ratio 1 gm_dc_points 1 gm_dc_least_us 1 gm_stair_dc_pct 1} -root $root] figures]
     list [dict get $found gm_dc_points] [expr {[dict get $found gm_dc_least_us] > 20}] \
-        [expr {[dict get $found gm_stair_dc_pct] < 0.1}]
+        [expr {[dict get $found gm_stair_dc_pct] < 0.001}]
 } -result {2.100000e+01 1 1}
 
 test step-compensated "the tail loop as sized overshoots by under 15 % at tt, 25 C, at codes 1 and 10" -body {
