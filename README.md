@@ -63,11 +63,38 @@ The kit is sky130A under $PDK_ROOT. Every tool named in the specification is ser
 
 ## Run times
 
-`bin/scuvi size` in the last `make commit-views` of this landing (8 cores, 2 or 3 ngspice runs at once) searched the tables for 24.4 s with no ngspice run and then ran 44 confirmation runs in 63.7 s, 88.1 s in all. In the same run one corner sweep of a cell bench (11 runs of the N cell's THD bench) took 13.5 s, so the sizing cost 6.5 corner sweeps. The table sweep that `make` runs before it (44 runs, skipped when the tables are current) is not counted in that figure.
+CI must end within 60 minutes on a machine of 2 cores. The CPU of each phase of the main job and the tests was measured with GNU time in two runs on this machine (8 cores), each held to 4 cores with 4 ngspice runs at once (`make tables CORES=4`, `signoff run -j 4`, the tcltest files one process each): a clean clone of 4e5a08d, and the working tree of 7b41476. CPU is user plus system time in seconds.
 
-`make tables-bench` swept the 44 tables from an empty folder in 46.8 s with `CORES=8` on this machine (8 cores), and in 106.6 s with `CORES=2` held to 2 cores by `taskset -c 0,1`, 44 ngspice runs each time. Both runs were made on the working tree of the landing that added the tables.
+| Phase | 4e5a08d | 7b41476 |
+|---|---|---|
+| tables (44 ngspice runs) | 150 | 43 |
+| sizes (the search and 44 THD runs) | 167 | 54 |
+| views | 0.6 | 0.9 |
+| layouts | 2.5 | 3.3 |
+| sign-off run | 4856 | 2119 |
+| prediction and area | 3.5 | 4.6 |
+| tcltest suite | 535 | 287 |
+| total | 5715 | 2512 |
 
-The figures below come from runs of .ci/run on clean clones with an empty HOME, on this machine (8 cores). The first two ran commits e45fb3a (all 8 cores) and 598bded (held to 2 cores with `taskset -c 0,1`, the core count of the CI estimate), before the sizing of the whole converter; each passed with 538 tests passed, 0 failed and 2 listed misses. The third ran commit 2afa298, with the sizing of the whole converter, held to 2 cores; it passed with 748 tests passed, 0 failed and 3 listed misses, and its `bin/scuvi size` took 86.4 s, of which 20.2 s searched the tables and 66.1 s ran the 44 confirmation runs. The fourth ran commit 3ee383b, which added the P cell, the sensing inputs and bias_lines, on all 8 cores; it passed with 772 tests passed, 0 failed and 3 listed misses. The fifth ran commit 5609eda, which changed no cell or bench, on all 8 cores; it passed with 880 tests passed, 0 failed and 4 listed misses. The machine was slower on the day of that run: `bin/scuvi size --confirm no` took 65.4 s on the commit before it and 64.3 s on it, where the landing of the sizing had measured 20 to 24 s for the same search. `bin/scuvi tables` now loads each table whose header is current to check its body, which took 27.0 s for the 44 tables in a `make commit-views` of 5609eda's working tree. The sixth ran commit 5df7f74, which gave the N cell its common-gate loop and added vi_cell_p_tune, on all 8 cores; it passed with 901 tests passed, 0 failed and 6 listed misses. The seventh ran commit 73aca6a, which rebuilt both sensing inputs and added current_sense_copy_gain and current_sense_handover, on all 8 cores; it passed with 918 tests passed, 0 failed and 8 listed misses. The eighth ran commit 4e0bfe7, which changed only the code of the tool's copy checks and of the bench tests, on all 8 cores, with the same counts. The ninth ran commit c3acbcb, which tied the P triple's well to its common source, matched the two paths and added the study gm_flatness, on all 8 cores; it passed with 941 tests passed, 0 failed and 8 listed misses. The tenth ran commit b345da4, which shared the reader of the gm lines and moved the paths' prediction into the sizing search, on all 8 cores; it passed with 943 tests passed, 0 failed and 8 listed misses. Every run ended the sign-off run with SIGNOFF OPEN. CI sweeps the tables with the default `CORES=2`.
+Of the sign-off run's checks, drc took 7 s, lvs and pex 2 s each and spec the rest. The table below sums each bench's runs over the eleven corners (seconds from the start of a run to the end of its log, one run a core, which is close to its CPU), with the run at tt, 25 C beside it. The gain came from the staircase sweeps described at the top of this file and from the P-side sensing step bench, which reads its second copies from the run of the first instead of running each step twice. The tables and the THD runs of the sizing gained from the kit sections written out in their decks (section "Sizing engine").
+
+| Bench | 4e5a08d | 7b41476 | tt, 25 C at 7b41476 |
+|---|---|---|---|
+| current_sense_p_step | 1257 | 636 | 65 |
+| current_sense_n_step | 446 | 453 | 39 |
+| gm_flatness | 1691 | 298 | 31 |
+| vi_cell_p_step | 265 | 278 | 26 |
+| vi_cell_n_step | 245 | 259 | 23 |
+| current_sense_nodes | 752 | 90 | 9 |
+| current_sense_handover | 105 | 23 | 2 |
+| the other seven benches | 107 | 84 | 0.4 to 2.5 |
+| all | 4868 | 2120 | |
+
+The gm_flatness run at tt, 25 C took 31.8 s of CPU when run alone from its deck of that sign-off run. Every figure of that run's values.csv agreed with the run of 4e5a08d within 1.6e-5 relative, the largest difference being current_sense_standing_gap at sf, -40 C (0.2965801 against 0.2965848 %).
+
+The tcltest files that took more than 5 s of CPU at 7b41476: converter.test 65, benches.test 63, headroom.test 43, budget.test 17, search.test 17, design.test 13, check.test 11 (134 at 4e5a08d, whose loop and THD decks read the kit through a .lib line), readers.test 10, size.test 9, layout.test 8, tables.test 8 and area.test 5. The other 14 files took 18 s together.
+
+The figures below come from runs of .ci/run on clean clones with an empty HOME, on this machine. Every run passed and ended the sign-off run with SIGNOFF OPEN. Runs on 2 cores were held there with `taskset -c 0,1`. The run of 7b41476 on 2 cores took 1238 s and 2195 s of CPU, and passed with 955 tests passed, 0 failed and 8 listed misses. Its phases, from the times that the run printed and the times of the files it wrote: the table sweep 36 s, the sizing 31 s, the views and layouts 5 s, the sign-off run 959 s (drc 5 s, lvs and pex 6 s each), and the prediction and the tcltest suite 207 s. Since 3ee383b the sign-off run covers the five drawn cells and their benches at the eleven corners, and fourteen benches since the study gm_flatness.
 
 | Commit | Cores | .ci/run | Table sweep | Sign-off run in `make test` |
 |---|---|---|---|---|
@@ -81,5 +108,5 @@ The figures below come from runs of .ci/run on clean clones with an empty HOME, 
 | 4e0bfe7 | 8 | 1409 s | 137 s | 665 s |
 | c3acbcb | 8 | 1866 s | 120 s | 1122 s |
 | b345da4 | 8 | 1932 s | 134 s | 1164 s |
-
-Since 3ee383b the sign-off run covers five cells (DRC, LVS and extraction of vi_cell_n, vi_cell_p, current_sense_n, current_sense_p and bias_lines) and ten benches at the eleven corners, eleven benches since the landing of the N cell's common-gate loop, which added vi_cell_p_tune, thirteen since the rebuilt sensing inputs added current_sense_copy_gain and current_sense_handover, and fourteen since the study gm_flatness. Before 3ee383b it covered vi_cell_n and its four benches. The rest of each run is the table sweep, the sizing, the build of the views and the layouts, and the tcltest suite.
+| e8cc870 | 2 | 1377 s | 36 s | 1035 s |
+| 7b41476 | 2 | 1238 s | 36 s | 959 s |
