@@ -1,7 +1,8 @@
-incremental copy gain of the sensing inputs at codes 1 and 10
+incremental copy gain of the sensing inputs at codes 1 and 10 and over the swing at code 1
 * Each input takes an ideal input current at its cell's standing output current, IC_N into
 * current_sense_n and IC_P into current_sense_p, and bias_lines takes its line currents from
-* ideal sources, all at the code's scale. The input currents are raised by 5 % and each copy's
+* ideal sources, all at the code's scale. The input currents are raised by 5 %, and at code 1
+* also stepped from 0.3 to 2 times the standing current, the swing of an output at 0.4 Vpp. Each copy's
 * change is divided by the input's change and by its finger ratio: 0.25 for each copy and
 * 0.0625 for a hand-over copy, which carries half of its selector's hand-over current. The copies into node X of a
 * selector are held at 0.6 V, those into a selector's output at 1.2 V.
@@ -71,12 +72,31 @@ let n_err_10 = 100*((i(vncopy) - op3.n0)/op3.dn/0.25 - 1)
 let h_err_10 = 100*((i(vnho1) - op3.h0)/op3.dn/0.0625 - 1)
 let p1_err_10 = 100*((-i(vpcopy1) - op3.p10)/op3.dp/0.25 - 1)
 let p2_err_10 = 100*((-i(vpcopy2) - op3.p20)/op3.dp/0.25 - 1)
+* code 1 over the swing of an output at 0.4 Vpp, from 0.3 to 2 times the standing current
+alterparam code = 1
+alterparam step = 0.3
+reset
+op
+let n0 = i(vncopy)
+let h0 = i(vnho1)
+let p10 = -i(vpcopy1)
+let p20 = -i(vpcopy2)
+let dn = @iinn[dc]*(2/0.3 - 1)
+let dp = @iinp[dc]*(2/0.3 - 1)
+alterparam step = 2
+reset
+op
+let n_err_swing = 100*((i(vncopy) - op5.n0)/op5.dn/0.25 - 1)
+let h_err_swing = 100*((i(vnho1) - op5.h0)/op5.dn/0.0625 - 1)
+let p1_err_swing = 100*((-i(vpcopy1) - op5.p10)/op5.dp/0.25 - 1)
+let p2_err_swing = 100*((-i(vpcopy2) - op5.p20)/op5.dp/0.25 - 1)
 print op2.n_err_1 op2.h_err_1 op2.p1_err_1 op2.p2_err_1
-print n_err_10 h_err_10 p1_err_10 p2_err_10
-* the worst error of each flavour over both codes, in per cent of the finger ratio
-let n_copy_error_pct = max(abs(op2.n_err_1), abs(n_err_10))
-let n_handover_error_pct = max(abs(op2.h_err_1), abs(h_err_10))
-let p_copy_error_pct = max(max(abs(op2.p1_err_1), abs(p1_err_10)), max(abs(op2.p2_err_1), abs(p2_err_10)))
+print op4.n_err_10 op4.h_err_10 op4.p1_err_10 op4.p2_err_10
+print n_err_swing h_err_swing p1_err_swing p2_err_swing
+* the worst error of each flavour over both codes and the swing, in per cent of the finger ratio
+let n_copy_error_pct = max(max(abs(op2.n_err_1), abs(op4.n_err_10)), abs(n_err_swing))
+let n_handover_error_pct = max(max(abs(op2.h_err_1), abs(op4.h_err_10)), abs(h_err_swing))
+let p_copy_error_pct = max(max(max(abs(op2.p1_err_1), abs(op4.p1_err_10)), abs(p1_err_swing)), max(max(abs(op2.p2_err_1), abs(op4.p2_err_10)), abs(p2_err_swing)))
 print n_copy_error_pct
 print n_handover_error_pct
 print p_copy_error_pct

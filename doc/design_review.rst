@@ -182,3 +182,73 @@ The same review found the N cell's common-gate loop sound at vcm = 1.7 V and at 
 - The study bench gm_flatness holds both extracted cells, their four sensing inputs and bias_lines behind behavioural selectors and an output stage of gain 8, and sweeps vcm from 0.1 to 1.7 V in 10 mV steps (sign-off run of the flatness landing). Its gm ratio is 1.007 to 1.117 over the eleven corners, worst at NMOS slow, PMOS fast, -40 C (49.76 uS at vcm = 1.15 V against 55.57 uS at 1.70 V), under the project row's 1.15. On the schematic netlists the same assembly gave 1.165 to 1.270 with the P well at vdd and 1.007 to 1.103 with it at the common source, so the well is tied to the source. The plan's study with ideal stand-ins (architecture, section "Flatness of gm over the common mode", rule 5) had 1.012 to 1.117 with the well at the source. The P triple is now sized to the N path's gm within 2 % at vcm = 0.5 V, and the tables predict both paths at tt within 1.5 % of the study (``bin/scuvi predict``). The THD of the study at 0.4 Vpp is 0.19 to 0.49 % at vcm = 0.3 V, where the hand-over floor could clip the P trough (F1), and 0.03 to 0.35 % at vcm = 1.5 V. At vcm = 0.9 V, where both cells are on, it reads 1.91 % at NMOS and PMOS slow, 125 C and 1.50 % at NMOS fast, PMOS slow, 125 C. There each selector takes the peak of one cell against the trough of the other, and the hand-over copies, which take (In1 + In2) / 16 from the N-side shunts, carry the even-order part of the N cell's current and raise its trough. With the hand-over copies replaced by ideal sources at their standing current the schematic assembly read 1.06 % at NMOS and PMOS slow, 125 C, against 2.53 %, so the hand-over accounts for most of it and the two cells' different curvature (Vdc near 0.16 V for N and 0.24 V for P) for the rest. The case stands on the pending list under scuvi:miss:gm_flatness_thd_middle, and the specification row thd at vcm = 0.9 V will meet it on the whole converter.
 - With the well at the common source the P cell's tail loop overshot by 20.2 % on the schematic netlist at NMOS slow, PMOS fast, -40 C with M16 of 8 fingers, and by 21.7 % on the extracted cell. M16 now takes 24 fingers, and the extracted cell reads at most 12.87 % in the sign-off run.
 - The sizing counts the converter at 31.80 uA at typical and 47.57 uA in its binding case, the card view at 125 C with res low (report "Sizing of the converter"), just under the review's estimate of 47.7 to 49.9 uA. The rebuilt sensing inputs added the four copy amplifiers of the P side (0.75 uA at typical) and the hand-over copies, which replace the selectors' constant.
+
+Findings of the reviews of the one-Vdc revision and of the curvature refinement
+-------------------------------------------------------------------------------
+
+These are the findings G1 to G4 and H1 to H7 of the same document, sections "Review of the one-Vdc revision" and "Review of the curvature refinement". Their failing cases quote that document's figures, which come from hand models and from runs of the study deck outside this project, and which this project has not rerun. The cells as sized still run IC_N at 2 uA and IC_P at 3 uA with the hand-over copies, so most rows are open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 31 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Coverage
+   * - G1
+     - Where the paths' curvatures differ over temperature, each selector changes cells at a point set by g, the ratio of the N copy to the P copy at node X. Runs with the N inputs of both selectors scaled gave 0.49 to 0.67 % at vcm = 0.9 V for g from 0.99 to 1.01 at fs, -40 C.
+     - high
+     - g is held within 1 % at every corner and at codes 1 and 10. IC of both cells and both sensing biases come from one line through VDS-matched mirrors, and the study runs its THD with g = 0.99 and 1.01.
+     - Open. The standing-gap row still allows 5 %, and the study has no g cases.
+   * - G2
+     - reference_doubled cannot break THD at any of the three common modes once both cells run at one IC, because the P cell then wins both selectors at vcm = 0.9 V.
+     - medium
+     - The fault stands as a listed miss against the thd row with its figures. R6 and R8 are superseded.
+     - Open. The fault is not planted yet.
+   * - G3
+     - The study ran both cells at 3 uA, which is no DAC code, and the untrimmed sizing failed the study's 1.15 at two corners.
+     - medium
+     - Both triples are sized at 2 uA with a length or finger step the layout builds.
+     - Open.
+   * - G4
+     - The budget still carried IC_P = 1.5 IC_N and a follower that no longer exists, so the typical allowance is 33 uA, not 35.
+     - low
+     - The budget is recounted with one IC and the binding case printed beside the allowance.
+     - Open. The sizing report prints its binding case (47.57 uA at the card view, 125 C, res low) for the cells as sized.
+   * - H1
+     - With one IC, one copy scale and equal gm, each cell's even-order rise is fixed by its device type, 1.25 times apart, and no length, Vdc or IC closes it.
+     - high
+     - The N path's copy is made smaller and its triple sized for the larger cell gm, and a signal-free constant evens the standing currents at the N inputs.
+     - Open.
+   * - H2
+     - The mismatch row judges a deck with ideal line currents and behavioural selectors, so a split error of the line and node X of a drawn selector are not in it.
+     - high
+     - The study's mismatch row is held at 0.85 %, and the converter's THD is judged on 30 samples once it is drawn.
+     - Open.
+   * - H3
+     - Offset and corner tracking add: at fs, -40 C the hand model gave 0.94 % with 8 mV between the cells and 1.12 % with g = 0.99 as well.
+     - high
+     - The offset cases run at the eleven corners, and the 30 samples at fs, -40 C as well as at tt.
+     - Open.
+   * - H4
+     - 8 mV between the cells is neither a 3 sigma bound nor two distinct cases, and the deck's balance point is not at zero.
+     - medium
+     - The tool computes the sigma of the offset between the cells with the copy term, and the offset cases sit 3 sigma either side of a balance point that a short sweep finds.
+     - In part. ``bin/scuvi size`` adds both input pairs and the N-side and P-side copies into node X in quadrature (tests converter-between-hand, a hand sum, and converter-between-smaller, -missing and -garbled). For the cells as sized the report "Sizing of the converter" gives a sigma of 4.86 mV (pairs 2.23 and 2.44 mV, copies 3.57 mV), 14.58 mV at 3 sigma. The balance sweep and the offset cases are not built.
+   * - H5
+     - Rule 4 matched each path at the middle of its own span, while standing current and curvature act at the crossover.
+     - low
+     - Standing current and curvature are matched at vcm = 0.9 V, gm at the span middles.
+     - Open. gm is matched at the span middles (vcm = 1.3 and 0.5 V) and predicted against the study by ``bin/scuvi predict``.
+   * - H6
+     - The curvature figure left out the copies, which are gated only at their standing currents while each output swings from about 0.3 to 2 times its standing current at 0.4 Vpp.
+     - low
+     - The rise is taken at the selector inputs with the drawn sensing cells, and the copy-gain bench adds a step over the swing at the nominal code.
+     - In part. current_sense_copy_gain steps each input from 0.3 to 2 times its standing current at code 1 under the same 2 % rows. ``signoff sim`` of that bench on the extracted cells at the eleven corners read at most 1.32 % for the N-side copy over the swing (NMOS and PMOS fast, -40 C) and at most 0.69 % for the P-side copies (NMOS fast, PMOS slow, 125 C). The rise at the selector inputs is not measured by the tool yet.
+   * - H7
+     - The documents disagreed on which study rows exist.
+     - low
+     - The architecture lists the study's THD rows once with their corners.
+     - Open. The study has its rows at vcm = 0.3, 0.9 and 1.5 V only.

@@ -28,6 +28,8 @@ namespace eval ::scuvi::converter {
         current_sense_n {M1 M4} current_sense_p {M1 M4} current_sense_p {M1 M5}
         max_selector {M2 M3} output_stage {M1 M2} output_stage {M3 M6} output_stage {M4 M5}
     }
+    # the copies that meet at node X of a selector, whose error moves its selection point
+    variable selection_copies {current_sense_n {M1 M4} current_sense_p {M1 M4}}
 }
 
 # The IC_N at which one cell alone gives the target gm at the N triple's Vdc.
@@ -655,14 +657,25 @@ proc ::scuvi::converter::corner_tables {folder corners} {
 }
 
 # The copy pairs whose relative error refers to the input, as {cell name model w l fingers
-# gm_id}, each taken at the smaller device of the pair.
-proc ::scuvi::converter::copy_pairs {plan} {
-    variable copies
+# gm_id}, each taken at the smaller device of the pair. Without a list, every copy pair.
+proc ::scuvi::converter::copy_pairs {plan {copies {}}} {
+    if {$copies eq ""} {
+        set copies $::scuvi::converter::copies
+    }
     set found {}
     foreach {cell names} $copies {
         set smaller {}
         foreach name $names {
+            if {![dict exists $plan $cell $name]} {
+                error "converter: the plan has no $name in $cell for the copy pair [join $names /]"
+            }
             set size [dict get $plan $cell $name]
+            foreach key {w l fingers} {
+                if {![dict exists $size $key] || ![string is double -strict [dict get $size $key]]
+                        || [dict get $size $key] <= 0} {
+                    error "converter: $name of $cell has no positive $key for the copy pair [join $names /]: $size"
+                }
+            }
             set area [expr {[::scuvi::sizes::width $size] * [dict get $size l]}]
             if {$smaller eq "" || $area < [lindex $smaller 0]} {
                 set smaller [list $area $size]
@@ -673,29 +686,57 @@ proc ::scuvi::converter::copy_pairs {plan} {
     return $found
 }
 
-# The 3 sigma input offset of each side, N and P, from its pair and every copy pair, as
-# {worst side bound_n bound_p pair_n pair_p copies}. A relative copy error delta refers to the input as delta
-# times the full-scale IC_P over the target gm, whatever the gain.
-proc ::scuvi::converter::offset_bound {inputs n_triple n_gm_id p_triple p_gm_id copies} {
+# The input-referred sigma in V of each copy pair, its relative error times the full-scale
+# IC_P over the target gm, whatever the gain.
+proc ::scuvi::converter::copy_terms {inputs copies} {
     set target [dict get $inputs target]
     set full_p [expr {[full_scale $target] * [dict get $target ic_p_ratio]}]
     set gm [dict get $target gm]
-    set copy_sum 0.0
+    set terms {}
     foreach copy $copies {
         set delta [::scuvi::offset::copy_sigma [dict get $copy model] [dict get $copy w] [dict get $copy l] \
             [dict get $copy fingers] [dict get $copy gm_id]]
-        set copy_sum [expr {$copy_sum + ($delta * $full_p / $gm) ** 2}]
+        lappend terms [expr {$delta * $full_p / $gm}]
     }
+    return $terms
+}
+
+proc ::scuvi::converter::quadrature {values} {
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + $value ** 2}]
+    }
+    return [expr {sqrt($sum)}]
+}
+
+proc ::scuvi::converter::triple_sigma {triple gm_id} {
+    return [::scuvi::offset::pair_sigma [dict get $triple model] [dict get $triple w] \
+        [dict get $triple l] [dict get $triple fingers] $gm_id]
+}
+
+# The 3 sigma input offset of each side, N and P, from its pair and every copy pair, as
+# {worst side bound_n bound_p pair_n pair_p copies}.
+proc ::scuvi::converter::offset_bound {inputs n_triple n_gm_id p_triple p_gm_id copies} {
+    set copy_sigma [quadrature [copy_terms $inputs $copies]]
     set bounds {}
     set pairs {}
     foreach {triple gm_id} [list $n_triple $n_gm_id $p_triple $p_gm_id] {
-        set pair [::scuvi::offset::pair_sigma [dict get $triple model] [dict get $triple w] \
-            [dict get $triple l] [dict get $triple fingers] $gm_id]
-        lappend bounds [expr {3 * sqrt($pair ** 2 + $copy_sum)}]
+        set pair [triple_sigma $triple $gm_id]
+        lappend bounds [expr {3 * [quadrature [list $pair $copy_sigma]]}]
         lappend pairs [expr {3 * $pair}]
     }
     lassign $bounds n p
-    return [list [expr {max($n, $p)}] [expr {$n >= $p ? "N" : "P"}] $n $p {*}$pairs [expr {3 * sqrt($copy_sum)}]]
+    return [list [expr {max($n, $p)}] [expr {$n >= $p ? "N" : "P"}] $n $p {*}$pairs [expr {3 * $copy_sigma}]]
+}
+
+# The sigma in V of the input offset between the two cells where a selector compares them:
+# both input pairs and the N-side and P-side copies into node X, as {sigma pair_n pair_p copies}.
+proc ::scuvi::converter::between_cells {inputs n_triple n_gm_id p_triple p_gm_id plan} {
+    variable selection_copies
+    set copies [quadrature [copy_terms $inputs [copy_pairs $plan $selection_copies]]]
+    set pair_n [triple_sigma $n_triple $n_gm_id]
+    set pair_p [triple_sigma $p_triple $p_gm_id]
+    return [list [quadrature [list $pair_n $pair_p $copies]] $pair_n $pair_p $copies]
 }
 
 # The gate area plus the placer's routing estimate of every cell of a sizes dict.
@@ -867,6 +908,7 @@ proc ::scuvi::converter::size {folder corners inputs limits} {
                     continue
                 }
                 set offset [offset_bound $inputs $n_triple $gm_id_n $p_triple $gm_id_p [copy_pairs [dict merge $plan $loop]]]
+                set between [between_cells $inputs $n_triple $gm_id_n $p_triple $gm_id_p [dict merge $plan $loop]]
                 set sizes [sizes_of [dict get $n cell] [dict get $p cell] $loop $plan]
                 set area [area $sizes]
                 set over [expr {[lindex $offset 0] > $offset_limit ? ", over the stretch row's [format %g [expr {$offset_limit * 1e3}]] mV with the copies" : ""}]
@@ -879,7 +921,8 @@ proc ::scuvi::converter::size {folder corners inputs limits} {
                         || (abs([dict get $area total] - [dict get $best area total]) <= 1e-6
                             && [dict get $case total] < $worse)} {
                     set best [dict create code $code copy $copy line $line gm_cell $gm_cell ic_n $ic \
-                        n $n p $p plan $plan loop $loop sizes $sizes count $count offset $offset area $area \
+                        n $n p $p plan $plan loop $loop sizes $sizes count $count offset $offset \
+                        between $between area $area \
                         nominal $nominal high $high trough $trough]
                 }
             }
@@ -1048,6 +1091,9 @@ proc ::scuvi::converter::report {design inputs corners confirm searched seconds 
     append text "\n## Offset\n\n"
     append text [format "The input pair of each cell and every copy pair, added in quadrature, give %.2f mV at 3 sigma on the N side and %.2f mV on the P side, against %g mV.\n\n" \
         [expr {[lindex $offset 2] * 1e3}] [expr {[lindex $offset 3] * 1e3}] [expr {[dict get $design offset_limit] * 1e3}]]
+    lassign [dict get $design between] between pair_n pair_p copies
+    append text [format "Where a selector compares the two cells, the offset between them is the difference of the two input pairs' offsets and the errors of the N-side and P-side copies into node X: sigma %.2f mV (pairs %.2f and %.2f mV, copies %.2f mV), %.2f mV at 3 sigma.\n\n" \
+        [expr {$between * 1e3}] [expr {$pair_n * 1e3}] [expr {$pair_p * 1e3}] [expr {$copies * 1e3}] [expr {3 * $between * 1e3}]]
 
     append text "## Area\n\n| Cell | Predicted area (um2) |\n|---|---|\n"
     dict for {cell value} [dict get $area cells] {

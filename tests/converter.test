@@ -93,6 +93,47 @@ test converter-pair-area "a Pelgrom area just past the N triple's is refused, th
         [string match "*gate area of at least [format %.3g [expr {$area + 0.01}]] um2*" $message]
 } -result {3 1 1}
 
+# offset between the cells
+# By hand, with the kit's pair coefficients (A_VT of 7.716, 15.401 and 8.282 mV um for
+# nfet_01v8_lvt, pfet_01v8_lvt and pfet_01v8, 4.746 mV um for nfet_01v8 with its size factors
+# 1.008, 1.02625 and 1.0025 at 4 by 4 um): pairs 7.716/sqrt(32) = 1.3640 mV and
+# 15.401/sqrt(60) = 1.9883 mV, copies 8 x 8.282/sqrt(32) = 1.1712 % and
+# 10 x 4.746 x 1.03706/sqrt(16) = 1.2305 %, each times 6 uA / 50 uS = 0.12 V, so
+# sqrt(1.3640^2 + 1.9883^2 + 1.4054^2 + 1.4766^2) = 3.1574 mV.
+set between_n {model nfet_01v8_lvt w 2 l 4 fingers 4}
+set between_p {model pfet_01v8_lvt w 2 l 6 fingers 5}
+set between_plan {
+    current_sense_n {M1 {model pfet_01v8 w 2 l 4 fingers 16 gm_id 8} M4 {model pfet_01v8 w 2 l 4 fingers 4 gm_id 8}}
+    current_sense_p {M1 {model nfet_01v8 w 2 l 4 fingers 8 gm_id 10} M4 {model nfet_01v8 w 2 l 4 fingers 2 gm_id 10}}
+}
+
+test converter-between-hand "the offset between the cells is the hand sum of both pairs and the two copies into node X" -body {
+    lassign [scuvi::converter::between_cells $inputs $between_n 12.5 $between_p 12.5 $between_plan] sigma pair_n pair_p copies
+    lmap value [list $sigma $pair_n $pair_p $copies] hand {3.1574 1.3640 1.9883 2.0386} {
+        expr {abs($value * 1e3 - $hand) < 2e-4 * $hand}
+    }
+} -result {1 1 1 1}
+
+test converter-between-smaller "each copy pair is taken at its smaller device, in both orders" -body {
+    set swapped $between_plan
+    dict set swapped current_sense_n M1 [dict get $between_plan current_sense_n M4]
+    dict set swapped current_sense_n M4 [dict get $between_plan current_sense_n M1]
+    expr {[lindex [scuvi::converter::between_cells $inputs $between_n 12.5 $between_p 12.5 $swapped] 0] ==
+        [lindex [scuvi::converter::between_cells $inputs $between_n 12.5 $between_p 12.5 $between_plan] 0]}
+} -result 1
+
+test converter-between-missing "a plan without the P-side copy into node X fails" -body {
+    set short $between_plan
+    dict unset short current_sense_p M4
+    scuvi::converter::between_cells $inputs $between_n 12.5 $between_p 12.5 $short
+} -returnCodes error -result "converter: the plan has no M4 in current_sense_p for the copy pair M1/M4"
+
+test converter-between-garbled "a copy of a garbled finger count fails" -body {
+    set garbled $between_plan
+    dict set garbled current_sense_n M4 fingers four
+    scuvi::converter::between_cells $inputs $between_n 12.5 $between_p 12.5 $garbled
+} -returnCodes error -result "converter: M4 of current_sense_n has no positive fingers for the copy pair M1/M4: model pfet_01v8 w 2 l 4 fingers four gm_id 8"
+
 test converter-codes "codes run from 1 to the full scale, and never past the top of the range" -body {
     list [scuvi::converter::codes [dict get $inputs target]] \
         [scuvi::converter::codes [dict merge [dict get $inputs target] {gm 100e-6}]] \

@@ -26,7 +26,7 @@ Every command that reads design/vi_converter.sizes checks each device against th
 
 The sizes are written by the tool from gm/ID tables that it sweeps from the kit itself. `bin/scuvi tables` writes one ngspice deck per device flavour (nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt) and corner of the specification, 44 decks in all, each sweeping VGS from 0 to 1.8 V in 10 mV steps on 80 devices at L = 0.5, 1, 2 and 4 um, VDS = 0.1, 0.3, 0.9 and 1.8 V and VSB = 0, 0.3, 0.6, 0.9 and 1.2 V. Each device is one finger of the layout's unit width (1 um for NMOS, 2 um for PMOS). Each deck carries the lines of its corner's section of the kit library, with the include paths made absolute, in place of a .lib line: for a .lib line ngspice 45 reads the whole library with the includes of every section. The tt deck of nfet_01v8, run on one core while this was changed, took 3.84 s of CPU with the .lib line and 0.48 s with the section written out, and wrote the same table. The THD confirmation decks of the sizing carry their corner's models in the same way. The tables are stored under build/tables with the SHA-256 of the kit files they were swept from, and a table is swept again when the kit or the sweep changes, or when its body is short or cannot be read. The lookup gives the current density, VGS, VDSAT, gds/ID, gmb/gm and Cgg/W at a given gm/ID, current density or VGS.
 
-`bin/scuvi size --gm 50u --vdd 1.8 --ic 2u:20u` (the main job, run by `make`) sizes the whole converter for least area from the tables and the inputs in design/spec.tcl, and writes design/vi_converter.sizes (every device of the five cells above, max_selector, output_stage and bias_reference), design/vi_converter.bias (the DAC's unit, the nominal code, the currents and the scales) and the report "Sizing of the converter" (doc/reports/sizing.md). It tries every nominal code up to the full scale, every copy scale and every gate-line scale, and keeps the least predicted area that meets the supply limit in every case (each corner, res low, and the resistor's card view at -40 C and 125 C, alone and with res low), the Pelgrom bound on each input pair, the gm tuning ratio from 2 to 20 uA at every corner with a 5 % margin, the P input bound and every headroom row at the nominal code. The N triple is sized for the cell's gm at vcm = 1.3 V and the P triple, with its well on its common source, for the N path's gm within 2 % at vcm = 0.5 V, the middles of the two halves of the common-mode range that the paths carry, so that both paths give the same gm behind copies of the same scale. The report gives both paths' gm from the tables at vcm = 0.1, 0.5, 0.9, 1.3 and 1.7 V at tt and at the corner of the worst ratio, beside the study bench gm_flatness of the last sign-off run when build/signoff holds one. The supply current is counted path by path: the N cell's paths from the tables at every corner, the others from the expressions in design/spec.tcl. The P cell's loop, the sensing inputs and the bias lines take the unit devices of the section loop of design/spec.tcl, chosen from ngspice runs at the eleven corners, and each mirror the finger count that its current and the copy scale ask. Cells that are not drawn yet are sized from the plan for current and VDSAT. ngspice runs only to confirm the chosen point, the THD of the N cell and of the P triple with ideal drain nodes and loop at every corner, clean and with M3 doubled (44 runs). A specification that no sizing meets stops the command with the constraint and case that came nearest. The search passes over a candidate only for a point outside the tables, a cell that is off at its common mode or a bound that the candidate misses. Any other error, such as a garbled table row or a missing key, stops the command with its own message. `bin/scuvi area` prints the predicted area of every drawn cell beside Magic's area from the last sign-off run, and fails when the sizes lack one of them.
+`bin/scuvi size --gm 50u --vdd 1.8 --ic 2u:20u` (the main job, run by `make`) sizes the whole converter for least area from the tables and the inputs in design/spec.tcl, and writes design/vi_converter.sizes (every device of the five cells above, max_selector, output_stage and bias_reference), design/vi_converter.bias (the DAC's unit, the nominal code, the currents and the scales) and the report "Sizing of the converter" (doc/reports/sizing.md). It tries every nominal code up to the full scale, every copy scale and every gate-line scale, and keeps the least predicted area that meets the supply limit in every case (each corner, res low, and the resistor's card view at -40 C and 125 C, alone and with res low), the Pelgrom bound on each input pair, the gm tuning ratio from 2 to 20 uA at every corner with a 5 % margin, the P input bound and every headroom row at the nominal code. The N triple is sized for the cell's gm at vcm = 1.3 V and the P triple, with its well on its common source, for the N path's gm within 2 % at vcm = 0.5 V, the middles of the two halves of the common-mode range that the paths carry, so that both paths give the same gm behind copies of the same scale. The report gives both paths' gm from the tables at vcm = 0.1, 0.5, 0.9, 1.3 and 1.7 V at tt and at the corner of the worst ratio, beside the study bench gm_flatness of the last sign-off run when build/signoff holds one. The supply current is counted path by path: the N cell's paths from the tables at every corner, the others from the expressions in design/spec.tcl. The P cell's loop, the sensing inputs and the bias lines take the unit devices of the section loop of design/spec.tcl, chosen from ngspice runs at the eleven corners, and each mirror the finger count that its current and the copy scale ask. Cells that are not drawn yet are sized from the plan for current and VDSAT. ngspice runs only to confirm the chosen point, the THD of the N cell and of the P triple with ideal drain nodes and loop at every corner, clean and with M3 doubled (44 runs). The report also gives the sigma of the input offset between the two cells where a selector compares them, from both input pairs and the N-side and P-side copies into node X. A specification that no sizing meets stops the command with the constraint and case that came nearest. The search passes over a candidate only for a point outside the tables, a cell that is off at its common mode or a bound that the candidate misses. Any other error, such as a garbled table row or a missing key, stops the command with its own message. `bin/scuvi area` prints the predicted area of every drawn cell beside Magic's area from the last sign-off run, and fails when the sizes lack one of them.
 
 Every command that reads the sizes refuses a cell that is neither drawn nor one of the planned cells max_selector, output_stage and bias_reference, and an option given an empty value.
 

@@ -197,6 +197,8 @@ Each path's gm is the cell's gm at its IC from the tables, with its body as draw
 
 The input pair of each cell and every copy pair, added in quadrature, give 103.47 mV at 3 sigma on the N side and 103.51 mV on the P side, against 10 mV.
 
+Where a selector compares the two cells, the offset between them is the difference of the two input pairs' offsets and the errors of the N-side and P-side copies into node X: sigma 4.86 mV (pairs 2.23 and 2.44 mV, copies 3.57 mV), 14.58 mV at 3 sigma.
+
 ## Area
 
 | Cell | Predicted area (um2) |
@@ -237,4 +239,4 @@ The N cell runs at vcm = 1.5 V on its schematic netlist and the P triple at vcm 
 
 ## Cost
 
-The search over the tables took 41.0 s and ran no ngspice. The confirmation ran 44 ngspice runs: the N cell's THD sweep over the 11 corners, clean and doubled, in 48.0 s, and the P triple's in 41.9 s. One corner sweep of a cell bench (11 runs) took 24.0 s in this run, so the sizing cost 5.5 corner sweeps. The whole command took 132.0 s.
+The search over the tables took 20.4 s and ran no ngspice. The confirmation ran 44 ngspice runs: the N cell's THD sweep over the 11 corners, clean and doubled, in 3.7 s, and the P triple's in 2.1 s. One corner sweep of a cell bench (11 runs) took 1.9 s in this run, so the sizing cost 14.2 corner sweeps. The whole command took 26.4 s.
