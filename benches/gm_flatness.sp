@@ -52,8 +52,10 @@ vcp22 cp22 0 1.2
 
 * selector A takes out1 of the N cell with the hand-over copies against out2 of the P cell,
 * selector B out2 of the N cell against out1 of the P cell; each value is the selected current
-bsa sa 0 v = max(i(vcn1) + i(vha1) + i(vha2), -i(vcp21))
-bsb sb 0 v = max(i(vcn2) + i(vhb1) + i(vhb2), -i(vcp11))
+* g, the scale of the N inputs of both selectors against their P inputs
+vgn gn 0 1
+bsa sa 0 v = max(v(gn)*(i(vcn1) + i(vha1) + i(vha2)), -i(vcp21))
+bsb sb 0 v = max(v(gn)*(i(vcn2) + i(vhb1) + i(vhb2)), -i(vcp11))
 rsa sa 0 1meg
 rsb sb 0 1meg
 
@@ -105,5 +107,21 @@ let thd_signal = i(vout)
 source $ROOT/benches/thd.ctl
 let thd_high_pct = thd_pct
 print thd_high_pct
+
+* THD at vcm = 0.9 V with the N inputs of both selectors scaled by g = 0.99 and 1.01
+alter vcm dc = 0.9
+alter vgn dc = 0.99
+tran 0.390625u 1.2m 0.2m 0.390625u
+let thd_signal = i(vout)
+source $ROOT/benches/thd.ctl
+let thd_g_low_pct = thd_pct
+print thd_g_low_pct
+alter vgn dc = 1.01
+tran 0.390625u 1.2m 0.2m 0.390625u
+let thd_signal = i(vout)
+source $ROOT/benches/thd.ctl
+let thd_g_high_pct = thd_pct
+print thd_g_high_pct
+alter vgn dc = 1
 .endc
 .end

@@ -179,7 +179,7 @@ The same review found the N cell's common-gate loop sound at vcm = 1.7 V and at 
 - The review had M5 at a VSD of 0.3 V. The tool's figures put M5 at 0.254 V at the nominal code, tt, 25 C, and the held drain 0.2 V lower at code 10, so M5 sees about 0.47 V there. The shift diode of the pgate line can match M4 to M5 at only one of the two codes, and the tool splits the miss. In ngspice M4 sits 120 mV above M5 at the nominal code and 135 mV below it at code 10, and M3 carries IC_N within 1.4 %. The case stands on the pending list under scuvi:miss:mirror_vsd.
 - The phase margin of the loop is worked at the nominal IC only (report "Tail loop of the N cell"). At code 10 the loop is shown by the step bench alone, which steps IC from 20 to 22 uA on the extracted cell.
 - No start-up transient of the N cell was run. The review's finding that the loop has no dead state at start-up is not checked by a run here, and the start-up bench comes with bias_reference.
-- The study bench gm_flatness holds both extracted cells, their four sensing inputs and bias_lines behind behavioural selectors and an output stage of gain 8, and sweeps vcm from 0.1 to 1.7 V in 10 mV steps (sign-off run of the flatness landing). Its gm ratio is 1.007 to 1.117 over the eleven corners, worst at NMOS slow, PMOS fast, -40 C (49.76 uS at vcm = 1.15 V against 55.57 uS at 1.70 V), under the project row's 1.15. On the schematic netlists the same assembly gave 1.165 to 1.270 with the P well at vdd and 1.007 to 1.103 with it at the common source, so the well is tied to the source. The plan's study with ideal stand-ins (architecture, section "Flatness of gm over the common mode", rule 5) had 1.012 to 1.117 with the well at the source. The P triple is now sized to the N path's gm within 2 % at vcm = 0.5 V, and the tables predict both paths at tt within 1.5 % of the study (``bin/scuvi predict``). The THD of the study at 0.4 Vpp is 0.19 to 0.49 % at vcm = 0.3 V, where the hand-over floor could clip the P trough (F1), and 0.03 to 0.35 % at vcm = 1.5 V. At vcm = 0.9 V, where both cells are on, it reads 1.91 % at NMOS and PMOS slow, 125 C and 1.50 % at NMOS fast, PMOS slow, 125 C. There each selector takes the peak of one cell against the trough of the other, and the hand-over copies, which take (In1 + In2) / 16 from the N-side shunts, carry the even-order part of the N cell's current and raise its trough. With the hand-over copies replaced by ideal sources at their standing current the schematic assembly read 1.06 % at NMOS and PMOS slow, 125 C, against 2.53 %, so the hand-over accounts for most of it and the two cells' different curvature (Vdc near 0.16 V for N and 0.24 V for P) for the rest. The case stands on the pending list under scuvi:miss:gm_flatness_thd_middle, and the specification row thd at vcm = 0.9 V will meet it on the whole converter.
+- The study bench gm_flatness holds both extracted cells, their four sensing inputs and bias_lines behind behavioural selectors and an output stage of gain 8, and sweeps vcm from 0.1 to 1.7 V in 10 mV steps (sign-off run of the flatness landing). Its gm ratio is 1.007 to 1.117 over the eleven corners, worst at NMOS slow, PMOS fast, -40 C (49.76 uS at vcm = 1.15 V against 55.57 uS at 1.70 V), under the project row's 1.15. On the schematic netlists the same assembly gave 1.165 to 1.270 with the P well at vdd and 1.007 to 1.103 with it at the common source, so the well is tied to the source. The plan's study with ideal stand-ins (architecture, section "Flatness of gm over the common mode", rule 5) had 1.012 to 1.117 with the well at the source. The P triple is now sized to the N path's gm within 2 % at vcm = 0.5 V, and the tables predict both paths at tt within 1.5 % of the study (``bin/scuvi predict``). The THD of the study at 0.4 Vpp is 0.19 to 0.49 % at vcm = 0.3 V, where the hand-over floor could clip the P trough (F1), and 0.03 to 0.35 % at vcm = 1.5 V. At vcm = 0.9 V, where both cells are on, it reads 1.91 % at NMOS and PMOS slow, 125 C and 1.50 % at NMOS fast, PMOS slow, 125 C. There each selector takes the peak of one cell against the trough of the other, and the hand-over copies, which take (In1 + In2) / 16 from the N-side shunts, carry the even-order part of the N cell's current and raise its trough. With the hand-over copies replaced by ideal sources at their standing current the schematic assembly read 1.06 % at NMOS and PMOS slow, 125 C, against 2.53 %, so the hand-over accounts for most of it and the two cells' different curvature (Vdc near 0.16 V for N and 0.24 V for P) for the rest. The case stands on the pending list under vi_converter:spec:gm_flatness_thd_middle, a gating row of the study, and the specification row thd at vcm = 0.9 V will meet it on the whole converter.
 - With the well at the common source the P cell's tail loop overshot by 20.2 % on the schematic netlist at NMOS slow, PMOS fast, -40 C with M16 of 8 fingers, and by 21.7 % on the extracted cell. M16 now takes 24 fingers, and the extracted cell reads at most 12.87 % in the sign-off run.
 - The sizing counts the converter at 31.80 uA at typical and 47.57 uA in its binding case, the card view at 125 C with res low (report "Sizing of the converter"), just under the review's estimate of 47.7 to 49.9 uA. The rebuilt sensing inputs added the four copy amplifiers of the P side (0.75 uA at typical) and the hand-over copies, which replace the selectors' constant.
 
@@ -201,7 +201,7 @@ These are the findings G1 to G4 and H1 to H7 of the same document, sections "Rev
      - Where the paths' curvatures differ over temperature, each selector changes cells at a point set by g, the ratio of the N copy to the P copy at node X. Runs with the N inputs of both selectors scaled gave 0.49 to 0.67 % at vcm = 0.9 V for g from 0.99 to 1.01 at fs, -40 C.
      - high
      - g is held within 1 % at every corner and at codes 1 and 10. IC of both cells and both sensing biases come from one line through VDS-matched mirrors, and the study runs its THD with g = 0.99 and 1.01.
-     - Open. The standing-gap row still allows 5 %, and the study has no g cases.
+     - In part. The study runs its THD at vcm = 0.9 V with g = 0.99 and 1.01 (rows gm_flatness_thd_g_low and gm_flatness_thd_g_high, gating). On the extracted cells as sized, ``signoff sim`` of the study read 0.21 to 2.52 % with g = 0.99 (over 1 % at four corners, worst NMOS and PMOS slow, 125 C) and 0.02 to 1.13 % with g = 1.01 (over 1 % at that corner only), against 0.07 to 1.91 % with g = 1. The standing-gap row still allows 5 %.
    * - G2
      - reference_doubled cannot break THD at any of the three common modes once both cells run at one IC, because the P cell then wins both selectors at vcm = 0.9 V.
      - medium
