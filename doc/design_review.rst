@@ -226,12 +226,12 @@ These are the findings G1 to G4 and H1 to H7 of the same document, sections "Rev
      - The mismatch row judges a deck with ideal line currents and behavioural selectors, so a split error of the line and node X of a drawn selector are not in it.
      - high
      - The study's mismatch row is held at 0.85 %, and the converter's THD is judged on 30 samples once it is drawn.
-     - Open.
+     - In part. The bench gm_flatness_mismatch runs the study's THD at vcm = 0.9 V on 30 fixed-seed samples under the row gm_flatness_thd_mismatch at 0.85 %. On the extracted cells as sized, ``signoff sim`` of the bench read median 1.26 % and largest 3.20 % at tt, 25 C, 16 samples over 0.85 %. The converter's own 30 samples wait for the converter.
    * - H3
      - Offset and corner tracking add: at fs, -40 C the hand model gave 0.94 % with 8 mV between the cells and 1.12 % with g = 0.99 as well.
      - high
      - The offset cases run at the eleven corners, and the 30 samples at fs, -40 C as well as at tt.
-     - Open.
+     - In part. The 30 samples run at fs, -40 C as well as at tt (gm_flatness_mismatch): at fs, -40 C they read median 0.68 % and largest 3.22 %, 13 samples over 0.85 %, on the extracted cells as sized. The offset cases are not built.
    * - H4
      - 8 mV between the cells is neither a 3 sigma bound nor two distinct cases, and the deck's balance point is not at zero.
      - medium
