@@ -15,6 +15,10 @@ vsweep vcm vcm_dc 0
 vin vin 0 0
 einp inp vcm vin 0 0.5
 einn inn vcm vin 0 -0.5
+* the P cell's input, offset from the N cell's by voffset
+voffset vinp vin 0
+einpp inpp vcm vinp 0 0.5
+einnp innp vcm vinp 0 -0.5
 
 * gate lines
 ipgate pgate 0 {ic_n}
@@ -29,7 +33,7 @@ xlines vdd 0 pgate cgn cgp cgl skg pl nl cgr bias_lines
 
 * cells and sensing inputs
 xn vdd 0 inp inn vcm n1 n2 pgate cgr nl vi_cell_n
-xp vdd 0 inp inn vcm p1 p2 cgl skg pl vi_cell_p
+xp vdd 0 inpp innp vcm p1 p2 cgl skg pl vi_cell_p
 xsn1 vdd 0 n1 cgn nl cn1 ha1 hb1 current_sense_n
 xsn2 vdd 0 n2 cgn nl cn2 ha2 hb2 current_sense_n
 xsp1 vdd 0 p1 cgp pl cp11 cp12 current_sense_p

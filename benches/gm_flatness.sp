@@ -48,21 +48,5 @@ let thd_signal = i(vout)
 source $ROOT/benches/thd.ctl
 let thd_high_pct = thd_pct
 print thd_high_pct
-
-* THD at vcm = 0.9 V with the N inputs of both selectors scaled by g = 0.99 and 1.01
-alter vcm dc = 0.9
-alter vgn dc = 0.99
-tran 0.390625u 1.2m 0.2m 0.390625u
-let thd_signal = i(vout)
-source $ROOT/benches/thd.ctl
-let thd_g_low_pct = thd_pct
-print thd_g_low_pct
-alter vgn dc = 1.01
-tran 0.390625u 1.2m 0.2m 0.390625u
-let thd_signal = i(vout)
-source $ROOT/benches/thd.ctl
-let thd_g_high_pct = thd_pct
-print thd_g_high_pct
-alter vgn dc = 1
 .endc
 .end

@@ -146,6 +146,46 @@ foreach {name range} {one_level "0.7 0.7 0.05" falling "1.7 0.7 -0.25" zero_step
             : "*exited with status 1, *is not three numbers, start stop step, with a positive step*"}]
 }
 
+# point of the least value (benches/least.ctl)
+# the case with its three values, or a line of it, swapped for others
+proc least_deck {name map} {
+    set text [string map $map [read_file [file join $::cases least_three.sp]]]
+    set path [file join $::runs least_$name least_$name.sp]
+    scuvi::netlist::write $path $text
+    return $path
+}
+
+proc least_of {name map} {
+    set result [scuvi::ngspice::run [least_deck $name $map] [file join $::runs least_$name] \
+        -figures {least_point 1 least_value 1} -root $::root]
+    return [list [expr {double([dict get $result figures least_point])}] [expr {double([dict get $result figures least_value])}]]
+}
+
+proc least_values {a b c} {
+    return [list "least_values\[0\] = 3" "least_values\[0\] = $a" "least_values\[1\] = 1" "least_values\[1\] = $b" \
+        "least_values\[2\] = 2" "least_values\[2\] = $c"]
+}
+
+test least-middle "the least of 3, 1 and 2 is the middle point" -body {
+    least_of middle {}
+} -result {0.0 1.0}
+
+test least-ends "the least is found first and last, in both orders" -body {
+    list [least_of first [least_values 1 3 2]] [least_of last [least_values 2 3 1]]
+} -result {{-5.0 1.0} {5.0 1.0}}
+
+test least-tie "of two equal least values the first point is taken" -body {
+    least_of tie [least_values 2 1 1]
+} -result {0.0 1.0}
+
+test least-refused "points of another length, or no points at all, fail the run" -body {
+    list [catch {least_of short [list "least_points = vector(3)" "least_points = vector(2)" "let least_points\[2\] = 5" ""]} one] \
+        [string match "*exited with status 1, *missing, empty or of different lengths*" $one] \
+        [catch {least_of none [list "let least_points = vector(3)" "" "let least_points\[0\] = -5" "" \
+            "let least_points\[1\] = 0" "" "let least_points\[2\] = 5" ""]} two] \
+        [string match "*exited with status 1, *missing, empty or of different lengths*" $two]
+} -result {1 1 1 1}
+
 # The staircase against ngspice's own dc sweep, once: the gm of the N cell's schematic at tt,
 # both ways in one run, within 0.001 % at every vcm. A staircase under the trapezoidal rule was
 # 0.005 % off.

@@ -134,6 +134,19 @@ test flatness-supply-unknown "a cell without a budget path fails" -body {
     scuvi::flatness::supply_count $flatness_tables $flatness_sizes $flatness_inputs $flatness_bias {vi_cell_n vi_cell_q}
 } -returnCodes error -result "flatness: the budget counts no path of vi_cell_q"
 
+# The study's offset cases take 3 sigma of the offset between the cells as the sizing wrote it.
+test flatness-offset-bias "the offset cases' 3 sigma is the bias file's within 0.01 mV" -body {
+    set channel [open [file join $root benches gm_flatness_cases.sp] r]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line {^let offset_sigma = ([0-9.]+)m/3$} $text -> millivolts]} {
+        error "benches/gm_flatness_cases.sp sets no offset_sigma as a third of a 3 sigma in mV"
+    }
+    expr {abs($millivolts - 1e3 * [dict get $flatness_bias offset_3sigma]) < 0.01}
+} -cleanup {
+    unset -nocomplain channel text millivolts
+} -result 1
+
 # The study's drawn parts at vin = 0 and vcm = 0.9 V on the schematic netlists at tt, as a second
 # simulation of the tool's count of the same paths.
 test flatness-supply-ngspice "the study's supply current at zero input is the tool's count within 5 %" -body {

@@ -239,4 +239,4 @@ The N cell runs at vcm = 1.5 V on its schematic netlist and the P triple at vcm 
 
 ## Cost
 
-The search over the tables took 20.4 s and ran no ngspice. The confirmation ran 44 ngspice runs: the N cell's THD sweep over the 11 corners, clean and doubled, in 3.7 s, and the P triple's in 2.1 s. One corner sweep of a cell bench (11 runs) took 1.9 s in this run, so the sizing cost 14.2 corner sweeps. The whole command took 26.4 s.
+The search over the tables took 26.7 s and ran no ngspice. The confirmation ran 44 ngspice runs: the N cell's THD sweep over the 11 corners, clean and doubled, in 4.4 s, and the P triple's in 2.5 s. One corner sweep of a cell bench (11 runs) took 2.2 s in this run, so the sizing cost 15.4 corner sweeps. The whole command took 34.0 s.
