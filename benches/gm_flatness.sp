@@ -25,8 +25,8 @@ source $ROOT/benches/gm.ctl
 let gm_mid_us = gm_us[80]
 print gm_mid_us
 
-* THD at 0.4 Vpp, 10 kHz, at three common modes: low where the P path carries the signal,
-* middle where the selectors hand over and high where the N path carries it
+* THD at 0.4 Vpp, 10 kHz, low where the P path carries the signal and high where the N path
+* carries it; the middle, where the selectors hand over, runs in benches/gm_flatness_cases.sp
 set thd_frequency = 10k
 alter vin dc = 0
 alter @vin[sin] = [ 0 0.2 10k ]
@@ -36,12 +36,6 @@ let thd_signal = i(vout)
 source $ROOT/benches/thd.ctl
 let thd_low_pct = thd_pct
 print thd_low_pct
-alter vcm dc = 0.9
-tran 0.390625u 1.2m 0.2m 0.390625u
-let thd_signal = i(vout)
-source $ROOT/benches/thd.ctl
-let thd_middle_pct = thd_pct
-print thd_middle_pct
 alter vcm dc = 1.5
 tran 0.390625u 1.2m 0.2m 0.390625u
 let thd_signal = i(vout)

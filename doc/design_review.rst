@@ -236,7 +236,7 @@ These are the findings G1 to G4 and H1 to H7 of the same document, sections "Rev
      - 8 mV between the cells is neither a 3 sigma bound nor two distinct cases, and the deck's balance point is not at zero.
      - medium
      - The tool computes the sigma of the offset between the cells with the copy term, and the offset cases sit 3 sigma either side of a balance point that a short sweep finds.
-     - In part. ``bin/scuvi size`` adds both input pairs and the N-side and P-side copies into node X in quadrature (tests converter-between-hand, a hand sum, and converter-between-smaller, -missing and -garbled). For the cells as sized the report "Sizing of the converter" gives a sigma of 4.86 mV (pairs 2.23 and 2.44 mV, copies 3.57 mV), 14.58 mV at 3 sigma. The bench gm_flatness_cases runs the THD at vcm = 0.9 V with the P cell's input offset at -1, 0 and +1 sigma, takes the least as the balance point, and runs the two cases 3 sigma either side of it (rows gm_flatness_thd_offset_low and _high, tests least-* of benches/least.ctl and flatness-offset-bias). On the extracted cells as sized the balance point lay at zero offset at every corner, because the study deck is symmetric in the sign of the offset, and both cases read 2.16 to 3.24 %, over 1 % at every corner.
+     - In part. ``bin/scuvi size`` adds both input pairs and the N-side and P-side copies into node X in quadrature (tests converter-between-hand, a hand sum, and converter-between-smaller, -missing and -garbled). For the cells as sized the report "Sizing of the converter" gives a sigma of 4.86 mV (pairs 2.23 and 2.44 mV, copies 3.57 mV), 14.58 mV at 3 sigma. The bench gm_flatness_cases runs the THD at vcm = 0.9 V with the P cell's input offset at 0, -1 and +1 sigma, takes the least as the balance point, and runs the two cases 3 sigma either side of it (rows gm_flatness_thd_offset_low and _high, tests least-* of benches/least.ctl and flatness-offset-bias). On the extracted cells as sized the balance point lay at zero offset at every corner, because the study deck is symmetric in the sign of the offset, and both cases read 2.16 to 3.24 %, over 1 % at every corner.
    * - H5
      - Rule 4 matched each path at the middle of its own span, while standing current and curvature act at the crossover.
      - low

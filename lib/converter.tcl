@@ -686,57 +686,51 @@ proc ::scuvi::converter::copy_pairs {plan {copies {}}} {
     return $found
 }
 
-# The input-referred sigma in V of each copy pair, its relative error times the full-scale
-# IC_P over the target gm, whatever the gain.
-proc ::scuvi::converter::copy_terms {inputs copies} {
+# The 3 sigma input offset of each side, N and P, from its pair and every copy pair, as
+# {worst side bound_n bound_p pair_n pair_p copies}. A relative copy error delta refers to the input as delta
+# times the full-scale IC_P over the target gm, whatever the gain.
+proc ::scuvi::converter::offset_bound {inputs n_triple n_gm_id p_triple p_gm_id copies} {
     set target [dict get $inputs target]
     set full_p [expr {[full_scale $target] * [dict get $target ic_p_ratio]}]
     set gm [dict get $target gm]
-    set terms {}
+    set copy_sum 0.0
     foreach copy $copies {
         set delta [::scuvi::offset::copy_sigma [dict get $copy model] [dict get $copy w] [dict get $copy l] \
             [dict get $copy fingers] [dict get $copy gm_id]]
-        lappend terms [expr {$delta * $full_p / $gm}]
+        set copy_sum [expr {$copy_sum + ($delta * $full_p / $gm) ** 2}]
     }
-    return $terms
-}
-
-proc ::scuvi::converter::quadrature {values} {
-    set sum 0.0
-    foreach value $values {
-        set sum [expr {$sum + $value ** 2}]
-    }
-    return [expr {sqrt($sum)}]
-}
-
-proc ::scuvi::converter::triple_sigma {triple gm_id} {
-    return [::scuvi::offset::pair_sigma [dict get $triple model] [dict get $triple w] \
-        [dict get $triple l] [dict get $triple fingers] $gm_id]
-}
-
-# The 3 sigma input offset of each side, N and P, from its pair and every copy pair, as
-# {worst side bound_n bound_p pair_n pair_p copies}.
-proc ::scuvi::converter::offset_bound {inputs n_triple n_gm_id p_triple p_gm_id copies} {
-    set copy_sigma [quadrature [copy_terms $inputs $copies]]
     set bounds {}
     set pairs {}
     foreach {triple gm_id} [list $n_triple $n_gm_id $p_triple $p_gm_id] {
-        set pair [triple_sigma $triple $gm_id]
-        lappend bounds [expr {3 * [quadrature [list $pair $copy_sigma]]}]
+        set pair [::scuvi::offset::pair_sigma [dict get $triple model] [dict get $triple w] \
+            [dict get $triple l] [dict get $triple fingers] $gm_id]
+        lappend bounds [expr {3 * sqrt($pair ** 2 + $copy_sum)}]
         lappend pairs [expr {3 * $pair}]
     }
     lassign $bounds n p
-    return [list [expr {max($n, $p)}] [expr {$n >= $p ? "N" : "P"}] $n $p {*}$pairs [expr {3 * $copy_sigma}]]
+    return [list [expr {max($n, $p)}] [expr {$n >= $p ? "N" : "P"}] $n $p {*}$pairs [expr {3 * sqrt($copy_sum)}]]
+}
+
+# A device of the sizes as an entry of lib/offset.tcl's bound.
+proc ::scuvi::converter::offset_entry {name size gm_id} {
+    return [dict create name $name flavour [dict get $size model] w [dict get $size w] l [dict get $size l] \
+        fingers [dict get $size fingers] gm_id $gm_id]
 }
 
 # The sigma in V of the input offset between the two cells where a selector compares them:
 # both input pairs and the N-side and P-side copies into node X, as {sigma pair_n pair_p copies}.
 proc ::scuvi::converter::between_cells {inputs n_triple n_gm_id p_triple p_gm_id plan} {
     variable selection_copies
-    set copies [quadrature [copy_terms $inputs [copy_pairs $plan $selection_copies]]]
-    set pair_n [triple_sigma $n_triple $n_gm_id]
-    set pair_p [triple_sigma $p_triple $p_gm_id]
-    return [list [quadrature [list $pair_n $pair_p $copies]] $pair_n $pair_p $copies]
+    set target [dict get $inputs target]
+    set ic_p [expr {[full_scale $target] * [dict get $target ic_p_ratio]}]
+    set gm [dict get $target gm]
+    set pairs [list [offset_entry pair_n $n_triple $n_gm_id] [offset_entry pair_p $p_triple $p_gm_id]]
+    set copies [lmap copy [copy_pairs $plan $selection_copies] {
+        offset_entry "[dict get $copy cell] [dict get $copy name]" $copy [dict get $copy gm_id]
+    }]
+    set terms [::scuvi::offset::terms $pairs {} $ic_p $gm]
+    return [list [expr {[::scuvi::offset::bound $pairs $copies $ic_p $gm] / 3.0}] \
+        [dict get $terms pair_n] [dict get $terms pair_p] [expr {[::scuvi::offset::bound {} $copies $ic_p $gm] / 3.0}]]
 }
 
 # The gate area plus the placer's routing estimate of every cell of a sizes dict.
@@ -908,7 +902,6 @@ proc ::scuvi::converter::size {folder corners inputs limits} {
                     continue
                 }
                 set offset [offset_bound $inputs $n_triple $gm_id_n $p_triple $gm_id_p [copy_pairs [dict merge $plan $loop]]]
-                set between [between_cells $inputs $n_triple $gm_id_n $p_triple $gm_id_p [dict merge $plan $loop]]
                 set sizes [sizes_of [dict get $n cell] [dict get $p cell] $loop $plan]
                 set area [area $sizes]
                 set over [expr {[lindex $offset 0] > $offset_limit ? ", over the stretch row's [format %g [expr {$offset_limit * 1e3}]] mV with the copies" : ""}]
@@ -921,8 +914,7 @@ proc ::scuvi::converter::size {folder corners inputs limits} {
                         || (abs([dict get $area total] - [dict get $best area total]) <= 1e-6
                             && [dict get $case total] < $worse)} {
                     set best [dict create code $code copy $copy line $line gm_cell $gm_cell ic_n $ic \
-                        n $n p $p plan $plan loop $loop sizes $sizes count $count offset $offset \
-                        between $between area $area \
+                        n $n p $p plan $plan loop $loop sizes $sizes count $count offset $offset area $area \
                         nominal $nominal high $high trough $trough]
                 }
             }
@@ -931,6 +923,8 @@ proc ::scuvi::converter::size {folder corners inputs limits} {
     if {$best eq ""} {
         error "size: no sizing meets the specification; nearest: [lindex $nearest 1]"
     }
+    dict set best between [between_cells $inputs [dict get $best n cell M1] $gm_id_n [dict get $best p cell M1] \
+        $gm_id_p [dict merge [dict get $best plan] [dict get $best loop]]]
 
     # Every headroom row at the nominal code must hold, except the N cell's M3 drain window,
     # which the tail wide enough for the tuning ratio leaves short at vcm = 1.7 V. The tuning

@@ -1,4 +1,5 @@
 package provide scuvi::offset 0.1
+package require scuvi::tables
 
 namespace eval ::scuvi::offset {
     namespace export folder section coefficients pair_sigma copy_sigma terms bound largest least_area
@@ -52,11 +53,8 @@ proc ::scuvi::offset::section {{process tt} {folder {}}} {
         set folder [folder]
     }
     set path [dict get [files $folder] library]
-    set text [read_text $path]
     set name ${process}_mm
-    if {![regexp -lineanchor -nocase "^\\.lib\\s+$name\\s*\$(.*?)^\\.endl\\s+$name\\s*\$" $text -> body]} {
-        error "offset: $path holds no section $name"
-    }
+    set body [join [::scuvi::tables::section_lines $path $name] \n]
 
     set values [dict create]
     foreach key {MC_MM_SWITCH mismatch_factor} {

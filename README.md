@@ -16,7 +16,7 @@ The netlists (cells/), the xschem schematics and symbols (xschem/) and the Magic
 
 The benches feed the gate lines through bias_lines from ideal current sources at the currents of design/vi_converter.bias, in place of the bias reference, which is not built yet. The extracted cell bias_lines is simulated with them.
 
-The bench gm_flatness is a design study and not a signed-off block. It holds both cells, the four sensing inputs and bias_lines, with the two maximum-current selectors and the output stage (gain 8) as behavioural sources, sweeps vcm from 0.1 to 1.7 V in 10 mV steps, and takes gm from inp - inn = -5 and +5 mV. It fails when gm is zero or negative anywhere, and prints the gm ratio (project row gm_flatness, at most 1.15), the gm at vcm = 0.9 V, the largest supply current at zero input, and the THD at 0.4 Vpp and 10 kHz at vcm = 0.3, 0.9 and 1.5 V, each a gating project row at 1 %. Two more benches run the same circuit (benches/gm_flatness.cir) with the THD at vcm = 0.9 V alone. gm_flatness_cases scales the N inputs of both selectors by 0.99 and by 1.01 (g, a standing mismatch between the paths at node X), and offsets the P cell's input from the N cell's by 3 sigma of the offset between the cells (offset_3sigma of design/vi_converter.bias) either side of a balance point, the offset of least THD among -1, 0 and +1 sigma. Each THD is a gating project row at 1 %. gm_flatness_mismatch runs the THD on 30 fixed-seed mismatch samples at tt, 25 C and at NMOS slow, PMOS fast, -40 C, where the paths track furthest apart, and every sample must stay under 0.85 %, a margin for the line split and node X of the selectors that are not drawn yet. A sample takes about 9 s of CPU.
+The bench gm_flatness is a design study and not a signed-off block. It holds both cells, the four sensing inputs and bias_lines, with the two maximum-current selectors and the output stage (gain 8) as behavioural sources, sweeps vcm from 0.1 to 1.7 V in 10 mV steps, and takes gm from inp - inn = -5 and +5 mV. It fails when gm is zero or negative anywhere, and prints the gm ratio (project row gm_flatness, at most 1.15), the gm at vcm = 0.9 V, the largest supply current at zero input, and the THD at 0.4 Vpp and 10 kHz at vcm = 0.3 and 1.5 V, each a gating project row at 1 %. Two more benches run the same circuit (benches/gm_flatness.cir) with the THD at vcm = 0.9 V alone. gm_flatness_cases runs it as drawn, then scales the N inputs of both selectors by 0.99 and by 1.01 (g, a standing mismatch between the paths at node X), and offsets the P cell's input from the N cell's by 3 sigma of the offset between the cells (offset_3sigma of design/vi_converter.bias) either side of a balance point, the offset of least THD among 0, -1 and +1 sigma, whose zero point is the run as drawn. Each THD is a gating project row at 1 %. gm_flatness_mismatch runs the THD on 30 fixed-seed mismatch samples at tt, 25 C and at NMOS slow, PMOS fast, -40 C, where the paths track furthest apart, and every sample must stay under 0.85 %, a margin for the line split and node X of the selectors that are not drawn yet. A sample takes about 9 s of CPU.
 
 The benches run in the kit's HSPICE compatibility mode (ngbehavior=hsa), which the kit needs for its scale option. In that mode ngspice 45 solves every point of a dc sweep from the starting junction voltages, and the cells' loops then need gmin stepping at each point, so the gm, node and hand-over sweeps (benches/gm.ctl, current_sense_nodes, current_sense_handover, gm_flatness) step their source as a staircase in one transient instead (benches/sweep.ctl). Each level lasts 200 us, a 25 us ramp from the level before and the settling after it, and is sampled 1 ns before the next ramp. The run integrates with the Gear method, because the trapezoidal rule leaves the capacitor currents ringing from one long step to the next, and the method is set back to trapezoidal after it. The levels stop at the last that does not pass the stop value, as dc does, and a range that is not three numbers with a positive step fails the run. The tcltest case sweep-gm-against-dc runs the N cell's gm both ways on its schematic at tt, and they agreed within 3e-6 % at every vcm in the run of this change.
 
