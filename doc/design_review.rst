@@ -182,6 +182,7 @@ The same review found the N cell's common-gate loop sound at vcm = 1.7 V and at 
 - The study bench gm_flatness holds both extracted cells, their four sensing inputs and bias_lines behind behavioural selectors and an output stage of gain 8, and sweeps vcm from 0.1 to 1.7 V in 10 mV steps (sign-off run of the flatness landing). Its gm ratio is 1.007 to 1.117 over the eleven corners, worst at NMOS slow, PMOS fast, -40 C (49.76 uS at vcm = 1.15 V against 55.57 uS at 1.70 V), under the project row's 1.15. On the schematic netlists the same assembly gave 1.165 to 1.270 with the P well at vdd and 1.007 to 1.103 with it at the common source, so the well is tied to the source. The plan's study with ideal stand-ins (architecture, section "Flatness of gm over the common mode", rule 5) had 1.012 to 1.117 with the well at the source. The P triple is now sized to the N path's gm within 2 % at vcm = 0.5 V, and the tables predict both paths at tt within 1.5 % of the study (``bin/scuvi predict``). The THD of the study at 0.4 Vpp is 0.19 to 0.49 % at vcm = 0.3 V, where the hand-over floor could clip the P trough (F1), and 0.03 to 0.35 % at vcm = 1.5 V. At vcm = 0.9 V, where both cells are on, it reads 1.91 % at NMOS and PMOS slow, 125 C and 1.50 % at NMOS fast, PMOS slow, 125 C. There each selector takes the peak of one cell against the trough of the other, and the hand-over copies, which take (In1 + In2) / 16 from the N-side shunts, carry the even-order part of the N cell's current and raise its trough. With the hand-over copies replaced by ideal sources at their standing current the schematic assembly read 1.06 % at NMOS and PMOS slow, 125 C, against 2.53 %, so the hand-over accounts for most of it and the two cells' different curvature (Vdc near 0.16 V for N and 0.24 V for P) for the rest. The case stands on the pending list under vi_converter:spec:gm_flatness_thd_middle, a gating row of the study, and the specification row thd at vcm = 0.9 V will meet it on the whole converter.
 - With the well at the common source the P cell's tail loop overshot by 20.2 % on the schematic netlist at NMOS slow, PMOS fast, -40 C with M16 of 8 fingers, and by 21.7 % on the extracted cell. M16 now takes 24 fingers, and the extracted cell reads at most 12.87 % in the sign-off run.
 - The sizing counts the converter at 31.80 uA at typical and 47.57 uA in its binding case, the card view at 125 C with res low (report "Sizing of the converter"), just under the review's estimate of 47.7 to 49.9 uA. The rebuilt sensing inputs added the four copy amplifiers of the P side (0.75 uA at typical) and the hand-over copies, which replace the selectors' constant.
+- Counted per instance, with two of each sensing input, the five drawn cells take 30407 um2 in Magic (sign-off run of adf6823), over the area row's 25000 um2. The sizing's predicted total of 20958 um2 counts each cell once.
 
 Findings of the reviews of the one-Vdc revision and of the curvature refinement
 -------------------------------------------------------------------------------

@@ -906,7 +906,7 @@ proc ::scuvi::converter::size {folder corners inputs limits} {
                 set area [area $sizes]
                 set over [expr {[lindex $offset 0] > $offset_limit ? ", over the stretch row's [format %g [expr {$offset_limit * 1e3}]] mV with the copies" : ""}]
                 lappend outcomes [list $code $copy $line [dict get $area total] \
-                    [format "meets every binding bound, worst supply case %.2f uA; offset %.2f mV%s" \
+                    [format "meets every bound of the search, worst supply case %.2f uA; offset %.2f mV%s" \
                         [expr {[dict get $case total] * 1e6}] [expr {[lindex $offset 0] * 1e3}] $over]]
                 # on equal areas the lower worst supply case wins
                 set worse [expr {$best eq "" ? 0 : [dict get $best count binding total]}]
@@ -1019,6 +1019,7 @@ proc ::scuvi::converter::report {design inputs corners confirm searched seconds 
     append text "and every gate-line scale of [join [dict get $inputs scale lines] {, }]. A design is kept when it meets the supply limit in every case, "
     append text "the Pelgrom bound on each input pair, the gm tuning ratio with the N tail's margin, the P input bound and the hand-over floor at every corner. "
     append text "The offset of the copy pairs is worked and printed, and does not decide, because the offset row is a stretch row. "
+    append text "The specification's area row is not one of the bounds that the search checks. "
     append text "Of those kept, the one of least predicted area is chosen. [dict get $design tried] designs were worked in full.\n\n"
     append text "| Code | Copy | Line | Predicted area (um2) | Outcome |\n|---|---|---|---|---|\n"
     foreach outcome [dict get $design outcomes] {
@@ -1094,6 +1095,7 @@ proc ::scuvi::converter::report {design inputs corners confirm searched seconds 
         append text [format "| %s | %.0f |\n" $cell $value]
     }
     append text [format "| total | %.0f |\n\n" [dict get $area total]]
+    append text "The total counts each cell once, while the converter holds two of each sensing input and two selectors, so it is not the converter's area. "
     append text "The prediction is the placer's own estimate for vi_cell_n, and one row per model for the cells without a floor plan. "
     if {[dict exists $design magic]} {
         set magic [dict get $design magic]

@@ -1,6 +1,6 @@
 # scuvi
 
-scuvi sizes the rail-to-rail V-I converter of "Low-Voltage CMOS Rail-to-Rail V-I Converters" (Approach I, Section 3.1) on SKY130 and proves the result in ngspice, xschem, Magic and netgen. The converter places an N-type and a P-type cell in parallel and passes the larger of their output currents through two maximum-current selectors to a subtraction stage, so its transconductance stays flat from rail to rail. It feeds the ramp capacitor of a single-slope converter.
+scuvi sizes the rail-to-rail V-I converter of "Low-Voltage CMOS Rail-to-Rail V-I Converters" (Approach I, Section 3.1) on SKY130 and proves the result in ngspice, xschem, Magic and netgen. The converter places an N-type and a P-type cell in parallel and passes the larger of their output currents through two maximum-current selectors to a subtraction stage, so at the nominal code its transconductance stays flat from rail to rail. It feeds the ramp capacitor of a single-slope converter.
 
 Five cells are built, each through schematic, layout, DRC, LVS and extraction.
 
@@ -10,7 +10,7 @@ Five cells are built, each through schematic, layout, DRC, LVS and extraction.
 | vi_cell_p | The P-type cell: a pfet_01v8_lvt triple in an n-well of its own, tied to its common source s, and a PMOS tail M7. The drain of M3 is held near 0.09 V by the common-gate device M13, whose gate is the line cgl, and the sink M15 takes IC_P and the loop current from the line skg. The drain of M13, fed by M14 from the line pl, is the tail gate, so the loop holds the current of M3 at IC_P. M16 at the tail gate compensates that loop. |
 | current_sense_n | The sensing input of an N cell output: a flipped voltage follower whose common-gate device M2 (gate on cgn) holds the input node near vdd - 0.25 V, with the PMOS shunt M1 (16 fingers of 2 by 4 um) and its copy M4 (4 fingers), which sources current into a selector. The copy's drain is held at the shunt's by the cascode M6 on cgn, so that the copy keeps its finger ratio. M7 and M8, one finger each of the shunt's size and cascoded by M9 and M10, are the hand-over copies: each gives one selector a current that follows the N-side shunts' standing current, so that it falls when the N cell turns off. M5 compensates the loop. |
 | current_sense_p | The sensing input of a P cell output: the same in NMOS, with its node near 0.12 V (gate on cgp) and two sinking copies, M4 and M5. Each copy's drain is held at the shunt's node by a regulated cascode (M6 and M7, nfet_01v8_lvt), whose gate is driven by its own PMOS amplifier (M8 to M12 and M13 to M17) from the difference of the two drains. The gate capacitors M18 at the shunt gate and M19 and M20 at the cascode gates compensate the input's loop and the two amplifiers. |
-| bias_lines | The diodes of the eight gate lines, which the bias reference will drive (pgate from the DAC, the others at the sense and loop currents). The pgate diode is M1 in series with the low-threshold diode M2, which sets the VSD of M1 between the VSDs that the N loop leaves M5 at the nominal code and at code 10. The skg diode M7 is cascoded by M6 as M15 is by M13. The cgr diode M10 carries the N cell's loop current at a W/L of 0.5 against 8 for M13. |
+| bias_lines | The diodes of the eight gate lines, which the bias reference will drive (pgate from the DAC, and IC_P and every other line current following the code at the shares of IC_N that design/vi_converter.bias gives at the nominal code). The pgate diode is M1 in series with the low-threshold diode M2, which sets the VSD of M1 between the VSDs that the N loop leaves M5 at the nominal code and at code 10. The skg diode M7 is cascoded by M6 as M15 is by M13. The cgr diode M10 carries the N cell's loop current at a W/L of 0.5 against 8 for M13. |
 
 The netlists (cells/), the xschem schematics and symbols (xschem/) and the Magic layouts are generated from design/vi_converter.sizes by the Tcl packages in lib/, so a change of one size changes every view. The layouts are drawn with the kit's own device and guard-ring generators. Each group of devices is a row of unit fingers with a dummy at each end, inside its own guard ring (a p+ ring for NMOS, an n+ ring in the n-well for PMOS), and the pins are labelled on metal 2 in the top cell. The ring and the dummies of a row are tied to the body of its devices, which is s for the P triple and vss or vdd for every other row, and the placer refuses a row whose devices have different bodies. Each input triple is a common-centroid row, and each mirror and its copies are interdigitated in one row. With an odd finger count the row is symmetric apart from its middle fingers, so a device's centroid may lie up to a fifth of a finger pitch from the row's centre in the P triple.
 

@@ -6,7 +6,7 @@ The converter is sized for gm = 50 uS at vdd = 1.8 V with IC from 2 to 20 uA. Th
 
 ## Choice
 
-Every nominal code up to the full scale was tried, and for each every copy scale of 0.5, 0.25, 0.125 and every gate-line scale of 1, 0.5, 0.25. A design is kept when it meets the supply limit in every case, the Pelgrom bound on each input pair, the gm tuning ratio with the N tail's margin, the P input bound and the hand-over floor at every corner. The offset of the copy pairs is worked and printed, and does not decide, because the offset row is a stretch row. Of those kept, the one of least predicted area is chosen. 9 designs were worked in full.
+Every nominal code up to the full scale was tried, and for each every copy scale of 0.5, 0.25, 0.125 and every gate-line scale of 1, 0.5, 0.25. A design is kept when it meets the supply limit in every case, the Pelgrom bound on each input pair, the gm tuning ratio with the N tail's margin, the P input bound and the hand-over floor at every corner. The offset of the copy pairs is worked and printed, and does not decide, because the offset row is a stretch row. The specification's area row is not one of the bounds that the search checks. Of those kept, the one of least predicted area is chosen. 9 designs were worked in full.
 
 | Code | Copy | Line | Predicted area (um2) | Outcome |
 |---|---|---|---|---|
@@ -14,11 +14,11 @@ Every nominal code up to the full scale was tried, and for each every copy scale
 | 1 | 0.5 | 0.5 |  | supply current: 54.94 uA, past 50 uA, in card view at 125 C and res low (R 0.676 of nominal at 25 C), spread of NMOS and PMOS fast, 125 C (code 1, copy 0.5, line 0.5) |
 | 1 | 0.5 | 0.25 |  | supply current: 53.37 uA, past 50 uA, in card view at 125 C and res low (R 0.676 of nominal at 25 C), spread of NMOS and PMOS fast, 125 C (code 1, copy 0.5, line 0.25) |
 | 1 | 0.25 | 1 |  | supply current: 52.28 uA, past 50 uA, in card view at 125 C and res low (R 0.676 of nominal at 25 C), spread of NMOS and PMOS fast, 125 C (code 1, copy 0.25, line 1) |
-| 1 | 0.25 | 0.5 | 20958 | meets every binding bound, worst supply case 49.14 uA; offset 103.51 mV, over the stretch row's 10 mV with the copies |
-| 1 | 0.25 | 0.25 | 20958 | meets every binding bound, worst supply case 47.57 uA; offset 103.51 mV, over the stretch row's 10 mV with the copies |
-| 1 | 0.125 | 1 | 26749 | meets every binding bound, worst supply case 49.38 uA; offset 111.35 mV, over the stretch row's 10 mV with the copies |
-| 1 | 0.125 | 0.5 | 26749 | meets every binding bound, worst supply case 46.24 uA; offset 111.35 mV, over the stretch row's 10 mV with the copies |
-| 1 | 0.125 | 0.25 | 26749 | meets every binding bound, worst supply case 44.67 uA; offset 111.35 mV, over the stretch row's 10 mV with the copies |
+| 1 | 0.25 | 0.5 | 20958 | meets every bound of the search, worst supply case 49.14 uA; offset 103.51 mV, over the stretch row's 10 mV with the copies |
+| 1 | 0.25 | 0.25 | 20958 | meets every bound of the search, worst supply case 47.57 uA; offset 103.51 mV, over the stretch row's 10 mV with the copies |
+| 1 | 0.125 | 1 | 26749 | meets every bound of the search, worst supply case 49.38 uA; offset 111.35 mV, over the stretch row's 10 mV with the copies |
+| 1 | 0.125 | 0.5 | 26749 | meets every bound of the search, worst supply case 46.24 uA; offset 111.35 mV, over the stretch row's 10 mV with the copies |
+| 1 | 0.125 | 0.25 | 26749 | meets every bound of the search, worst supply case 44.67 uA; offset 111.35 mV, over the stretch row's 10 mV with the copies |
 | 2 | - | - |  | supply current: code 2 draws 86.09 uA at its cheapest scales, past 50 uA, in card view at 125 C and res low (R 0.676 of nominal at 25 C), spread of NMOS fast, PMOS slow, 125 C |
 
 The chosen design is code 1, copy 0.25, line 0.25. A larger code raises every current with the scale. A smaller copy scale saves supply current but raises the output stage's gain, which is held to 16.
@@ -213,7 +213,7 @@ Where a selector compares the two cells, the offset between them is the differen
 | bias_reference | 617 |
 | total | 20958 |
 
-The prediction is the placer's own estimate for vi_cell_n, and one row per model for the cells without a floor plan. Magic's area of vi_cell_n in the sign-off run in build/signoff is 2928.2 um2 against 2932.4 um2 predicted, a ratio of 1.001 (the specification asks for 15 %). That run must be of these sizes, which `bin/scuvi area` checks after every sign-off run in `make test`.
+The total counts each cell once, while the converter holds two of each sensing input and two selectors, so it is not the converter's area. The prediction is the placer's own estimate for vi_cell_n, and one row per model for the cells without a floor plan. Magic's area of vi_cell_n in the sign-off run in build/signoff is 2928.2 um2 against 2932.4 um2 predicted, a ratio of 1.001 (the specification asks for 15 %). That run must be of these sizes, which `bin/scuvi area` checks after every sign-off run in `make test`.
 
 ## DAC
 
@@ -239,4 +239,4 @@ The N cell runs at vcm = 1.5 V on its schematic netlist and the P triple at vcm 
 
 ## Cost
 
-The search over the tables took 26.7 s and ran no ngspice. The confirmation ran 44 ngspice runs: the N cell's THD sweep over the 11 corners, clean and doubled, in 4.4 s, and the P triple's in 2.5 s. One corner sweep of a cell bench (11 runs) took 2.2 s in this run, so the sizing cost 15.4 corner sweeps. The whole command took 34.0 s.
+The search over the tables took 28.5 s and ran no ngspice. The confirmation ran 44 ngspice runs: the N cell's THD sweep over the 11 corners, clean and doubled, in 4.8 s, and the P triple's in 2.6 s. One corner sweep of a cell bench (11 runs) took 2.4 s in this run, so the sizing cost 15.1 corner sweeps. The whole command took 36.2 s.
