@@ -96,7 +96,7 @@ The tcltest files that took more than 5 s of CPU at 7b41476: converter.test 65, 
 
 The figures below come from runs of .ci/run on clean clones with an empty HOME, on this machine. Every run passed and ended the sign-off run with SIGNOFF OPEN. Runs on 2 cores were held there with `taskset -c 0,1`. The run of 7b41476 on 2 cores took 1238 s and 2195 s of CPU, and passed with 955 tests passed, 0 failed and 8 listed misses. Its phases, from the times that the run printed and the times of the files it wrote: the table sweep 36 s, the sizing 31 s, the views and layouts 5 s, the sign-off run 959 s (drc 5 s, lvs and pex 6 s each), and the prediction and the tcltest suite 207 s. Since 3ee383b the sign-off run covers the five drawn cells and their benches at the eleven corners, fourteen benches since the study gm_flatness, and sixteen since 0b15d0b added its mismatched cases and its 30 samples.
 
-The run of 0b15d0b on 2 cores took 1871 s and 3360 s of CPU, and passed with 964 tests passed, 0 failed and 8 listed misses: the table sweep 33 s, the sizing 36 s, the sign-off run 1554 s and the prediction and the tcltest suite about 240 s. Its benches took, summed over their runs (seconds from the start of a run to the end of its log, each run on a core of its own): current_sense_p_step 619, current_sense_n_step 493, gm_flatness_cases 471 (seven THD runs at each corner), gm_flatness_mismatch 413 (60 samples), gm_flatness 355, vi_cell_n_step 286, vi_cell_p_step 255 and the other nine 190. The run of 5b2bf50, which runs the study's THD at vcm = 0.9 V once (in gm_flatness_cases) instead of twice, took 1727 s and 3142 s of CPU with the same counts of tests.
+The run of 0b15d0b on 2 cores took 1871 s and 3360 s of CPU, and passed with 964 tests passed, 0 failed and 8 listed misses: the table sweep 33 s, the sizing 36 s, the sign-off run 1554 s and the prediction and the tcltest suite about 240 s. Its benches took, summed over their runs (seconds from the start of a run to the end of its log, each run on a core of its own): current_sense_p_step 619, current_sense_n_step 493, gm_flatness_cases 471 (seven THD runs at each corner), gm_flatness_mismatch 413 (60 samples), gm_flatness 355, vi_cell_n_step 286, vi_cell_p_step 255 and the other nine 190. The run of 5b2bf50, which runs the study's THD at vcm = 0.9 V once (in gm_flatness_cases) instead of twice, took 1727 s and 3142 s of CPU with the same counts of tests. The run of 2b05898, which changes documents and the sizing report's words only, took 2186 s and 4005 s of CPU with the same counts of tests (the sign-off run 1813 s), while a tcltest suite ran on the six other cores of the machine for its first nine minutes.
 
 | Commit | Cores | .ci/run | Table sweep | Sign-off run in `make test` |
 |---|---|---|---|---|
